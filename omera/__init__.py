@@ -1,0 +1,1 @@
+"""OMERA receive lane: bench, channel and measurement code."""

@@ -1,0 +1,32 @@
+"""PRBS7 and PRBS31 generators (Fibonacci LFSR, first output bit is the oldest register bit)."""
+
+import numpy as np
+
+POLYNOMIALS = {7: (7, 6), 31: (31, 28)}
+
+
+def prbs(order, count, seed=None):
+    """Return `count` bits of PRBS`order` (x^7+x^6+1 or x^31+x^28+1) as a uint8 array."""
+    if order not in POLYNOMIALS:
+        raise ValueError(f"no PRBS of order {order}")
+    if count < 0:
+        raise ValueError("count must not be negative")
+    tap_a, tap_b = POLYNOMIALS[order]
+    state = (1 << order) - 1 if seed is None else int(seed)
+    if not 0 < state < (1 << order):
+        raise ValueError("the seed must be a non-zero state of the register")
+
+    bits = np.empty(count, dtype=np.uint8)
+    for index in range(count):
+        new = ((state >> (tap_a - 1)) ^ (state >> (tap_b - 1))) & 1
+        bits[index] = new
+        state = ((state << 1) | new) & ((1 << order) - 1)
+    return bits
+
+
+def prbs7(count, seed=None):
+    return prbs(7, count, seed)
+
+
+def prbs31(count, seed=None):
+    return prbs(31, count, seed)
