@@ -1,4 +1,4 @@
-"""Figures of the lane run: bit errors, slicer-input eye, energy per bit and comparator decisions."""
+"""Figures that the lane bench takes from its bit streams and waveforms."""
 
 import math
 import operator
@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-WORST_ERROR_FRACTION = 0.25
+MAX_ERROR_FRACTION = 0.25
 DECISION_LEAD = 0.5e-9
 UNDECIDED_LOW = 0.2
 UNDECIDED_HIGH = 0.8
@@ -86,7 +86,7 @@ def compare_bits(received, sent, max_latency):
     """Align `received` on `sent` within `max_latency` bits and count the errors over every received bit.
 
     Returns (errors, bits, offset), where received[i] is compared with sent[i + offset]. The earliest
-    offset wins a tie, which matters for a periodic pattern longer than its period.
+    offset wins a tie, which happens once max_latency reaches the pattern's period (127 bits for PRBS7).
     """
     received = _bits(received, "received")
     sent = _bits(sent, "sent")
@@ -104,10 +104,10 @@ def compare_bits(received, sent, max_latency):
     windows = np.lib.stride_tricks.sliding_window_view(sent, count)[:max_latency + 1]
     errors = np.count_nonzero(windows != received, axis=1)
     offset = int(np.argmin(errors))
-    worst = int(errors[offset])
-    if worst > WORST_ERROR_FRACTION * count:
-        raise ValueError(f"no alignment found: {worst} of {count} bits wrong at the best offset {offset}")
-    return BitComparison(worst, count, offset)
+    fewest = int(errors[offset])
+    if fewest > MAX_ERROR_FRACTION * count:
+        raise ValueError(f"no alignment found: {fewest} of {count} bits wrong at the best offset {offset}")
+    return BitComparison(fewest, count, offset)
 
 
 def eye(time, diff, ui, first_sample, bits):

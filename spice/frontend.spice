@@ -5,8 +5,8 @@
 * pad metal, est. wire
 * A 60 um pad with its metal stack plus the route to ESD and termination.
 * The value is trimmed so the whole pin lands near 205 fF with the CTLE input.
-Cpadp padp vss 88f   $ est. wire
-Cpadn padn vss 88f   $ est. wire
+Cpadp padp vss 93f   $ est. wire
+Cpadn padn vss 93f   $ est. wire
 
 * ESD diodes
 * Two 20 x 1 um stripes each, long and thin for perimeter at little area cap

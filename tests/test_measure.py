@@ -157,28 +157,29 @@ def test_closed_eye(changes, expected_height):
     assert width == 0.0
 
 
-def test_bad_eye_inputs_are_refused():
-    time, diff = nrz(ISI_LEVELS, ISI_SHIFTS, 0.2 * UI)
-    good = dict(time=time, diff=diff, ui=UI, first_sample=0.5 * UI, bits=ISI_BITS)
-    bad = [
-        dict(time=None),
-        dict(diff=[]),
-        dict(diff=diff[:-1]),
-        dict(diff=np.where(np.arange(diff.size) == 40, np.nan, diff)),
-        dict(time=time[::-1]),
-        dict(time=np.where(np.arange(time.size) == 40, time[39], time)),
-        dict(ui=0.0),
-        dict(ui="fast"),
-        dict(first_sample=np.nan),
-        dict(first_sample=-0.1 * UI),
-        dict(bits=ISI_BITS + [1]),
-        dict(bits=[1] * 12),
-        dict(bits=[2] + ISI_BITS[1:]),
-        dict(bits=[]),
-    ]
-    for change in bad:
-        with pytest.raises(ValueError):
-            eye(**{**good, **change})
+ISI_TIME, ISI_DIFF = nrz(ISI_LEVELS, ISI_SHIFTS, 0.2 * UI)
+
+
+@pytest.mark.parametrize("change", [
+    dict(time=None),
+    dict(diff=[]),
+    dict(diff=ISI_DIFF[:-1]),
+    dict(diff=np.where(np.arange(ISI_DIFF.size) == 40, np.nan, ISI_DIFF)),
+    dict(time=ISI_TIME[::-1]),
+    dict(time=np.where(np.arange(ISI_TIME.size) == 40, ISI_TIME[39], ISI_TIME)),
+    dict(ui=0.0),
+    dict(ui="fast"),
+    dict(first_sample=np.nan),
+    dict(first_sample=-0.1 * UI),
+    dict(bits=ISI_BITS + [1]),
+    dict(bits=[1] * 12),
+    dict(bits=[2] + ISI_BITS[1:]),
+    dict(bits=[]),
+])
+def test_bad_eye_inputs_are_refused(change):
+    good = dict(time=ISI_TIME, diff=ISI_DIFF, ui=UI, first_sample=0.5 * UI, bits=ISI_BITS)
+    with pytest.raises(ValueError):
+        eye(**{**good, **change})
 
 
 # Energy per bit

@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""Word order and capture timing of the clock buffer, load counters and demultiplexers at the four rates."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from omera import prbs, spice, tx  # noqa: E402
+
+RATES = {2.0: 1e9, 1.5: 750e6, 1.0: 500e6, 0.625: 312.5e6}
+
+# The slicer samples about this long after its bench clock source crosses 50 %.
+SAMPLING_DELAY = 130e-12
+RESET_CLOCKS = 4
+SKIPPED_WORDS = 1
+WORDS = 5
+EVEN_OUTPUTS = ["e0", "e1", "e2", "e3"]
+ODD_OUTPUTS = ["o0", "o1", "o2", "o3"]
+PROBES = (["clk_div", "xeven.dn", "xodd.dn", "xeven.ckp", "xodd.ckp"]
+          + EVEN_OUTPUTS + ODD_OUTPUTS)
+
+
+def crossings(time, values, level, rising=None):
+    """Instants where `values` crosses `level`, interpolated; rising=True or False keeps one direction."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("time and values must be one-dimensional and of the same length")
+    above = values > level
+    index = np.flatnonzero(above[:-1] != above[1:])
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    before, after = values[index], values[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * (level - before) / (after - before)
+
+
+def window_margins(edges, transitions):
+    """Least time from a transition to the next edge, and from an edge to the next transition.
+
+    Edges with no transition on one side give nothing on that side.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    transitions = np.sort(np.asarray(transitions, dtype=float))
+    if edges.size == 0 or transitions.size == 0:
+        raise ValueError("need at least one edge and one transition")
+    position = np.searchsorted(transitions, edges)
+    before = edges[position > 0] - transitions[position[position > 0] - 1]
+    after = transitions[position[position < transitions.size]] - edges[position < transitions.size]
+    if before.size == 0 or after.size == 0:
+        raise ValueError("no transition on one side of the edges")
+    return float(before.min()), float(after.min())
+
+
+def rebuild(words_even, words_odd):
+    """Interleave the even and odd registers of each read into one stream, even bit first."""
+    words_even = np.asarray(words_even)
+    words_odd = np.asarray(words_odd)
+    if words_even.shape != words_odd.shape or words_even.ndim != 2:
+        raise ValueError("even and odd reads must be arrays of the same shape (reads, 4)")
+    stream = np.empty((words_even.shape[0], 2 * words_even.shape[1]), dtype=int)
+    stream[:, 0::2] = words_even
+    stream[:, 1::2] = words_odd
+    return stream.ravel()
+
+
+def order_errors(received, sent):
+    """Errors of `received` against `sent` at the best even offset.
+
+    The even slicer samples the even bits sent, so an odd offset is itself a word order fault and
+    is not searched.
+    """
+    received = np.asarray(received, dtype=int)
+    sent = np.asarray(sent, dtype=int)
+    if received.size == 0 or sent.size < received.size:
+        raise ValueError("nothing to compare, or fewer bits sent than received")
+    best = received.size
+    for offset in range(0, sent.size - received.size + 1, 2):
+        best = min(best, int(np.count_nonzero(sent[offset:offset + received.size] != received)))
+    return best
+
+
+def deck(rate, frequency, bits, start, release, stop):
+    period = 1.0 / frequency
+    ui = period / 2
+    data_delay = start + 20e-12 + SAMPLING_DELAY - ui / 2
+    fall = 100e-12
+    return "\n".join([
+        f"OMERA word order at {rate} Gb/s",
+        spice.header(),
+        "Vdd vdd 0 {vdd}",
+        tx.clock_sources(frequency, delay=start),
+        tx.transmitter(bits, ui, "inp", "inn", swing=0.8, pad=25e-15, delay=data_delay),
+        "* the logic's reset register",
+        f"Vrst rst 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + fall:.6e} 0)",
+        "",
+        "Xbuf ck0 ck90 ck180 ck270 c0 c90 c180 c270 vdd 0 clkbuf",
+        "Xeven_slicer inp inn c0 0 0 0 0 0 qe qbe vdd 0 slicer",
+        "Xodd_slicer inp inn c180 0 0 0 0 0 qo qbo vdd 0 slicer",
+        "Xdiv c270 c90 rst ld_e ld_o clk_div vdd 0 clkdiv",
+        "Xeven qe c270 ld_e e0 e1 e2 e3 vdd 0 demux",
+        "Xodd qo c90 ld_o o0 o1 o2 o3 vdd 0 demux",
+        "",
+        "* replica of the demux input on each slicer's qb",
+        "Xqbe_p qbe_l qbe vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94",
+        "Xqbe_n qbe_l qbe 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+        "Xqbo_p qbo_l qbo vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94",
+        "Xqbo_n qbo_l qbo 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+        "",
+        "* replica of the detector comparator's clock input (a slicer cell) on clk_div",
+        "Xdet_replica cm cm clk_div 0 0 0 0 0 dq dqb vdd 0 slicer",
+        "Vcm cm 0 1.2",
+        "",
+        "* replicas of the logic's flop and clock inputs",
+        *[f"Xlogic_{name}_p {name}_l {name} vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 "
+          f"ad=0.1856 as=0.1856 pd=1.86 ps=1.86\n"
+          f"Xlogic_{name}_n {name}_l {name} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
+          f"ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+          for name in EVEN_OUTPUTS + ODD_OUTPUTS + ["clk_div"]],
+        "Cdiv_route clk_div 0 30f",
+        "",
+        ".control",
+        f"tran 2p {stop:.6e} 0 10p",
+        "wrdata waves.txt " + " ".join(f"v({probe})" for probe in PROBES),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def analyse(time, waves, vdd, frequency, release, sent):
+    period = 1.0 / frequency
+    level = vdd / 2
+    probe = dict(zip(PROBES, waves))
+
+    # Reads on clk_div
+    reads = crossings(time, probe["clk_div"], level, rising=True)
+    reads = reads[reads > release + (4 * SKIPPED_WORDS + 2) * period]
+    if reads.size < WORDS:
+        raise spice.SimulationError(f"only {reads.size} clk_div reads after reset, {WORDS} needed")
+    reads = reads[:WORDS]
+    words_even = [[int(np.interp(t, time, probe[name]) > level) for name in EVEN_OUTPUTS] for t in reads]
+    words_odd = [[int(np.interp(t, time, probe[name]) > level) for name in ODD_OUTPUTS] for t in reads]
+    errors = order_errors(rebuild(words_even, words_odd), sent)
+
+    # Setup and hold at the first flop
+    setup, hold = [], []
+    for side in ("xeven", "xodd"):
+        captures = crossings(time, probe[f"{side}.ckp"], level, rising=True)
+        captures = captures[(captures > release) & (captures < reads[-1])]
+        data = crossings(time, probe[f"{side}.dn"], level)
+        before, after = window_margins(captures, data)
+        setup.append(before)
+        hold.append(after)
+
+    # Read margin of the registers
+    changes = np.sort(np.concatenate([crossings(time, probe[name], level)
+                                      for name in EVEN_OUTPUTS + ODD_OUTPUTS]))
+    changes = changes[changes > reads[0] - 4 * period]
+    before, after = window_margins(reads, changes)
+    return errors, min(setup), min(hold), min(before, after)
+
+
+def main():
+    corner = spice.corner()
+    results = []
+    for rate, frequency in RATES.items():
+        period = 1.0 / frequency
+        start = period / 2
+        release = start + (RESET_CLOCKS + 0.5) * period
+        stop = release + (4 * (SKIPPED_WORDS + WORDS) + 4) * period
+        count = int(stop / (period / 2)) + 4
+        bits = prbs.prbs7(count)
+
+        folder = spice.workdir(f"rate_{rate}")
+        spice.run(deck(rate, frequency, bits, start, release, stop), folder, "wordorder")
+        time, waves = spice.read_wrdata(folder / "waves.txt", len(PROBES))
+        errors, setup, hold, margin = analyse(time, waves, corner["vdd"], frequency, release, bits)
+        print(f"rate {rate} Gb/s: {errors} word order errors, setup {setup * 1e12:.0f} ps, "
+              f"hold {hold * 1e12:.0f} ps, read margin {margin * 1e12:.0f} ps")
+        results.append((errors, setup, hold, margin))
+
+    errors, setup, hold, margin = zip(*results)
+    print(f"wordorder_errors = {max(errors)}")
+    print(f"setup_ps = {min(setup) * 1e12:.1f}")
+    print(f"hold_ps = {min(hold) * 1e12:.1f}")
+    print(f"read_margin_ps = {min(margin) * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"wordorder: {error}", file=sys.stderr)
+        sys.exit(1)
