@@ -26,7 +26,8 @@ class Stripline:
     fit_band: tuple = (1e7, 2e10)
     skin_poles: tuple = (2.5e7, 2e8, 1.6e9, 1.28e10)
     dielectric_poles: tuple = (3e7, 3e8, 3e9, 3e10)
-    section_length: float = 0.01      # m, 67 ps a section
+    section_length: float = 0.005     # m of L and C, 33 ps a section
+    loss_every: int = 2               # sections sharing one lumped R, skin and dielectric group
     branches: dict = field(default=None, compare=False, hash=False, repr=False)
 
     def __post_init__(self):
@@ -95,7 +96,47 @@ def _series_rc(omega, conductance, capacitance):
 
 
 def section_count(line, length):
-    return max(1, int(np.ceil(length / line.section_length - 1e-9)))
+    """Groups of `loss_every` L-C sections along `length`, and the length of one section."""
+    groups = max(1, int(np.ceil(length / (line.section_length * line.loss_every) - 1e-9)))
+    return groups, length / (groups * line.loss_every)
+
+
+def group_elements(line, dz):
+    """One group of the ladder, in order: ('series', kind, values) and ('shunt', kind, values).
+
+    The loss of the whole group (R, skin branches, dielectric branches) is lumped once, the line's own L and
+    C are split over `loss_every` sections. The ladder netlist and S21 both walk this list.
+    """
+    branches = line.branches
+    span = dz * line.loss_every
+    elements = [("series", "R", line.r_dc * span)]
+    elements += [("series", "RL", (resistance * span, inductance * span))
+                 for resistance, inductance in zip(branches["skin_r"], branches["skin_l"]) if resistance > 0]
+    for section in range(line.loss_every):
+        elements.append(("series", "L", branches["l"] * dz))
+        elements.append(("shunt", "C", branches["c"] * dz))
+    elements += [("shunt", "RC", (1.0 / (conductance * span), capacitance * span))
+                 for conductance, capacitance in zip(branches["dielectric_g"], branches["dielectric_c"])
+                 if conductance > 0]
+    return elements
+
+
+def _element_abcd(element, omega):
+    side, kind, value = element
+    if kind == "R":
+        immittance = np.full(omega.shape, value, dtype=complex)
+    elif kind == "L":
+        immittance = 1j * omega * value
+    elif kind == "C":
+        immittance = 1j * omega * value
+    elif kind == "RL":
+        immittance = value[0] * 1j * omega * value[1] / (value[0] + 1j * omega * value[1])
+    else:
+        immittance = 1.0 / (value[0] + 1.0 / (1j * omega * value[1]))
+    one, zero = np.ones_like(immittance), np.zeros_like(immittance)
+    if side == "series":
+        return one, immittance, zero, one
+    return one, zero, immittance, one
 
 
 def series_impedance(line, frequency):
@@ -117,20 +158,24 @@ def shunt_admittance(line, frequency):
 def s21(line, length, frequency):
     """S21 of one leg between 50 ohm ports, equal to Sdd21 of the pair between 100 ohm ports.
 
-    The line is the ladder that ladder_netlist() writes: N sections, each a series Z*dz then a shunt Y*dz.
+    The line is exactly the ladder that ladder_netlist() writes.
     """
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    count = section_count(line, length)
-    dz = length / count
-    z = series_impedance(line, frequency) * dz
-    y = shunt_admittance(line, frequency) * dz
+    omega = 2 * np.pi * frequency
+    groups, dz = section_count(line, length)
 
-    # one section's ABCD, raised to the N-th power by repeated products
-    a_sec, b_sec, c_sec, d_sec = 1 + z * y, z, y, np.ones_like(z)
-    a, b, c, d = np.ones_like(z), np.zeros_like(z), np.zeros_like(z), np.ones_like(z)
-    log_scale = np.zeros(z.shape)
-    for _ in range(count):
-        a, b, c, d = a * a_sec + b * c_sec, a * b_sec + b * d_sec, c * a_sec + d * c_sec, c * b_sec + d * d_sec
+    # one group's ABCD, then raised to the number of groups
+    a_grp, b_grp, c_grp, d_grp = (np.ones(omega.shape, dtype=complex), np.zeros(omega.shape, dtype=complex),
+                                  np.zeros(omega.shape, dtype=complex), np.ones(omega.shape, dtype=complex))
+    for element in group_elements(line, dz):
+        a_el, b_el, c_el, d_el = _element_abcd(element, omega)
+        a_grp, b_grp, c_grp, d_grp = (a_grp * a_el + b_grp * c_el, a_grp * b_el + b_grp * d_el,
+                                      c_grp * a_el + d_grp * c_el, c_grp * b_el + d_grp * d_el)
+
+    a, b, c, d = (np.ones_like(a_grp), np.zeros_like(a_grp), np.zeros_like(a_grp), np.ones_like(a_grp))
+    log_scale = np.zeros(omega.shape)
+    for _ in range(groups):
+        a, b, c, d = a * a_grp + b * c_grp, a * b_grp + b * d_grp, c * a_grp + d * c_grp, c * b_grp + d * d_grp
 
         # rescale so that a very lossy line far above its band does not overflow
         norm = np.maximum.reduce([np.abs(a), np.abs(b) / Z_PORT, np.abs(c) * Z_PORT, np.abs(d)])
@@ -160,35 +205,33 @@ def length_for_loss(line, target_db, frequency=F_REF):
 
 
 def ladder_netlist(line, length, name, header_lines=()):
-    """ngspice subcircuit `name inp inn outp outn` of both legs, every section written out."""
-    count = section_count(line, length)
-    dz = length / count
-    branches = line.branches
+    """ngspice subcircuit `name inp inn outp outn` of both legs, every group written out."""
+    groups, dz = section_count(line, length)
+    elements = group_elements(line, dz)
+    series_count = sum(1 for side, _, _ in elements if side == "series")
     lines = [f"* {text}" for text in header_lines]
     lines.append(f".subckt {name} inp inn outp outn")
     for leg, start, end in (("p", "inp", "outp"), ("n", "inn", "outn")):
         node = start
-        for index in range(count):
-            tag = f"{leg}{index}"
-            shunt = end if index == count - 1 else f"{tag}_o"
-            series = [("R", "dc", line.r_dc * dz), ("L", "l", branches["l"] * dz)]
-            series += [("RL", f"s{pole}", (resistance * dz, inductance * dz))
-                       for pole, (resistance, inductance) in enumerate(zip(branches["skin_r"], branches["skin_l"]))
-                       if resistance > 0]
-            for position, (kind, label, value) in enumerate(series):
-                after = shunt if position == len(series) - 1 else f"{tag}_{label}"
-                if kind == "RL":
-                    lines.append(f"R{tag}_{label} {node} {after} {value[0]:.6e}")
-                    lines.append(f"L{tag}_{label} {node} {after} {value[1]:.6e}")
+        for group in range(groups):
+            seen = 0
+            for index, (side, kind, value) in enumerate(elements):
+                tag = f"{leg}{group}_{index}"
+                if side == "series":
+                    seen += 1
+                    last = group == groups - 1 and seen == series_count
+                    after = end if last else f"n{tag}"
+                    if kind == "RL":
+                        lines.append(f"R{tag} {node} {after} {value[0]:.6e}")
+                        lines.append(f"L{tag} {node} {after} {value[1]:.6e}")
+                    else:
+                        lines.append(f"{kind}{tag} {node} {after} {value:.6e}")
+                    node = after
+                elif kind == "C":
+                    lines.append(f"C{tag} {node} 0 {value:.6e}")
                 else:
-                    lines.append(f"{kind}{tag}_{label} {node} {after} {value:.6e}")
-                node = after
-            lines.append(f"C{tag} {shunt} 0 {branches['c'] * dz:.6e}")
-            for pole, (conductance, capacitance) in enumerate(zip(branches["dielectric_g"],
-                                                                   branches["dielectric_c"])):
-                if conductance > 0:
-                    lines.append(f"R{tag}_d{pole} {shunt} {tag}_d{pole} {1.0 / (conductance * dz):.6e}")
-                    lines.append(f"C{tag}_d{pole} {tag}_d{pole} 0 {capacitance * dz:.6e}")
+                    lines.append(f"R{tag} {node} m{tag} {value[0]:.6e}")
+                    lines.append(f"C{tag} m{tag} 0 {value[1]:.6e}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
