@@ -25,7 +25,8 @@ def main():
         loss = -20 * np.log10(np.abs(channel.s21(line, length, frequency)))
         axes.semilogx(frequency / 1e9, loss, label=f"{name} ({length * 100:.0f} cm)")
     axes.axvline(1.0, color="grey", linewidth=0.8, linestyle=":")
-    # 10 mm sections: the ladder stops passing near 4.8 GHz, where the line itself is already 35 dB down
+    # The ladder's own cutoff (dashed). Its loss groups every two sections also leave a notch near 7 GHz,
+    # far above the band that a 2 Gb/s lane uses.
     axes.axvline(1 / (np.pi * line.section_length / line.velocity) / 1e9, color="grey", linewidth=0.8,
                  linestyle="--")
     axes.set_xlabel("frequency (GHz)")

@@ -3,8 +3,8 @@
 .subckt frontend padp padn vcm vdd vss
 
 * pad metal, est. wire
-* A 60 um pad with its metal stack plus the route to ESD and termination.
-* The value is trimmed so the whole pin lands near 205 fF with the CTLE input.
+* A 60 um pad with its metal stack, plus the route to ESD and termination. The value is
+* trimmed so the pin, CTLE input included, lands near 205 fF. Retrim it when that input changes.
 Cpadp padp vss 93f   $ est. wire
 Cpadn padn vss 93f   $ est. wire
 
