@@ -12,6 +12,15 @@ FATAL = re.compile(r"(^|\s)(error|fatal)\b|could not find|unknown subckt|no such
                    r"timestep too small|singular matrix", re.IGNORECASE)
 
 
+# The start-up lines that signoff gives its own decks, so that a command bench simulates the same way
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -54,6 +63,7 @@ def run(deck, folder, name, expect=()):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log_path.write_text(result.stdout)
