@@ -20,9 +20,9 @@ UI = tx.UI_BY_RATE[RATE]
 CLOCK = RATE / 2 * 1e9
 EDGE = 40e-12
 
-SETTLE_BITS = 64          # channel, CTLE and demux pipeline fill before the compared window
-COMPARED_BITS = 288       # more than two PRBS7 periods
-SENT_BITS = SETTLE_BITS + COMPARED_BITS + 48
+SETTLE_BITS = 40          # channel, CTLE and demux pipeline fill before the compared window
+COMPARED_BITS = 272       # more than two PRBS7 periods
+SENT_BITS = SETTLE_BITS + COMPARED_BITS + 24
 RESET_RELEASE = 8e-9
 TUNE_WINDOW = 64e-9       # the replica's crossing time at the right trim code
 
@@ -57,35 +57,47 @@ def lane_instance():
 # ---- characterisation ----
 
 def ac_per_code(folder, vdd, rate_code, tune_code):
-    """Channel (with pads and termination) and CTLE transfer for every boost code, in one AC run."""
+    """Channel transfer to the pads (with pads and termination) times the CTLE's pad-to-output transfer per code.
+
+    The CTLE's transfer from the pad voltage does not depend on what drives the pads, so its 32 sweeps run
+    without the channel, which keeps them short.
+    """
     frequency_step = 10e6
-    points = 2000
-    deck = ["lane AC characterisation", spice.header(), lane_instance(),
-            "Vsp tx_src_p 0 dc 1.2 ac 0.5", "Vsn tx_src_n 0 dc 1.2 ac 0.5 180",
-            "Rsp tx_src_p txp 50", "Rsn tx_src_n txn 50", "Cpp txp 0 200f", "Cpn txn 0 200f",
-            f"Xch txp txn padp padn {CHANNEL}",
-            "Vck0 ck0 0 0", "Vck90 ck90 0 0", "Vck180 ck180 0 0", "Vck270 ck270 0 0", "Vrst rst 0 {vdd}",
-            static_pins(vdd, 0, rate_code, tune_code), ".control", "set num_threads=1",
-            f"ac lin {points} {frequency_step:.6e} {frequency_step * points:.6e}",
-            "let pr = real(v(padp) - v(padn))", "let pi = imag(v(padp) - v(padn))",
-            "wrdata pads.txt pr pi"]
+    points = 1000
+    common = [spice.header(), lane_instance(),
+              "Vck0 ck0 0 0", "Vck90 ck90 0 0", "Vck180 ck180 0 0", "Vck270 ck270 0 0", "Vrst rst 0 {vdd}",
+              static_pins(vdd, 0, rate_code, tune_code)]
+
+    deck = ["lane AC, transmitter to pads"] + common + [
+        "Vsp tx_src_p 0 dc 1.2 ac 0.5", "Vsn tx_src_n 0 dc 1.2 ac 0.5 180",
+        "Rsp tx_src_p txp 50", "Rsn tx_src_n txn 50", "Cpp txp 0 200f", "Cpn txn 0 200f",
+        f"Xch txp txn padp padn {CHANNEL}", ".control",
+        f"ac lin {points} {frequency_step:.6e} {frequency_step * points:.6e}",
+        "let pad_re = real(v(padp) - v(padn))", "let pad_im = imag(v(padp) - v(padn))",
+        "wrdata pads.txt pad_re pad_im", ".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, "channel")
+
+    deck = ["lane AC, pads to CTLE output per code"] + common + [
+        "Vsp src_p 0 dc 1.2 ac 0.5", "Vsn src_n 0 dc 1.2 ac 0.5 180",
+        "Rsp src_p padp 50", "Rsn src_n padn 50", ".control"]
     for code in range(32):
         for index, bit in enumerate(bits_of(code, 5)):
             deck.append(f"alter vb{index} dc = {vdd * bit:.3f}")
-        deck += ["ac dec 40 1e6 2e10",
-                 "let hr = real((v(xlane.sp) - v(xlane.sn)) / (v(padp) - v(padn)))",
-                 "let hi = imag((v(xlane.sp) - v(xlane.sn)) / (v(padp) - v(padn)))",
-                 f"wrdata ctle{code}.txt hr hi"]
+        deck += ["ac dec 10 1e6 2e10",
+                 "let gain = (v(xlane.sp) - v(xlane.sn)) / (v(padp) - v(padn))",
+                 "let gain_re = real(gain)", "let gain_im = imag(gain)",
+                 f"wrdata ctle{code}.txt gain_re gain_im"]
     deck += [".endc", ".end"]
-    spice.run("\n".join(deck) + "\n", folder, "ac")
+    spice.run("\n".join(deck) + "\n", folder, "ctle")
 
     frequency, pads = spice.read_wrdata(folder / "pads.txt", 2)
     channel = pads[0] + 1j * pads[1]
     responses = []
     for code in range(32):
         log_frequency, ctle = spice.read_wrdata(folder / f"ctle{code}.txt", 2)
-        magnitude = np.interp(np.log(frequency), np.log(log_frequency), np.log(np.abs(ctle[0] + 1j * ctle[1])))
-        phase = np.interp(np.log(frequency), np.log(log_frequency), np.unwrap(np.angle(ctle[0] + 1j * ctle[1])))
+        gain = ctle[0] + 1j * ctle[1]
+        magnitude = np.interp(np.log(frequency), np.log(log_frequency), np.log(np.abs(gain)))
+        phase = np.interp(np.log(frequency), np.log(log_frequency), np.unwrap(np.angle(gain)))
         responses.append(channel * np.exp(magnitude + 1j * phase))
     return frequency, responses
 
@@ -142,13 +154,6 @@ echo "q_late = $&qlate"
     return edge_time + 0.5 * (low + high) - clock_edge
 
 
-def crossings(time, wave, level, rising=True):
-    above = wave > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def run_lane(folder, vdd, sent, boost, rate_code, tune_code, clock_delay):
     stop = sent.size * UI
     deck = ["lane transient", spice.header(), lane_instance(),
@@ -158,7 +163,8 @@ def run_lane(folder, vdd, sent, boost, rate_code, tune_code, clock_delay):
             f"Vrst rst 0 pwl(0 {{vdd}} {RESET_RELEASE:.4e} {{vdd}} {RESET_RELEASE + EDGE:.4e} 0)",
             static_pins(vdd, boost, rate_code, tune_code),
             ".control", "set num_threads=1",
-            f"tran 2p {stop:.6e} 0 5p",
+            # 10 ps steps at most: 5 ps cost 2.5 times the CPU for the same eye, 20 ps fails to converge
+            f"tran 2p {stop:.6e} 0 10p",
             "wrdata lane.txt v(xlane.sp) v(xlane.sn) v(clk_div) v(bal_out) i(vip) "
             + " ".join(f"v({name})" for name in OUTPUTS),
             ".endc", ".end"]
@@ -204,7 +210,7 @@ def main():
 
     # words read on clk_div, after settling
     window_start = instant + SETTLE_BITS * UI
-    edges = crossings(time, clock_div, vdd / 2)
+    edges = measure.crossings(time, clock_div, vdd / 2, rising=True)
     edges = edges[(edges > window_start + 4 * period) & (edges < time[-1] - 0.1e-9)]
     words = np.array([[np.interp(edge, time, wave) > vdd / 2 for wave in outputs] for edge in edges])
     received = words.astype(np.uint8).reshape(-1)

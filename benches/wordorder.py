@@ -9,77 +9,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from omera import prbs, spice, tx  # noqa: E402
+from omera.measure import crossings, interleave, window_margins, word_order_errors  # noqa: E402
 
 RATES = {2.0: 1e9, 1.5: 750e6, 1.0: 500e6, 0.625: 312.5e6}
 
 # The slicer samples about this long after its bench clock source crosses 50 %.
 SAMPLING_DELAY = 130e-12
-RESET_CLOCKS = 4
-SKIPPED_WORDS = 1
-WORDS = 5
+RESET_CLOCKS = 3
+WORDS = 4
 EVEN_OUTPUTS = ["e0", "e1", "e2", "e3"]
 ODD_OUTPUTS = ["o0", "o1", "o2", "o3"]
-PROBES = (["clk_div", "xeven.dn", "xodd.dn", "xeven.ckp", "xodd.ckp"]
+PROBES = (["clk_div", "xeven.dn", "xodd.dn", "xeven.ckp", "xodd.ckp", "xeven.ckn", "xodd.ckn"]
           + EVEN_OUTPUTS + ODD_OUTPUTS)
-
-
-def crossings(time, values, level, rising=None):
-    """Instants where `values` crosses `level`, interpolated; rising=True or False keeps one direction."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ValueError("time and values must be one-dimensional and of the same length")
-    above = values > level
-    index = np.flatnonzero(above[:-1] != above[1:])
-    if rising is not None:
-        index = index[above[index + 1] == rising]
-    before, after = values[index], values[index + 1]
-    return time[index] + (time[index + 1] - time[index]) * (level - before) / (after - before)
-
-
-def window_margins(edges, transitions):
-    """Least time from a transition to the next edge, and from an edge to the next transition.
-
-    Edges with no transition on one side give nothing on that side.
-    """
-    edges = np.sort(np.asarray(edges, dtype=float))
-    transitions = np.sort(np.asarray(transitions, dtype=float))
-    if edges.size == 0 or transitions.size == 0:
-        raise ValueError("need at least one edge and one transition")
-    position = np.searchsorted(transitions, edges)
-    before = edges[position > 0] - transitions[position[position > 0] - 1]
-    after = transitions[position[position < transitions.size]] - edges[position < transitions.size]
-    if before.size == 0 or after.size == 0:
-        raise ValueError("no transition on one side of the edges")
-    return float(before.min()), float(after.min())
-
-
-def rebuild(words_even, words_odd):
-    """Interleave the even and odd registers of each read into one stream, even bit first."""
-    words_even = np.asarray(words_even)
-    words_odd = np.asarray(words_odd)
-    if words_even.shape != words_odd.shape or words_even.ndim != 2:
-        raise ValueError("even and odd reads must be arrays of the same shape (reads, 4)")
-    stream = np.empty((words_even.shape[0], 2 * words_even.shape[1]), dtype=int)
-    stream[:, 0::2] = words_even
-    stream[:, 1::2] = words_odd
-    return stream.ravel()
-
-
-def order_errors(received, sent):
-    """Errors of `received` against `sent` at the best even offset.
-
-    The even slicer samples the even bits sent, so an odd offset is itself a word order fault and
-    is not searched.
-    """
-    received = np.asarray(received, dtype=int)
-    sent = np.asarray(sent, dtype=int)
-    if received.size == 0 or sent.size < received.size:
-        raise ValueError("nothing to compare, or fewer bits sent than received")
-    best = received.size
-    for offset in range(0, sent.size - received.size + 1, 2):
-        best = min(best, int(np.count_nonzero(sent[offset:offset + received.size] != received)))
-    return best
 
 
 def deck(rate, frequency, bits, start, release, stop):
@@ -109,9 +50,10 @@ def deck(rate, frequency, bits, start, release, stop):
         "Xqbo_p qbo_l qbo vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94",
         "Xqbo_n qbo_l qbo 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
         "",
-        "* replica of the detector comparator's clock input (a slicer cell) on clk_div",
-        "Xdet_replica cm cm clk_div 0 0 0 0 0 dq dqb vdd 0 slicer",
-        "Vcm cm 0 1.2",
+        "* replica of the detector comparator's clock input on clk_div, tail and precharge as in the slicer",
+        "Xdet_tail det_tail clk_div 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58",
+        "Xdet_pre det_x clk_div vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "Cdet_x det_x 0 10f",
         "",
         "* replicas of the logic's flop and clock inputs",
         *[f"Xlogic_{name}_p {name}_l {name} vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 "
@@ -122,7 +64,7 @@ def deck(rate, frequency, bits, start, release, stop):
         "Cdiv_route clk_div 0 30f",
         "",
         ".control",
-        f"tran 2p {stop:.6e} 0 10p",
+        f"tran 2p {stop:.6e} 0 40p",
         "wrdata waves.txt " + " ".join(f"v({probe})" for probe in PROBES),
         ".endc",
         ".end",
@@ -137,23 +79,24 @@ def analyse(time, waves, vdd, frequency, release, sent):
 
     # Reads on clk_div
     reads = crossings(time, probe["clk_div"], level, rising=True)
-    reads = reads[reads > release + (4 * SKIPPED_WORDS + 2) * period]
+    reads = reads[reads > release + 3 * period]
     if reads.size < WORDS:
         raise spice.SimulationError(f"only {reads.size} clk_div reads after reset, {WORDS} needed")
     reads = reads[:WORDS]
     words_even = [[int(np.interp(t, time, probe[name]) > level) for name in EVEN_OUTPUTS] for t in reads]
     words_odd = [[int(np.interp(t, time, probe[name]) > level) for name in ODD_OUTPUTS] for t in reads]
-    errors = order_errors(rebuild(words_even, words_odd), sent)
+    errors = word_order_errors(interleave(words_even, words_odd), sent)
 
     # Setup and hold at the first flop
     setup, hold = [], []
     for side in ("xeven", "xodd"):
-        captures = crossings(time, probe[f"{side}.ckp"], level, rising=True)
-        captures = captures[(captures > release) & (captures < reads[-1])]
         data = crossings(time, probe[f"{side}.dn"], level)
-        before, after = window_margins(captures, data)
-        setup.append(before)
-        hold.append(after)
+        opening = crossings(time, probe[f"{side}.ckn"], level, rising=False)
+        closed = crossings(time, probe[f"{side}.ckp"], level, rising=True)
+        opening = opening[(opening > release) & (opening < reads[-1])]
+        closed = closed[(closed > release) & (closed < reads[-1])]
+        setup.append(window_margins(opening, data)[0])
+        hold.append(window_margins(closed, data)[1])
 
     # Read margin of the registers
     changes = np.sort(np.concatenate([crossings(time, probe[name], level)
@@ -166,11 +109,13 @@ def analyse(time, waves, vdd, frequency, release, sent):
 def main():
     corner = spice.corner()
     results = []
-    for rate, frequency in RATES.items():
+    rates = [float(rate) for rate in sys.argv[1:]] or list(RATES)
+    for rate in rates:
+        frequency = RATES[rate]
         period = 1.0 / frequency
         start = period / 2
         release = start + (RESET_CLOCKS + 0.5) * period
-        stop = release + (4 * (SKIPPED_WORDS + WORDS) + 4) * period
+        stop = release + (4 * WORDS + 7) * period
         count = int(stop / (period / 2)) + 4
         bits = prbs.prbs7(count)
 

@@ -195,3 +195,58 @@ def count_decisions(time, out, edges, vdd, lead=DECISION_LEAD):
                          f"at {instants[first]:.6g} s")
     ones = int(np.count_nonzero(levels > 0.5 * vdd))
     return Decisions(ones, int(levels.size - ones))
+
+
+def crossings(time, values, level, rising=None):
+    """Instants where `values` crosses `level`, interpolated; rising=True or False keeps one direction."""
+    time, values = _waveform(time, values, "values")
+    level = _scalar(level, "level")
+    above = values > level
+    index = np.flatnonzero(above[:-1] != above[1:])
+    if rising is not None:
+        index = index[above[index + 1] == bool(rising)]
+    before, after = values[index], values[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * (level - before) / (after - before)
+
+
+def window_margins(edges, transitions):
+    """Least time from a transition to the next edge (setup), and from an edge to the next transition (hold).
+
+    Edges with no transition on one side give nothing on that side.
+    """
+    edges = np.sort(_vector(edges, "edges"))
+    transitions = np.sort(_vector(transitions, "transitions"))
+    position = np.searchsorted(transitions, edges)
+    before = edges[position > 0] - transitions[position[position > 0] - 1]
+    after = transitions[position[position < transitions.size]] - edges[position < transitions.size]
+    if before.size == 0 or after.size == 0:
+        raise ValueError("no transition on one side of the edges")
+    return float(before.min()), float(after.min())
+
+
+def interleave(words_even, words_odd):
+    """One stream from the even and odd registers of each read, even bit first."""
+    words_even = np.asarray(words_even)
+    words_odd = np.asarray(words_odd)
+    if words_even.shape != words_odd.shape or words_even.ndim != 2 or words_even.size == 0:
+        raise ValueError("even and odd reads must be non-empty arrays of the same shape (reads, bits)")
+    _bits(words_even.ravel(), "even reads")
+    _bits(words_odd.ravel(), "odd reads")
+    stream = np.empty((words_even.shape[0], 2 * words_even.shape[1]), dtype=np.int8)
+    stream[:, 0::2] = words_even
+    stream[:, 1::2] = words_odd
+    return stream.ravel()
+
+
+def word_order_errors(received, sent):
+    """Errors of `received` against `sent` at the best even offset.
+
+    The even slicer samples the even bits sent, so an odd offset is itself a word-order fault and is not
+    searched.
+    """
+    received = _bits(received, "received")
+    sent = _bits(sent, "sent")
+    if sent.size < received.size:
+        raise ValueError("fewer bits sent than received")
+    return min(int(np.count_nonzero(sent[offset:offset + received.size] != received))
+               for offset in range(0, sent.size - received.size + 1, 2))

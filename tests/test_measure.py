@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from omera import measure
 from omera.measure import compare_bits, count_decisions, energy_per_bit, eye
 from omera.prbs import prbs7
 from omera.spice import read_wrdata
@@ -298,3 +299,65 @@ def test_bad_decision_inputs_are_refused(change):
     good = dict(time=time, out=out, edges=edges, vdd=1.8)
     with pytest.raises(ValueError):
         count_decisions(**{**good, **change})
+
+
+# ---- crossings, capture windows and word order ----
+
+def test_crossings_of_a_triangle():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    assert np.allclose(measure.crossings(time, values, 0.5), [0.25, 1.75, 2.25, 3.75])
+    assert np.allclose(measure.crossings(time, values, 0.5, rising=True), [0.25, 2.25])
+    assert np.allclose(measure.crossings(time, values, 0.5, rising=False), [1.75, 3.75])
+    assert np.allclose(measure.crossings(time, values, 1.5, rising=True), [0.75, 2.75])
+
+
+def test_crossings_reject_bad_input():
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 1.0], [0.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([1.0, 0.0, 2.0], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 1.0], [0.0, float("nan")], 0.5)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_window_margins_pick_the_least_in_either_order(reverse):
+    edges = [10.0, 20.0, 30.0]
+    transitions = [7.0, 14.0, 26.0]
+    if reverse:
+        edges, transitions = edges[::-1], transitions[::-1]
+    setup, hold = measure.window_margins(edges, transitions)
+    assert setup == pytest.approx(3.0)
+    assert hold == pytest.approx(4.0)
+
+
+def test_window_margins_need_both_sides():
+    with pytest.raises(ValueError):
+        measure.window_margins([10.0], [12.0])
+    with pytest.raises(ValueError):
+        measure.window_margins([], [12.0])
+
+
+def test_interleave_puts_the_even_bit_first():
+    stream = measure.interleave([[1, 0, 0, 0], [1, 1, 0, 1]], [[0, 1, 1, 0], [0, 0, 1, 1]])
+    assert list(stream) == [1, 0, 0, 1, 0, 1, 0, 0, 1, 0, 1, 0, 0, 1, 1, 1]
+    with pytest.raises(ValueError):
+        measure.interleave([[1, 0]], [[1, 0, 1, 0]])
+    with pytest.raises(ValueError):
+        measure.interleave([[1, 2]], [[1, 0]])
+
+
+def test_word_order_errors():
+    sent = prbs7(80)
+    assert measure.word_order_errors(sent[4:36], sent) == 0
+
+    swapped = sent[4:36].copy()
+    swapped[[6, 7]] = swapped[[7, 6]]
+    expected = int(swapped[6] != swapped[7]) * 2
+    assert measure.word_order_errors(swapped, sent) == expected
+
+    # an odd offset is a word-order fault, never searched away
+    assert measure.word_order_errors(sent[5:37], sent) > 4
+    with pytest.raises(ValueError):
+        measure.word_order_errors(sent, sent[:10])

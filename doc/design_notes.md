@@ -1,0 +1,96 @@
+# Design notes
+
+Each failure met while the first lane was designed, with its cause and the fix that was kept. Figures are
+schematic simulations at the corner named.
+
+## Channel and benches
+
+- **Ladder too coarse above 2 GHz.** The first ladder had 10 mm sections with the loss in every section.
+  Its loss at 2 and 3 GHz came out 2.6 dB and 9 dB above the distributed line's with the same RLGC, which
+  would have closed the 14 dB channel's eye more than the line does. Cause: about 1.3 rad of phase a section
+  at 3 GHz. Fix: 5 mm L-C sections with the skin and dielectric branches lumped once every two sections,
+  which keeps the simulation cost near the old one (72 s against 58 s for 320 bits) and brings the error
+  to 0.6 dB at 2 GHz. The lumping leaves a notch near 7 GHz, far above the band in use.
+- **Slow AC characterisation.** The lane's AC characterisation first swept the channel and the CTLE
+  together for every code, which took four minutes a corner. The CTLE's transfer from the pad voltage does
+  not depend on what drives the pads, so the 32 code sweeps now run without the channel.
+- **Command benches simulated differently from decks.** A run outside signoff read pin capacitances about
+  5 fF high, because signoff's own decks start ngspice with `ngbehavior=hsa` and other settings. The
+  command benches now write the same start-up file into each run folder.
+- **`pi` is a constant in ngspice.** A vector named `pi` in the lane's AC deck silently stayed a scalar, so
+  the waveform file had uneven columns. Renamed.
+
+## frontend and bias
+
+- **Bias did not start.** Without its start-up circuit the constant-gm reference stayed off at tt and
+  ff_cold and started at ss_hot only through leakage. Fix: a weak pull-up and a kick transistor pull the
+  mirror gate down at power-up and release it once the core runs.
+- **Probe read 7 % high.** Channel-length modulation with the probe's drain at vdd against 0.82 V at the
+  diode. The reference resistor (4.55 kohm with its poly heads) is trimmed for 20 uA in the diode at tt;
+  block mirrors at a low drain voltage see slightly less.
+- **Replica pins out of order.** The CTLE input replica in the frontend bench had its transmission gates'
+  pins in the wrong order, which left the pair's gates at 0 V. The bias point of every replica is now
+  checked before a figure is taken from it.
+
+## slicer
+
+- **Incomplete reset at ss_hot.** The output nodes and the pair's drains did not return to vdd in the
+  0.5 ns low phase, so the slicer kept its last decision at +-15 mV. Fix: precharge pfets of 1.2 um on the
+  outputs and 0.8 um on the pair's drains.
+- **Latch hysteresis of +-3.1 mV at tt.** The NAND latch's pull-up pfet started to conduct while both
+  StrongARM outputs dipped together, and its gate-drain coupling slowed that side. Fix: a high-Vt pfet
+  there and the StrongARM-driven nfet at the bottom of the NAND stack. The hysteresis left is +-0.7 mV.
+- **Slow falling q.** In a NAND latch q can only fall after qb rises, which made the falling edge 118 ps
+  slower than the rising one at ss_hot (336 ps). Fix: a pull-down assist driven from the opposite StrongARM
+  side, with a 0.42 um keeper. The two edges now differ by about 1 ps.
+- **Trim code 0 off by 2.3 mV and range short at ss_hot.** The trim lines bounced by different amounts
+  through their NAND drivers. MOS decoupling held only the high lines and saturated the range at +-40 mV.
+  Fix: 72 fF of MIM on every trim line, which gives a symmetric zero and +-52.6 mV at ss_hot.
+- **First cut too slow.** The plain design resolved in 456 ps at tt. A larger tail and pair, low-Vt latch
+  nfets and the fixes above bring it to 176 ps at tt and 224 ps at ss_hot.
+
+## ctle
+
+- **Capacitor array far too small.** `m=` on the block's own helper subcircuit was ignored by ngspice in some
+  instances, so the array came out at a sixteenth of its size and the boost came from parasitics. Fix: `m=`
+  only on the kit's device lines.
+- **Code 0 boosted 5.4 dB.** Open switches left their junctions in series with the MIMs (about 100 fF a
+  source) on top of the 57 fF tail drain, worst with series rate switches and 1.5 um bit switches. Fix:
+  the rate MIMs are switched by the bit into shared per-rate nodes, with switches sized per bit and
+  1.1 um base units. Code 0 is now between -0.6 and 0 dB.
+- **Output common mode outside 1.1 to 1.3 V.** With resistor loads alone, supply and res_high_po spread
+  moved it over 1.03 to 1.38 V. Fix: pfet bleeders in a loop that holds the output common mode at vcm, with
+  the load sized so that the loop still regulates at ff_cold with 15 % less bias.
+- **DC gain of -4.1 dB at ss_hot.** A 30 um bleeder was nearly out of saturation at 0.51 V of headroom and
+  its output resistance shunted the load. Fix: 60 um bleeders and a separate differential shunt that sets
+  the gain apart from the headroom.
+- **A resistor in every capacitor branch doubled code-0 boost at ss_hot.** The poly heads' parasitics did
+  it. Fix: the code switches two parallel degeneration resistors (b3, b4), each with its switch at the
+  branch's midpoint.
+- **Cal feedthrough of 1.2 mV.** A 24 um pass pfet coupled the pad swing through its off capacitance. A
+  T-switch cut it below 1 uV but cost half as much pin capacitance again and 0.5 dB at 1 GHz. Fix: a 12 um
+  pass pfet and an 8 um tie, 0.29 mV with the transmitter on the pads and 0.013 mV through the channel.
+- **Bench mechanics.** `ac lin 2` gives one point, `meas` lines print figures that signoff judges,
+  `linearize` changes the current plot, and pfet_01v8_lvt has no model at L = 0.15 um. The bench uses
+  `lin 3`, vector functions, prints before `linearize`, and L >= 0.35 um for that device.
+
+## clkbuf, clkdiv and demux
+
+- **Hold too short on the first cut.** The ck270 capture leaves 250 ps plus the slicer's clock-to-q less the
+  demultiplexer's own clock delay, and the latch's fast q edge arrived only about 25 ps after the
+  demultiplexer's clock: 274 ps of hold at tt, 2 Gb/s. Fix: a chain of inverters on the demultiplexer's d
+  input.
+- **Long-channel delay cells overcorrected.** Two inverters with L = 0.35 um gave 283 ps of setup at ss_hot
+  while hold at ff_cold stayed at 392 ps, since long devices slow down far more at ss_hot than at ff_cold.
+  Fix: minimum-length inverters, set by count (six).
+- **A slicer change moved the clock path.** When the slicer's tail grew from 3 to 12 um its clock pin rose to
+  about 28 fF, the skew rose to 12.6 ps at tt and the faster slicer left 321 ps of hold at ff_cold. Fix:
+  larger output stages on o0 and o180, the capture chains retuned (skew 1.3 ps or less at every corner) and
+  the delay chain lengthened from four to six inverters. Both clock benches must be re-run whenever the
+  slicer changes.
+- **A load from the wrong counter passes at 2 Gb/s.** With ld_e fed to the odd demultiplexer in a scratch
+  copy, 1.0 and 0.625 Gb/s gave 4 errors, but 2 Gb/s gave none, because ld_e settles about half a period
+  after the ck270 edge there. This is the race that the retimed odd counter removes, and the reason the
+  word-order bench runs at all four rates.
+- **Word-order runs took 10.5 minutes a corner.** A 10 ps step and five words after a long skip. Fix: a
+  40 ps maximum step and four words read from the first valid load, about 7 minutes a corner.
