@@ -37,8 +37,11 @@ channel: setup
 sources: setup
 	$(PYTHON) scripts/gen_bench_sources.py
 
+LANE_RUN ?= build/signoff/omera.sim.lane/spec/lane/$(CORNER)
+
 plots: setup
 	$(PYTHON) scripts/plot_channel.py
+	$(PYTHON) scripts/plot_eye.py $(LANE_RUN) doc/eye_$(CORNER).png
 
 signoff: setup
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/omera.toml

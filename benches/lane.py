@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Lane bench: PRBS through pads and channel into the transistor lane, bits compared at the demultiplexers."""
 
+import json
 import os
 import resource
 import sys
@@ -21,8 +22,7 @@ CLOCK = RATE / 2 * 1e9
 EDGE = 40e-12
 
 SETTLE_BITS = 40          # channel, CTLE and demux pipeline fill before the compared window
-COMPARED_BITS = 272       # more than two PRBS7 periods
-SENT_BITS = SETTLE_BITS + COMPARED_BITS + 24
+COMPARED_WORDS = 32       # 256 bits: two PRBS7 periods and two bits
 RESET_RELEASE = 8e-9
 TUNE_WINDOW = 64e-9       # the replica's crossing time at the right trim code
 
@@ -201,17 +201,20 @@ def main():
     source_edge = (instant - clock_delay - aperture) % period + period
     print(f"first-cut eye search: code {boost}, {model_height * 1e3:.1f} mV, sampling at {instant * 1e12:.0f} ps")
 
-    # the transistor lane
-    sent = prbs.prbs7(SENT_BITS)
+    # the transistor lane, long enough for the settling and the compared words
+    window_start = instant + SETTLE_BITS * UI
+    word = 8 * UI
+    sent = prbs.prbs7(int(np.ceil((window_start + 2 * period + (COMPARED_WORDS + 1) * word) / UI)))
     time, waves = run_lane(folder / "tran", vdd, sent, boost, rate_code, tune_code, source_edge - EDGE / 2)
     slicer_input = waves[0] - waves[1]
     clock_div, balance_out, supply = waves[2], waves[3], waves[4]
     outputs = waves[5:]
 
     # words read on clk_div, after settling
-    window_start = instant + SETTLE_BITS * UI
     edges = measure.crossings(time, clock_div, vdd / 2, rising=True)
-    edges = edges[(edges > window_start + 4 * period) & (edges < time[-1] - 0.1e-9)]
+    edges = edges[edges > window_start + 2 * period][:COMPARED_WORDS]
+    if edges.size < COMPARED_WORDS:
+        raise spice.SimulationError(f"only {edges.size} clk_div edges after settling")
     words = np.array([[np.interp(edge, time, wave) > vdd / 2 for wave in outputs] for edge in edges])
     received = words.astype(np.uint8).reshape(-1)
     result = measure.compare_bits(received, sent, max_latency=sent.size - received.size - 1)
@@ -228,6 +231,12 @@ def main():
     energy = measure.energy_per_bit(time, supply, vdd, window_start, window_stop, RATE * 1e9)
     more, less = measure.count_decisions(time, balance_out, edges, vdd)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start_cpu
+
+    summary = {"corner": corner["name"], "rate_gbps": RATE, "channel": CHANNEL, "ui_s": UI,
+               "first_sample_s": first, "window_start_s": window_start, "window_stop_s": window_stop,
+               "errors": result.errors, "bits": result.bits, "eye_height_mv": height * 1e3,
+               "eye_width_ui": width, "boost_code": boost}
+    (folder / "summary.json").write_text(json.dumps(summary, indent=1))
 
     print(f"errors = {result.errors}")
     print(f"bits = {result.bits}")
