@@ -10,18 +10,11 @@ Rsrc_n src_n padn 50
 
 Xfrontend padp padn vcm vdd 0 frontend
 
-* CTLE input replica
-* Transistor replica of the CTLE's first stage input (cal transmission gates on, lvt pair) until
-* spice/ctle.spice lands. The tail source and drain resistors are bench parts.
-Xcal_np padp vdd gate_p 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcal_pp padp 0 gate_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xcal_nn padn vdd gate_n 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcal_pn padn 0 gate_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xpair_p drain_p gate_p tail 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xpair_n drain_n gate_n tail 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Rload_p vdd drain_p 300
-Rload_n vdd drain_n 300
-Itail tail 0 2m
+* next stage: the CTLE in normal mode with its bias; its outputs carry the slicers and detector as capacitance
+Xbias vdd 0 vdd nb_ctle nb_det nb_clk bias
+Xctle padp padn vcm outp outn 0 0 0 0 0 0 0 0 nb_ctle vdd 0 ctle
+Cload_p outp 0 40f
+Cload_n outn 0 40f
 
 .control
 * first point (1 kHz) for the termination, last (1 GHz) for the pins

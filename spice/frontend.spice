@@ -3,10 +3,10 @@
 .subckt frontend padp padn vcm vdd vss
 
 * pad metal, est. wire
-* A 60 um pad with its metal stack, plus the route to ESD and termination. The value is
-* trimmed so the pin, CTLE input included, lands near 205 fF. Retrim it when that input changes.
-Cpadp padp vss 93f   $ est. wire
-Cpadn padn vss 93f   $ est. wire
+* The pad with its metal stack, plus the route to ESD and termination. The value is trimmed so
+* the pin, CTLE input included, lands near 205 fF at tt. Retrim it when that input changes.
+Cpadp padp vss 73f   $ est. wire
+Cpadn padn vss 73f   $ est. wire
 
 * ESD diodes
 * Two 20 x 1 um stripes each, long and thin for perimeter at little area cap

@@ -28,6 +28,10 @@ schematic simulations at the corner named.
 - **Probe read 7 % high.** Channel-length modulation with the probe's drain at vdd against 0.82 V at the
   diode. The reference resistor (4.55 kohm with its poly heads) is trimmed for 20 uA in the diode at tt;
   block mirrors at a low drain voltage see slightly less.
+- **Pin over 230 fF at ss_hot with the real CTLE.** The pad estimate had been trimmed against a replica of
+  the CTLE input, but the real input (with its 12 um cal pass gate) adds 67 fF a pin, which gave 225, 238
+  and 212 fF at tt, ss_hot and ff_cold. Fix: the pad estimate cut from 93 to 73 fF and the bench loaded with
+  the real CTLE: 205, 218 and 192 fF.
 - **Replica pins out of order.** The CTLE input replica in the frontend bench had its transmission gates'
   pins in the wrong order, which left the pair's gates at 0 V. The bias point of every replica is now
   checked before a figure is taken from it.
