@@ -1,7 +1,4 @@
 OMERA clock path: delay to the slicer clock pins, skew and clkbuf current at 1 GHz
-.include $ROOT/spice/slicer.spice
-.include $ROOT/spice/demux.spice
-.include $ROOT/spice/clkdiv.spice
 
 .param period=1n edge=40p start=1n
 Vbuf vbuf 0 {vdd}

@@ -42,12 +42,10 @@ Cdet_n inn 0 15f
 
 Xdut inp inn clk t0 t1 t2 t3 t4 q qb vdd 0 slicer
 
-* replica of the demux d input plus 10 fF est. wire on q, equal dummy on qb
-Xload_qn q_load q 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xload_qp q_load q vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* next stage: a demultiplexer on q, an equal one on qb for symmetry, each with 10 fF est. wire
+Xdemux_q q 0 0 dq0 dq1 dq2 dq3 vdd_load 0 demux
+Xdemux_qb qb 0 0 dqb0 dqb1 dqb2 dqb3 vdd_load 0 demux
 Cload_q q 0 10f
-Xload_qbn qb_load qb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xload_qbp qb_load qb vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Cload_qb qb 0 10f
 
 .control
