@@ -32,13 +32,10 @@ Vclk clk 0 {vdd}
 Xslicer_even outp outn clk 0 0 0 0 0 q_even qb_even vdd 0 slicer
 Xslicer_odd outp outn clk 0 0 0 0 0 q_odd qb_odd vdd 0 slicer
 
-* detector input, a transistor-level replica until spice/balance.spice is more than a placeholder:
-* its input high-pass into 100 kohm at mid-supply
-Vdet det_bias 0 {vdd/2}
-Xdet_cp outp det_p sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-Xdet_cn outn det_n sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-Xdet_rp det_p det_bias 0 sky130_fd_pr__res_high_po w=0.35 l=100
-Xdet_rn det_n det_bias 0 sky130_fd_pr__res_high_po w=0.35 l=100
+* the detector on the same nodes, on its own supply, at rate 00, trim code 6, clock stopped
+Vdet_supply vdd_det 0 {vdd}
+Vdet_high det_high 0 {vdd}
+Xdet outp outn 0 0 0 det_high det_high 0 0 0 0 0 0 0 0 det_out det_tune nb_det vdd_det 0 balance
 
 * est. wire to the slicers and the detector
 Cwire_outp outp 0 25f

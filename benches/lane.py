@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from omera import eyemodel, measure, prbs, spice, tx  # noqa: E402
+from omera import detector, eyemodel, measure, prbs, spice, tx  # noqa: E402
 
 RATE = float(os.environ.get("OMERA_RATE", "2.0"))
 CHANNEL = os.environ.get("OMERA_CHANNEL", "ch14db")
@@ -24,7 +24,6 @@ EDGE = 40e-12
 SETTLE_BITS = 40          # channel, CTLE and demux pipeline fill before the compared window
 COMPARED_WORDS = 32       # 256 bits: two PRBS7 periods and two bits
 RESET_RELEASE = 8e-9
-TUNE_WINDOW = 64e-9       # the replica's crossing time at the right trim code
 
 LANE_PORTS = ("padp padn ck0 ck90 ck180 ck270 en rst cal b0 b1 b2 b3 b4 r0 r1 g0 g1 g2 g3 tune "
               "te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 td0 td1 td2 td3 td4 "
@@ -182,7 +181,8 @@ def main():
     print(f"lane at {corner['name']}, {RATE} Gb/s over {CHANNEL}")
 
     # characterise the blocks at this corner
-    tune_code = 8
+    tune_code, crossed = detector.search(folder / "tune", vdd)
+    print(f"detector trim code {tune_code}, replica crossing {crossed * 1e9:.2f} ns")
     frequency, responses = ac_per_code(folder / "ac", vdd, rate_code, tune_code)
     clock_delay = clock_path_delay(folder / "clkpath")
     aperture = sampling_delay(folder, vdd)
@@ -246,6 +246,7 @@ def main():
     print(f"detector_more = {more}")
     print(f"detector_less = {less}")
     print(f"boost_code = {boost}")
+    print(f"g_code = {tune_code}")
     print(f"clock_path_ps = {clock_delay * 1e12:.2f}")
     print(f"sampling_delay_ps = {aperture * 1e12:.2f}")
     print(f"cpu_s_per_bit = {cpu / sent.size:.3f}")

@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+"""Bench of the spectrum-balance detector."""
+
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from omera import measure, prbs, spice, tx  # noqa: E402
+from omera.detector import BALANCE_PORTS, TUNE_WINDOW, bits_of, common, search  # noqa: E402
+
+F1 = 50e6
+F2 = {0: 640e6, 1: 480e6, 2: 320e6, 3: 200e6}
+EDGE = 40e-12
+
+BIT_RATE = 2e9
+CHANNEL = "ch14db"
+DECISION_CLOCK = 250e6
+IDLE = 20e-9
+SETTLE = 0.5e-6
+DECISIONS = 80
+# The all-ones start of PRBS31 runs long for its first ten thousand bits, where 1000-bit windows
+# read c near 4, so the sent bits start 98304 bits in. That window reads 7.9 against the ideal 7.63
+# (logged with each run), since a microsecond of PRBS31 is itself only a sample of the spectrum.
+PATTERN_START = 3 * 2**15
+
+
+def cutoffs(folder, vdd, tune_code):
+    """-3 dB points of both filters, measured from the high-pass output into each filter's output."""
+    deck = ["balance filter cutoffs", common(vdd, tune_code),
+            "Vin_p inp 0 dc 1.2 ac 0.5", "Vin_n inn 0 dc 1.2 ac -0.5", "Vclk clk 0 0",
+            f"X1 {BALANCE_PORTS} balance", ".control"]
+    for rate in range(4):
+        for index, bit in enumerate(bits_of(rate, 2)):
+            deck.append(f"alter vr{index} dc = {vdd * bit:.3f}")
+        deck += ["ac dec 200 1e6 1e10",
+                 "let highpass = v(x1.hpp) - v(x1.hpn)",
+                 "let ratio1 = (v(x1.o1p) - v(x1.o1n)) / highpass",
+                 "let ratio2 = (v(x1.o2p) - v(x1.o2n)) / highpass",
+                 "let lpf1 = vm(ratio1)",
+                 "let lpf2 = vm(ratio2)",
+                 "meas ac low1 find lpf1 at=1e6",
+                 "meas ac low2 find lpf2 at=1e6",
+                 "let drop1 = lpf1 / low1",
+                 "let drop2 = lpf2 / low2",
+                 f"meas ac f1_r{rate} when drop1=0.70711 fall=1",
+                 f"meas ac f2_r{rate} when drop2=0.70711 fall=1"]
+    deck += [".endc", ".end"]
+    names = [f"f{stage}_r{rate}" for stage in (1, 2) for rate in range(4)]
+    return spice.run("\n".join(deck) + "\n", folder, "cutoffs", expect=names)
+
+
+def tuning(vdd):
+    folder = spice.workdir("tuning")
+    code, crossed = search(folder, vdd)
+    print(f"replica crossing {crossed * 1e9:.2f} ns after tune at code {code}, window {TUNE_WINDOW * 1e9:.0f} ns")
+
+    values = cutoffs(folder, vdd, code)
+    f1 = [values[f"f1_r{rate}"] for rate in range(4)]
+    f2 = [values[f"f2_r{rate}"] for rate in range(4)]
+    if max(f1) - min(f1) > 1e-3 * F1:
+        raise spice.SimulationError("LPF1 moves with the rate setting")
+    f1_error = 100 * abs(f1[0] / F1 - 1)
+    f2_error = max(100 * abs(f2[rate] / F2[rate] - 1) for rate in range(4))
+
+    print(f"g_code = {code}")
+    print(f"f1_mhz = {f1[0] / 1e6:.2f}")
+    for rate in range(4):
+        print(f"f2_r{rate}_mhz = {f2[rate] / 1e6:.1f}")
+    print(f"f1_err_pct = {f1_error:.2f}")
+    print(f"f2_err_pct = {f2_error:.2f}")
+    return code
+
+
+def slicer_inputs():
+    """Transistor replica of the two slicers' input pairs, held in evaluation."""
+    lines = []
+    for name in ("even", "odd"):
+        lines += [f"X{name}_p vdd outp {name}_tail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                  f"X{name}_n vdd outn {name}_tail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                  f"X{name}_t {name}_tail vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"]
+    return "\n".join(lines) + "\n"
+
+
+def pattern_ratio(bits, ui, oversample=16):
+    """P2 / P1 of the sent bits through ideal first-order filters at f1 and the 2 Gb/s f2."""
+    wave = np.repeat(2.0 * np.asarray(bits, dtype=float) - 1, oversample)
+    power = np.abs(np.fft.rfft(wave)) ** 2
+    frequency = np.fft.rfftfreq(wave.size, ui / oversample)
+    power[0] = 0
+    return np.sum(power / (1 + (frequency / F2[0]) ** 2)) / np.sum(power / (1 + (frequency / F1) ** 2))
+
+
+def idle_start(transmitter):
+    """Hold the transmitter at its common mode until IDLE, so the operating point carries no differential.
+
+    Without it the input high-pass starts charged to the first bit and takes half a microsecond to forget it.
+    """
+    lines = []
+    for line in transmitter.splitlines():
+        if line.startswith("Vtx_"):
+            head, first = line.split("pwl(0.000000e+00 ")
+            level = first.split(" ", 1)[0]
+            line = (f"{head}pwl(0.000000e+00 1.200000 {IDLE - EDGE:.6e} 1.200000 "
+                    f"{IDLE:.6e} {level} " + first.split(" ", 1)[1])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def balance_fraction(folder, vdd, tune_code, boost):
+    """Fraction of the comparator's decisions asking for more boost, with PRBS31 over the channel."""
+    ui = 1 / BIT_RATE
+    period = 1 / DECISION_CLOCK
+    stop = SETTLE + (DECISIONS + 1) * period
+    sent = prbs.prbs31(PATTERN_START + int(np.ceil((stop - IDLE) / ui)) + 8)[PATTERN_START:]
+    print(f"code {boost}: sent bits read c {pattern_ratio(sent, ui):.2f} through ideal filters, sinc^2 gives 7.63")
+    transmitter = tx.transmitter(sent, ui, pos="txp", neg="txn", delay=IDLE)
+    deck = ["balance decision on PRBS31", common(vdd, tune_code, boost=boost),
+            f".include {ROOT / 'benches' / 'channel' / (CHANNEL + '.spice')}",
+            idle_start(transmitter),
+            f"Xch txp txn padp padn {CHANNEL}",
+            "Xfront padp padn vcm vdd 0 frontend",
+            "Xctle padp padn vcm outp outn b0 b1 b2 b3 b4 r0 r1 cal nb_ctle vdd 0 ctle",
+            slicer_inputs(),
+            "* est. wire, CTLE output to both slicers and the detector",
+            "Cwire_p outp 0 25f", "Cwire_n outn 0 25f",
+            f"Vclk clk_src 0 pulse(0 {{vdd}} {period / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
+            f"{period / 2 - EDGE:.6e} {period:.6e})",
+            "Rclk clk_src clk 50",
+            f"X1 outp outn {BALANCE_PORTS.split(' ', 2)[2]} balance",
+            ".control",
+            f"tran 5p {stop:.6e} 0 20p",
+            "wrdata decision.txt v(clk) v(out) v(x1.avg_a) v(x1.avg_b)",
+            ".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, f"boost{boost}")
+
+    time, (clock, out, _, _) = spice.read_wrdata(folder / "decision.txt", 4)
+    edges = measure.crossings(time, clock, vdd / 2, rising=True)
+    edges = edges[edges > SETTLE][:DECISIONS + 1]
+    if edges.size < DECISIONS + 1:
+        raise spice.SimulationError(f"only {edges.size - 1} decisions after the settling time")
+
+    # each decision read a quarter period before the next clock edge
+    decided = measure.count_decisions(time, out, edges[1:], vdd, lead=0.25 * period)
+    return decided.ones / DECISIONS, DECISIONS
+
+
+def main():
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    print(f"balance detector at {corner['name']}")
+    code = tuning(vdd)
+
+    if corner["name"] != "tt":
+        print("the decision on real data runs at tt only; this corner checks the tuning alone")
+        return
+
+    # the two codes run side by side, one ngspice thread each
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {boost: pool.submit(balance_fraction, spice.workdir(f"boost{boost}"), vdd, code, boost)
+                for boost in (0, 31)}
+        fractions = {boost: run.result()[0] for boost, run in runs.items()}
+        counted = runs[0].result()[1]
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    print(f"more_code0 = {fractions[0]:.3f}")
+    print(f"more_code31 = {fractions[31]:.3f}")
+    print(f"decisions = {counted}")
+    print(f"decision runs took {cpu:.0f} s of CPU for {2 * (SETTLE + DECISIONS / DECISION_CLOCK) * 1e6:.1f} us simulated")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"balance bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

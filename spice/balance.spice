@@ -1,0 +1,283 @@
+* OMERA spectrum-balance detector with its tuning replica
+
+* trimmed load transconductor
+* The base pair and four binary cells each have their own tail, so a cell that is switched off
+* leaves no gm behind. The cells run at low density, where gm follows the tail current.
+.subckt balance_array dp dn gp gn na tg0 tg1 tg2 tg3 vss
+Xbase_p dp gp sbase vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 uA, 0.15 V overdrive keeps it linear over the filter swing
+Xbase_n dn gn sbase vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as base_p
+Xbase_t sbase na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 units of 0.8 uA, about 14 LSB of gm
+Xbit0_p dp gp s0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same device in every cell, so the cells load the filter alike
+Xbit0_n dn gn s0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as bit0_p
+Xbit0_t s0 tg0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.8 uA, one LSB (about 5 % of the gm at the tt code)
+Xbit1_p dp gp s1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
+Xbit1_n dn gn s1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
+Xbit1_t s1 tg1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1.6 uA, two LSB
+Xbit2_p dp gp s2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
+Xbit2_n dn gn s2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
+Xbit2_t s2 tg2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 4 uA for four LSB, because gm per uA falls as the cell leaves weak inversion
+Xbit3_p dp gp s3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
+Xbit3_n dn gn s3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
+Xbit3_t s3 tg3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8.8 uA for eight LSB, m=10 makes code 8 fall below code 7
+.ends balance_array
+
+* squarer quad
+* The pair on the filter outputs and the pair on its centre tap share one tail, so their
+* currents differ by k v^2 / 4 whatever the common mode and the tail do.
+.subckt balance_square vp vn vm ds dr na vss
+Xs_p ds vp src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 uA, weak inversion for the most square term per uA
+Xs_n ds vn src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as s_p
+Xr_p dr vm src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ reference, same as s_p
+Xr_n dr vm src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ reference, same as s_p
+Xt src na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 uA
+.ends balance_square
+
+* one unit of the weight c
+.subckt balance_copy g sw out vdd
+Xm mid g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.5 uA, an eighth of its diode
+Xs out sw mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, on when sw is low
+.ends balance_copy
+
+.subckt balance_inv a y vdd vss
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ static logic, minimum size
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ static logic, minimum size
+.ends balance_inv
+
+.subckt balance_nand a b y vdd vss
+Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum size
+Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ minimum size
+Xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ stacked, doubled
+Xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ stacked, doubled
+.ends balance_nand
+
+.subckt balance_nor a b y vdd vss
+Xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ stacked, doubled
+Xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ stacked, doubled
+Xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+.ends balance_nor
+
+
+.subckt balance inp inn r0 r1 g0 g1 g2 g3 tune clk t0 t1 t2 t3 t4 out tune_out nb vdd vss
+
+* bias lines
+Xpb_sink pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit mirror, 20 uA
+Xpb_diode pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 uA at about 0.85 V
+Xna_src na pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copies pb_diode
+Xna_diode na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.8 uA a unit, the detector's own small unit
+Cna na vss 20f   $ est. wire
+Xrvb_top vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=450   $ 420 kohm
+Xrvb_bot vb vss vss sky130_fd_pr__res_high_po w=0.35 l=622   $ 580 kohm, vb = 0.58 vdd biases the input pairs' gates
+Xvb_dec vb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 460 fF
+
+* input high-pass
+* 2.1 MHz, 24 times below f1, so an offset of the CTLE never reaches the squarers. Each input
+* sees about 18 fF.
+Xhp_cp inp hpp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5   $ 43 fF, about twice the node behind it
+Xhp_cn inn hpn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5   $ same as hp_cp
+Xrhp_p hpp vb vss sky130_fd_pr__res_high_po w=0.35 l=1073   $ 1 Mohm
+Xrhp_n hpn vb vss sky130_fd_pr__res_high_po w=0.35 l=1073   $ same as rhp_p
+Chpp hpp vss 3f   $ est. wire
+Chpn hpn vss 3f   $ est. wire
+
+* LPF1, f1 = 50 MHz
+Xi1_p o1n hpp si1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 uA, 0.2 V overdrive, linear over 0.3 V of input
+Xi1_n o1p hpn si1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as i1_p
+Xi1_t si1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 40 uA
+Xl1_p o1p m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 30 uA at 0.75 V, L=1 for a small parallel conductance
+Xl1_n o1n m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ same as l1_p
+Xrm1_p o1p m1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm common-mode sense, 1 % of the load gm
+Xrm1_n o1n m1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rm1_p
+Xa1 o1p o1n o1p o1n na tg0 tg1 tg2 tg3 vss balance_array
+Xc1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=5 l=26.12   $ 270 fF, f1 = 50 MHz at the tt code
+Co1p o1p vss 5f   $ est. wire
+Co1n o1n vss 5f   $ est. wire
+
+* LPF2, f2 set by r1 r0
+* Three arrays against LPF1's one, with the same input pair, so LPF1 has three times LPF2's gain
+* and both squarers see similar swings. Every MIM here is 5 um wide like c1, so their ratio
+* holds when the cap corner moves the edges.
+Xi2_p o2n hpp si2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same pair as LPF1's
+Xi2_n o2p hpn si2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as i2_p
+Xi2_t si2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 40 uA
+Xl2_p o2p m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 50 uA at 0.7 V, L=0.5 to keep the 640 MHz node light
+Xl2_n o2n m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ same as l2_p
+Xrm2_p o2p m2 vss sky130_fd_pr__res_high_po w=0.35 l=106   $ 100 kohm, short for its small parasitic
+Xrm2_n o2n m2 vss sky130_fd_pr__res_high_po w=0.35 l=106   $ same as rm2_p
+Xa2a o2p o2n o2p o2n na tg0 tg1 tg2 tg3 vss balance_array
+Xa2b o2p o2n o2p o2n na tg0 tg1 tg2 tg3 vss balance_array
+Xa2c o2p o2n o2p o2n na tg0 tg1 tg2 tg3 vss balance_array
+Xc2 o2p o2n sky130_fd_pr__cap_mim_m3_1 w=5 l=4.43   $ 47 fF, 640 MHz with the 88 fF of devices on each side
+Xc2a_p o2p c2a_p sky130_fd_pr__cap_mim_m3_1 w=5 l=4.22   $ 45 fF, 480 MHz
+Xc2a_n o2n c2a_n sky130_fd_pr__cap_mim_m3_1 w=5 l=4.22   $ same as c2a_p
+Xs2a_p c2a_p en_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 500 ohm, zero above 7 GHz
+Xs2a_n c2a_n en_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as s2a_p
+Xc2b_p o2p c2b_p sky130_fd_pr__cap_mim_m3_1 w=5 l=8.57   $ 90 fF, 320 MHz
+Xc2b_n o2n c2b_n sky130_fd_pr__cap_mim_m3_1 w=5 l=8.57   $ same as c2b_p
+Xs2b_p c2b_p r1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 330 ohm
+Xs2b_n c2b_n r1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ same as s2b_p
+Xc2c_p o2p c2c_p sky130_fd_pr__cap_mim_m3_1 w=5 l=15.63   $ 162 fF, 200 MHz
+Xc2c_n o2n c2c_n sky130_fd_pr__cap_mim_m3_1 w=5 l=15.63   $ same as c2c_p
+Xs2c_p c2c_p en_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 250 ohm
+Xs2c_n c2c_n en_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as s2c_p
+Co2p o2p vss 5f   $ est. wire
+Co2n o2n vss 5f   $ est. wire
+
+* rate decode
+Xr_nor r0 r1 nor_r vdd vss balance_nor
+Xr_or nor_r en_a vdd vss balance_inv
+Xr_nand r0 r1 nand_r vdd vss balance_nand
+Xr_and nand_r en_c vdd vss balance_inv
+Xr1_inv r1 r1_b vdd vss balance_inv
+
+* transconductor trim
+* A bit's tail gates are passed na when the bit is set and pulled to vss otherwise. The lines are
+* shared by LPF1, LPF2 and the replica.
+Xg0_inv g0 g0_b vdd vss balance_inv
+Xg1_inv g1 g1_b vdd vss balance_inv
+Xg2_inv g2 g2_b vdd vss balance_inv
+Xg3_inv g3 g3_b vdd vss balance_inv
+Xtg0_on na g0 tg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch on a gate line, minimum size
+Xtg0_off tg0 g0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtg1_on na g1 tg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtg1_off tg1 g1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtg2_on na g2 tg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtg2_off tg2 g2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtg3_on na g3 tg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtg3_off tg3 g3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+
+* squarers
+Xsq1 o1p o1n m1 ds1 dr1 na vss balance_square
+Xsq2 o2p o2n m2 ds2 dr2 na vss balance_square
+Xds1 ds1 ds1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 4 uA in eight copy units
+Xdr1 dr1 dr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ds1
+Xds2 ds2 ds2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ds1
+Xdr2 dr2 dr2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ds1
+
+* averaging, 0.2 us
+* The average is taken on the copy gates, where a 400 fF capacitor does what 8 pF would do on
+* the comparator inputs.
+Xrf_s1 ds1 gs1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm
+Xrf_r1 dr1 gr1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rf_s1
+Xrf_s2 ds2 gs2 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rf_s1
+Xrf_r2 dr2 gr2 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rf_s1
+Xcf_s1 gs1 vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 400 fF
+Xcf_r1 gr1 vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ same as cf_s1
+Xcf_s2 gs2 vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ same as cf_s1
+Xcf_r2 gr2 vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ same as cf_s1
+
+* weight c
+* c = (N / D) (G1 / G2)^2 with G1 = 3 G2 by design, so N / D = c / 9. First cut from the ideal
+* sinc^2 spectrum. Unit counts (N, D) by r1 r0: 00 (11, 13), 01 (11, 17), 10 (8, 18), 11 (8, 27).
+* The filters' own conductances make G1 / G2 = 3.05 at tt, so the weights come out 3 % high.
+* avg_a takes N units of LPF1's square and D of LPF2's reference, avg_b the other two.
+Xn_s1 gs1 vss avg_a vdd balance_copy m=8
+Xn_s1x gs1 r1 avg_a vdd balance_copy m=3
+Xn_r1 gr1 vss avg_b vdd balance_copy m=8
+Xn_r1x gr1 r1 avg_b vdd balance_copy m=3
+Xd_s2 gs2 vss avg_b vdd balance_copy m=13
+Xd_s2a gs2 nor_r avg_b vdd balance_copy m=4
+Xd_s2b gs2 r1_b avg_b vdd balance_copy m=1
+Xd_s2c gs2 nand_r avg_b vdd balance_copy m=9
+Xd_r2 gr2 vss avg_a vdd balance_copy m=13
+Xd_r2a gr2 nor_r avg_a vdd balance_copy m=4
+Xd_r2b gr2 r1_b avg_a vdd balance_copy m=1
+Xd_r2c gr2 nand_r avg_a vdd balance_copy m=9
+Xrl_a avg_a vss vss sky130_fd_pr__res_high_po w=0.35 l=64   $ 60 kohm, 0.7 to 1.3 V across it by rate and corner
+Xrl_b avg_b vss vss sky130_fd_pr__res_high_po w=0.35 l=64   $ same as rl_a
+Cavg_a avg_a vss 10f   $ est. wire
+Cavg_b avg_b vss 10f   $ est. wire
+
+* comparator trim, sign-magnitude
+* t4 = 0 sinks the trim current from avg_a and t4 = 1 from avg_b. The LSB is a sixteenth of a
+* copy unit, and it follows the squarers' pedestal that the trim corrects.
+Xtr_src trd gr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one copy unit, 0.5 uA
+Xtr_diode trd trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 31 nA a unit
+Xtr0 tr0 trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ LSB, 2 mV on avg_a or avg_b
+Xtr1 tr1 trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two LSB
+Xtr2 tr2 trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four LSB
+Xtr3 tr3 trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ eight LSB
+Xts0 trs t0 tr0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
+Xts1 trs t1 tr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xts2 trs t2 tr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xts3 trs t3 tr3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xt4_inv t4 t4_b vdd vss balance_inv
+Xtsa avg_a t4_b trs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ sign switch, minimum size
+Xtsb avg_b t4 trs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ sign switch, minimum size
+
+* comparator, out = 1 when c P1 > P2
+Xc_tail ct clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ clocked tail, fast next to 4 ns periods
+Xc_ip cxp avg_a ct vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt for inputs as low as 0.7 V
+Xc_in cxn avg_b ct vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as c_ip
+Xc_nlp con cop cxp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ latch, half the input width
+Xc_nln cop con cxn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as c_nlp
+Xc_plp con cop vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ latch
+Xc_pln cop con vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as c_plp
+Xc_rop con clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ reset
+Xc_ron cop clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ reset
+Xc_rxp cxp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ reset, minimum size
+Xc_rxn cxn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ reset, minimum size
+* The NOR latch is driven through inverters, because straight off con and cop its state-dependent
+* gate load gave the comparator 9 mV of hysteresis.
+Xc_ix con x vdd vss balance_inv
+Xc_iy cop y vdd vss balance_inv
+Xc_q y qb q vdd vss balance_nor
+Xc_qb x q qb vdd vss balance_nor
+Xc_buf1 q q_b vdd vss balance_inv
+Xc_buf2 q_b out vdd vss balance_inv
+Xc_dummy qb qb_load vdd vss balance_inv
+
+* tuning replica
+* LPF1's array integrating a step onto four strips like c1. Held shorted while tune = 0, then
+* the step moves its second gate from ra to rb and tune_out rises when the output reaches the
+* four-resistor threshold, 64 ns after tune at the right code.
+Xa_rep yp yn ra rg na tg0 tg1 tg2 tg3 vss balance_array
+Xly_p yp my vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 11 uA at LPF1's load density
+Xly_n yn my vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as ly_p
+Xrmy_p yp my vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm common-mode sense
+Xrmy_n yn my vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rmy_p
+Xc_rep yp yn sky130_fd_pr__cap_mim_m3_1 w=5 l=29.56 m=4   $ 1.22 pF, sets 64 ns at the tt code
+Cyp yp vss 5f   $ est. wire
+Cyn yn vss 5f   $ est. wire
+
+* step and threshold
+* Both from unit resistors on equal currents, so the threshold is four steps at every corner.
+Xra_p ra ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 4.8 uA, sits near the filters' output common mode
+Xrr ra rb vss sky130_fd_pr__res_high_po w=0.35 l=2.6   $ unit, 3.3 kohm, an 18 mV step
+Xra_n rb na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 4.8 uA
+Xth_p tha tha vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ra_p
+Xrt0 tha th1 vss sky130_fd_pr__res_high_po w=0.35 l=2.6   $ unit
+Xrt1 th1 th2 vss sky130_fd_pr__res_high_po w=0.35 l=2.6   $ unit
+Xrt2 th2 th3 vss sky130_fd_pr__res_high_po w=0.35 l=2.6   $ unit
+Xrt3 th3 thb vss sky130_fd_pr__res_high_po w=0.35 l=2.6   $ unit
+Xth_n thb na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ra_n
+
+* hold and step switches
+Xtune_inv tune tune_b vdd vss balance_inv
+Xhold_n yp tune_b yn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ shorts the integrator, no current flows in it
+Xhold_p yp tune yn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt, the outputs sit near 1 V
+Xstep_an rg tune_b ra vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives one gate line only
+Xstep_ap rg tune ra vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same
+Xstep_bn rg tune rb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same
+Xstep_bp rg tune_b rb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same
+
+* threshold detector
+* Two equal pairs compare yn - yp with tha - thb, so their curvature cancels at the crossing. A
+* mirror stage follows because a single stage took 10 ns to swing on the slow ramp.
+Xd1_a da yn sd1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 10 uA, linear past the 72 mV threshold
+Xd1_b db yp sd1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as d1_a
+Xd1_t sd1 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 uA
+Xd2_a da thb sd2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as d1_a
+Xd2_b db tha sd2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as d1_a
+Xd2_t sd2 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 uA
+Xdl_a da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ diode load, gain of about 3
+Xdl_b db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as dl_a
+Xe_a ea db se vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 10 uA
+Xe_b eb da se vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as e_a
+Xe_t se na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 uA
+Xel_a ea ea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ mirror
+Xel_b eb ea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as el_a
+Xd_inv1 eb dx1 vdd vss balance_inv
+Xd_inv2 dx1 tune_out vdd vss balance_inv
+
+.ends balance
