@@ -98,3 +98,30 @@ schematic simulations at the corner named.
   word-order bench runs at all four rates.
 - **Word-order runs took 10.5 minutes a corner.** A 10 ps step and five words after a long skip. Fix: a
   40 ps maximum step and four words read from the first valid load, about 7 minutes a corner.
+
+## balance
+
+- **f1 read 8 % high.** The filter response was normalised at 20 MHz, too close to the 2 MHz input
+  high-pass. The cutoffs are now taken from the high-pass output to each filter's output.
+- **Trim not monotonic.** Code 8 gave less gm than code 7, because the smallest cells have more gm per uA.
+  Fix: bit 2 at m = 5 and bit 3 at m = 11.
+- **f2/f1 drifted by +-2 % over the corners.** The MIM edge spread moves small and large capacitors
+  differently. Fix: every filter and replica MIM is 5 um wide. Equal shapes throughout fixed the ratio but
+  pushed the total spread beyond the trim range, so that was not kept.
+- **Replica reset level off by 8 % at ff_cold.** Forcing the replica to its threshold through switches
+  loaded the resistor chain. Fix: the replica resets by shorting its outputs, and a two-pair comparator
+  detects the threshold.
+- **Replica out of step with LPF1 by +-9 %.** A 45 mV step, then a 222 mV threshold, took the smallest cells
+  and the detector pairs out of their linear range. Fix: an 18 mV step and a 72 mV threshold from four equal
+  resistors.
+- **Slow crossing detector.** One stage took 10 to 15 ns to swing on the slow ramp, and that delay moved with
+  the corner. Fix: a preamplifier and a mirror stage, about 1 ns.
+- **Comparator hysteresis of 9 mV.** The NAND latch loaded the comparator outputs differently with its
+  stored state. Fix: a NOR latch driven through inverters, offset now under 0.5 mV.
+- **"More boost" even at code 31.** The first thousand or so bits of PRBS31 from the all-ones state read
+  c = 4.2 through ideal filters instead of 7.63. The bench now starts 98304 bits into the sequence, where
+  the sent window reads 7.90 (logged with each run). That start was chosen after the first run showed the
+  problem, and a microsecond of PRBS31 remains only a sample of its spectrum.
+- **Decision runs too slow.** 0.14 us took 600 s of CPU. Holding the transmitter at its common mode for the
+  first 20 ns and a 20 ps maximum step bring a 0.82 us run to about 1550 s. The two codes now run side by
+  side.
