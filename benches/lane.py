@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from omera import detector, eyemodel, measure, prbs, spice, tx  # noqa: E402
+from omera.detector import bits_of  # noqa: E402
 
 RATE = float(os.environ.get("OMERA_RATE", "2.0"))
 CHANNEL = os.environ.get("OMERA_CHANNEL", "ch14db")
@@ -29,10 +30,6 @@ LANE_PORTS = ("padp padn ck0 ck90 ck180 ck270 en rst cal b0 b1 b2 b3 b4 r0 r1 g0
               "te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 td0 td1 td2 td3 td4 "
               "de0 de1 de2 de3 do0 do1 do2 do3 clk_div bal_out tune_out vdd_ip 0")
 OUTPUTS = ["de0", "do0", "de1", "do1", "de2", "do2", "de3", "do3"]
-
-
-def bits_of(value, count):
-    return [(value >> index) & 1 for index in range(count)]
 
 
 def static_pins(vdd, boost, rate_code, tune_code, cal=0, tune=0):

@@ -65,34 +65,39 @@ def _fit_branches(line):
 
     # external L and high-frequency C chosen so that the line is z0 with the velocity at F_REF
     omega = 2 * np.pi * F_REF
-    skin_x = np.imag(_parallel_rl(omega, skin_r, skin_l)).sum()
-    dielectric_b = np.imag(_series_rc(omega, dielectric_g, dielectric_c)).sum()
+    fitted = {"skin_r": skin_r, "skin_l": skin_l, "dielectric_g": dielectric_g, "dielectric_c": dielectric_c}
+    skin_x = np.imag(_skin(fitted, omega))
+    dielectric_b = np.imag(_dielectric(fitted, omega))
     l_external = line.z0 / line.velocity - skin_x / omega
     c_external = c_nominal - dielectric_b / omega
     if l_external <= 0 or c_external <= 0:
         raise ValueError("the loss branches leave no room for the line's L and C")
-    return {"skin_r": skin_r, "skin_l": skin_l, "dielectric_g": dielectric_g, "dielectric_c": dielectric_c,
-            "l": l_external, "c": c_external}
+    return dict(fitted, l=l_external, c=c_external)
 
 
-def _parallel_rl(omega, resistance, inductance):
-    resistance = np.asarray(resistance, dtype=float)
-    inductance = np.asarray(inductance, dtype=float)
-    out = np.zeros(np.broadcast(np.asarray(omega)[..., None], resistance).shape, dtype=complex)
-    used = resistance > 0
-    jwl = 1j * np.asarray(omega)[..., None] * inductance[used]
-    out[..., used] = resistance[used] * jwl / (resistance[used] + jwl)
-    return out
+def _branch(kind, value, omega):
+    """Immittance of one ladder element: R, L and the skin R||L in ohms; C and the dielectric R+C in siemens."""
+    omega = np.asarray(omega, dtype=float)
+    if kind == "R":
+        return np.full(omega.shape, value, dtype=complex)
+    if kind in ("L", "C"):
+        return 1j * omega * value
+    if kind == "RL":
+        resistance, inductance = value
+        return resistance * 1j * omega * inductance / (resistance + 1j * omega * inductance)
+    resistance, capacitance = value
+    return 1.0 / (resistance + 1.0 / (1j * omega * capacitance))
 
 
-def _series_rc(omega, conductance, capacitance):
-    conductance = np.asarray(conductance, dtype=float)
-    capacitance = np.asarray(capacitance, dtype=float)
-    out = np.zeros(np.broadcast(np.asarray(omega)[..., None], conductance).shape, dtype=complex)
-    used = conductance > 0
-    jwc = 1j * np.asarray(omega)[..., None] * capacitance[used]
-    out[..., used] = 1.0 / (1.0 / conductance[used] + 1.0 / jwc)
-    return out
+def _skin(line_branches, omega):
+    return sum(_branch("RL", (resistance, inductance), omega)
+               for resistance, inductance in zip(line_branches["skin_r"], line_branches["skin_l"]) if resistance > 0)
+
+
+def _dielectric(line_branches, omega):
+    return sum(_branch("RC", (1.0 / conductance, capacitance), omega)
+               for conductance, capacitance in zip(line_branches["dielectric_g"], line_branches["dielectric_c"])
+               if conductance > 0)
 
 
 def section_count(line, length):
@@ -123,16 +128,7 @@ def group_elements(line, dz):
 
 def _element_abcd(element, omega):
     side, kind, value = element
-    if kind == "R":
-        immittance = np.full(omega.shape, value, dtype=complex)
-    elif kind == "L":
-        immittance = 1j * omega * value
-    elif kind == "C":
-        immittance = 1j * omega * value
-    elif kind == "RL":
-        immittance = value[0] * 1j * omega * value[1] / (value[0] + 1j * omega * value[1])
-    else:
-        immittance = 1.0 / (value[0] + 1.0 / (1j * omega * value[1]))
+    immittance = _branch(kind, value, omega)
     one, zero = np.ones_like(immittance), np.zeros_like(immittance)
     if side == "series":
         return one, immittance, zero, one
@@ -142,17 +138,13 @@ def _element_abcd(element, omega):
 def series_impedance(line, frequency):
     """Per-unit-length series impedance Z(f) of one leg."""
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    branches = line.branches
-    skin = _parallel_rl(omega, branches["skin_r"], branches["skin_l"]).sum(axis=-1)
-    return line.r_dc + 1j * omega * branches["l"] + skin
+    return line.r_dc + 1j * omega * line.branches["l"] + _skin(line.branches, omega)
 
 
 def shunt_admittance(line, frequency):
     """Per-unit-length shunt admittance Y(f) of one leg."""
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    branches = line.branches
-    dielectric = _series_rc(omega, branches["dielectric_g"], branches["dielectric_c"]).sum(axis=-1)
-    return 1j * omega * branches["c"] + dielectric
+    return 1j * omega * line.branches["c"] + _dielectric(line.branches, omega)
 
 
 def s21(line, length, frequency):
