@@ -38,9 +38,10 @@ def pulse_response(frequency, transfer, ui, edge, amplitude, step):
 def pattern_eye(time, pulse, ui, pattern):
     """Inner eye of a periodic pattern of bits through a channel with the given symbol response.
 
-    Returns (best sampling instant of bit 0 in s, height there, phases within a UI, best height at each phase).
-    Bit n is sampled at instant + n * ui; the instant includes the whole latency in UIs, which is searched
-    together with the phase. The response is linear, so each sample is a sum of shifted pulses.
+    Returns (sampling instant of bit 0 in s, height there, phases within a UI, best height at each phase).
+    The instant is the middle of the open window (inner height above zero) around the highest opening, and
+    includes the whole latency in UIs. Bit n is sampled at instant + n * ui. The response is linear, so each
+    sample is a sum of shifted pulses.
     """
     pattern = np.asarray(pattern)
     if pattern.ndim != 1 or pattern.size < 2 or not np.isin(pattern, (0, 1)).all():
@@ -67,7 +68,18 @@ def pattern_eye(time, pulse, ui, pattern):
     for latency in range(length):
         ones = np.roll(pattern, latency) == 1
         heights[:, latency] = samples[:, ones].min(axis=1) - samples[:, ~ones].max(axis=1)
-    phase_index, latency = np.unravel_index(int(np.argmax(heights)), heights.shape)
+
+    # inner height against the sampling instant of bit 0, over one period of the pattern
+    series = heights.T.ravel()
+    best = int(np.argmax(series))
+    centre = best
+    if series[best] > 0:
+        # the middle of the open window around the best instant (circular over the period)
+        start = end = best
+        while series[(start - 1) % period] > 0 and (best - start) < period:
+            start -= 1
+        while series[(end + 1) % period] > 0 and (end - best) < period:
+            end += 1
+        centre = ((start + end) // 2) % period
     phases = np.arange(per_ui) * step
-    instant = phases[phase_index] + latency * ui
-    return instant, heights[phase_index, latency], phases, heights.max(axis=1)
+    return centre * step, series[centre], phases, heights.max(axis=1)

@@ -16,10 +16,19 @@ def eye_of(transfer):
     return eyemodel.pattern_eye(time, pulse, UI, prbs7(127))
 
 
-def test_flat_channel_gives_full_eye():
-    phase, height, _, _ = eye_of(np.ones(FREQUENCY.size))
+def test_flat_channel_gives_full_eye_sampled_in_the_middle():
+    instant, height, _, _ = eye_of(np.ones(FREQUENCY.size))
     assert height == pytest.approx(0.8, rel=1e-3)
-    assert EDGE / 2 <= phase <= UI - EDGE / 2
+    assert instant == pytest.approx(UI / 2, abs=STEP)
+
+
+def test_echo_keeps_the_middle_of_the_open_window():
+    # An echo of 0.3 a quarter UI late: the opening is 1.4 x 0.4 V over the first quarter of the UI and
+    # 2.6 x 0.4 V over the rest, and shuts at the next bit. The instant stays mid-window, not on the plateau.
+    transfer = 1 + 0.3 * np.exp(-2j * np.pi * FREQUENCY * UI / 4)
+    instant, height, _, _ = eye_of(transfer)
+    assert instant == pytest.approx(UI / 2, abs=2 * STEP)
+    assert height == pytest.approx(2.6 * 0.4, rel=1e-2)
 
 
 def test_half_gain_halves_the_eye():
@@ -45,7 +54,7 @@ def test_delay_moves_the_sampling_instant(delay):
     shift = int(round(delay / STEP)) % int(round(UI / STEP))
     assert height == pytest.approx(0.8, rel=1e-2)
     assert np.allclose(np.roll(flat, shift), delayed, atol=1e-2)
-    assert EDGE / 2 + delay - STEP <= instant <= UI - EDGE / 2 + delay + STEP
+    assert instant == pytest.approx(delay + UI / 2, abs=STEP)
 
 
 def test_pulse_peak_follows_the_symbol():

@@ -125,3 +125,18 @@ schematic simulations at the corner named.
 - **Decision runs too slow.** 0.14 us took 600 s of CPU. Holding the transmitter at its common mode for the
   first 20 ns and a 20 ps maximum step bring a 0.82 us run to about 1550 s. The two codes now run side by
   side.
+
+## lane bench
+
+- **Sampling a quarter UI early.** The first-cut eye search took the phase of the highest inner opening. With
+  the CTLE's overshoot the opening is nearly flat over most of the UI, and the highest point sat 0.25 UI
+  before the middle of the eye (388 mV and 0.84 UI at tt, error-free, but with little room for the clock's
+  own error). Fix: the search takes the middle of the open window around the highest opening, and the
+  boost code is chosen by the opening there.
+- **A lane run costs 8 to 9 CPU seconds a bit.** About 570 kit transistors evaluated at every Newton
+  iteration, with 4 to 5 iterations a time point at a 10 ps step (5 ps cost 2.5 times as much for the same
+  eye, 20 ps failed to converge). The compared window is therefore kept at 32 words (256 bits) after
+  40 bits of settling, about 320 bits in all, which takes 40 to 50 minutes a corner on a loaded machine.
+- **Only whole words count.** A window set in bits gave 31 or 32 words depending on the clock phase, and 31
+  words (248 bits) would miss the 254-bit row. The bench now reads exactly 32 clk_div edges after settling
+  and fails if the run holds fewer.
