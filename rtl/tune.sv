@@ -1,0 +1,186 @@
+// Trims the detector's transconductors (g) by timing its replica integrator against a window of clk_div
+// periods set by the rate, 64 ns at every rate. Each trial sets g, resets the replica with tune low, raises tune
+// and counts periods until the synchronised tune_out rises, and a crossing later than the window (or none)
+// keeps the trial bit, from the MSB down. We then keep whichever of the last late code and the code above it
+// crossed nearer the window, and raise fail when even 15 crosses late or even 0 crosses early.
+module tune (
+    input  logic       clk_div,
+    input  logic       rst_n,
+    input  logic       word_phase,
+    input  logic       enable,
+    input  logic [1:0] rate,
+    input  logic       tune_out,
+    output logic       tune_pin,
+    output logic [3:0] code,
+    output logic       done,
+    output logic       fail
+);
+
+    localparam logic [5:0] REST_PERIODS = 6'd6;
+    localparam logic [5:0] SYNC_LATENCY = 6'd2;
+
+    localparam logic [2:0] IDLE   = 3'd0;
+    localparam logic [2:0] LOAD   = 3'd1;
+    localparam logic [2:0] REST   = 3'd2;
+    localparam logic [2:0] RACE   = 3'd3;
+    localparam logic [2:0] JUDGE  = 3'd4;
+    localparam logic [2:0] FINISH = 3'd5;
+
+    logic       crossed;
+
+    sync2 crossing_sync (.clk(clk_div), .rst_n(rst_n), .d(tune_out), .q(crossed));
+
+    logic [2:0] state;
+    logic [5:0] window;
+    logic [5:0] limit;
+    logic [5:0] count;
+    logic [5:0] crossing;
+    logic [3:0] mask;
+    logic [3:0] base;
+    logic [3:0] trial;
+    logic       zero_trial;
+    logic       have_late;
+    logic       have_early;
+    logic [5:0] late_crossing;
+    logic [5:0] early_crossing;
+    logic [3:0] choice;
+    logic       choice_fail;
+
+    // 16, 12, 8 and 5 periods are 64 ns at 250, 187.5, 125 and 78.125 MHz
+    always_comb
+        case (rate)
+            2'd0:    window = 6'd16;
+            2'd1:    window = 6'd12;
+            2'd2:    window = 6'd8;
+            default: window = 6'd5;
+        endcase
+
+    // a trial that has not crossed by twice the window counts as late
+    assign limit = {window[4:0], 1'b0} + 6'd4;
+
+    // judgement of the trial just timed
+    logic       late;
+    logic [3:0] next_base;
+    logic [5:0] late_value;
+    logic [5:0] early_value;
+    logic       early_nearer;
+
+    assign late         = crossing > window;
+    assign next_base    = (late && !zero_trial) ? base | mask : base;
+    assign late_value   = late ? crossing : late_crossing;
+    assign early_value  = late ? early_crossing : crossing;
+    assign early_nearer = (window - early_value) <= (late_value - window);
+
+    always_ff @(posedge clk_div or negedge rst_n)
+        if (!rst_n) begin
+            state          <= IDLE;
+            tune_pin       <= 1'b0;
+            code           <= 4'd8;
+            done           <= 1'b0;
+            fail           <= 1'b0;
+            count          <= 6'd0;
+            crossing       <= 6'd0;
+            mask           <= 4'd0;
+            base           <= 4'd0;
+            trial          <= 4'd0;
+            zero_trial     <= 1'b0;
+            have_late      <= 1'b0;
+            have_early     <= 1'b0;
+            late_crossing  <= 6'd0;
+            early_crossing <= 6'd0;
+            choice         <= 4'd0;
+            choice_fail    <= 1'b0;
+        end else if (!enable) begin
+            // code, done and fail change only where clk_word falls, like every path into clk_word
+            state    <= IDLE;
+            tune_pin <= 1'b0;
+            if (word_phase)
+                done <= 1'b0;
+        end else begin
+            case (state)
+                IDLE:
+                    if (!done) begin
+                        mask       <= 4'b1000;
+                        base       <= 4'd0;
+                        trial      <= 4'b1000;
+                        zero_trial <= 1'b0;
+                        have_late  <= 1'b0;
+                        have_early <= 1'b0;
+                        state      <= LOAD;
+                    end
+
+                LOAD:
+                    if (word_phase) begin
+                        code  <= trial;
+                        count <= 6'd0;
+                        state <= REST;
+                    end
+
+                // the replica is reset while tune is low, and tune_out must be seen low again
+                REST:
+                    if (count < REST_PERIODS) begin
+                        count <= count + 6'd1;
+                    end else if (!crossed) begin
+                        tune_pin <= 1'b1;
+                        count    <= 6'd1;
+                        state    <= RACE;
+                    end
+
+                // count is the number of edges since tune rose, two of them the synchroniser's
+                RACE:
+                    if (crossed || count == limit) begin
+                        tune_pin <= 1'b0;
+                        crossing <= !crossed ? limit : (count > SYNC_LATENCY ? count - SYNC_LATENCY : 6'd0);
+                        state    <= JUDGE;
+                    end else begin
+                        count <= count + 6'd1;
+                    end
+
+                JUDGE: begin
+                    if (late) begin
+                        have_late     <= 1'b1;
+                        late_crossing <= crossing;
+                    end else begin
+                        have_early     <= 1'b1;
+                        early_crossing <= crossing;
+                    end
+                    base <= next_base;
+
+                    if (!zero_trial && mask != 4'b0001) begin
+                        mask  <= mask >> 1;
+                        trial <= next_base | (mask >> 1);
+                        state <= LOAD;
+                    end else if (!zero_trial && !have_early && late) begin
+                        choice      <= 4'd15;
+                        choice_fail <= 1'b1;
+                        state       <= FINISH;
+                    end else if (!zero_trial && !have_late && !late) begin
+                        // every trial was early, so code 0 itself has not been timed yet
+                        zero_trial <= 1'b1;
+                        trial      <= 4'd0;
+                        state      <= LOAD;
+                    end else if (zero_trial && !late) begin
+                        choice      <= 4'd0;
+                        choice_fail <= 1'b1;
+                        state       <= FINISH;
+                    end else begin
+                        choice      <= early_nearer ? next_base + 4'd1 : next_base;
+                        choice_fail <= 1'b0;
+                        state       <= FINISH;
+                    end
+                end
+
+                FINISH:
+                    if (word_phase) begin
+                        code  <= choice;
+                        fail  <= choice_fail;
+                        done  <= 1'b1;
+                        state <= IDLE;
+                    end
+
+                default:
+                    state <= IDLE;
+            endcase
+        end
+
+endmodule

@@ -1,0 +1,151 @@
+"""Python stand-ins for the analog lane around the control logic."""
+
+import math
+
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+
+F1 = 50e6
+STEP = 0.07
+TUNE_TARGET_NS = 64.0
+
+# 5.334 ns stands for 16/3 ns, which the simulator's 1 ps step cannot hold
+CLK_DIV_NS = {0: 4.0, 1: 5.334, 2: 8.0, 3: 12.8}
+TUNE_WINDOWS = {0: 16, 1: 12, 2: 8, 3: 5}
+
+
+def normal_cdf(x):
+    return 0.5 * math.erfc(-x / math.sqrt(2.0))
+
+
+def sign_magnitude(trim):
+    return (1 if trim >> 4 else -1) * (trim & 15)
+
+
+class Replica:
+    """The detector's replica integrator: crosses 64 ns after tune at `right_code`, earlier with more gm."""
+
+    def __init__(self, right_code, slope=0.04, stuck_high=False, never=False):
+        self.right_code = right_code
+        self.slope = slope
+        self.stuck_high = stuck_high
+        self.never = never
+
+    def crossing_ns(self, code):
+        if self.never:
+            return None
+        # whole picoseconds, the simulator's step
+        return round(TUNE_TARGET_NS * (1.0 + self.slope * (self.right_code - code)), 3)
+
+    async def drive(self, tune, tune_out, gm):
+        tune_out.value = int(self.stuck_high)
+        if self.stuck_high:
+            return
+        while True:
+            await RisingEdge(tune)
+            delay = self.crossing_ns(int(gm.value))
+            fell = FallingEdge(tune)
+            if delay is None or delay <= 0:
+                await fell
+                continue
+            if await First(Timer(delay, "ns"), fell) is fell:
+                continue
+            tune_out.value = 1
+            await FallingEdge(tune)
+            await Timer(1, "ns")
+            tune_out.value = 0
+
+
+def expected_tune(replica, rate):
+    """(code, fail) of the logic's search, which counts whole clk_div periods."""
+    period, window = CLK_DIV_NS[rate], TUNE_WINDOWS[rate]
+    limit = 2 * window + 4
+
+    def periods(code):
+        crossing = replica.crossing_ns(code)
+        if crossing is None:
+            return limit
+        ratio = crossing / period
+        if abs(ratio - round(ratio)) * period < 0.002:
+            raise ValueError(f"the crossing at code {code} falls on a clock edge; move the right code")
+        edges = math.ceil(ratio)
+        return edges if edges + 2 <= limit else limit
+
+    base, late, early = 0, None, None
+    for bit in (8, 4, 2, 1):
+        measured = periods(base | bit)
+        if measured > window:
+            base |= bit
+            late = measured
+        else:
+            early = measured
+    if early is None:
+        return 15, True
+    if late is None:
+        late = periods(0)
+        if late <= window:
+            return 0, True
+    return (base + 1 if window - early <= late - window else base), False
+
+
+class Slicer:
+    """A slicer with its CTLE isolated: ones from noise against its threshold; t4 = 1 raises it."""
+
+    def __init__(self, offset_mv, step_mv=1.5, noise_mv=1.0):
+        self.offset_mv = offset_mv
+        self.step_mv = step_mv
+        self.noise_mv = noise_mv
+
+    def ones_fraction(self, trim):
+        threshold = self.offset_mv + sign_magnitude(trim) * self.step_mv
+        return normal_cdf(-threshold / self.noise_mv)
+
+    def best_trim(self, ones_sign=1):
+        """The trim that the search must find: the largest magnitude that keeps the side it had at zero."""
+        return expected_trim(self.offset_mv, self.step_mv, ones_sign=ones_sign, polarity=1)
+
+
+class Comparator:
+    """The detector comparator with its CTLE isolated; t4 = 0 sinks current from the c.P1 side (fewer ones)."""
+
+    def __init__(self, offset_mv, step_mv=1.5, noise_mv=1.0):
+        self.offset_mv = offset_mv
+        self.step_mv = step_mv
+        self.noise_mv = noise_mv
+
+    def ones_fraction(self, trim):
+        return normal_cdf((self.offset_mv + sign_magnitude(trim) * self.step_mv) / self.noise_mv)
+
+    def best_trim(self):
+        return expected_trim(-self.offset_mv, self.step_mv, ones_sign=0, polarity=-1)
+
+
+def expected_trim(threshold_mv, step_mv, ones_sign, polarity):
+    """Trim of a noiseless search whose ones rise as `threshold_mv` falls; `polarity` is +1 when t4 = 1 raises it."""
+    mostly_ones = threshold_mv < 0
+    sign = ones_sign if mostly_ones else 1 - ones_sign
+    direction = polarity * (1 if sign else -1)
+    magnitude = 0
+    for bit in (8, 4, 2, 1):
+        trial = threshold_mv + direction * (magnitude | bit) * step_mv
+        if (trial < 0) == mostly_ones:
+            magnitude |= bit
+    return (sign << 4) | magnitude, magnitude == 15
+
+
+class Detector:
+    """Balance decisions, one a clk_word: more boost below `balance_code`, with the budget's noise.
+
+    Each decision carries independent noise sized so that ones minus zeros over a window T has the
+    fluctuation 1/sqrt(pi f1 T) of the detector's power estimate, against a step of STEP a code.
+    """
+
+    def __init__(self, balance_code, word_period_s, generator):
+        self.balance_code = balance_code
+        self.generator = generator
+        self.sigma = math.sqrt(2.0 / (math.pi ** 2 * F1 * word_period_s))
+
+    def more_fraction(self, code):
+        return normal_cdf((self.balance_code - code) * STEP / self.sigma)
+
+    def decide(self, code):
+        return int(self.generator.random() < self.more_fraction(code))

@@ -1,0 +1,82 @@
+# Control registers
+
+The control logic has a 16-bit register port on clk_word. A write takes `reg_addr` and `reg_wdata` on the
+clk_word rising edge where `reg_write` is high. Reads need no strobe: `reg_rdata` shows the register at
+`reg_addr` one clk_word later. Unused bits read as 0, and addresses not listed read as 0 and ignore writes.
+The reset column gives what a read returns just after reset, which for STATUS is the settle state.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | RATE | [1:0] | rw | 0x0000 | Rate: 0 = 2.0, 1 = 1.5, 2 = 1.0, 3 = 0.625 Gb/s. Any write parks the lane. |
+| 0x01 | CONTROL | [0] | w | 0x0000 | Restart: writing 1 clears the flags and runs the lane again from tuning. Reads as 0. |
+| | | [1] | w | | Clear the error count. Reads as 0. |
+| | | [2] | rw | | PRBS select for the checker: 0 = PRBS7, 1 = PRBS31. |
+| 0x02 | STATUS | [2:0] | r | 0x0009 | Sequencer state (below). |
+| | | [3] | r | | Busy: every state but run. |
+| | | [4] | r | | PRBS checker locked. |
+| 0x03 | FLAGS | [9:0] | r | 0x0000 | Sticky flags (below), cleared by restart. |
+| 0x04 | ERRORS | [15:0] | r | 0x0000 | Bit errors counted while locked, saturating at 0xffff. |
+| 0x05 | BOOST | [4:0] | rw | 0x0010 | Boost code on the pins b4..b0. A write with bit 15 set forces the written code. |
+| | | [15] | rw | | Force the boost code. Writing 0 hands the pins back to the loop. |
+| 0x06 | GM_TRIM | [3:0] | rw | 0x0008 | Detector gm trim on g3..g0, forced by bit 15 as for BOOST. |
+| | | [15] | rw | | Force the gm trim. |
+| 0x07 | TRIM_EVEN | [4:0] | rw | 0x0000 | Even slicer trim on te4..te0 (bit 4 sign, bits 3:0 magnitude), forced by bit 15. |
+| | | [15] | rw | | Force the even slicer trim. |
+| 0x08 | TRIM_ODD | [4:0] | rw | 0x0000 | Odd slicer trim on to4..to0, forced by bit 15. |
+| | | [15] | rw | | Force the odd slicer trim. |
+| 0x09 | TRIM_DETECTOR | [4:0] | rw | 0x0000 | Detector comparator trim on td4..td0, forced by bit 15. |
+| | | [15] | rw | | Force the detector trim. |
+| 0x0a | WINDOW_SCALE | [3:0] | rw | 0x0004 | Boost loop windows in quarters of the generated ones (4 = as generated, 0 acts as 1). |
+| 0x10 | WINDOW0 | [15:0] | r | 0x0017 | Boost loop window of search step 0 (8 codes) at the current rate, scaled, in clk_word cycles. |
+| 0x11 | WINDOW1 | [15:0] | r | 0x005c | Window of step 1 (4 codes). |
+| 0x12 | WINDOW2 | [15:0] | r | 0x005c | Window of step 2 (4 codes). |
+| 0x13 | WINDOW3 | [15:0] | r | 0x016e | Window of step 3 (2 codes). |
+| 0x14 | WINDOW4 | [15:0] | r | 0x016e | Window of step 4 (2 codes). |
+| 0x15 | WINDOW5 | [15:0] | r | 0x05b6 | Window of step 5 (1 code). |
+| 0x16 | WINDOW6 | [15:0] | r | 0x05b6 | Window of step 6 (1 code). |
+| 0x17 | WINDOW7 | [15:0] | r | 0x05b6 | Window of each of the two check trials. |
+
+Reading BOOST, GM_TRIM and the three trims gives the code on the pins with the force bit in bit 15, so a
+read always shows what the lane sees. While a code is forced, the search behind it still runs and keeps its
+own result, which reappears on the pins when the force bit is written back to 0. The window reset values
+are those at 2.0 Gb/s.
+
+## Sequencer states
+
+| Value | State | cal | Leaves on |
+|---|---|---|---|
+| 0 | reset | 1 | the first clk_word after reset is released |
+| 1 | settle | 1 | 2 us, with the bias enabled |
+| 2 | tune | 1 | tuning done, or 2 us |
+| 3 | calibrate | 1 | both slicers and the detector comparator done, or 10 us |
+| 4 | adapt | 0 | the boost loop holding, or 64 us (longer in proportion when WINDOW_SCALE is above 4) |
+| 5 | re-calibrate | 1 | both slicers done at the trained code, or 10 us |
+| 6 | run | 0 | a rate write or restart |
+| 7 | park | 1 | restart |
+
+A write to RATE moves any state to park, where the CTLE stays isolated and the loop is frozen. Restart is
+written once the new clock runs and goes from any state to tune. Reset and settle are fixed waits, so they
+have no time-out of their own. In run the checker has 10 us to lock before its flag is raised, and the lane
+stays in run either way.
+
+## Flags
+
+| Bit | Flag | Raised when |
+|---|---|---|
+| 0 | tune_fail | the gm search ended at 15 still crossing late or at 0 still crossing early |
+| 1 | cal_fail_even | the even slicer trim ended at magnitude 15 still on the side it started |
+| 2 | cal_fail_odd | the same for the odd slicer |
+| 3 | cal_fail_detector | the same for the detector comparator |
+| 4 | rail | the boost code sat at 31 and the check still asked for more |
+| 5 | tune_timeout | tuning took longer than 2 us |
+| 6 | cal_timeout | calibration took longer than 10 us |
+| 7 | adapt_timeout | the boost loop did not hold within its time-out |
+| 8 | recal_timeout | re-calibration took longer than 10 us |
+| 9 | lock_timeout | the PRBS checker did not lock within 10 us of entering run |
+
+## Clocks
+
+`clk_word` is `clk_div` divided by two in a register inside the logic, so the flow must declare it as a
+generated clock on that register's output. Every register read across from the clk_div side (the word and
+the tuning results) changes only on the clk_div edges where clk_word falls, which leaves a whole clk_div
+period of setup and hold at the clk_word edge.
