@@ -5,7 +5,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIM := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/omera.toml
 
-.PHONY: setup test lane ctle balance slicer channel sources plots signoff clean
+.PHONY: setup test rtl-test lint lane model logic adapt params ctle balance slicer channel sources plots signoff clean
 
 setup: $(VENV)/.done
 
@@ -15,10 +15,38 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests tb
+
+rtl-test: setup
+	$(PYTHON) -m pytest -q tb
+
+RTL := $(wildcard rtl/*.sv)
+
+lint:
+	verilator --lint-only -Wall -Irtl --top-module omera_ctrl $(RTL)
+	iverilog -g2012 -Wall -I rtl -o build/lint.vvp $(RTL)
+	yosys -q -p "read_verilog -sv -I rtl $(RTL); synth -top omera_ctrl" -l build/lint_yosys.log
 
 lane: setup
 	OMERA_RATE=$(RATE) $(SIM) lane --corner $(CORNER)
+
+model: setup
+	$(SIM) model --corner $(CORNER)
+
+logic: setup
+	$(SIM) logic
+
+PARAMS_FILE := tests/cases/model_params_tt.json
+CHANNEL ?= ch14db
+
+# Training on the committed tt parameters, or, with CORNER on the command line, on blocks characterised there
+adapt: setup
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) scripts/adapt.py --rate $(RATE) --channel $(CHANNEL) \
+		$(if $(filter command line,$(origin CORNER)),--corner $(CORNER))
+
+# The logic bench's parameter file, characterised through signoff at tt
+params: setup
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) scripts/adapt.py --corner tt --save $(PARAMS_FILE)
 
 ctle: setup
 	$(SIM) ctle --corner $(CORNER)
@@ -42,6 +70,8 @@ LANE_RUN ?= build/signoff/omera.sim.lane/spec/lane/$(CORNER)
 plots: setup
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_eye.py $(LANE_RUN) doc/eye_$(CORNER).png
+	$(PYTHON) scripts/adapt.py --rate 2.0 --channel ch14db --out build/adapt/plot
+	$(PYTHON) scripts/plot_training.py build/adapt/plot doc/training_trace.png
 
 signoff: setup
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/omera.toml

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from omera import measure, prbs, spice, tx  # noqa: E402
-from omera.detector import BALANCE_PORTS, TUNE_WINDOW, bits_of, common, search  # noqa: E402
+from omera.detector import BALANCE_PORTS, TUNE_WINDOW, common, filters, search  # noqa: E402
 
 F1 = 50e6
 F2 = {0: 640e6, 1: 480e6, 2: 320e6, 3: 200e6}
@@ -30,45 +30,21 @@ DECISIONS = 80
 PATTERN_START = 3 * 2**15
 
 
-def cutoffs(folder, vdd, tune_code):
-    """-3 dB points of both filters, measured from the high-pass output into each filter's output."""
-    deck = ["balance filter cutoffs", common(vdd, tune_code),
-            "Vin_p inp 0 dc 1.2 ac 0.5", "Vin_n inn 0 dc 1.2 ac -0.5", "Vclk clk 0 0",
-            f"X1 {BALANCE_PORTS} balance", ".control"]
-    for rate in range(4):
-        for index, bit in enumerate(bits_of(rate, 2)):
-            deck.append(f"alter vr{index} dc = {vdd * bit:.3f}")
-        deck += ["ac dec 200 1e6 1e10",
-                 "let highpass = v(x1.hpp) - v(x1.hpn)",
-                 "let ratio1 = (v(x1.o1p) - v(x1.o1n)) / highpass",
-                 "let ratio2 = (v(x1.o2p) - v(x1.o2n)) / highpass",
-                 "let lpf1 = vm(ratio1)",
-                 "let lpf2 = vm(ratio2)",
-                 "meas ac low1 find lpf1 at=1e6",
-                 "meas ac low2 find lpf2 at=1e6",
-                 "let drop1 = lpf1 / low1",
-                 "let drop2 = lpf2 / low2",
-                 f"meas ac f1_r{rate} when drop1=0.70711 fall=1",
-                 f"meas ac f2_r{rate} when drop2=0.70711 fall=1"]
-    deck += [".endc", ".end"]
-    names = [f"f{stage}_r{rate}" for stage in (1, 2) for rate in range(4)]
-    return spice.run("\n".join(deck) + "\n", folder, "cutoffs", expect=names)
-
-
 def tuning(vdd):
     folder = spice.workdir("tuning")
     code, crossed = search(folder, vdd)
     print(f"replica crossing {crossed * 1e9:.2f} ns after tune at code {code}, window {TUNE_WINDOW * 1e9:.0f} ns")
 
-    values = cutoffs(folder, vdd, code)
-    f1 = [values[f"f1_r{rate}"] for rate in range(4)]
-    f2 = [values[f"f2_r{rate}"] for rate in range(4)]
+    measured = filters(folder, vdd, code)
+    f1 = [measured[rate]["f1"] for rate in range(4)]
+    f2 = [measured[rate]["f2"] for rate in range(4)]
     if max(f1) - min(f1) > 1e-3 * F1:
         raise spice.SimulationError("LPF1 moves with the rate setting")
     f1_error = 100 * abs(f1[0] / F1 - 1)
     f2_error = max(100 * abs(f2[rate] / F2[rate] - 1) for rate in range(4))
 
     print(f"g_code = {code}")
+    print(f"g_margin = {min(code, 15 - code)}")
     print(f"f1_mhz = {f1[0] / 1e6:.2f}")
     for rate in range(4):
         print(f"f2_r{rate}_mhz = {f2[rate] / 1e6:.1f}")

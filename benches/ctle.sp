@@ -133,6 +133,36 @@ print nonmono_r3
 print boost_r1_db
 print boost_r2_db
 print boost_r3_db
+
+* DC gain spread over the codes at each rate setting
+let dc_spread_r0 = vecmax(dc_db[0,31]) - vecmin(dc_db[0,31])
+let dc_spread_r1 = vecmax(dc_db[32,63]) - vecmin(dc_db[32,63])
+let dc_spread_r2 = vecmax(dc_db[64,95]) - vecmin(dc_db[64,95])
+let dc_spread_r3 = vecmax(dc_db[96,127]) - vecmin(dc_db[96,127])
+let spreads = vector(4)
+let spreads[0] = dc_spread_r0
+let spreads[1] = dc_spread_r1
+let spreads[2] = dc_spread_r2
+let spreads[3] = dc_spread_r3
+let dc_spread_db = vecmax(spreads)
+
+* largest DC gain change over one code step, at any rate setting
+let step_max = vector(4)
+let dc_steps = abs(dc_db[1,31] - dc_db[0,30])
+let step_max[0] = vecmax(dc_steps)
+let dc_steps = abs(dc_db[33,63] - dc_db[32,62])
+let step_max[1] = vecmax(dc_steps)
+let dc_steps = abs(dc_db[65,95] - dc_db[64,94])
+let step_max[2] = vecmax(dc_steps)
+let dc_steps = abs(dc_db[97,127] - dc_db[96,126])
+let step_max[3] = vecmax(dc_steps)
+let dc_step_db = vecmax(step_max)
+print dc_spread_r0
+print dc_spread_r1
+print dc_spread_r2
+print dc_spread_r3
+print dc_spread_db
+print dc_step_db
 .endc
 
 .end

@@ -85,3 +85,54 @@ project now or comes with the part that it needs.
      - The boost loop must use overlapping steps (for example 8, 4, 4, 2, 2, 1, 1) so that a later
        decision can undo an earlier one, within the adaptation time budget.
      - Balance codes near 8, 16 and 24 over many seeds on the model: comes with the logic and model.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was then read against its own netlists, waveforms and AC data (schematic, the CI
+run of its landing). These are faults in the built design rather than the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - b3 and b4 also switched the CTLE's degeneration resistor branches, so the DC gain fell 0.6 dB at
+       codes 8, 16 and 24 while the gain at 1 GHz rose smoothly. Over 14 dB the eye height saw-toothed
+       with the code (364 mV at 15, 351 at 16 at tt) and the eye-optimal code sat on a tooth at every
+       corner, which no balance loop can hold within one code.
+     - High
+     - A smooth code family that still switches both MIM and res_high_po with the code.
+     - ``ctle_wrong_way`` row (model bench, steps of the 14 dB eye height that go the wrong way, every
+       rate) and the ``ctle`` bench's DC gain spread over the codes.
+   * - R2
+     - At ff_cold the top code gave 16.9 dB of boost at 1 GHz and the 14 dB optimum was code 31, so a
+       correct loop would rail on the design channel with a false flag.
+     - High
+     - A boost range that puts the 14 dB optimum four codes or more below 31 at every corner and rate,
+       while 24 dB still rails.
+     - The model bench's balance map and eye-optimal codes at each corner; ``adapt_cases`` and
+       ``adapt_rail``.
+   * - R3
+     - The detector's gm trim landed on 14 of 15 at ss_hot, one code from its rail.
+     - Medium
+     - A recentred, wider trim.
+     - ``detector_g_margin`` row (balance bench) and the crossed-corner runs.
+   * - R4
+     - The lane printed the balance comparator's decisions after 161 ns, while the detector averages
+       over 0.2 us behind a 2.1 MHz high-pass, so the counts came from an unsettled detector.
+     - Low
+     - The lane prints no detector counts; balance is judged by the model and the balance bench.
+     - The lane bench's output.
+   * - R5
+     - The lane cost 5 to 6 CPU seconds a bit, and CI took 57 minutes with 28 of 39 items, leaving too
+       little of its 120 minutes for the model, logic, faults, extracted CTLE and flow.
+     - High
+     - Cut what does not change the bits or the eye, and split the transient into segments that run
+       side by side.
+     - ``cpu_s_per_bit`` printed by the lane; CI wall time in the README.

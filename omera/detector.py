@@ -7,6 +7,7 @@ code (16, 12, 8 and 5 clk_div periods at the four rates).
 from pathlib import Path
 
 from omera import measure, spice
+from omera.lanedeck import bits_of
 
 TUNE_WINDOW = 64e-9
 TUNE_START = 10e-9
@@ -14,10 +15,6 @@ TUNE_STOP = 110e-9
 EDGE = 40e-12
 
 BALANCE_PORTS = "inp inn r0 r1 g0 g1 g2 g3 tune clk t0 t1 t2 t3 t4 out tune_out nb_det vdd 0"
-
-
-def bits_of(value, count):
-    return [(value >> index) & 1 for index in range(count)]
 
 
 def pins(vdd, tune_code, rate_code=0, tune=0, trim=0, boost=None):
@@ -77,3 +74,40 @@ def search(folder, vdd):
         raise spice.SimulationError(f"the replica does not cross within {TUNE_STOP * 1e9:.0f} ns at code {code}")
     best = min(known, key=lambda candidate: abs(known[candidate] - TUNE_WINDOW))
     return best, known[best]
+
+
+def filters(folder, vdd, tune_code):
+    """The detector's filters at one trim code, per rate setting, from an AC run of the cell alone.
+
+    Returns {rate_code: dict(f1, f2, g1, g2, highpass)}: the -3 dB points and DC gains of both filters,
+    taken from the high-pass output, and the input high-pass corner.
+    """
+    deck = ["balance filters", common(vdd, tune_code),
+            "Vin_p inp 0 dc 1.2 ac 0.5", "Vin_n inn 0 dc 1.2 ac -0.5", "Vclk clk 0 0",
+            f"X1 {BALANCE_PORTS} balance", ".control"]
+    for rate in range(4):
+        for index, bit in enumerate(bits_of(rate, 2)):
+            deck.append(f"alter vr{index} dc = {vdd * bit:.3f}")
+        deck += ["ac dec 200 1e5 1e10",
+                 "let highpass = v(x1.hpp) - v(x1.hpn)",
+                 "let source = v(inp) - v(inn)",
+                 "let coupling = mag(highpass) / mag(source)",
+                 "let lpf1 = mag((v(x1.o1p) - v(x1.o1n)) / highpass)",
+                 "let lpf2 = mag((v(x1.o2p) - v(x1.o2n)) / highpass)",
+                 "meas ac pass find coupling at=1e8",
+                 "meas ac low1 find lpf1 at=1e6",
+                 "meas ac low2 find lpf2 at=1e6",
+                 "let edge = coupling / pass",
+                 "let drop1 = lpf1 / low1",
+                 "let drop2 = lpf2 / low2",
+                 f"meas ac hp_r{rate} when edge=0.70711 rise=1",
+                 f"meas ac f1_r{rate} when drop1=0.70711 fall=1",
+                 f"meas ac f2_r{rate} when drop2=0.70711 fall=1",
+                 f"let g1_r{rate} = low1",
+                 f"let g2_r{rate} = low2",
+                 f"print g1_r{rate} g2_r{rate}"]
+    deck += [".endc", ".end"]
+    names = [f"{name}_r{rate}" for name in ("hp", "f1", "f2", "g1", "g2") for rate in range(4)]
+    values = spice.run("\n".join(deck) + "\n", folder, "filters", expect=names)
+    return {rate: {"f1": values[f"f1_r{rate}"], "f2": values[f"f2_r{rate}"], "g1": values[f"g1_r{rate}"],
+                   "g2": values[f"g2_r{rate}"], "highpass": values[f"hp_r{rate}"]} for rate in range(4)}

@@ -6,19 +6,19 @@
 .subckt balance_array dp dn gp gn na tg0 tg1 tg2 tg3 vss
 Xbase_p dp gp sbase vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 uA, 0.15 V overdrive keeps it linear over the filter swing
 Xbase_n dn gn sbase vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as base_p
-Xbase_t sbase na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 units of 0.8 uA, about 14 LSB of gm
+Xbase_t sbase na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 15 units of 0.8 uA, about 6.5 LSB of gm
 Xbit0_p dp gp s0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same device in every cell, so the cells load the filter alike
 Xbit0_n dn gn s0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as bit0_p
-Xbit0_t s0 tg0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.8 uA, one LSB (about 5 % of the gm at the tt code)
+Xbit0_t s0 tg0 vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=2 m=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48   $ 1.2 uA, one LSB (about 8 % of the gm at the tt code)
 Xbit1_p dp gp s1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
 Xbit1_n dn gn s1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
-Xbit1_t s1 tg1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1.6 uA, two LSB
+Xbit1_t s1 tg1 vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=2 m=2 ad=0.4205 as=0.4205 pd=3.48 ps=3.48   $ 2.3 uA, two LSB
 Xbit2_p dp gp s2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
 Xbit2_n dn gn s2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
-Xbit2_t s2 tg2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 4 uA for four LSB, because gm per uA falls as the cell leaves weak inversion
+Xbit2_t s2 tg2 vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=2 m=5 ad=0.4205 as=0.4205 pd=3.48 ps=3.48   $ 5.8 uA for four LSB, because gm per uA falls as the cell leaves weak inversion
 Xbit3_p dp gp s3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
 Xbit3_n dn gn s3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
-Xbit3_t s3 tg3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8.8 uA for eight LSB, m=10 makes code 8 fall below code 7
+Xbit3_t s3 tg3 vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=2 m=11 ad=0.4205 as=0.4205 pd=3.48 ps=3.48   $ 12.8 uA for eight LSB, m=10 makes code 8 fall below code 7
 .ends balance_array
 
 * squarer quad
@@ -167,22 +167,25 @@ Xcf_s2 gs2 vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ same as cf_s1
 Xcf_r2 gr2 vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ same as cf_s1
 
 * weight c
-* c = (N / D) (G1 / G2)^2 with G1 = 3 G2 by design, so N / D = c / 9. First cut from the ideal
-* sinc^2 spectrum. Unit counts (N, D) by r1 r0: 00 (11, 13), 01 (11, 17), 10 (8, 18), 11 (8, 27).
-* The filters' own conductances make G1 / G2 = 3.05 at tt, so the weights come out 3 % high.
-* avg_a takes N units of LPF1's square and D of LPF2's reference, avg_b the other two.
-Xn_s1 gs1 vss avg_a vdd balance_copy m=8
-Xn_s1x gs1 r1 avg_a vdd balance_copy m=3
-Xn_r1 gr1 vss avg_b vdd balance_copy m=8
-Xn_r1x gr1 r1 avg_b vdd balance_copy m=3
-Xd_s2 gs2 vss avg_b vdd balance_copy m=13
-Xd_s2a gs2 nor_r avg_b vdd balance_copy m=4
-Xd_s2b gs2 r1_b avg_b vdd balance_copy m=1
-Xd_s2c gs2 nand_r avg_b vdd balance_copy m=9
-Xd_r2 gr2 vss avg_a vdd balance_copy m=13
-Xd_r2a gr2 nor_r avg_a vdd balance_copy m=4
-Xd_r2b gr2 r1_b avg_a vdd balance_copy m=1
-Xd_r2c gr2 nand_r avg_a vdd balance_copy m=9
+* c = (N / D) (G1 / G2)^2 with G1 = 3 G2 by design, so N / D = c / 9. c is set by the balance map
+* (eye-optimal code against balance code over the channels and corners), not by the ideal sinc^2
+* spectrum. Unit counts (N, D) by r1 r0: 00 (16, 12), 01 (13, 12), 10 (12, 15), 11 (12, 24).
+* The filters' own conductances make G1 / G2 = 3.04, so the weights come out 3 % above 9 N / D.
+* avg_a takes N units of LPF1's square and D of LPF2's reference, avg_b the other two. A copy is on
+* while its switch gate is low: r1 at rates 00 and 01, en_a at 00 alone, r1_b at 10 and 11, nand_r
+* at 11 alone.
+Xn_s1 gs1 vss avg_a vdd balance_copy m=12
+Xn_s1a gs1 r1 avg_a vdd balance_copy m=1
+Xn_s1b gs1 en_a avg_a vdd balance_copy m=3
+Xn_r1 gr1 vss avg_b vdd balance_copy m=12
+Xn_r1a gr1 r1 avg_b vdd balance_copy m=1
+Xn_r1b gr1 en_a avg_b vdd balance_copy m=3
+Xd_s2 gs2 vss avg_b vdd balance_copy m=12
+Xd_s2a gs2 r1_b avg_b vdd balance_copy m=3
+Xd_s2b gs2 nand_r avg_b vdd balance_copy m=9
+Xd_r2 gr2 vss avg_a vdd balance_copy m=12
+Xd_r2a gr2 r1_b avg_a vdd balance_copy m=3
+Xd_r2b gr2 nand_r avg_a vdd balance_copy m=9
 Xrl_a avg_a vss vss sky130_fd_pr__res_high_po w=0.35 l=64   $ 60 kohm, 0.7 to 1.3 V across it by rate and corner
 Xrl_b avg_b vss vss sky130_fd_pr__res_high_po w=0.35 l=64   $ same as rl_a
 Cavg_a avg_a vss 10f   $ est. wire

@@ -6,6 +6,12 @@
 * minimum inverters, static pins
 Xcal_inv_p cal_bar cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xcal_inv_n cal_bar cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xb0_inv_p b0_bar b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xb0_inv_n b0_bar b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xb1_inv_p b1_bar b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xb1_inv_n b1_bar b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xb2_inv_p b2_bar b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xb2_inv_n b2_bar b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xb3_inv_p b3_bar b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xb3_inv_n b3_bar b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xb4_inv_p b4_bar b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -39,8 +45,16 @@ Cwire_gate_p gate_p vss 5f
 Cwire_gate_n gate_n vss 5f
 
 * stages
-Xfirst gate_p gate_n mid_p mid_n b0 b1 b2 b3 b4 b3_bar b4_bar r0 r1 r0_and_r1 vcm nb vdd vss ctle_stage
-Xsecond mid_p mid_n outp outn b0 b1 b2 b3 b4 b3_bar b4_bar r0 r1 r0_and_r1 vcm nb vdd vss ctle_stage
+* The two stages share one core and differ in their capacitor arrays. The first stage's unit is
+* almost four times the second's, so its zero sits about four times lower. A single zero per stage
+* can equalise either the channel's skin-loss shelf (tens to a few hundred MHz) or its loss near
+* Nyquist, and with equal stages the eye against code had two humps at 1.0 and 0.625 Gb/s.
+* Staggered, every code step raises the gain over the whole band, much as a longer channel would
+* take it away.
+Xfirst gate_p gate_n mid_p mid_n first_p first_n b0_bar b1_bar b2_bar b3_bar b4_bar vcm nb vdd vss ctle_stage
+Xfirst_caps first_p first_n b0 b1 b2 b3 b4 r0 r1 r0_and_r1 vss ctle_caps_first
+Xsecond mid_p mid_n outp outn second_p second_n b0_bar b1_bar b2_bar b3_bar b4_bar vcm nb vdd vss ctle_stage
+Xsecond_caps second_p second_n b0 b1 b2 b3 b4 r0 r1 r0_and_r1 vss ctle_caps_second
 * est. wire between the stages
 Cwire_mid_p mid_p vss 10f
 Cwire_mid_n mid_n vss 10f
@@ -48,8 +62,8 @@ Cwire_mid_n mid_n vss 10f
 .ends ctle
 
 
-* One degenerated stage. Both stages are the same cell, so the code steps match.
-.subckt ctle_stage inp inn outp outn b0 b1 b2 b3 b4 b3_bar b4_bar r0 r1 r0_and_r1 ref nb vdd vss
+* One degenerated stage, its capacitor array outside
+.subckt ctle_stage inp inn outp outn source_p source_n b0_bar b1_bar b2_bar b3_bar b4_bar ref nb vdd vss
 
 * input pair
 * 0.87 mA at 0.2 V overdrive and 9 mS, sources at 0.39 V or more at ss_hot
@@ -93,131 +107,248 @@ Xcm_comp cm_gate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * degeneration resistor
 * 1.15 kohm fixed, gm R / 2 near 5 at code 31
 Xdegen source_p source_n vss sky130_fd_pr__res_high_po w=1.41 l=3.8
-* Two branches in parallel, opened by b3 and b4, raise it to 1.15 kohm from 0.99 kohm at code 0,
-* so the DC gain falls 0.9 dB a stage across the codes. Each switch sits at the branch's midpoint,
-* where the differential signal is zero, so its junctions barely load the sources.
-* 20.9 kohm branch
-Xdeg3_p source_p deg3_p vss sky130_fd_pr__res_high_po w=0.35 l=9.5
-Xdeg3_n deg3_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=9.5
-* 2 um, about 1 kohm at ss_hot in a 20.9 kohm branch
-Xdeg3_sw deg3_p b3_bar deg3_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 10.3 kohm branch
-Xdeg4_p source_p deg4_p vss sky130_fd_pr__res_high_po w=0.35 l=4.2
-Xdeg4_n deg4_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=4.2
-Xdeg4_sw deg4_p b4_bar deg4_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Five branches in parallel, each closed while its bit is low, with binary conductances of 8.4 uS
+* a code step. The resistance rises from 0.88 kohm at code 0 to 1.15 kohm at code 31 by equal
+* steps, so the DC gain falls by the same small amount at every code (1.6 dB a stage in all) and
+* adds to the boost. Switching the resistors with b3 and b4 alone made 0.3 dB steps a stage at
+* codes 8, 16 and 24, and the eye saw-toothed with the code. Each switch sits at its branch's
+* midpoint, where the differential signal is zero, and is about 4 % of its branch at ss_hot.
+* 7.4 kohm branch
+Xdeg4_p source_p deg4_p vss sky130_fd_pr__res_high_po w=0.35 l=2.76
+Xdeg4_n deg4_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=2.76
+Xdeg4_sw deg4_p b4_bar deg4_n vss sky130_fd_pr__nfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* 14.9 kohm branch
+Xdeg3_p source_p deg3_p vss sky130_fd_pr__res_high_po w=0.35 l=6.48
+Xdeg3_n deg3_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=6.48
+Xdeg3_sw deg3_p b3_bar deg3_n vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* 29.7 kohm branch
+Xdeg2_p source_p deg2_p vss sky130_fd_pr__res_high_po w=0.35 l=13.9
+Xdeg2_n deg2_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=13.9
+Xdeg2_sw deg2_p b2_bar deg2_n vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+* 59.4 kohm branch
+Xdeg1_p source_p deg1_p vss sky130_fd_pr__res_high_po w=0.35 l=28.76
+Xdeg1_n deg1_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=28.76
+Xdeg1_sw deg1_p b1_bar deg1_n vss sky130_fd_pr__nfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+* 118.8 kohm branch
+Xdeg0_p source_p deg0_p vss sky130_fd_pr__res_high_po w=0.35 l=58.47
+Xdeg0_n deg0_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=58.47
+Xdeg0_sw deg0_p b0_bar deg0_n vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
 * est. wire, sources to the capacitor array
 Cwire_source_p source_p vss 10f
 Cwire_source_n source_n vss 10f
+.ends ctle_stage
 
-* degeneration capacitors
-* Each unit has a base MIM (39.6 fF) grounded by its bit, and three rate MIMs (13.5, 39.6 and
-* 34.4 fF) grounded by the same bit through the rate nodes. r0 enables the first, r1 the second
-* and r0 with r1 the third, so a unit is 1, 1.34, 2.0 or 3.21 base MIMs and the zero follows each
-* rate's Nyquist frequency. At code 31 and 2 Gb/s the zero sits near 220 MHz.
-* The bit switches are kept small because an open switch leaves its junction in series with the
-* MIM, and those junctions set the boost at code 0. A base switch is 1.1 um a unit (41 ps with
-* its MIM at ss_hot), and the rate-MIM switches are sized per bit to stay below 0.5 rad at their
-* rate's Nyquist frequency, with the 0.42 um minimum on the low bits.
-* Note that a disabled rate node floats with its switch junction (about 25 fF), which the enabled
-* bits see in series. This adds up to 0.6 dB a stage to the low codes at the faster rates and
-* stays monotonic in the code.
-* rate switches, 38 ohm at ss_hot against 1.2 pF a group
-Xrate_a_p rate_a_p r0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-Xrate_b_p rate_b_p r1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-Xrate_c_p rate_c_p r0_and_r1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-Xrate_a_n rate_a_n r0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-Xrate_b_n rate_b_n r1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-Xrate_c_n rate_c_n r0_and_r1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
+.subckt ctle_caps_first source_p source_n b0 b1 b2 b3 b4 r0 r1 r0_and_r1 vss
+* first stage's capacitor array
+* Each unit has a base MIM (95 fF) grounded by its bit, and three rate MIMs (32, 95 and 83 fF)
+* grounded by the same bit through the rate nodes. r0 enables the first, r1 the second and r0 with
+* r1 the third, so a unit is 1, 1.34, 2.0 or 3.21 base MIMs and the zeros follow each rate's Nyquist
+* frequency. At code 31 and 2 Gb/s this stage's zero sits near 95 MHz.
+* The bit switches keep the widths of a 40 fF unit, because an open switch leaves its junction in
+* series with the MIM and those junctions set the boost at code 0. The closed switch (about 100 ps
+* with its MIM at ss_hot) then only trims this stage's shelf above 1 GHz, where the second stage
+* does the work. The rate-MIM switches are sized per bit, with the 0.42 um minimum on the low bits.
+* Note that a disabled rate node floats with its switch junction, which the enabled bits see in
+* series. This adds a little boost to the low codes at the faster rates and stays monotonic.
+* rate switches, 20 ohm at ss_hot against up to 3 pF a group
+Xrate_a_p rate_a_p r0 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+Xrate_a_n rate_a_n r0 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+Xrate_b_p rate_b_p r1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+Xrate_b_n rate_b_n r1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+Xrate_c_p rate_c_p r0_and_r1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+Xrate_c_n rate_c_n r0_and_r1 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 * bit 0, 1 unit
-Xbase_p0 source_p base_p0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+Xbase_p0 source_p base_p0 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66
 Xbase_sw_p0 base_p0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-Xextra_a_p0 source_p extra_a_p0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+Xextra_a_p0 source_p extra_a_p0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 Xextra_a_sw_p0 extra_a_p0 b0 rate_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xextra_b_p0 source_p extra_b_p0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+Xextra_b_p0 source_p extra_b_p0 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66
 Xextra_b_sw_p0 extra_b_p0 b0 rate_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xextra_c_p0 source_p extra_c_p0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Xextra_c_p0 source_p extra_c_p0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 Xextra_c_sw_p0 extra_c_p0 b0 rate_c_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 1, 2 units
-Xbase_p1 source_p base_p1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=2
+Xbase_p1 source_p base_p1 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=2
 Xbase_sw_p1 base_p1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Xextra_a_p1 source_p extra_a_p1 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=2
+Xextra_a_p1 source_p extra_a_p1 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=2
 Xextra_a_sw_p1 extra_a_p1 b1 rate_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xextra_b_p1 source_p extra_b_p1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=2
+Xextra_b_p1 source_p extra_b_p1 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=2
 Xextra_b_sw_p1 extra_b_p1 b1 rate_b_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-Xextra_c_p1 source_p extra_c_p1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=2
+Xextra_c_p1 source_p extra_c_p1 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 m=2
 Xextra_c_sw_p1 extra_c_p1 b1 rate_c_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 2, 4 units
-Xbase_p2 source_p base_p2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=4
+Xbase_p2 source_p base_p2 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=4
 Xbase_sw_p2 base_p2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
-Xextra_a_p2 source_p extra_a_p2 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=4
+Xextra_a_p2 source_p extra_a_p2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=4
 Xextra_a_sw_p2 extra_a_p2 b2 rate_a_p vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xextra_b_p2 source_p extra_b_p2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=4
+Xextra_b_p2 source_p extra_b_p2 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=4
 Xextra_b_sw_p2 extra_b_p2 b2 rate_b_p vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xextra_c_p2 source_p extra_c_p2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=4
+Xextra_c_p2 source_p extra_c_p2 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 m=4
 Xextra_c_sw_p2 extra_c_p2 b2 rate_c_p vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 * bit 3, 8 units
-Xbase_p3 source_p base_p3 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=8
+Xbase_p3 source_p base_p3 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=8
 Xbase_sw_p3 base_p3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18
-Xextra_a_p3 source_p extra_a_p3 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=8
+Xextra_a_p3 source_p extra_a_p3 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=8
 Xextra_a_sw_p3 extra_a_p3 b3 rate_a_p vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xextra_b_p3 source_p extra_b_p3 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=8
+Xextra_b_p3 source_p extra_b_p3 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=8
 Xextra_b_sw_p3 extra_b_p3 b3 rate_b_p vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-Xextra_c_p3 source_p extra_c_p3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=8
+Xextra_c_p3 source_p extra_c_p3 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 m=8
 Xextra_c_sw_p3 extra_c_p3 b3 rate_c_p vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * bit 4, 16 units
-Xbase_p4 source_p base_p4 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=16
-Xbase_sw_p4 base_p4 b4 vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.15 ad=5.104 as=5.104 pd=35.78 ps=35.78
-Xextra_a_p4 source_p extra_a_p4 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=16
+Xbase_p4 source_p base_p4 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=16
+Xbase_sw_p4 base_p4 b4 vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.15 nf=3 ad=3.4027 as=3.4027 pd=24.63 ps=24.63
+Xextra_a_p4 source_p extra_a_p4 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=16
 Xextra_a_sw_p4 extra_a_p4 b4 rate_a_p vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-Xextra_b_p4 source_p extra_b_p4 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=16
+Xextra_b_p4 source_p extra_b_p4 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=16
 Xextra_b_sw_p4 extra_b_p4 b4 rate_b_p vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
-Xextra_c_p4 source_p extra_c_p4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=16
+Xextra_c_p4 source_p extra_c_p4 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 m=16
 Xextra_c_sw_p4 extra_c_p4 b4 rate_c_p vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-
-* bit 0, 1 unit
-Xbase_n0 source_n base_n0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+* bit 0
+Xbase_n0 source_n base_n0 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66
 Xbase_sw_n0 base_n0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-Xextra_a_n0 source_n extra_a_n0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+Xextra_a_n0 source_n extra_a_n0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 Xextra_a_sw_n0 extra_a_n0 b0 rate_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xextra_b_n0 source_n extra_b_n0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+Xextra_b_n0 source_n extra_b_n0 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66
 Xextra_b_sw_n0 extra_b_n0 b0 rate_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xextra_c_n0 source_n extra_c_n0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Xextra_c_n0 source_n extra_c_n0 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 Xextra_c_sw_n0 extra_c_n0 b0 rate_c_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 1, 2 units
-Xbase_n1 source_n base_n1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=2
+* bit 1
+Xbase_n1 source_n base_n1 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=2
 Xbase_sw_n1 base_n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Xextra_a_n1 source_n extra_a_n1 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=2
+Xextra_a_n1 source_n extra_a_n1 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=2
 Xextra_a_sw_n1 extra_a_n1 b1 rate_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xextra_b_n1 source_n extra_b_n1 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=2
+Xextra_b_n1 source_n extra_b_n1 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=2
 Xextra_b_sw_n1 extra_b_n1 b1 rate_b_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-Xextra_c_n1 source_n extra_c_n1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=2
+Xextra_c_n1 source_n extra_c_n1 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 m=2
 Xextra_c_sw_n1 extra_c_n1 b1 rate_c_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 2, 4 units
-Xbase_n2 source_n base_n2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=4
+* bit 2
+Xbase_n2 source_n base_n2 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=4
 Xbase_sw_n2 base_n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
-Xextra_a_n2 source_n extra_a_n2 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=4
+Xextra_a_n2 source_n extra_a_n2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=4
 Xextra_a_sw_n2 extra_a_n2 b2 rate_a_n vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xextra_b_n2 source_n extra_b_n2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=4
+Xextra_b_n2 source_n extra_b_n2 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=4
 Xextra_b_sw_n2 extra_b_n2 b2 rate_b_n vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xextra_c_n2 source_n extra_c_n2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=4
+Xextra_c_n2 source_n extra_c_n2 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 m=4
 Xextra_c_sw_n2 extra_c_n2 b2 rate_c_n vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* bit 3, 8 units
-Xbase_n3 source_n base_n3 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=8
+* bit 3
+Xbase_n3 source_n base_n3 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=8
 Xbase_sw_n3 base_n3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18
-Xextra_a_n3 source_n extra_a_n3 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=8
+Xextra_a_n3 source_n extra_a_n3 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=8
 Xextra_a_sw_n3 extra_a_n3 b3 rate_a_n vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xextra_b_n3 source_n extra_b_n3 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=8
+Xextra_b_n3 source_n extra_b_n3 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=8
 Xextra_b_sw_n3 extra_b_n3 b3 rate_b_n vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-Xextra_c_n3 source_n extra_c_n3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=8
+Xextra_c_n3 source_n extra_c_n3 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 m=8
 Xextra_c_sw_n3 extra_c_n3 b3 rate_c_n vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* bit 4, 16 units
-Xbase_n4 source_n base_n4 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=16
-Xbase_sw_n4 base_n4 b4 vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.15 ad=5.104 as=5.104 pd=35.78 ps=35.78
-Xextra_a_n4 source_n extra_a_n4 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=16
+* bit 4
+Xbase_n4 source_n base_n4 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=16
+Xbase_sw_n4 base_n4 b4 vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.15 nf=3 ad=3.4027 as=3.4027 pd=24.63 ps=24.63
+Xextra_a_n4 source_n extra_a_n4 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=16
 Xextra_a_sw_n4 extra_a_n4 b4 rate_a_n vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-Xextra_b_n4 source_n extra_b_n4 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=16
+Xextra_b_n4 source_n extra_b_n4 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 m=16
 Xextra_b_sw_n4 extra_b_n4 b4 rate_b_n vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
-Xextra_c_n4 source_n extra_c_n4 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=16
+Xextra_c_n4 source_n extra_c_n4 sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 m=16
 Xextra_c_sw_n4 extra_c_n4 b4 rate_c_n vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-.ends ctle_stage
+.ends ctle_caps_first
+
+.subckt ctle_caps_second source_p source_n b0 b1 b2 b3 b4 r0 r1 r0_and_r1 vss
+* second stage's capacitor array
+* As the first, with a 25 fF base MIM and switches scaled with it (41 ps at ss_hot). At code 31
+* and 2 Gb/s this stage's zero sits near 350 MHz.
+* rate switches, 38 ohm at ss_hot against 0.8 pF a group
+Xrate_a_p rate_a_p r0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
+Xrate_a_n rate_a_n r0 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
+Xrate_b_p rate_b_p r1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
+Xrate_b_n rate_b_n r1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
+Xrate_c_p rate_c_p r0_and_r1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
+Xrate_c_n rate_c_n r0_and_r1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
+* bit 0, 1 unit
+Xbase_p0 source_p base_p0 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+Xbase_sw_p0 base_p0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+Xextra_a_p0 source_p extra_a_p0 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+Xextra_a_sw_p0 extra_a_p0 b0 rate_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xextra_b_p0 source_p extra_b_p0 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+Xextra_b_sw_p0 extra_b_p0 b0 rate_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xextra_c_p0 source_p extra_c_p0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+Xextra_c_sw_p0 extra_c_p0 b0 rate_c_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 1, 2 units
+Xbase_p1 source_p base_p1 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=2
+Xbase_sw_p1 base_p1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.41 l=0.15 ad=0.4089 as=0.4089 pd=3.4 ps=3.4
+Xextra_a_p1 source_p extra_a_p1 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96 m=2
+Xextra_a_sw_p1 extra_a_p1 b1 rate_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xextra_b_p1 source_p extra_b_p1 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=2
+Xextra_b_sw_p1 extra_b_p1 b1 rate_b_p vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+Xextra_c_p1 source_p extra_c_p1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=2
+Xextra_c_sw_p1 extra_c_p1 b1 rate_c_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 2, 4 units
+Xbase_p2 source_p base_p2 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=4
+Xbase_sw_p2 base_p2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2.82 l=0.15 ad=0.8178 as=0.8178 pd=6.22 ps=6.22
+Xextra_a_p2 source_p extra_a_p2 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96 m=4
+Xextra_a_sw_p2 extra_a_p2 b2 rate_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xextra_b_p2 source_p extra_b_p2 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=4
+Xextra_b_sw_p2 extra_b_p2 b2 rate_b_p vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+Xextra_c_p2 source_p extra_c_p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=4
+Xextra_c_sw_p2 extra_c_p2 b2 rate_c_p vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.15 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
+* bit 3, 8 units
+Xbase_p3 source_p base_p3 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=8
+Xbase_sw_p3 base_p3 b3 vss vss sky130_fd_pr__nfet_01v8 w=5.63 l=0.15 ad=1.6327 as=1.6327 pd=11.84 ps=11.84
+Xextra_a_p3 source_p extra_a_p3 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96 m=8
+Xextra_a_sw_p3 extra_a_p3 b3 rate_a_p vss sky130_fd_pr__nfet_01v8 w=0.77 l=0.15 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+Xextra_b_p3 source_p extra_b_p3 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=8
+Xextra_b_sw_p3 extra_b_p3 b3 rate_b_p vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.5191 as=0.5191 pd=4.16 ps=4.16
+Xextra_c_p3 source_p extra_c_p3 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=8
+Xextra_c_sw_p3 extra_c_p3 b3 rate_c_p vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
+* bit 4, 16 units
+Xbase_p4 source_p base_p4 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=16
+Xbase_sw_p4 base_p4 b4 vss vss sky130_fd_pr__nfet_01v8 w=11.26 l=0.15 nf=2 ad=1.6333 as=3.2666 pd=11.84 ps=23.69
+Xextra_a_p4 source_p extra_a_p4 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96 m=16
+Xextra_a_sw_p4 extra_a_p4 b4 rate_a_p vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
+Xextra_b_p4 source_p extra_b_p4 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=16
+Xextra_b_sw_p4 extra_b_p4 b4 rate_b_p vss sky130_fd_pr__nfet_01v8 w=3.58 l=0.15 ad=1.0382 as=1.0382 pd=7.74 ps=7.74
+Xextra_c_p4 source_p extra_c_p4 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=16
+Xextra_c_sw_p4 extra_c_p4 b4 rate_c_p vss sky130_fd_pr__nfet_01v8 w=2.05 l=0.15 ad=0.5945 as=0.5945 pd=4.68 ps=4.68
+* bit 0
+Xbase_n0 source_n base_n0 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+Xbase_sw_n0 base_n0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+Xextra_a_n0 source_n extra_a_n0 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+Xextra_a_sw_n0 extra_a_n0 b0 rate_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xextra_b_n0 source_n extra_b_n0 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+Xextra_b_sw_n0 extra_b_n0 b0 rate_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xextra_c_n0 source_n extra_c_n0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+Xextra_c_sw_n0 extra_c_n0 b0 rate_c_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 1
+Xbase_n1 source_n base_n1 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=2
+Xbase_sw_n1 base_n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.41 l=0.15 ad=0.4089 as=0.4089 pd=3.4 ps=3.4
+Xextra_a_n1 source_n extra_a_n1 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96 m=2
+Xextra_a_sw_n1 extra_a_n1 b1 rate_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xextra_b_n1 source_n extra_b_n1 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=2
+Xextra_b_sw_n1 extra_b_n1 b1 rate_b_n vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+Xextra_c_n1 source_n extra_c_n1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=2
+Xextra_c_sw_n1 extra_c_n1 b1 rate_c_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 2
+Xbase_n2 source_n base_n2 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=4
+Xbase_sw_n2 base_n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2.82 l=0.15 ad=0.8178 as=0.8178 pd=6.22 ps=6.22
+Xextra_a_n2 source_n extra_a_n2 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96 m=4
+Xextra_a_sw_n2 extra_a_n2 b2 rate_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xextra_b_n2 source_n extra_b_n2 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=4
+Xextra_b_sw_n2 extra_b_n2 b2 rate_b_n vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+Xextra_c_n2 source_n extra_c_n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=4
+Xextra_c_sw_n2 extra_c_n2 b2 rate_c_n vss sky130_fd_pr__nfet_01v8 w=0.51 l=0.15 ad=0.1479 as=0.1479 pd=1.6 ps=1.6
+* bit 3
+Xbase_n3 source_n base_n3 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=8
+Xbase_sw_n3 base_n3 b3 vss vss sky130_fd_pr__nfet_01v8 w=5.63 l=0.15 ad=1.6327 as=1.6327 pd=11.84 ps=11.84
+Xextra_a_n3 source_n extra_a_n3 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96 m=8
+Xextra_a_sw_n3 extra_a_n3 b3 rate_a_n vss sky130_fd_pr__nfet_01v8 w=0.77 l=0.15 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
+Xextra_b_n3 source_n extra_b_n3 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=8
+Xextra_b_sw_n3 extra_b_n3 b3 rate_b_n vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.5191 as=0.5191 pd=4.16 ps=4.16
+Xextra_c_n3 source_n extra_c_n3 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=8
+Xextra_c_sw_n3 extra_c_n3 b3 rate_c_n vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
+* bit 4
+Xbase_n4 source_n base_n4 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=16
+Xbase_sw_n4 base_n4 b4 vss vss sky130_fd_pr__nfet_01v8 w=11.26 l=0.15 nf=2 ad=1.6333 as=3.2666 pd=11.84 ps=23.69
+Xextra_a_n4 source_n extra_a_n4 sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96 m=16
+Xextra_a_sw_n4 extra_a_n4 b4 rate_a_n vss sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
+Xextra_b_n4 source_n extra_b_n4 sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44 m=16
+Xextra_b_sw_n4 extra_b_n4 b4 rate_b_n vss sky130_fd_pr__nfet_01v8 w=3.58 l=0.15 ad=1.0382 as=1.0382 pd=7.74 ps=7.74
+Xextra_c_n4 source_n extra_c_n4 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=16
+Xextra_c_sw_n4 extra_c_n4 b4 rate_c_n vss sky130_fd_pr__nfet_01v8 w=2.05 l=0.15 ad=0.5945 as=0.5945 pd=4.68 ps=4.68
+.ends ctle_caps_second

@@ -1,0 +1,1 @@
+"""OMERA link model."""

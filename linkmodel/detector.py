@@ -1,0 +1,110 @@
+"""The balance detector in the time domain."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+STATES = ("highpass", "lpf1", "lpf2", "average1", "average2")
+
+
+@dataclass(frozen=True)
+class DetectorModel:
+    highpass: float       # Hz
+    f1: float
+    f2: float
+    g1: float             # from the input pins to each filter output, V/V
+    g2: float
+    levels: tuple         # filter output levels (V) of the squarer curves
+    square1: tuple        # shift of avg_a - avg_b (V) at each level, LPF1's squarer
+    square2: tuple        # the same for LPF2's squarer, counted positive
+    averaging: float      # Hz, bandwidth of the averaging
+    offset: float         # V at the comparator with no input and zero trim
+    trim_plus: float      # V at trim magnitude 15 with bit 4 set
+    trim_minus: float     # V at trim magnitude 15 with bit 4 clear
+
+    def squarer(self, values, stage):
+        """The squarer's output for filter outputs `values`, interpolated in v^2 and extended along the
+        last segment beyond the highest level measured."""
+        table = np.asarray(self.square1 if stage == 1 else self.square2)
+        squares = np.asarray(self.levels) ** 2
+        slope = (table[-1] - table[-2]) / (squares[-1] - squares[-2])
+        squares = np.concatenate(([0.0], squares, [4 * squares[-1]]))
+        table = np.concatenate(([0.0], table, [table[-1] + slope * 3 * squares[-2]]))
+        return np.interp(np.asarray(values) ** 2, squares, table)
+
+    def trim(self, trim_code):
+        """The comparator trim's contribution to D (V) for a 5-bit sign-magnitude code."""
+        if not 0 <= int(trim_code) < 32:
+            raise ValueError(f"trim code {trim_code} is not a 5-bit code")
+        magnitude = int(trim_code) & 15
+        return magnitude / 15 * (self.trim_plus if int(trim_code) & 16 else self.trim_minus)
+
+
+def from_params(params, rate_code, gm_code):
+    """The detector at one rate setting with the transconductors at `gm_code`.
+
+    Cutoffs scale with gm and the filters' gains with 1/gm (gm_in / gm_load), taking the gm ratio from the
+    replica's crossing times, since the replica integrates on the same array (t = C / gm).
+    """
+    scale = params.gm_scale(gm_code)
+    table = params.detector
+    return DetectorModel(
+        highpass=table["highpass_hz"], f1=table["f1"][rate_code] * scale, f2=table["f2"][rate_code] * scale,
+        g1=table["g1"][rate_code] / scale, g2=table["g2"][rate_code] / scale,
+        levels=tuple(table["square_levels"]), square1=tuple(table["square1"][rate_code]),
+        square2=tuple(table["square2"][rate_code]), averaging=table["averaging_hz"][rate_code],
+        offset=table["offset_v"][rate_code] + params.assumed["comparator_offset_v"],
+        trim_plus=table["trim_plus_v"], trim_minus=table["trim_minus_v"])
+
+
+def _lowpass(values, cutoff, step, last):
+    """First-order low-pass y[n] = a y[n-1] + (1 - a) x[n], started from the previous output `last`.
+
+    The recursion is done as a convolution with its decaying kernel, cut where it falls below 1e-12, so
+    that numpy's FFT serves and the model needs no compiled filter.
+    """
+    values = np.asarray(values, dtype=float)
+    pole = np.exp(-2 * np.pi * cutoff * step)
+    length = min(values.size, int(np.ceil(np.log(1e-12) / np.log(pole))) + 1)
+    kernel = (1 - pole) * pole ** np.arange(length)
+    output = convolve(values, kernel)[:values.size]
+    return output + last * pole ** np.arange(1, values.size + 1)
+
+
+def convolve(first, second):
+    """Full linear convolution of two real sequences by FFT."""
+    size = first.size + second.size - 1
+    points = 1 << int(np.ceil(np.log2(size)))
+    return np.fft.irfft(np.fft.rfft(first, points) * np.fft.rfft(second, points), points)[:size]
+
+
+def run(model, waveform, step, state, ends):
+    """Filter `waveform` (V at the detector input, one sample every `step` s) from `state`.
+
+    The comparator sees D = <s1(v1)> - <s2(v2)> + offset, with v1 and v2 the filter outputs, s1 and s2 the
+    squarers' measured DC curves and < > the averaging; D > 0 asks for more boost. The trim and the
+    comparator's noise are added by the caller.
+
+    `ends` are the sample indices at which the comparator decides. Returns the level D (without trim or
+    noise) at each of them and the filters' state after each of them, as a dict of arrays keyed by STATES.
+    The state before the block is a dict of the five filters' last outputs.
+    """
+    slow = _lowpass(waveform, model.highpass, step, state["highpass"])
+    passed = waveform - slow
+    first = model.g1 * _lowpass(passed, model.f1, step, state["lpf1"] / model.g1)
+    second = model.g2 * _lowpass(passed, model.f2, step, state["lpf2"] / model.g2)
+    average1 = _lowpass(model.squarer(first, 1), model.averaging, step, state["average1"])
+    average2 = _lowpass(model.squarer(second, 2), model.averaging, step, state["average2"])
+    level = average1[ends] - average2[ends] + model.offset
+    after = {"highpass": slow[ends], "lpf1": first[ends], "lpf2": second[ends],
+             "average1": average1[ends], "average2": average2[ends]}
+    return level, after
+
+
+def rest_state(level=0.0):
+    """State of a detector that has seen a constant `level` for a long time."""
+    return {"highpass": level, "lpf1": 0.0, "lpf2": 0.0, "average1": 0.0, "average2": 0.0}
+
+
+def state_at(states, index):
+    return {name: float(values[index]) for name, values in states.items()}

@@ -1,0 +1,456 @@
+"""Block characterisation at the corner that signoff gives a command bench.
+
+Each function simulates the real cells through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and returns what the link
+model and the lane bench take from them.
+"""
+
+from pathlib import Path
+
+import numpy as np
+
+from omera import channel, detector, measure, spice
+from omera.lanedeck import ROOT, bits_of, lane_instance, static_pins
+
+EDGE = 40e-12
+FREQUENCY_STEP = 10e6
+FREQUENCY_POINTS = 1000
+
+
+def _idle_clocks(vdd_text="{vdd}"):
+    return ["Vck0 ck0 0 0", "Vck90 ck90 0 0", "Vck180 ck180 0 0", "Vck270 ck270 0 0",
+            f"Vrst rst 0 {vdd_text}"]
+
+
+def channel_to_pads(folder, vdd, channel, tune_code=8):
+    """Differential pad voltage per volt of transmitter source, through the channel into the lane's frontend.
+
+    Returns the uniform grid df, 2 df, ... and the complex transfer. The transmitter is 50 ohm a leg with its
+    200 fF pads, so this holds the channel, both pads and the termination.
+    """
+    deck = ["lane AC, transmitter to pads", spice.header(), lane_instance(channel), *_idle_clocks(),
+            static_pins(vdd, 0, 0, tune_code),
+            "Vsp tx_src_p 0 dc 1.2 ac 0.5", "Vsn tx_src_n 0 dc 1.2 ac 0.5 180",
+            "Rsp tx_src_p txp 50", "Rsn tx_src_n txn 50", "Cpp txp 0 200f", "Cpn txn 0 200f",
+            f"Xch txp txn padp padn {channel}", ".control",
+            f"ac lin {FREQUENCY_POINTS} {FREQUENCY_STEP:.6e} {FREQUENCY_STEP * FREQUENCY_POINTS:.6e}",
+            "let pad_re = real(v(padp) - v(padn))", "let pad_im = imag(v(padp) - v(padn))",
+            "wrdata pads.txt pad_re pad_im", ".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, "channel")
+    frequency, pads = spice.read_wrdata(Path(folder) / "pads.txt", 2)
+    return frequency, pads[0] + 1j * pads[1]
+
+
+def ctle_per_code(folder, vdd, rate_code, tune_code=8, codes=range(32)):
+    """The CTLE's transfer from the pad voltage to the slicer inputs, per boost code, in the whole lane.
+
+    The transfer from the pad voltage does not depend on what drives the pads, so these sweeps run without the
+    channel, which keeps them short. Returns a log grid and a list of complex transfers, one per code.
+    """
+    codes = list(codes)
+    deck = ["lane AC, pads to CTLE output per code", spice.header(), lane_instance(), *_idle_clocks(),
+            static_pins(vdd, 0, rate_code, tune_code),
+            "Vsp src_p 0 dc 1.2 ac 0.5", "Vsn src_n 0 dc 1.2 ac 0.5 180",
+            "Rsp src_p padp 50", "Rsn src_n padn 50", ".control"]
+    for code in codes:
+        for index, bit in enumerate(bits_of(code, 5)):
+            deck.append(f"alter vb{index} dc = {vdd * bit:.3f}")
+        deck += ["ac dec 20 1e6 2e10",
+                 "let gain = (v(xlane.sp) - v(xlane.sn)) / (v(padp) - v(padn))",
+                 "let gain_re = real(gain)", "let gain_im = imag(gain)",
+                 f"wrdata ctle{code}.txt gain_re gain_im"]
+    deck += [".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, f"ctle_r{rate_code}")
+
+    responses = []
+    frequency = None
+    for code in codes:
+        frequency, gain = spice.read_wrdata(Path(folder) / f"ctle{code}.txt", 2)
+        responses.append(gain[0] + 1j * gain[1])
+    return frequency, responses
+
+
+def on_grid(frequency, log_frequency, transfer):
+    """A transfer taken on a log grid, interpolated in log magnitude and unwrapped phase onto `frequency`."""
+    magnitude = np.interp(np.log(frequency), np.log(log_frequency), np.log(np.abs(transfer)))
+    phase = np.interp(np.log(frequency), np.log(log_frequency), np.unwrap(np.angle(transfer)))
+    return np.exp(magnitude + 1j * phase)
+
+
+def equalised(folder, vdd, rate_code, channel, tune_code=8):
+    """Transmitter source to slicer input per code: the channel into the pads times the CTLE."""
+    frequency, pads = channel_to_pads(Path(folder) / "channel", vdd, channel, tune_code)
+    log_frequency, ctle = ctle_per_code(Path(folder) / "ctle", vdd, rate_code, tune_code)
+    return frequency, [pads * on_grid(frequency, log_frequency, gain) for gain in ctle]
+
+
+def clock_path_delay(folder):
+    """Bench source to the slicer clock pins with the real loads (the clock path bench's own deck)."""
+    text = (ROOT / "benches" / "clkpath.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = text.split("\n", 1)
+    values = spice.run(f"{title}\n{spice.header()}{body}", folder, "clkpath", expect=["delay_ps", "delay180_ps"])
+    return 0.5 * (values["delay_ps"] + values["delay180_ps"]) * 1e-12
+
+
+def sampling_delay(folder, vdd, clock):
+    """Slicer clock pin 50 % to the instant at which a data crossing flips its decision (bisection)."""
+    period = 1 / clock
+    edge_time = 2 * period
+    slope = 0.2 / 100e-12
+
+    def took_new_data(offset, name):
+        cross = edge_time + offset
+        deck = f"""slicer sampling instant
+{spice.header()}
+Vdd vdd 0 {{vdd}}
+Vclk clk_src 0 pulse(0 {{vdd}} {period - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
+Rclk clk_src clk 50
+Vinp inp 0 pwl(0 1.15 {cross - 0.05 / slope:.6e} 1.15 {cross + 0.05 / slope:.6e} 1.25)
+Vinn inn 0 pwl(0 1.25 {cross - 0.05 / slope:.6e} 1.25 {cross + 0.05 / slope:.6e} 1.15)
+Xs inp inn clk 0 0 0 0 0 q qb vdd 0 slicer
+Xd q 0 0 d0 d1 d2 d3 vdd 0 demux
+Xdb qb 0 0 e0 e1 e2 e3 vdd 0 demux
+.control
+set num_threads=1
+tran 1p {edge_time + 0.8 * period:.6e} 0 5p
+meas tran tclk when v(clk)={vdd / 2:.4f} rise=2
+meas tran qlate find v(q) at={edge_time + 0.75 * period:.6e}
+echo "clk_edge_s = $&tclk"
+echo "q_late = $&qlate"
+.endc
+.end
+"""
+        values = spice.run(deck, Path(folder) / name, "aperture", expect=["clk_edge_s", "q_late"])
+        return values["q_late"] > vdd / 2, values["clk_edge_s"]
+
+    low, high = -150e-12, 250e-12
+    if not took_new_data(low, "aperture_early")[0] or took_new_data(high, "aperture_late")[0]:
+        raise spice.SimulationError("the slicer's sampling instant is outside -150 to 250 ps of its clock")
+    for step in range(7):
+        middle = 0.5 * (low + high)
+        took_new, clock_edge = took_new_data(middle, f"aperture{step}")
+        if took_new:
+            low = middle
+        else:
+            high = middle
+    return edge_time + 0.5 * (low + high) - clock_edge
+
+
+# ---- the link model's parameter set ----
+
+AC_SWEEP = "dec 20 1e6 2e10"
+NOISE_CODES = (0, 16, 31)
+OFFSET_CODES = (0, 31)
+
+
+def _ctle_bench(vdd, rate_code, tune_code):
+    """Frontend, CTLE and the CTLE's own loads (wire, both slicers, the detector), driven behind 50 ohm a leg.
+
+    These are exactly the loads that the lane puts on the CTLE. The lane's clock and word path is left out
+    because it does not touch these nodes and makes every operating point several times slower.
+    """
+    pins = {f"b{index}": 0 for index in range(5)}
+    pins.update({f"r{index}": bit for index, bit in enumerate(bits_of(rate_code, 2))})
+    pins.update({f"g{index}": bit for index, bit in enumerate(bits_of(tune_code, 4))})
+    pins["cal"] = 0
+    return "\n".join([
+        spice.header().rstrip(),
+        "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+        "Xbias vdd 0 en nb_ctle nb_det nb_clk bias",
+        "Vsp src_p 0 dc 1.2 ac 0.5", "Vsn src_n 0 dc 1.2 ac 0.5 180",
+        "Rsp src_p padp 50", "Rsn src_n padn 50",
+        "Xfront padp padn vcm vdd 0 frontend",
+        *(f"V{name} {name} 0 {vdd * level:.3f}" for name, level in pins.items()),
+        "Xctle padp padn vcm sp sn b0 b1 b2 b3 b4 r0 r1 cal nb_ctle vdd 0 ctle",
+        "* est. wire, CTLE output to both slicers and the detector",
+        "Csp sp 0 25f", "Csn sn 0 25f",
+        "Vclk clk 0 0",
+        "Xslice_even sp sn clk 0 0 0 0 0 qe qe_b vdd 0 slicer",
+        "Xslice_odd sp sn clk 0 0 0 0 0 qo qo_b vdd 0 slicer",
+        "Xbal sp sn r0 r1 g0 g1 g2 g3 0 clk 0 0 0 0 0 bal_out tune_out nb_det vdd 0 balance",
+    ]) + "\n"
+
+
+def _nodesets(folder, bench, name):
+    """Operating point of `bench` written back as .nodeset lines.
+
+    Each code change needs a new operating point, and from scratch ngspice reaches it only by gmin stepping
+    (about 350 iterations). Starting every one from this solution takes about 7.
+    """
+    deck = f"{name} operating point\n{bench}.control\nop\nwrnodev {name}.ic\n.endc\n.end\n"
+    spice.run(deck, folder, name)
+    lines = (Path(folder) / f"{name}.ic").read_text().splitlines()
+    return "\n".join(line.replace(".ic ", ".nodeset ", 1) for line in lines if line.startswith(".ic ")) + "\n"
+
+
+def ctle_sweep(folder, vdd, rate_codes=range(4), tune_code=8, codes=range(32),
+               noise_codes=NOISE_CODES, offset_codes=OFFSET_CODES):
+    """The CTLE per rate setting and code: transfer from the pad voltage to the slicer inputs, output noise
+    and output offset with the CTLE isolated.
+
+    Returns a dict: "frequency" (log grid), "ctle" {rate: [transfer per code]}, "noise_rms" {rate: {code: V}}
+    (integrated output noise at the slicer inputs, 1 MHz to 20 GHz), "offset" {rate: {code: V}} and
+    "input_impedance" (differential, at the pads, code 0 of the first rate).
+    """
+    folder = Path(folder)
+    rate_codes, codes = list(rate_codes), list(codes)
+    bench = _ctle_bench(vdd, rate_codes[0], tune_code)
+    nodesets = _nodesets(folder, bench, "ctle_op")
+
+    control = []
+    for rate_code in rate_codes:
+        for index, bit in enumerate(bits_of(rate_code, 2)):
+            control.append(f"alter vr{index} dc = {vdd * bit:.3f}")
+        for code in codes:
+            for index, bit in enumerate(bits_of(code, 5)):
+                control.append(f"alter vb{index} dc = {vdd * bit:.3f}")
+            control += [f"ac {AC_SWEEP}",
+                        "let gain = (v(sp) - v(sn)) / (v(padp) - v(padn))",
+                        "let gain_re = real(gain)", "let gain_im = imag(gain)",
+                        f"wrdata ctle_r{rate_code}_{code}.txt gain_re gain_im"]
+            if rate_code == rate_codes[0] and code == codes[0]:
+                control += ["let zin = (v(padp) - v(padn)) / ((v(src_p) - v(padp)) / 50)",
+                            "let zin_re = real(zin)", "let zin_im = imag(zin)",
+                            "wrdata zin.txt zin_re zin_im"]
+            if code in noise_codes:
+                control += [f"noise v(sp, sn) vsp {AC_SWEEP}",
+                            f"echo \"noise_r{rate_code}_{code} = $&onoise_total\""]
+            if code in offset_codes:
+                control += [f"alter vcal dc = {vdd:.3f}", "op",
+                            f"let offset = v(sp) - v(sn)",
+                            f"echo \"offset_r{rate_code}_{code} = $&offset\"", "alter vcal dc = 0"]
+    deck = (f"CTLE per code\n{bench}{nodesets}.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    expected = [f"noise_r{rate}_{code}" for rate in rate_codes for code in codes if code in noise_codes]
+    expected += [f"offset_r{rate}_{code}" for rate in rate_codes for code in codes if code in offset_codes]
+    values = spice.run(deck, folder, "ctle_sweep", expect=expected)
+
+    result = {"ctle": {}, "noise_rms": {}, "offset": {}}
+    for rate_code in rate_codes:
+        transfers = []
+        for code in codes:
+            frequency, gain = spice.read_wrdata(folder / f"ctle_r{rate_code}_{code}.txt", 2)
+            transfers.append(gain[0] + 1j * gain[1])
+        result["ctle"][rate_code] = transfers
+        result["noise_rms"][rate_code] = {code: values[f"noise_r{rate_code}_{code}"]
+                                          for code in codes if code in noise_codes}
+        result["offset"][rate_code] = {code: values[f"offset_r{rate_code}_{code}"]
+                                       for code in codes if code in offset_codes}
+    result["frequency"] = frequency
+    _, zin = spice.read_wrdata(folder / "zin.txt", 2)
+    result["input_impedance"] = zin[0] + 1j * zin[1]
+    return result
+
+
+def channel_abcd(line, length, frequency):
+    """ABCD parameters of one leg of the ladder that omera.channel writes, element by element."""
+    omega = 2 * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+    groups, dz = channel.section_count(line, length)
+    one, zero = np.ones(omega.shape, dtype=complex), np.zeros(omega.shape, dtype=complex)
+    group = np.array([[one, zero], [zero, one]])
+    for side, kind, value in channel.group_elements(line, dz):
+        immittance = _immittance(kind, value, omega)
+        element = (np.array([[one, immittance], [zero, one]]) if side == "series"
+                   else np.array([[one, zero], [immittance, one]]))
+        group = np.einsum("ijn,jkn->ikn", group, element)
+
+    # one group after another, rescaled so that the 24 dB line stays finite far above its band
+    total = np.array([[one, zero], [zero, one]])
+    log_scale = np.zeros(omega.shape)
+    for _ in range(groups):
+        total = np.einsum("ijn,jkn->ikn", total, group)
+        norm = np.abs(total).max(axis=(0, 1))
+        total, log_scale = total / norm, log_scale + np.log(norm)
+    return total, log_scale
+
+
+def pads_transfer(line, length, frequency, input_impedance, source=50.0, pad=200e-15):
+    """Differential pad voltage per volt of transmitter source, through the ladder into the lane's input.
+
+    The transmitter is `source` ohm a leg with `pad` to ground at each pin, and the lane's differential input
+    impedance loads each leg with half of it.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    ((a, b), (c, d)), log_scale = channel_abcd(line, length, frequency)
+    load = np.asarray(input_impedance) / 2
+    pad_admittance = 2j * np.pi * frequency * pad
+    return np.exp(-log_scale) / ((a + b / load) * (1 + source * pad_admittance) + source * (c + d / load))
+
+
+def _immittance(kind, value, omega):
+    if kind == "R":
+        return np.full(omega.shape, value, dtype=complex)
+    if kind in ("L", "C"):
+        return 1j * omega * value
+    if kind == "RL":
+        resistance, inductance = value
+        return resistance * 1j * omega * inductance / (resistance + 1j * omega * inductance)
+    resistance, capacitance = value
+    return 1.0 / (resistance + 1.0 / (1j * omega * capacitance))
+
+def replica_times(folder, vdd, codes=range(16)):
+    """Time from tune rising to tune_out rising at each trim code (None where it stays low), one deck.
+
+    The same replica timing as omera.detector.replica_time, with the codes looped inside one ngspice run and
+    a 0.5 ns step, which the slow replica ramp allows.
+    """
+    codes = list(codes)
+    deck = ["balance replica timing per code",
+            detector.common(vdd, 0).replace("Vtune tune 0 0.000\n", ""),
+            f"Vtune tune 0 pwl(0 0 {detector.TUNE_START:.4e} 0 "
+            f"{detector.TUNE_START + detector.EDGE:.4e} {{vdd}})",
+            "Vin_p inp 0 1.2", "Vin_n inn 0 1.2", "Vclk clk 0 0",
+            f"X1 {detector.BALANCE_PORTS} balance", ".control"]
+    for code in codes:
+        deck += [f"alter vg{index} dc = {vdd * bit:.3f}" for index, bit in enumerate(bits_of(code, 4))]
+        deck += [f"tran 0.5n {detector.TUNE_STOP:.4e}", f"wrdata tune{code}.txt v(tune_out)"]
+    deck += [".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, "replica_times")
+
+    times = {}
+    for code in codes:
+        time, (wave,) = spice.read_wrdata(Path(folder) / f"tune{code}.txt", 1)
+        if wave[time < detector.TUNE_START].max() > vdd / 2:
+            raise spice.SimulationError(f"tune_out is high before tune rises at code {code}")
+        rising = measure.crossings(time, wave, vdd / 2, rising=True)
+        rising = rising[rising > detector.TUNE_START]
+        times[code] = None if rising.size == 0 else float(rising[0] - detector.TUNE_START - detector.EDGE / 2)
+    return times
+
+
+SQUARER_LEVELS = (0.02, 0.04, 0.07, 0.1, 0.14, 0.2, 0.3)
+
+
+def detector_gains(folder, vdd, tune_code, rate_codes=range(4), levels=SQUARER_LEVELS):
+    """The balance detector's filters, squarer gains, averaging and comparator offset and trim at one code.
+
+    The filters come from an AC sweep from the detector's input pins. The squarer gains are the change of the
+    comparator's differential input (avg_a - avg_b) for a DC differential forced across each filter's output,
+    at each of `levels`, so they hold the squarer, the copy units of the weight and the load resistors. The
+    averaging bandwidth is the pole of that path seen with a small AC on top of the middle level. Offset and
+    trim step are read at zero input with the trim at 0 and at +-15.
+
+    Returns a dict of per-rate lists: f1, f2, g1, g2 (gain from the input pins to each filter's output below
+    its cutoff, the high-pass in its passband), square1 and square2 (the shift at each of `square_levels`,
+    the second counted positive although it lowers avg_a - avg_b), k1 and k2 (their small-signal V per V^2),
+    averaging_hz and offset_v (avg_a - avg_b at zero input); and highpass_hz, trim_step_v (per code) and
+    trim_plus_v, trim_minus_v (the shift at magnitude 15 with bit 4 set and clear).
+    """
+    rate_codes = list(rate_codes)
+    base = detector.common(vdd, tune_code)
+    deck = ["balance detector gains", base,
+            "Vin_p inp 0 dc 1.2 ac 0.5", "Vin_n inn 0 dc 1.2 ac -0.5", "Vclk clk 0 0",
+            f"X1 {detector.BALANCE_PORTS} balance",
+            # forced across the filter outputs by the flattened node names, open until used
+            "Rforce1 x1.o1p force1 1e12", "Vforce1 force1 x1.o1n dc 0 ac 0",
+            "Rforce2 x1.o2p force2 1e12", "Vforce2 force2 x1.o2n dc 0 ac 0",
+            ".control"]
+    for rate_code in rate_codes:
+        deck += [f"alter vr{index} dc = {vdd * bit:.3f}" for index, bit in enumerate(bits_of(rate_code, 2))]
+        deck += [f"ac dec 100 1e5 1e10",
+                 "let highpass = mag(v(x1.hpp) - v(x1.hpn))",
+                 "let ratio1 = mag((v(x1.o1p) - v(x1.o1n)) / (v(x1.hpp) - v(x1.hpn)))",
+                 "let ratio2 = mag((v(x1.o2p) - v(x1.o2n)) / (v(x1.hpp) - v(x1.hpn)))",
+                 f"meas ac pass_r{rate_code} find highpass at=1e8",
+                 f"let rise = highpass / pass_r{rate_code}",
+                 f"meas ac hp_r{rate_code} when rise=0.70711 rise=1",
+                 f"meas ac low1_r{rate_code} find ratio1 at=1e5",
+                 f"meas ac low2_r{rate_code} find ratio2 at=1e5",
+                 f"let drop1 = ratio1 / low1_r{rate_code}", f"let drop2 = ratio2 / low2_r{rate_code}",
+                 f"meas ac f1_r{rate_code} when drop1=0.70711 fall=1",
+                 f"meas ac f2_r{rate_code} when drop2=0.70711 fall=1",
+                 "op", f"let zero = v(x1.avg_a) - v(x1.avg_b)",
+                 f"echo \"zero_r{rate_code} = $&zero\""]
+        for stage in (1, 2):
+            deck += ["alter rforce{0} = 1e-3".format(stage)]
+            for number, level in enumerate(levels):
+                deck += [f"alter vforce{stage} dc = {level}", "op",
+                         "let shift = v(x1.avg_a) - v(x1.avg_b)",
+                         f"echo \"shift{stage}_r{rate_code}_{number} = $&shift\""]
+            deck += [f"alter vforce{stage} dc = {levels[len(levels) // 2]}", f"alter vforce{stage} ac = 1",
+                     "ac dec 50 1e4 1e9", "let path = mag(v(x1.avg_a) - v(x1.avg_b))",
+                     f"meas ac path{stage}_r{rate_code} find path at=1e4",
+                     f"let drop = path / path{stage}_r{rate_code}",
+                     f"meas ac avg{stage}_r{rate_code} when drop=0.70711 fall=1",
+                     f"alter vforce{stage} ac = 0", f"alter vforce{stage} dc = 0",
+                     f"alter rforce{stage} = 1e12"]
+    deck += [f"alter vr{index} dc = 0" for index in range(2)]
+    for name, code in (("plus", 31), ("minus", 15)):
+        deck += [f"alter vt{index} dc = {vdd * bit:.3f}" for index, bit in enumerate(bits_of(code, 5))]
+        deck += ["op", "let shift = v(x1.avg_a) - v(x1.avg_b)", f"echo \"trim_{name} = $&shift\""]
+    deck += [".endc", ".end"]
+    names = [f"{kind}_r{rate}" for rate in rate_codes
+             for kind in ("hp", "pass", "low1", "low2", "f1", "f2", "zero", "avg1", "avg2")]
+    names += [f"shift{stage}_r{rate}_{number}" for rate in rate_codes for stage in (1, 2)
+              for number in range(len(levels))]
+    values = spice.run("\n".join(deck) + "\n", folder, "detector_gains", expect=names + ["trim_plus", "trim_minus"])
+
+    result = {key: [] for key in ("f1", "f2", "g1", "g2", "k1", "k2", "square1", "square2", "averaging_hz",
+                                  "offset_v")}
+    highpass = values[f"hp_r{rate_codes[0]}"]
+    for rate in rate_codes:
+        zero = values[f"zero_r{rate}"]
+        for stage, sign in ((1, 1), (2, -1)):
+            shifts = sign * (np.array([values[f"shift{stage}_r{rate}_{number}"]
+                                       for number in range(len(levels))]) - zero)
+            result[f"square{stage}"].append([float(shift) for shift in shifts])
+            # small-signal gain from the two lowest levels, V per V^2
+            squares = np.asarray(levels[:2]) ** 2
+            result[f"k{stage}"].append(float(np.dot(shifts[:2], squares) / np.dot(squares, squares)))
+        for stage in (1, 2):
+            result[f"f{stage}"].append(values[f"f{stage}_r{rate}"])
+            result[f"g{stage}"].append(values[f"low{stage}_r{rate}"] * values[f"pass_r{rate}"])
+        result["averaging_hz"].append(0.5 * (values[f"avg1_r{rate}"] + values[f"avg2_r{rate}"]))
+        result["offset_v"].append(zero)
+    result["highpass_hz"] = highpass
+    result["square_levels"] = [float(level) for level in levels]
+    reference = values[f"zero_r{rate_codes[0]}"]
+    result["trim_step_v"] = (values["trim_plus"] - values["trim_minus"]) / 30
+    result["trim_plus_v"] = values["trim_plus"] - reference
+    result["trim_minus_v"] = values["trim_minus"] - reference
+    return result
+
+
+def slicer_thresholds(folder, vdd, codes=(15, 0, 31), span=0.12, steps=11):
+    """Input threshold of the slicer (V, differential) at each 5-bit trim code, by bisection at 1 GHz.
+
+    The slicer is driven as in its trim bench (500 ohm CTLE stand-in with its wire and the detector's input)
+    and loaded with a replica of the demultiplexer's input. Each bisection step reads two decisions after a settling one.
+    Returns {code: threshold}; the resolution is 2 * span / 2**steps.
+    """
+    lines = ["slicer thresholds per trim code", spice.header().rstrip(),
+             "Vdd vdd 0 {vdd}",
+             *(f"Vt{index} t{index} 0 0" for index in range(5)),
+             "Vclk clk_src 0 pulse(0 {vdd} 0.2n 40p 40p 460p 1n)", "Rclk clk_src clk 50",
+             "Vcm_p src_p 0 1.2", "Vcm_n src_n 0 1.2",
+             "Rsrc_p src_p inp 500", "Rsrc_n src_n inn 500",
+             "Cwire_p inp 0 25f", "Cwire_n inn 0 25f", "Cdet_p inp 0 15f", "Cdet_n inn 0 15f",
+             "Xdut inp inn clk t0 t1 t2 t3 t4 q qb vdd 0 slicer",
+             # The demultiplexer's input stage stands for the whole cell on each output, as in the trim
+             # bench, because the whole cell makes every transient thirty times slower.
+             "Vdd_load vdd_load 0 {vdd}",
+             *(line for side in ("q", "qb") for line in (
+                 f"Xload_{side}n {side}_load {side} 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 "
+                 "pd=2.26 ps=2.26",
+                 f"Xload_{side}p {side}_load {side} vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 "
+                 "ad=0.4872 as=0.4872 pd=3.94 ps=3.94",
+                 f"Cload_{side} {side} 0 10f")),
+             ".control", "op", "let half = v(vdd) / 2", "set half = \"$&half\"",
+             "destroy all"]
+    for code in codes:
+        lines += [f"alter vt{index} dc = {vdd * bit:.3f}" for index, bit in enumerate(bits_of(code, 5))]
+        lines += [f"set low = {-span}", f"set high = {span}", f"repeat {steps}",
+                  "let middle = ($low + $high) / 2", "set middle = \"$&middle\"",
+                  "let level = 1.2 + middle / 2", "alter vcm_p dc = $&level",
+                  "let level = 1.2 - middle / 2", "alter vcm_n dc = $&level",
+                  "tran 10p 4n",
+                  "meas tran first find v(q) at=2.9n > /dev/null",
+                  "meas tran second find v(q) at=3.9n > /dev/null",
+                  "let ones = (first gt $half) + (second gt $half)",
+                  # a one means the input is above the threshold
+                  "if ones ge 1", "set high = $middle", "else", "set low = $middle", "end",
+                  "destroy all", "end",
+                  "let threshold = ($low + $high) / 2",
+                  f"echo \"threshold_{code} = $&threshold\""]
+    lines += [".endc", ".end"]
+    values = spice.run("\n".join(lines) + "\n", folder, "slicer_thresholds",
+                       expect=[f"threshold_{code}" for code in codes])
+    return {code: values[f"threshold_{code}"] for code in codes}

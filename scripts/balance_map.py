@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Balance map at one corner: eye-optimal code beside the detector's balance code, per rate and channel."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from linkmodel import balance, spectrum  # noqa: E402
+from omera import characterise, detector, spice  # noqa: E402
+
+CHANNELS = ("ch4db", "ch9db", "ch14db", "ch24db")
+DESIGN_CHANNEL = "ch14db"
+RAIL_CHANNEL = "ch24db"
+
+
+def measured_detectors(folder, vdd):
+    """Detectors with the tuned cutoffs and filter gains of this corner and the drawn weights."""
+    tune_code, crossed = detector.search(folder / "tune", vdd)
+    print(f"detector trim code {tune_code}, replica crossing {crossed * 1e9:.2f} ns")
+    measured = detector.filters(folder / "filters", vdd, tune_code)
+    detectors = {}
+    for rate_code, values in measured.items():
+        detectors[rate_code] = spectrum.designed(rate_code, **values)
+        print(f"rate {rate_code}: f1 {values['f1'] / 1e6:.2f} MHz, f2 {values['f2'] / 1e6:.1f} MHz, "
+              f"g1 {values['g1']:.3f}, g2 {values['g2']:.3f}, high-pass {values['highpass'] / 1e6:.2f} MHz, "
+              f"c {detectors[rate_code].c:.3f}")
+    return tune_code, detectors
+
+
+def main():
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    folder = spice.workdir()
+    print(f"balance map at {corner['name']}")
+    tune_code, detectors = measured_detectors(folder, vdd)
+
+    pads = {channel: characterise.channel_to_pads(folder / channel, vdd, channel, tune_code)
+            for channel in CHANNELS}
+    cases = {}
+    saved = {}
+    for rate_code in spectrum.RATES:
+        log_frequency, ctle = characterise.ctle_per_code(folder / f"ctle_r{rate_code}", vdd, rate_code, tune_code)
+        saved[f"ctle_r{rate_code}"] = np.array(ctle)
+        saved["log_frequency"] = log_frequency
+        for channel in CHANNELS:
+            frequency, transfer = pads[channel]
+            saved[f"pads_{channel}"] = transfer
+            saved["frequency"] = frequency
+            cases[(rate_code, channel)] = (frequency, [transfer * characterise.on_grid(frequency, log_frequency, gain)
+                                                       for gain in ctle])
+    np.savez(folder / "map_data.npz", **saved)
+
+    results = balance.balance_map(cases, detectors)
+
+    # figures
+    regular = [key for key in results if key[1] != RAIL_CHANNEL]
+    misses = sum(abs(results[key]["balance"] - results[key]["optimal"]) > 1 or results[key]["rail"]
+                 for key in regular)
+    worst = max(abs(results[key]["balance"] - results[key]["optimal"]) for key in regular)
+    design = [results[(rate_code, DESIGN_CHANNEL)] for rate_code in spectrum.RATES]
+    railed = [results[(rate_code, RAIL_CHANNEL)]["rail"] for rate_code in spectrum.RATES]
+    print(f"map_misses = {misses}")
+    print(f"map_worst_codes = {worst}")
+    print(f"wrong_way_14db = {max(case['wrong_way'] for case in design)}")
+    print(f"wrong_way_all = {max(results[key]['wrong_way'] for key in regular)}")
+    print(f"wrong_way_14db_pct = {100 * max(case['wrong_way_size'] for case in design):.3f}")
+    print(f"optimal_14db_max = {max(case['optimal'] for case in design)}")
+    print(f"rail_14db = {sum(case['rail'] for case in design)}")
+    print(f"rail_24db = {sum(railed)}")
+    print(f"slope_min = {min(results[key]['slope'] for key in regular):.4f}")
+    for rate_code, case in zip(spectrum.RATES, design):
+        print(f"slope_14db_r{rate_code} = {case['slope']:.4f}")
+    print(f"map_eye_loss_pct = {max(results[key]['loss_pct'] for key in regular):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"balance map failed: {error}", file=sys.stderr)
+        sys.exit(1)

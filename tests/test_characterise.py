@@ -1,0 +1,117 @@
+import numpy as np
+import pytest
+
+from omera import channel, characterise, spice
+
+FREQUENCY = 10e6 * np.arange(1, 1001)
+
+
+def test_matched_pads_give_half_the_stripline_s21():
+    line = channel.Stripline()
+    length = channel.length_for_loss(line, 14.15)
+    transfer = characterise.pads_transfer(line, length, FREQUENCY, np.full(FREQUENCY.size, 100.0), pad=0)
+    assert np.allclose(transfer, channel.s21(line, length, FREQUENCY) / 2, rtol=1e-9)
+    assert abs(transfer[99]) == pytest.approx(10 ** (-14.15 / 20) / 2, rel=1e-3)
+
+
+def test_no_line_leaves_the_source_and_its_pad():
+    # 50 ohm source, 200 fF pad, 50 ohm leg: 1 / (2 + j w 200f 50), 0.477 at 10 GHz
+    line = channel.Stripline()
+    transfer = characterise.pads_transfer(line, 1e-9, FREQUENCY, np.full(FREQUENCY.size, 100.0))
+    assert abs(transfer[0]) == pytest.approx(0.5, rel=1e-3)
+    assert abs(transfer[-1]) == pytest.approx(1 / abs(2 + 2j * np.pi * 1e10 * 200e-15 * 50), rel=1e-3)
+
+
+def test_a_heavier_load_lowers_the_pads():
+    # 50 ohm legs against 25 ohm legs behind the 50 ohm source: 1/2 against 1/3
+    line = channel.Stripline()
+    light = characterise.pads_transfer(line, 1e-9, FREQUENCY, np.full(FREQUENCY.size, 100.0))
+    heavy = characterise.pads_transfer(line, 1e-9, FREQUENCY, np.full(FREQUENCY.size, 50.0))
+    assert abs(heavy[0]) == pytest.approx(abs(light[0]) * 2 / 3, rel=1e-3)
+
+
+@pytest.fixture(autouse=True)
+def signoff_files(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+
+def fake_run(values):
+    def run(deck, folder, name, expect=()):
+        missing = [key for key in expect if key not in values]
+        if missing:
+            raise spice.SimulationError(f"no value printed for {', '.join(missing)}")
+        return values
+    return run
+
+
+def detector_values(zero=1e-4):
+    levels = characterise.SQUARER_LEVELS
+    values = {"trim_plus": zero + 0.03, "trim_minus": zero - 0.033}
+    for rate in range(4):
+        values.update({f"hp_r{rate}": 2e6, f"pass_r{rate}": 0.56, f"low1_r{rate}": 1.0, f"low2_r{rate}": 0.33,
+                       f"f1_r{rate}": 50e6, f"f2_r{rate}": 640e6 / (rate + 1), f"zero_r{rate}": zero,
+                       f"avg1_r{rate}": 4.8e5, f"avg2_r{rate}": 5.0e5})
+        for number, level in enumerate(levels):
+            values[f"shift1_r{rate}_{number}"] = zero + 20 * level ** 2
+            values[f"shift2_r{rate}_{number}"] = zero - 25 * level ** 2
+    return values
+
+
+def test_detector_gains_from_the_printed_figures(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", fake_run(detector_values()))
+    gains = characterise.detector_gains(tmp_path, 1.8, 6)
+    assert gains["k1"] == pytest.approx([20.0] * 4)
+    assert gains["k2"] == pytest.approx([25.0] * 4)
+    assert gains["g1"] == pytest.approx([0.56] * 4)
+    assert gains["g2"] == pytest.approx([0.56 * 0.33] * 4)
+    assert gains["f2"][3] == pytest.approx(160e6)
+    assert gains["averaging_hz"][0] == pytest.approx(4.9e5)
+    assert gains["offset_v"] == pytest.approx([1e-4] * 4)
+    assert gains["square2"][1][-1] == pytest.approx(25 * 0.3 ** 2)
+    assert gains["trim_plus_v"] == pytest.approx(0.03)
+    assert gains["trim_minus_v"] == pytest.approx(-0.033)
+    assert gains["trim_step_v"] == pytest.approx(0.063 / 30)
+
+
+def test_detector_gains_fail_on_a_missing_figure(monkeypatch, tmp_path):
+    values = detector_values()
+    del values["f1_r2"]
+    monkeypatch.setattr(spice, "run", fake_run(values))
+    with pytest.raises(spice.SimulationError, match="f1_r2"):
+        characterise.detector_gains(tmp_path, 1.8, 6)
+
+
+def test_slicer_thresholds_by_code(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", fake_run({"threshold_15": -0.06, "threshold_0": 0.001, "threshold_31": 0.058}))
+    assert characterise.slicer_thresholds(tmp_path, 1.8) == {15: -0.06, 0: 0.001, 31: 0.058}
+
+
+def replica_run(crossings, early=()):
+    """A fake replica deck: tune_out rises at each code's crossing after tune (10 ns), or never."""
+    def run(deck, folder, name, expect=()):
+        time = np.arange(0, 110e-9, 0.5e-9)
+        for code, crossing in crossings.items():
+            wave = np.zeros(time.size)
+            if crossing is not None:
+                wave[time > 10e-9 + 20e-12 + crossing] = 1.8
+            if code in early:
+                wave[:5] = 1.8
+            np.savetxt(folder / f"tune{code}.txt", np.column_stack([time, wave]))
+        return {}
+    return run
+
+
+def test_replica_times_per_code(monkeypatch, tmp_path):
+    crossings = {0: 90e-9, 1: 64e-9, 2: None}
+    monkeypatch.setattr(spice, "run", replica_run(crossings))
+    times = characterise.replica_times(tmp_path, 1.8, codes=[0, 1, 2])
+    assert times[0] == pytest.approx(90e-9, abs=0.6e-9)
+    assert times[1] == pytest.approx(64e-9, abs=0.6e-9)
+    assert times[2] is None
+
+
+def test_replica_high_before_tune_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", replica_run({0: 64e-9}, early=(0,)))
+    with pytest.raises(spice.SimulationError, match="before tune"):
+        characterise.replica_times(tmp_path, 1.8, codes=[0])

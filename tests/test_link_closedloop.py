@@ -1,0 +1,84 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from linkmodel import closedloop, train
+from omera.prbs import prbs7
+from test_link import UI, flat, synthetic
+
+
+@pytest.fixture(scope="module")
+def trained(tmp_path_factory):
+    """The logic from reset to run at 0.625 Gb/s over 4 dB, on a flat CTLE with round block figures."""
+    folder = tmp_path_factory.mktemp("train")
+    table = dataclasses.replace(synthetic(), clock_path_delay=110e-12, sampling_delay=30e-12)
+    return table, train.train(table, 0.625, "ch4db", seed=0, folder=folder, run_us=100.0), folder
+
+
+def test_the_logic_reaches_run_and_locks_on_the_model(trained):
+    _, codes, folder = trained
+    # the checker locks only if the eight bits of each period reach it in line order
+    assert codes.locked
+    assert (folder / "run" / "result.json").is_file()
+
+
+def test_a_detector_that_always_asks_for_more_rails_with_its_flag(trained):
+    # The flat CTLE leaves the spectrum alone at every code, and LPF1's three times larger gain makes
+    # c P1 > P2 at each of them, so the loop must end at 31 with the rail flag and no other.
+    _, codes, _ = trained
+    assert codes.boost == 31
+    assert codes.flags == closedloop.RAIL_FLAG
+
+
+def test_tuning_finds_the_replica_code_nearest_64_ns(trained):
+    # the replica crosses at 100 - 4 g ns, so 64 ns at g = 9
+    assert trained[1].gm_code == 9
+
+
+def test_calibration_ends_within_a_step_of_the_slicer_offset(trained):
+    table, codes, _ = trained
+    for trim in (codes.trim_even, codes.trim_odd):
+        assert abs(table.slicer_threshold(trim)) <= 0.004
+
+
+def test_the_clock_phase_takes_out_the_clock_path_and_the_sampling_delay(trained):
+    _, codes, _ = trained
+    period = 2 * 1.6e-9
+    assert codes.clock_phase == pytest.approx((codes.instant - 140e-12) % period)
+    assert 0 <= codes.clock_phase < period
+
+
+def test_training_needs_the_timing_figures(tmp_path):
+    with pytest.raises(ValueError, match="clock path"):
+        train.train(synthetic(), 2.0, "ch14db", seed=0, folder=tmp_path)
+
+
+def test_model_eye_of_a_flat_channel():
+    table = synthetic()
+    table.equalised = lambda rate_code, channel: flat(0.5)
+    bits = prbs7(300)
+    height, width = train.model_eye(table, bits, 0, UI / 2, start=20, stop=280)
+    assert height == pytest.approx(0.8, abs=5e-3)
+    assert width == pytest.approx(1.0, abs=0.02)
+
+
+def test_model_eye_needs_its_bits():
+    table = synthetic()
+    table.equalised = lambda rate_code, channel: flat(0.5)
+    with pytest.raises(ValueError):
+        train.model_eye(table, prbs7(100), 0, UI / 2, start=0, stop=120)
+
+
+def test_a_missing_rtl_top_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(closedloop, "RTL", tmp_path)
+    with pytest.raises(closedloop.LoopError, match="omera_ctrl"):
+        closedloop.build(tmp_path / "build")
+
+
+def test_the_model_waveform_is_the_sum_of_pulses():
+    table = synthetic()
+    table.equalised = lambda rate_code, channel: flat(0.5)
+    time, wave = train.model_waveform(table, np.array([1, 0, 0, 1, 1]), 0)
+    middle = np.searchsorted(time, (np.arange(5) + 0.5) * UI)
+    assert np.allclose(wave[middle], [0.4, -0.4, -0.4, 0.4, 0.4], atol=3e-3)

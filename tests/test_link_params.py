@@ -1,0 +1,71 @@
+import json
+
+import numpy as np
+import pytest
+
+from linkmodel import params
+from test_link import synthetic
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_a_saved_set_loads_back_the_same(tmp_path):
+    table = synthetic()
+    params.save(table, tmp_path / "params.json")
+    text = (tmp_path / "params.json").read_text()
+    assert next(iter(json.loads(text))) == "generated_by"
+    again = params.load(tmp_path / "params.json")
+    assert np.allclose(again.ctle[2], table.ctle[2])
+    assert again.replica_times == table.replica_times
+    assert again.slicer_threshold(16 + 3) == pytest.approx(table.slicer_threshold(16 + 3))
+    assert again.detector["square1"] == table.detector["square1"]
+
+
+def test_a_missing_file_fails(tmp_path):
+    with pytest.raises(params.ParameterError, match="no parameter file"):
+        params.load(tmp_path / "absent.json")
+
+
+def test_a_truncated_file_fails():
+    with pytest.raises(params.ParameterError, match="not JSON"):
+        params.load(CASES / "params_truncated.json")
+
+
+@pytest.mark.parametrize("key", ["ctle", "replica_times", "detector", "slicer_thresholds"])
+def test_a_missing_figure_is_named(tmp_path, key):
+    data = json.loads(params.to_json(synthetic()))
+    del data[key]
+    with pytest.raises(params.ParameterError, match=key):
+        params.from_dict(data)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["ctle"]["1"]["re"].pop(), "ctle"),
+    (lambda data: data["detector"].pop("f2"), "f2"),
+    (lambda data: data["detector"]["square2"][0].append(1.0), "square2"),
+    (lambda data: data.update(tune_code=17), "tune_code"),
+    (lambda data: data["slicer_thresholds"].pop("0"), "slicer_thresholds"),
+    (lambda data: data["assumed"].pop("jitter_s"), "jitter_s"),
+    (lambda data: data.update(vdd="high"), "garbled"),
+])
+def test_a_garbled_figure_fails(change, message):
+    data = json.loads(params.to_json(synthetic()))
+    change(data)
+    with pytest.raises(params.ParameterError, match=message):
+        params.from_dict(data)
+
+
+def test_noise_adds_the_slicer_to_the_ctle():
+    table = synthetic(slicer_noise_v=0.001)
+    table.ctle_noise_rms[0] = {0: 0.001, 31: 0.003}
+    assert table.noise_rms(0, 0) == pytest.approx(2 ** 0.5 * 1e-3)
+    assert table.noise_rms(0, 31) == pytest.approx(10 ** 0.5 * 1e-3)
+
+
+def test_gm_scale_follows_the_replica_time():
+    table = synthetic()
+    assert table.gm_scale(9) == 1.0
+    assert table.gm_scale(5) == pytest.approx(64 / 80)
+    table.replica_times[0] = None
+    with pytest.raises(params.ParameterError):
+        table.gm_scale(0)
