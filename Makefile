@@ -5,7 +5,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIM := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/omera.toml
 
-.PHONY: setup test rtl-test lint lane model logic adapt params ctle balance slicer channel sources plots signoff clean
+.PHONY: setup test rtl-test lint lane model logic adapt params crossed ctle balance slicer channel sources plots signoff clean
 
 setup: $(VENV)/.done
 
@@ -58,6 +58,21 @@ balance: setup
 slicer: setup
 	$(SIM) slicer --corner $(CORNER)
 	$(SIM) slicer_trim --corner $(CORNER) --samples 20
+
+# every block's shortest bench at the crossed corners, outside CI
+CROSSED := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/crossed.toml
+CROSSED_CORNERS ?= ss_cold ff_hot ss_rclow ff_rchigh
+CROSSED_BENCHES ?= frontend bias slicer clkpath wordorder ctle ctle_cal balance
+
+crossed: setup
+	@status=0; \
+	for corner in $(CROSSED_CORNERS); do \
+	  for bench in $(CROSSED_BENCHES); do \
+	    $(CROSSED) $$bench --corner $$corner --out build/crossed/$$bench/$$corner || status=1; \
+	  done; \
+	  $(CROSSED) slicer_trim --corner $$corner --samples 0 --out build/crossed/slicer_trim/$$corner || status=1; \
+	done; \
+	exit $$status
 
 channel: setup
 	$(PYTHON) scripts/gen_channel.py

@@ -19,8 +19,9 @@ RESET_CLOCKS = 3
 WORDS = 4
 EVEN_OUTPUTS = ["e0", "e1", "e2", "e3"]
 ODD_OUTPUTS = ["o0", "o1", "o2", "o3"]
+SELECTS = [f"{side}.ps{bit}" for side in ("xeven", "xodd") for bit in range(4)]
 PROBES = (["clk_div", "xeven.dn", "xodd.dn", "xeven.ckp", "xodd.ckp", "xeven.ckn", "xodd.ckn"]
-          + EVEN_OUTPUTS + ODD_OUTPUTS)
+          + EVEN_OUTPUTS + ODD_OUTPUTS + SELECTS)
 
 
 def deck(rate, frequency, bits, start, release, stop):
@@ -87,23 +88,26 @@ def analyse(time, waves, vdd, frequency, release, sent):
     words_odd = [[int(np.interp(t, time, probe[name]) > level) for name in ODD_OUTPUTS] for t in reads]
     errors = word_order_errors(interleave(words_even, words_odd), sent)
 
-    # Setup and hold at the first flop
-    setup, hold = [], []
+    # Setup and hold at the first flop, and at the parallel register behind the load select
+    setup, hold, load_setup, load_hold = [], [], [], []
     for side in ("xeven", "xodd"):
-        data = crossings(time, probe[f"{side}.dn"], level)
         opening = crossings(time, probe[f"{side}.ckn"], level, rising=False)
         closed = crossings(time, probe[f"{side}.ckp"], level, rising=True)
         opening = opening[(opening > release) & (opening < reads[-1])]
         closed = closed[(closed > release) & (closed < reads[-1])]
+        data = crossings(time, probe[f"{side}.dn"], level)
         setup.append(window_margins(opening, data)[0])
         hold.append(window_margins(closed, data)[1])
+        selected = np.concatenate([crossings(time, probe[f"{side}.ps{bit}"], level) for bit in range(4)])
+        load_setup.append(window_margins(opening, selected)[0])
+        load_hold.append(window_margins(closed, selected)[1])
 
     # Read margin of the registers
     changes = np.sort(np.concatenate([crossings(time, probe[name], level)
                                       for name in EVEN_OUTPUTS + ODD_OUTPUTS]))
     changes = changes[changes > reads[0] - 4 * period]
     before, after = window_margins(reads, changes)
-    return errors, min(setup), min(hold), min(before, after)
+    return errors, min(setup), min(hold), min(before, after), min(load_setup), min(load_hold)
 
 
 def main():
@@ -122,16 +126,20 @@ def main():
         folder = spice.workdir(f"rate_{rate}")
         spice.run(deck(rate, frequency, bits, start, release, stop), folder, "wordorder")
         time, waves = spice.read_wrdata(folder / "waves.txt", len(PROBES))
-        errors, setup, hold, margin = analyse(time, waves, corner["vdd"], frequency, release, bits)
+        errors, setup, hold, margin, load_setup, load_hold = analyse(
+            time, waves, corner["vdd"], frequency, release, bits)
         print(f"rate {rate} Gb/s: {errors} word order errors, setup {setup * 1e12:.0f} ps, "
-              f"hold {hold * 1e12:.0f} ps, read margin {margin * 1e12:.0f} ps")
-        results.append((errors, setup, hold, margin))
+              f"hold {hold * 1e12:.0f} ps, read margin {margin * 1e12:.0f} ps, "
+              f"load setup {load_setup * 1e12:.0f} ps, load hold {load_hold * 1e12:.0f} ps")
+        results.append((errors, setup, hold, margin, load_setup, load_hold))
 
-    errors, setup, hold, margin = zip(*results)
+    errors, setup, hold, margin, load_setup, load_hold = zip(*results)
     print(f"wordorder_errors = {max(errors)}")
     print(f"setup_ps = {min(setup) * 1e12:.1f}")
     print(f"hold_ps = {min(hold) * 1e12:.1f}")
     print(f"read_margin_ps = {min(margin) * 1e12:.1f}")
+    print(f"load_setup_ps = {min(load_setup) * 1e12:.1f}")
+    print(f"load_hold_ps = {min(load_hold) * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -39,14 +39,33 @@ Xq_p q s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 Xq_n q s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends clkdiv_flop
 
+* state 11 decode, settles well inside a capture period
+.subckt clkdiv_and a b y vdd vss
+Xpa yn a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xpb yn b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xna yn a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, doubled
+Xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, doubled
+Xp y yn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one flop input
+Xn y yn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+.ends clkdiv_and
+
+* load enable driver
+.subckt clkdiv_buffer a y vdd vss
+Xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the flop output
+Xn1 mid a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ld pin, eight select gates and route, about 25 fF
+Xn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as Xp2
+Cmid mid vss 2f $ est. wire
+.ends clkdiv_buffer
+
 * reset
 Xrstn_p rstn rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ not timed, reset is asynchronous
 Xrstn_n rstn rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * local clocks
-Xckne_p ckn_e ck270 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two flops and the next inverter, about 15 fF
+Xckne_p ckn_e ck270 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ three flops and the next inverter, about 19 fF
 Xckne_n ckn_e ck270 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Xckne_p
-Xckpe_p ckp_e ckn_e vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two flops, about 10 fF
+Xckpe_p ckp_e ckn_e vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ three flops, about 14 fF
 Xckpe_n ckp_e ckn_e vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Xckpe_p
 Xckno_p ckn_o ck90 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as Xckne_p
 Xckno_n ckn_o ck90 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Xckne_p
@@ -60,25 +79,24 @@ Cckpo ckp_o vss 4f $ est. wire
 * even Johnson counter on ck270, states ab 00 10 11 01
 Xa_e bn_e a_e ckp_e ckn_e rst rstn vdd vss clkdiv_flop
 Xb_e a_e b_e ckp_e ckn_e rst rstn vdd vss clkdiv_flop
-Xbn_e_p bn_e b_e vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ word clock driver, counter and gate, about 25 fF
+Xbn_e_p bn_e b_e vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ word clock driver and a flop, about 20 fF
 Xbn_e_n bn_e b_e vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Xbn_e_p
 
 * The odd counter copies the even one half a capture period later, so ld_o always follows
 * ld_e by half a period and the odd register loads the four bits after the even ones.
 Xa_o a_e a_o ckp_o ckn_o rst rstn vdd vss clkdiv_flop
 Xb_o b_e b_o ckp_o ckn_o rst rstn vdd vss clkdiv_flop
-Xbn_o_p bn_o b_o vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one gate input
-Xbn_o_n bn_o b_o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * load enables, high in state 01
-Xlde_pa lde_m a_e vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, ld pin and route about 25 fF
-Xlde_pb ld_e bn_e lde_m vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xlde_pa
-Xlde_na ld_e a_e vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ parallel pair, ld settles well inside a period
-Xlde_nb ld_e bn_e vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as Xlde_na
-Xldo_pa ldo_m a_o vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xlde_pa
-Xldo_pb ld_o bn_o ldo_m vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xlde_pa
-Xldo_na ld_o a_o vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as Xlde_na
-Xldo_nb ld_o bn_o vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as Xlde_na
+* Each enable is registered from state 11 on its own capture clock, so it rises one clock-to-q and
+* a buffer after the edge. Decoded from the counter outputs it came 740 ps after ck90 at ss, 1.71 V,
+* -40 C, and the odd register missed its load at 2 Gb/s.
+Xlde_next a_e b_e lde_next vdd vss clkdiv_and
+Xlde_reg lde_next lde_q ckp_e ckn_e rst rstn vdd vss clkdiv_flop
+Xlde_buf lde_q ld_e vdd vss clkdiv_buffer
+Xldo_next a_o b_o ldo_next vdd vss clkdiv_and
+Xldo_reg ldo_next ldo_q ckp_o ckn_o rst rstn vdd vss clkdiv_flop
+Xldo_buf ldo_q ld_o vdd vss clkdiv_buffer
 Clde ld_e vss 15f $ est. wire
 Cldo ld_o vss 15f $ est. wire
 

@@ -71,7 +71,7 @@ Cckn ckn vss 10f $ est. wire
 Cckp ckp vss 10f $ est. wire
 
 * load enable
-Xldn_p ldn ld vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four select gates, ld settles a period early
+Xldn_p ldn ld vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ four select gates
 Xldn_n ldn ld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Cldn ldn vss 4f $ est. wire
 

@@ -1,0 +1,98 @@
+# Crossed corners
+
+The locked corners pair each process corner with one end of the supply and temperature ranges and with the
+matching passive spread: ss_hot is ss at 1.71 V and 125 C with res_high_po and MIM high, ff_cold is ff at
+1.89 V and -40 C with both low. The specification allows every combination inside 1.8 V +-5 % and -40 to
+125 C, so before the corners count as closed each block's shortest bench is run once at the crossings
+below. These runs are not part of CI. `benches/crossed.toml` includes the project's configuration and adds
+the four corners, and `make crossed` runs the block benches at each of them.
+
+| Corner | Process | Supply | Temperature | res_high_po, MIM | What it crosses |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high | slow devices at the cold end, where threshold voltages are highest |
+| ff_hot | ff | 1.71 V | 125 C | low | fast devices at low supply and the hot end, where leakage is largest |
+| ss_rclow | ss | 1.71 V | 125 C | low | slow devices against low passives |
+| ff_rchigh | ff | 1.89 V | -40 C | high | fast devices against high passives |
+
+In the first two the passives follow their process as in the locked corners, so only temperature and supply
+move. The last two keep the supply and temperature of their own locked corner and flip the passives. For
+slow devices 1.71 V and 125 C is the harder end: it leaves the least headroom in the CTLE and gives the
+slowest slicer and clock path, and with low passives the constant-gm bias gives its largest current while
+the CTLE loads give their smallest gain. For fast devices 1.89 V and -40 C is the harder end: the bias
+current, which follows 1/(mobility R^2), is lowest there with high resistors, so the CTLE's common-mode loop
+has the least current against the largest drop it must make, and the digital paths are fastest for hold.
+The slicer, clock buffer, counters and demultiplexers hold no kit resistor and only the slicer's trim-line
+MIMs, so for them ss_rclow gives the same figures as ss_hot and ff_rchigh the same as ff_cold.
+
+## Results
+
+Every figure is from the schematic with junction areas and estimated wire loads. A limit that names a
+corner binds there in the specification or the project's rows, and is shown at the crossings for
+comparison. The wordorder and clkpath figures are from the runs after the clkdiv change described below, and the
+frontend figures from a re-run with the CTLE as it stood then (its input pass gates are part of the pin).
+
+| Block | Bench | Figure | ss_cold | ff_hot | ss_rclow | ff_rchigh | Limit | Met |
+|---|---|---|---|---|---|---|---|---|
+| frontend | frontend | termination, ohm | 109.5 | 88.6 | 88.3 | 109.9 | 80 to 120 | yes |
+| frontend | frontend | pin capacitance, fF | 202.2 | 201.2 | 217.2 | 194.2 | 180 to 230 | yes |
+| bias | bias | unit current after a slow ramp, uA | 14.4 | 31.4 | 33.5 | 14.7 | at least 10 | yes |
+| slicer | slicer | resolution, 15 mV beyond offset, ps | 207 | 187 | 224 | 152 | 400 (ss_hot) | yes |
+| slicer | slicer_trim | offset after trim, no mismatch, mV | 0.29 | 1.27 | 0.88 | 0.29 | 12 | yes |
+| slicer | trim range | threshold at codes 15 and 31, mV | +-37.0 | +-65.9 | +-51.9 | +-62.0 | none | see below |
+| clkbuf | clkpath | source to slicer clock pin, ps | 134.3 | 107.3 | 141.7 | 87.6 | 200 | yes |
+| clkbuf | clkpath | skew of the four paths, ps | 3.04 | 1.93 | 1.25 | 0.45 | 10 | yes |
+| clkdiv, demux | wordorder | word-order errors, four rates | 0 | 0 | 0 | 0 | 0 | yes |
+| clkdiv, demux | wordorder | setup at the first flop, ps | 402 | 504 | 391 | 547 | 250 | yes |
+| clkdiv, demux | wordorder | hold at the first flop, ps | 452 | 405 | 479 | 363 | 300 | yes |
+| clkdiv, demux | wordorder | setup at the parallel registers, ps | 362 | 564 | 372 | 633 | 250 (proposed) | yes |
+| ctle | ctle, ctle_cal | all rows | pending | pending | pending | pending | | |
+| balance | balance | gm trim code, f1 and f2 after tuning | pending | pending | pending | pending | 5 % | |
+
+The CTLE and the detector are being redesigned, so their crossed runs wait for that design. At a corner
+other than tt the balance bench runs its tuning part only, which is what matters here: the gm trim code it
+lands on and the cutoffs after tuning. The bias current spans 14 to 34 uA over the crossings against 21 to
+22 uA at the locked corners, so the CTLE's gain and headroom at ss_cold, ff_rchigh and ss_rclow are the
+figures to watch in those runs.
+
+The trim range has no row or bench of its own. It was taken with a scratch deck on the slicer_trim fixture,
+which bisects the threshold at the two full-scale codes with no mismatch. At ss_cold it is +-37 mV against +-52.6 mV at ss_hot and +-58.7 mV at tt,
+because a trim capacitor only loads the pair's drain while the drain is a threshold voltage above its trim
+line, and threshold voltages are highest there. It still covers three sigma of the slicer's own offset
+(about 9 mV sigma), but less of the CTLE offset that calibration now includes (DR5). The slicer_trim mismatch
+run at ss_cold (20 samples) tests that margin: the raw offsets spread from -18.8 to +15.7 mV (8.7 mV sigma),
+the largest magnitude code was 6 of 15, and the worst offset after trim was 3.4 mV against the 12 mV row.
+
+## Word order at ss_cold
+
+The first wordorder run at ss_cold gave 11 word-order errors at 2 Gb/s, while setup and hold at the first
+flop were 402 and 451 ps. The slicers decided every bit correctly, but the odd demultiplexer's parallel
+register did not take its loads. ld_o was decoded from the odd counter's outputs, which copy the even
+counter half a capture period later. At ss_cold the even flop's output reached the odd flop only about
+300 ps before that flop closed, its clock-to-q stretched to 516 ps, the decode gate added 220 ps, and ld_o
+rose 736 ps after ck90. The demultiplexer's select then put the new value on the register's input after the
+register had closed. The even side passed with little to spare. The first-flop setup that the bench printed
+does not see this path, and ss_hot passes because at 1.71 V these devices are slower cold than hot.
+
+Each load enable is now registered on its own capture clock from state 11 (spice/clkdiv.spice), so it rises
+one clock-to-q and a buffer after the edge, and the odd counter only feeds that register. The wordorder bench
+now also prints the worst setup and hold at the parallel registers' inputs behind the select (load_setup_ps,
+load_hold_ps) over both demultiplexers and all four rates. The load hold is a path from one clock edge to
+the same register, a clock-to-q long, and is printed without a row. The locked corners after the change:
+
+| Corner | Word-order errors | Setup / hold at the first flop, ps | Setup / hold at the parallel registers, ps |
+|---|---|---|---|
+| tt | 0 | 481 / 402 | 527 / 91 |
+| ss_hot | 0 | 391 / 479 | 372 / 145 |
+| ff_cold | 0 | 548 / 363 | 633 / 65 |
+
+The first-flop figures are those of the earlier runs within 3 ps, and the clock path delays and skews at
+all seven corners are unchanged within 0.02 ps, since the counters' clock inputs were not touched.
+
+## Runs
+
+Each run was made with `signoff sim benches/crossed.toml BENCH --corner NAME --out FOLDER`, one ngspice
+thread per run; the locked corners come from the same file. The folders are under /work/runs/crossed/ on
+the machine that made them: BENCH_CORNER for the first runs, fix1_BENCH_CORNER for clkpath, wordorder and
+frontend after the clkdiv change, slicer_trim_s20_ss_cold for the mismatch run and trim_range_CORNER for the
+trim range. The CTLE changed while these ran, because its redesign is in progress, so frontend is to be
+repeated with the CTLE runs.
