@@ -23,6 +23,7 @@ rtl-test: setup
 RTL := $(wildcard rtl/*.sv)
 
 lint:
+	@mkdir -p build
 	verilator --lint-only -Wall -Irtl --top-module omera_ctrl $(RTL)
 	iverilog -g2012 -Wall -I rtl -o build/lint.vvp $(RTL)
 	yosys -q -p "read_verilog -sv -I rtl $(RTL); synth -top omera_ctrl" -l build/lint_yosys.log

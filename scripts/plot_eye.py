@@ -18,22 +18,24 @@ from omera import spice  # noqa: E402
 
 def main(run, out):
     summary = json.loads((run / "summary.json").read_text())
-    time, waves = spice.read_wrdata(run / "tran" / "lane.txt", 13)
-    diff = waves[0] - waves[1]
     ui = summary["ui_s"]
-    start, stop = summary["window_start_s"], summary["window_stop_s"]
-
-    # two UIs a trace, the sampling instant in the middle
     step = ui / 100
+    offsets = np.arange(-ui, ui + step / 2, step)
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    centre = summary["first_sample_s"]
-    while centre - ui < start:
-        centre += ui
-    while centre + ui < stop:
-        offsets = np.arange(-ui, ui + step / 2, step)
-        axes.plot(offsets / ui, np.interp(centre + offsets, time, diff) * 1e3, color="tab:blue",
-                  linewidth=0.4, alpha=0.5)
-        centre += ui
+
+    # two UIs a trace, the sampling instant in the middle, over every segment's window
+    for segment in summary["segments"]:
+        time, waves = spice.read_wrdata(run / segment["folder"] / "lane.txt", len(summary["vectors"]))
+        diff = waves[0] - waves[1]
+        start, stop = segment["window_start_s"], segment["window_stop_s"]
+        centre = segment["first_sample_s"]
+        while centre - ui < start:
+            centre += ui
+        while centre + ui < stop:
+            axes.plot(offsets / ui, np.interp(centre + offsets, time, diff) * 1e3, color="tab:blue",
+                      linewidth=0.4, alpha=0.5)
+            centre += ui
+
     axes.axvline(0, color="grey", linewidth=0.8, linestyle=":")
     axes.set_xlabel("time from the sampling instant (UI)")
     axes.set_ylabel("slicer input (mV differential)")

@@ -140,3 +140,87 @@ schematic simulations at the corner named.
 - **Only whole words count.** A window set in bits gave 31 or 32 words depending on the clock phase, and 31
   words (248 bits) would miss the 254-bit row. The bench now reads exactly 32 clk_div edges after settling
   and fails if the run holds fewer.
+
+## ctle, second cut
+
+- **Saw-tooth eye against code.** The resistor branches were switched by b3 and b4 only, a 0.3 dB DC step
+  a stage at codes 8, 16 and 24, so the eye-optimal code always sat on a tooth. Fix: five binary
+  res_high_po branches, one per code bit, each with its switch at its midpoint. The degeneration now goes
+  from 0.88 to 1.15 kohm in equal steps and the largest DC step is 0.12 dB.
+- **Two eye humps at 1.0 and 0.625 Gb/s.** With both stages alike, one zero a stage could correct either
+  the skin-loss shelf or the loss near Nyquist, and the 14 dB eye against code had two maxima (441 mV at
+  code 8 and 446 mV at 23, tt, 1.0 Gb/s). Fix: each stage has its own capacitor array, 95 fF units in
+  stage 1 (zero near 95 MHz at code 31) and 25 fF in stage 2 (near 350 MHz).
+- **Wiggles of 3 mV in the eye against code.** The middle of the open window was found on a UI/128 grid.
+  Fix: UI/512.
+- **`vm(expression)` fails in ngspice** with "bad v() syntax". Fix: `mag()`.
+
+## balance, second cut
+
+- **Trim range too narrow.** The search landed on 14 of 15 at ss_hot and needed more than 15 at ss, 1.71 V,
+  -40 C. Fix: the base tail cut from 20 to 15 units and wider bit tails, so the base is about 6.5 LSB.
+- **c from the ideal sinc^2 spectrum put the 14 dB balance 5 to 8 codes low, and c shaped by the target
+  response stopped 24 dB from railing.** The weights are now the smallest that rail 24 dB at every rate and
+  corner in the noiseless map. The map still misses the eye-optimal code by more than one code in most
+  cases (see the design review, DR3).
+- **The replica is far too sensitive to mismatch.** Six mismatch samples at tt gave gm codes 0 to 12 against
+  6 nominal, because an 18 mV step and a 72 mV threshold meet the offsets of small pairs. Open (DR4).
+
+## clkdiv and demux, crossed corners
+
+- **The odd register missed its load at ss, 1.71 V, -40 C.** Word order failed with 11 errors there while
+  the first flops had ample setup and hold. ld_o was decoded from the odd counter, which copies the even one
+  half a capture period later, and the retiming flop's clock-to-q (516 ps), the decode (220 ps) and the
+  select (about 300 ps) brought the load value to the parallel register after it had closed. Fix: each load
+  enable is registered from state 11 on its own capture clock and buffered. The worst parallel-register
+  setup over the seven corners is now 362 ps, and the wordorder bench prints it.
+- **The calibration mismatch deck stalled for minutes in single steps.** Bench clocks straight from 50 ohm
+  pulled the slicer tails below ground, the whole detector tripled the equation count, and ideal sources on
+  the static pins made trapezoidal steps ring. Fix: clocks through clkbuf, the detector's 18 fF input load in
+  its place, and 1 kohm on every static pin. Some samples still stall, so the deck is not in CI yet.
+
+## control logic
+
+- **The PRBS checker simulated at 2000 cycles a second.** Icarus re-evaluated a per-bit loop in a function
+  on every input change. Fix: vector XORs, with PRBS7 predicted through x^28 + x^24 + 1 once locked so that
+  no tap falls inside the word.
+- **A register write right after reset was lost.** It came before the reset synchronisers released. The
+  host now waits 8 clk_word cycles after reset and reads the registers back.
+- **Calibration went wrong after the first cocotb test.** A cocotb clock keeps running after its test unless
+  it is stopped, so later tests had two clocks. One clock object is stopped before the next starts.
+
+## link model
+
+- **The CTLE sweep cost 146 s of CPU a rate in the whole lane.** Every code's operating point went through
+  dynamic gmin stepping with the lane's latches in the matrix. Fix: the CTLE with its own real loads only,
+  and nodesets from the first operating point, about 0.8 s a code. It agrees with the whole lane within
+  0.2 % at 1 GHz.
+- **The channel into the pads cost 18 s a channel in ngspice.** Fix: the lane's input impedance from the
+  CTLE deck and the ladder's ABCD from the one stripline definition, equal to its S21 to 1e-15.
+- **The closed loop cost 5 ms of CPU a clk_div period.** The scipy.signal import and eight signal reads
+  every period. Fix: numpy FFT convolution and edge watchers; a 110 us case at 2 Gb/s takes 15 s of CPU.
+- **A 1.5 Gb/s clock would not start.** cocotb needs a period of an even number of ps (5333). Fix: 5334 ps.
+- **The squarers compress.** Forcing DC across LPF1's output gives 16.9 V/V^2 at 50 mV and 6.6 at 0.3 V,
+  while LPF1's output reaches 0.22 to 0.26 V at 0.625 Gb/s, so the closed loop there balances about five
+  codes below the small-signal map. Open, with the detector.
+- **DR8 targets set on an unrepresentative stretch.** The detector levels for the DR8 cases first came from
+  16 us of PRBS31 from the all-ones state, far from random at low frequency, so the targets sat two codes
+  above where the loop turns. Fix: levels from a hashed start state over 48 us, and the weight set by the
+  median of the squarer ratio, because the loop counts signs.
+
+## lane bench, second cut
+
+- **The eye was read before the tails settled.** The operating point held the first bit's level, so at bit 40
+  the channel and CTLE tails were still 10 mV off their periodic levels and the eye read 7 mV low. Fix: the
+  transmitter holds the PRBS7 mean until the first bit, and each segment has 40 settling bits (within 3 mV).
+- **Sparse 1.3 is ngspice 45's default here** and spent a third of the transient factoring and solving. Fix:
+  `.option klu`.
+- **Source corners cost a third of the time points.** After every corner ngspice restarts with a tenth of
+  the last step, and four clocks and the transmitter give about ten corners a ns. Fix: transmitter and
+  clocks as B sources with the same corners, which set no breakpoints. A B source extends its last segment,
+  so a flat point closes it.
+- **Gear and a 15 ps maximum step were rejected.** Gear moved the slicer input by up to 30 mV on the
+  channel ladder, and 15 ps by up to 19 mV between samples.
+- **The bench timed out under load.** Three corners of the first lane at once on a machine running other
+  simulations went past signoff's 75-minute limit. The transient now runs as three segments side by side
+  and the bench's limit covers a loaded machine.
