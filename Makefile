@@ -5,7 +5,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIM := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/omera.toml
 
-.PHONY: setup test rtl-test lint lane model logic adapt params crossed ctle balance slicer channel sources plots signoff clean
+.PHONY: setup test rtl-test lint lane model logic adapt params crossed ctle balance slicer channel sources windows plots signoff clean
 
 setup: $(VENV)/.done
 
@@ -80,6 +80,9 @@ channel: setup
 
 sources: setup
 	$(PYTHON) scripts/gen_bench_sources.py
+
+windows: setup
+	$(PYTHON) -m linkmodel.spectrum --svh
 
 LANE_RUN ?= build/signoff/omera.sim.lane/spec/lane/$(CORNER)
 

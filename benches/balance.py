@@ -11,7 +11,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from omera import measure, prbs, spice, tx  # noqa: E402
+from linkmodel import detector as detector_model  # noqa: E402
+from linkmodel.link import symbol_response  # noqa: E402
+from linkmodel.params import pad_grid  # noqa: E402
+from omera import channel, characterise, measure, prbs, spice, tx  # noqa: E402
 from omera.detector import BALANCE_PORTS, TUNE_WINDOW, common, filters, search  # noqa: E402
 
 F1 = 50e6
@@ -88,12 +91,19 @@ def idle_start(transmitter):
     return "\n".join(lines) + "\n"
 
 
+def sent_bits():
+    ui = 1 / BIT_RATE
+    stop = SETTLE + (DECISIONS + 1) / DECISION_CLOCK
+    return prbs.prbs31(PATTERN_START + int(np.ceil((stop - IDLE) / ui)) + 8)[PATTERN_START:]
+
+
 def balance_fraction(folder, vdd, tune_code, boost):
-    """Fraction of the comparator's decisions asking for more boost, with PRBS31 over the channel."""
+    """Fraction of the comparator's decisions asking for more boost, with PRBS31 over the channel, and the
+    mean of avg_a - avg_b over the same decisions."""
     ui = 1 / BIT_RATE
     period = 1 / DECISION_CLOCK
     stop = SETTLE + (DECISIONS + 1) * period
-    sent = prbs.prbs31(PATTERN_START + int(np.ceil((stop - IDLE) / ui)) + 8)[PATTERN_START:]
+    sent = sent_bits()
     print(f"code {boost}: sent bits read c {pattern_ratio(sent, ui):.2f} through ideal filters, sinc^2 gives 7.63")
     transmitter = tx.transmitter(sent, ui, pos="txp", neg="txn", delay=IDLE)
     deck = ["balance decision on PRBS31", common(vdd, tune_code, boost=boost),
@@ -115,7 +125,7 @@ def balance_fraction(folder, vdd, tune_code, boost):
             ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, f"boost{boost}")
 
-    time, (clock, out, _, _) = spice.read_wrdata(folder / "decision.txt", 4)
+    time, (clock, out, first, second) = spice.read_wrdata(folder / "decision.txt", 4)
     edges = measure.crossings(time, clock, vdd / 2, rising=True)
     edges = edges[edges > SETTLE][:DECISIONS + 1]
     if edges.size < DECISIONS + 1:
@@ -123,7 +133,50 @@ def balance_fraction(folder, vdd, tune_code, boost):
 
     # each decision read a quarter period before the next clock edge
     decided = measure.count_decisions(time, out, edges[1:], vdd, lead=0.25 * period)
-    return decided.ones / DECISIONS, DECISIONS
+    level = float(np.mean(np.interp(edges[:-1], time, first - second)))
+    return decided.ones / DECISIONS, DECISIONS, level
+
+
+def model_levels(folder, vdd, tune_code, codes):
+    """The link model's detector on the same bits: fraction asking for more and mean level per code.
+
+    The CTLE is characterised at this corner with its real loads, the channel and pads come from the
+    stripline definition, and the detector from its block characterisation at the trim code found here.
+    """
+    sweep = characterise.ctle_sweep(folder / "ctle", vdd, rate_codes=(0,), tune_code=tune_code, codes=codes,
+                                    noise_codes=(), offset_codes=())
+    gains = characterise.detector_gains(folder / "detector", vdd, tune_code, rate_codes=(0,))
+    chain = detector_model.DetectorModel(
+        highpass=gains["highpass_hz"], f1=gains["f1"][0], f2=gains["f2"][0], g1=gains["g1"][0],
+        g2=gains["g2"][0], levels=tuple(gains["square_levels"]), square1=tuple(gains["square1"][0]),
+        square2=tuple(gains["square2"][0]), averaging=gains["averaging_hz"][0], offset=gains["offset_v"][0],
+        trim_plus=gains["trim_plus_v"], trim_minus=gains["trim_minus_v"])
+
+    frequency = pad_grid()
+    line = channel.Stripline()
+    length = channel.length_for_loss(line, channel.CHANNELS[CHANNEL])
+    impedance = characterise.on_grid(frequency, sweep["frequency"], sweep["input_impedance"])
+    pads = characterise.pads_transfer(line, length, frequency, impedance)
+
+    # the transmitter idles at its common mode until IDLE, then sends the bits
+    ui = 1 / BIT_RATE
+    per_ui = 16
+    step = ui / per_ui
+    idle = int(round(IDLE / step))
+    symbols = 2.0 * sent_bits() - 1.0
+    impulses = np.zeros(idle + symbols.size * per_ui)
+    impulses[idle::per_ui] = symbols
+    edges = SETTLE + np.arange(1, DECISIONS + 1) / DECISION_CLOCK
+    ends = np.round(edges / step).astype(int)
+
+    results = {}
+    for index, code in enumerate(codes):
+        transfer = pads * characterise.on_grid(frequency, sweep["frequency"], sweep["ctle"][0][index])
+        pulse, lead = symbol_response(frequency, transfer, ui, step)
+        wave = detector_model.convolve(impulses, pulse)[lead:lead + impulses.size]
+        level, _ = detector_model.run(chain, wave, step, detector_model.rest_state(), ends)
+        results[code] = (float(np.mean(level > 0)), float(np.mean(level)))
+    return results
 
 
 def main():
@@ -141,14 +194,25 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = {boost: pool.submit(balance_fraction, spice.workdir(f"boost{boost}"), vdd, code, boost)
                 for boost in (0, 31)}
-        fractions = {boost: run.result()[0] for boost, run in runs.items()}
-        counted = runs[0].result()[1]
+        measured = {boost: run.result() for boost, run in runs.items()}
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
-    print(f"more_code0 = {fractions[0]:.3f}")
-    print(f"more_code31 = {fractions[31]:.3f}")
-    print(f"decisions = {counted}")
     print(f"decision runs took {cpu:.0f} s of CPU for {2 * (SETTLE + DECISIONS / DECISION_CLOCK) * 1e6:.1f} us simulated")
+    print(f"more_code0 = {measured[0][0]:.3f}")
+    print(f"more_code31 = {measured[31][0]:.3f}")
+    print(f"level_code0_mv = {measured[0][2] * 1e3:.2f}")
+    print(f"level_code31_mv = {measured[31][2] * 1e3:.2f}")
+    print(f"decisions = {measured[0][1]}")
 
+    # the link model's detector on the same bits
+    modelled = model_levels(spice.workdir("model"), vdd, code, (0, 31))
+    for boost in (0, 31):
+        print(f"code {boost}: avg_a - avg_b {measured[boost][2] * 1e3:+.2f} mV on transistors, "
+              f"{modelled[boost][1] * 1e3:+.2f} mV on the link model; asks for more "
+              f"{measured[boost][0]:.3f} and {modelled[boost][0]:.3f}")
+    print(f"model_more_code0 = {modelled[0][0]:.3f}")
+    print(f"model_more_code31 = {modelled[31][0]:.3f}")
+    print(f"model_level_code0_mv = {modelled[0][1] * 1e3:.2f}")
+    print(f"model_level_code31_mv = {modelled[31][1] * 1e3:.2f}")
 
 if __name__ == "__main__":
     try:

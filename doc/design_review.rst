@@ -67,7 +67,8 @@ project now or comes with the part that it needs.
      - Medium
      - A rate write parks the lane. A self-clearing restart bit, written once the new clock runs, clears
        the flags and re-runs from tuning.
-     - cocotb rate-change cases: come with the logic.
+     - The logic bench's rate-change cases on the model (0.625 to 2.0 and 2.0 to 0.625 Gb/s, the line
+       switched 20 and 80 us after the write, then restart): exist.
    * - DR7
      - The bench set the clock phase at the clock buffer's inputs, but nothing held the clock path's
        delay (0.2 to 0.35 UI at 2 Gb/s), so the slicers sampled off centre.
@@ -84,7 +85,8 @@ project now or comes with the part that it needs.
      - High
      - The boost loop must use overlapping steps (for example 8, 4, 4, 2, 2, 1, 1) so that a later
        decision can undo an earlier one, within the adaptation time budget.
-     - Balance codes near 8, 16 and 24 over many seeds on the model: comes with the logic and model.
+     - ``dr8_search_8``, ``dr8_search_16`` and ``dr8_search_24`` rows: the logic bench on the model with the
+       balance code set near 8, 16 and 24 by the detector's weight, 20 PRBS31 seeds each: exists.
 
 Review of the first lane
 ------------------------

@@ -454,3 +454,51 @@ def slicer_thresholds(folder, vdd, codes=(15, 0, 31), span=0.12, steps=11):
     values = spice.run("\n".join(lines) + "\n", folder, "slicer_thresholds",
                        expect=[f"threshold_{code}" for code in codes])
     return {code: values[f"threshold_{code}"] for code in codes}
+
+
+SINE_FREQUENCIES = (50e6, 200e6, 400e6, 640e6)
+SINE_AMPLITUDE = 0.4
+SINE_SETTLE = 1.0e-6
+SINE_SPAN = 0.2e-6
+SINE_SOURCE = 780.0
+
+
+def detector_sines(folder, vdd, tune_code, rate_code=0, frequencies=SINE_FREQUENCIES, amplitude=SINE_AMPLITUDE,
+                   settle=SINE_SETTLE, span=SINE_SPAN):
+    """The detector's averaged output for sine tones at its input pins, in one transient deck per tone.
+
+    Each tone is `amplitude` V differential peak from a source of SINE_SOURCE ohm a leg, the CTLE's output
+    resistance, with the CTLE's wire load. After `settle` the deck averages avg_a - avg_b and takes the rms of
+    the pins and of both filter outputs over `span`. Returns a list of dicts (frequency, pins, v1, v2, level),
+    voltages in V, the level less the zero-input level.
+    """
+    folder = Path(folder)
+    common = detector.common(vdd, tune_code, rate_code=rate_code)
+    stop = settle + span
+    names = ("level", "pins", "v1", "v2")
+
+    def deck(frequency):
+        step = min(1 / (60 * frequency), 0.2e-9) if frequency else 0.2e-9
+        source = (f"sin(1.2 {amplitude / 2:.6g} {frequency:.6e} 0 0 {{}})" if frequency else "1.2")
+        return "\n".join([
+            "balance detector on a sine", common,
+            f"Vsp src_p 0 {source.format(0)}", f"Vsn src_n 0 {source.format(180)}",
+            f"Rsp src_p inp {SINE_SOURCE:g}", f"Rsn src_n inn {SINE_SOURCE:g}",
+            "* est. wire, CTLE output to both slicers and the detector",
+            "Cwp inp 0 25f", "Cwn inn 0 25f", "Vclk clk 0 0",
+            f"X1 {detector.BALANCE_PORTS} balance", ".control",
+            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+            "let level = v(x1.avg_a) - v(x1.avg_b)", "let pins = v(inp) - v(inn)",
+            "let v1 = v(x1.o1p) - v(x1.o1n)", "let v2 = v(x1.o2p) - v(x1.o2n)",
+            f"meas tran level_avg avg level from={settle:.4e} to={stop:.4e}",
+            *(f"meas tran {name}_rms rms {name} from={settle:.4e} to={stop:.4e}" for name in names[1:]),
+            *(f"echo \"{name} = $&{name}_{kind}\"" for name, kind in zip(names, ("avg", "rms", "rms", "rms"))),
+            ".endc", ".end"]) + "\n"
+
+    zero = spice.run(deck(0), folder, "sine_zero", expect=names)["level"]
+    results = []
+    for frequency in frequencies:
+        values = spice.run(deck(frequency), folder, f"sine_{frequency / 1e6:g}mhz", expect=names)
+        results.append({"frequency": float(frequency), "pins": values["pins"], "v1": values["v1"],
+                        "v2": values["v2"], "level": values["level"] - zero})
+    return results

@@ -119,7 +119,7 @@ def main():
         return 0
     if args.corner:
         return through_signoff(args)
-    folder = args.out or ROOT / "build" / "adapt" / f"{args.rate:g}_{args.channel}"
+    folder = (args.out or ROOT / "build" / "adapt" / f"{args.rate:g}_{args.channel}").resolve()
     trained(args.params, args.rate, args.channel, args.seed, folder, args.command)
     print(f"run folder {folder}")
     return 0

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Balance map at one corner: eye-optimal code beside the detector's balance code, per rate and channel."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -10,11 +11,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from linkmodel import balance, spectrum  # noqa: E402
-from omera import characterise, detector, spice  # noqa: E402
+from linkmodel.params import pad_grid  # noqa: E402
+from omera import channel, characterise, detector, spice  # noqa: E402
 
 CHANNELS = ("ch4db", "ch9db", "ch14db", "ch24db")
 DESIGN_CHANNEL = "ch14db"
 RAIL_CHANNEL = "ch24db"
+SEARCH_BUDGET = 60e-6
 
 
 def measured_detectors(folder, vdd):
@@ -31,6 +34,12 @@ def measured_detectors(folder, vdd):
     return tune_code, detectors
 
 
+def search_time(bit_rate, f1, slope):
+    """The boost search's windows and settles at one rate for a slope per step (s)."""
+    word = 1 / (bit_rate * spectrum.WORDS_PER_BIT)
+    return sum(spectrum.window_cycles(bit_rate, f1, slope, step) * word + 0.51e-6 for step in spectrum.SEARCH)
+
+
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
@@ -38,21 +47,21 @@ def main():
     print(f"balance map at {corner['name']}")
     tune_code, detectors = measured_detectors(folder, vdd)
 
-    pads = {channel: characterise.channel_to_pads(folder / channel, vdd, channel, tune_code)
-            for channel in CHANNELS}
+    # the CTLE alone with its real loads, and the channel into its input impedance
+    sweep = characterise.ctle_sweep(folder / "ctle", vdd, tune_code=tune_code, noise_codes=(), offset_codes=())
+    frequency = pad_grid()
+    impedance = characterise.on_grid(frequency, sweep["frequency"], sweep["input_impedance"])
+    line = channel.Stripline()
+    pads = {name: characterise.pads_transfer(line, channel.length_for_loss(line, channel.CHANNELS[name]), frequency,
+                                             impedance) for name in CHANNELS}
     cases = {}
-    saved = {}
     for rate_code in spectrum.RATES:
-        log_frequency, ctle = characterise.ctle_per_code(folder / f"ctle_r{rate_code}", vdd, rate_code, tune_code)
-        saved[f"ctle_r{rate_code}"] = np.array(ctle)
-        saved["log_frequency"] = log_frequency
-        for channel in CHANNELS:
-            frequency, transfer = pads[channel]
-            saved[f"pads_{channel}"] = transfer
-            saved["frequency"] = frequency
-            cases[(rate_code, channel)] = (frequency, [transfer * characterise.on_grid(frequency, log_frequency, gain)
-                                                       for gain in ctle])
-    np.savez(folder / "map_data.npz", **saved)
+        ctle = [characterise.on_grid(frequency, sweep["frequency"], gain) for gain in sweep["ctle"][rate_code]]
+        for name in CHANNELS:
+            cases[(rate_code, name)] = (frequency, [pads[name] * gain for gain in ctle])
+    np.savez(folder / "map_data.npz", frequency=frequency, log_frequency=sweep["frequency"],
+             **{f"ctle_r{rate}": np.array(sweep["ctle"][rate]) for rate in spectrum.RATES},
+             **{f"pads_{name}": pads[name] for name in CHANNELS})
 
     results = balance.balance_map(cases, detectors)
 
@@ -72,8 +81,14 @@ def main():
     print(f"rail_14db = {sum(case['rail'] for case in design)}")
     print(f"rail_24db = {sum(railed)}")
     print(f"slope_min = {min(results[key]['slope'] for key in regular):.4f}")
+    longest = 0.0
     for rate_code, case in zip(spectrum.RATES, design):
-        print(f"slope_14db_r{rate_code} = {case['slope']:.4f}")
+        slope = case["slope"]
+        took = search_time(spectrum.RATES[rate_code], detectors[rate_code].f1, slope) if slope > 0 else math.inf
+        longest = max(longest, took)
+        print(f"slope_14db_r{rate_code} = {slope:.4f}")
+        print(f"search_14db_r{rate_code}_us = {took * 1e6:.1f}")
+    print(f"search_fits = {int(longest <= SEARCH_BUDGET)}")
     print(f"map_eye_loss_pct = {max(results[key]['loss_pct'] for key in regular):.2f}")
 
 

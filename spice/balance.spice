@@ -23,12 +23,14 @@ Xbit3_t s3 tg3 vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=2 m=11 ad=0.4205 as=0.42
 
 * squarer quad
 * The pair on the filter outputs and the pair on its centre tap share one tail, so their
-* currents differ by k v^2 / 4 whatever the common mode and the tail do.
+* currents differ by k v^2 / 4 whatever the common mode and the tail do. The devices run at about
+* 0.12 V overdrive, where the square law holds within 2 % up to 0.1 V and 6 % at 0.15 V across
+* the filter. In weak inversion the quad had lost a third of its gain at 0.1 V.
 .subckt balance_square vp vn vm ds dr na vss
-Xs_p ds vp src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 uA, weak inversion for the most square term per uA
-Xs_n ds vn src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as s_p
-Xr_p dr vm src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ reference, same as s_p
-Xr_n dr vm src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ reference, same as s_p
+Xs_p ds vp src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 uA, long for the square law
+Xs_n ds vn src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as s_p
+Xr_p dr vm src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ reference, same as s_p
+Xr_n dr vm src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ reference, same as s_p
 Xt src na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 uA
 .ends balance_square
 
@@ -70,26 +72,35 @@ Xrvb_top vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=450   $ 420 kohm
 Xrvb_bot vb vss vss sky130_fd_pr__res_high_po w=0.35 l=622   $ 580 kohm, vb = 0.58 vdd biases the input pairs' gates
 Xvb_dec vb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 460 fF
 
-* input high-pass
-* 2.1 MHz, 24 times below f1, so an offset of the CTLE never reaches the squarers. Each input
-* sees about 18 fF.
-Xhp_cp inp hpp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5   $ 43 fF, about twice the node behind it
-Xhp_cn inn hpn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5   $ same as hp_cp
+* input high-pass and attenuator
+* 1.0 MHz (0.63 MHz at r1 = 1), far below f1, so an offset of the CTLE never reaches the squarers.
+* The CTLE's output runs at 0.4 to 0.7 V rms near the balance codes, which clipped the filters'
+* input pairs when it came in at half amplitude and made the detector balance near code 31 over
+* 14 dB. The capacitive divider passes 0.15 of it, and 0.09 at the two slow rates, whose swing is
+* larger. Each input sees about 17 fF.
+Xhp_cp inp hpp sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ 20 fF
+Xhp_cn inn hpn sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ same as hp_cp
+Xhp_sp hpp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 74 fF, with the node's own 40 fF
+Xhp_sn hpn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ same as hp_sp
+Xhp_rp hpp hp_rp sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7   $ 92 fF, added at r1 = 1
+Xhp_rn hpn hp_rn sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7   $ same as hp_rp
+Xhp_swp hp_rp r1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 kohm, far below the MIM at 300 MHz
+Xhp_swn hp_rn r1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as hp_swp
 Xrhp_p hpp vb vss sky130_fd_pr__res_high_po w=0.35 l=1073   $ 1 Mohm
 Xrhp_n hpn vb vss sky130_fd_pr__res_high_po w=0.35 l=1073   $ same as rhp_p
 Chpp hpp vss 3f   $ est. wire
 Chpn hpn vss 3f   $ est. wire
 
 * LPF1, f1 = 50 MHz
-Xi1_p o1n hpp si1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 uA, 0.2 V overdrive, linear over 0.3 V of input
-Xi1_n o1p hpn si1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as i1_p
-Xi1_t si1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 40 uA
-Xl1_p o1p m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 30 uA at 0.75 V, L=1 for a small parallel conductance
-Xl1_n o1n m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ same as l1_p
+Xi1_p o1n hpp si1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 40 uA, 0.2 V overdrive, twice the gm to make up for the divider
+Xi1_n o1p hpn si1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as i1_p
+Xi1_t si1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 80 uA
+Xl1_p o1p m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 50 uA at 0.75 V, L=1 for a small parallel conductance
+Xl1_n o1n m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ same as l1_p
 Xrm1_p o1p m1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm common-mode sense, 1 % of the load gm
 Xrm1_n o1n m1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rm1_p
 Xa1 o1p o1n o1p o1n na tg0 tg1 tg2 tg3 vss balance_array
-Xc1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=5 l=26.12   $ 270 fF, f1 = 50 MHz at the tt code
+Xc1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=5 l=26.5   $ 275 fF, f1 = 50 MHz at the tt code
 Co1p o1p vss 5f   $ est. wire
 Co1n o1n vss 5f   $ est. wire
 
@@ -97,27 +108,27 @@ Co1n o1n vss 5f   $ est. wire
 * Three arrays against LPF1's one, with the same input pair, so LPF1 has three times LPF2's gain
 * and both squarers see similar swings. Every MIM here is 5 um wide like c1, so their ratio
 * holds when the cap corner moves the edges.
-Xi2_p o2n hpp si2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same pair as LPF1's
-Xi2_n o2p hpn si2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as i2_p
-Xi2_t si2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 40 uA
-Xl2_p o2p m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 50 uA at 0.7 V, L=0.5 to keep the 640 MHz node light
-Xl2_n o2n m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ same as l2_p
+Xi2_p o2n hpp si2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same pair as LPF1's
+Xi2_n o2p hpn si2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as i2_p
+Xi2_t si2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 80 uA
+Xl2_p o2p m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ 70 uA at 0.7 V, L=0.5 to keep the 640 MHz node light
+Xl2_n o2n m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ same as l2_p
 Xrm2_p o2p m2 vss sky130_fd_pr__res_high_po w=0.35 l=106   $ 100 kohm, short for its small parasitic
 Xrm2_n o2n m2 vss sky130_fd_pr__res_high_po w=0.35 l=106   $ same as rm2_p
 Xa2a o2p o2n o2p o2n na tg0 tg1 tg2 tg3 vss balance_array
 Xa2b o2p o2n o2p o2n na tg0 tg1 tg2 tg3 vss balance_array
 Xa2c o2p o2n o2p o2n na tg0 tg1 tg2 tg3 vss balance_array
-Xc2 o2p o2n sky130_fd_pr__cap_mim_m3_1 w=5 l=4.43   $ 47 fF, 640 MHz with the 88 fF of devices on each side
-Xc2a_p o2p c2a_p sky130_fd_pr__cap_mim_m3_1 w=5 l=4.22   $ 45 fF, 480 MHz
-Xc2a_n o2n c2a_n sky130_fd_pr__cap_mim_m3_1 w=5 l=4.22   $ same as c2a_p
+Xc2 o2p o2n sky130_fd_pr__cap_mim_m3_1 w=5 l=3.75   $ 40 fF, 640 MHz with the 110 fF of devices on each side
+Xc2a_p o2p c2a_p sky130_fd_pr__cap_mim_m3_1 w=5 l=4.39   $ 47 fF, 480 MHz
+Xc2a_n o2n c2a_n sky130_fd_pr__cap_mim_m3_1 w=5 l=4.39   $ same as c2a_p
 Xs2a_p c2a_p en_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 500 ohm, zero above 7 GHz
 Xs2a_n c2a_n en_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as s2a_p
-Xc2b_p o2p c2b_p sky130_fd_pr__cap_mim_m3_1 w=5 l=8.57   $ 90 fF, 320 MHz
-Xc2b_n o2n c2b_n sky130_fd_pr__cap_mim_m3_1 w=5 l=8.57   $ same as c2b_p
+Xc2b_p o2p c2b_p sky130_fd_pr__cap_mim_m3_1 w=5 l=8.93   $ 94 fF, 320 MHz
+Xc2b_n o2n c2b_n sky130_fd_pr__cap_mim_m3_1 w=5 l=8.93   $ same as c2b_p
 Xs2b_p c2b_p r1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 330 ohm
 Xs2b_n c2b_n r1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ same as s2b_p
-Xc2c_p o2p c2c_p sky130_fd_pr__cap_mim_m3_1 w=5 l=15.63   $ 162 fF, 200 MHz
-Xc2c_n o2n c2c_n sky130_fd_pr__cap_mim_m3_1 w=5 l=15.63   $ same as c2c_p
+Xc2c_p o2p c2c_p sky130_fd_pr__cap_mim_m3_1 w=5 l=16.38   $ 170 fF, 200 MHz
+Xc2c_n o2n c2c_n sky130_fd_pr__cap_mim_m3_1 w=5 l=16.38   $ same as c2c_p
 Xs2c_p c2c_p en_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 250 ohm
 Xs2c_n c2c_n en_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as s2c_p
 Co2p o2p vss 5f   $ est. wire
@@ -156,11 +167,12 @@ Xdr2 dr2 dr2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=
 
 * averaging, 0.2 us
 * The average is taken on the copy gates, where a 400 fF capacitor does what 8 pF would do on
-* the comparator inputs.
-Xrf_s1 ds1 gs1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm
-Xrf_r1 dr1 gr1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rf_s1
-Xrf_s2 ds2 gs2 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rf_s1
-Xrf_r2 dr2 gr2 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rf_s1
+* the comparator inputs. The copies' own gates add about 0.4 pF, so the resistors are half
+* what the capacitors alone would need.
+Xrf_s1 ds1 gs1 vss sky130_fd_pr__res_high_po w=0.35 l=268   $ 250 kohm
+Xrf_r1 dr1 gr1 vss sky130_fd_pr__res_high_po w=0.35 l=268   $ same as rf_s1
+Xrf_s2 ds2 gs2 vss sky130_fd_pr__res_high_po w=0.35 l=268   $ same as rf_s1
+Xrf_r2 dr2 gr2 vss sky130_fd_pr__res_high_po w=0.35 l=268   $ same as rf_s1
 Xcf_s1 gs1 vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 400 fF
 Xcf_r1 gr1 vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ same as cf_s1
 Xcf_s2 gs2 vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ same as cf_s1
@@ -186,17 +198,26 @@ Xd_s2b gs2 nand_r avg_b vdd balance_copy m=9
 Xd_r2 gr2 vss avg_a vdd balance_copy m=12
 Xd_r2a gr2 r1_b avg_a vdd balance_copy m=3
 Xd_r2b gr2 nand_r avg_a vdd balance_copy m=9
-Xrl_a avg_a vss vss sky130_fd_pr__res_high_po w=0.35 l=64   $ 60 kohm, 0.7 to 1.3 V across it by rate and corner
-Xrl_b avg_b vss vss sky130_fd_pr__res_high_po w=0.35 l=64   $ same as rl_a
+
+* comparator load
+* The copies' common current goes to ground through two sinks whose gates sit at the common
+* mode of avg_a and avg_b, and only the difference flows in the resistors, so the load is about
+* 0.3 Mohm for c P1 - P2 while avg_a and avg_b stay near 0.9 V at every rate.
+Xrl_a avg_a cm_avg vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm
+Xrl_b avg_b cm_avg vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rl_a
+Xsk_a avg_a cm_avg vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 14 to 18 uA at 0.9 V, long for output resistance
+Xsk_b avg_b cm_avg vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as sk_a
+Xcavg_a avg_a vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 100 fF, takes the comparator's kick-back
+Xcavg_b avg_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ same as cavg_a
 Cavg_a avg_a vss 10f   $ est. wire
 Cavg_b avg_b vss 10f   $ est. wire
 
 * comparator trim, sign-magnitude
-* t4 = 0 sinks the trim current from avg_a and t4 = 1 from avg_b. The LSB is a sixteenth of a
-* copy unit, and it follows the squarers' pedestal that the trim corrects.
-Xtr_src trd gr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one copy unit, 0.5 uA
-Xtr_diode trd trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 31 nA a unit
-Xtr0 tr0 trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ LSB, 2 mV on avg_a or avg_b
+* t4 = 0 sinks the trim current from avg_a and t4 = 1 from avg_b. The source follows the copy
+* units, so the trim follows the squarers' pedestal that it corrects.
+Xtr_src trd gr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ a fifth of a copy unit for the 0.3 Mohm load
+Xtr_diode trd trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 7 nA a unit
+Xtr0 tr0 trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ LSB, 2.2 mV on avg_a or avg_b
 Xtr1 tr1 trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two LSB
 Xtr2 tr2 trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four LSB
 Xtr3 tr3 trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ eight LSB

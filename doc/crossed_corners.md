@@ -45,14 +45,33 @@ frontend figures from a re-run with the CTLE as it stood then (its input pass ga
 | clkdiv, demux | wordorder | setup at the first flop, ps | 402 | 504 | 391 | 547 | 250 | yes |
 | clkdiv, demux | wordorder | hold at the first flop, ps | 452 | 405 | 479 | 363 | 300 | yes |
 | clkdiv, demux | wordorder | setup at the parallel registers, ps | 362 | 564 | 372 | 633 | 250 (proposed) | yes |
-| ctle | ctle, ctle_cal | all rows | pending | pending | pending | pending | | |
-| balance | balance | gm trim code, f1 and f2 after tuning | pending | pending | pending | pending | 5 % | |
+| ctle | ctle | boost at 1 GHz over DC, code 31, 2 Gb/s, dB | 19.1 | 17.2 | 15.2 | 20.1 | 13 (ss_hot) | yes |
+| ctle | ctle | boost at code 0, dB | -1.72 | -0.34 | -0.35 | -1.39 | 1 | yes |
+| ctle | ctle | steps that fail to raise the boost, four rates | 0 | 0 | 0 | 0 | 0 | yes |
+| ctle | ctle | largest DC gain step between codes, dB | 0.13 | 0.11 | 0.09 | 0.12 | none | |
+| ctle | ctle | supply current, mA | 2.40 | 5.11 | 5.48 | 2.26 | none | |
+| ctle | ctle_cal | output in cal mode with PRBS on the pads, mVpp | 0.028 | 0.044 | 0.023 | 0.014 | 1 | yes |
+| balance | balance | gm trim code (margin to a rail) | 13 (2) | 3 (3) | 3 (3) | 9 (6) | 2 codes | yes |
+| balance | balance | f1 after tuning, error, % | 1.12 | 3.65 | 2.78 | 5.96 | 5 | no at ff_rchigh |
+| balance | balance | worst f2 after tuning, error, % | 4.16 | 3.03 | 8.32 | 5.53 | 5 | no at ss_rclow, ff_rchigh |
 
-The CTLE and the detector are being redesigned, so their crossed runs wait for that design. At a corner
-other than tt the balance bench runs its tuning part only, which is what matters here: the gm trim code it
-lands on and the cutoffs after tuning. The bias current spans 14 to 34 uA over the crossings against 21 to
-22 uA at the locked corners, so the CTLE's gain and headroom at ss_cold, ff_rchigh and ss_rclow are the
-figures to watch in those runs.
+The CTLE rows hold at every crossing. Its supply current follows the bias, which is set by a res_high_po,
+so it runs from 2.3 mA with high resistors to 5.5 mA with low ones. The boost at ss_rclow, 15.2 dB, is the
+lowest seen at any corner, 2.2 dB above the row, because low degeneration resistors raise the DC gain that
+the boost is measured against. The four-codes headroom on 14 dB (R2) is judged by the model's balance map,
+which is not run at the crossings.
+
+At a corner other than tt the balance bench runs its tuning part only, which is what matters here: the gm
+trim code it lands on and the cutoffs after tuning. The trim lands two or more codes from either rail at
+every crossing. The cutoffs miss the 5 % that the locked corners meet at the two corners that set passives
+against transistors. Two things add up there. The trim adds binary-weighted cells to a base, so a step is
+7 to 11 % of the gm at codes 2 to 4, where both fast crossings land, and the search can leave up to half
+of that. And the replica integrates the trim array's current onto its own MIM, while each filter's pole also holds
+its loads' output conductance and its devices' capacitance, which do not follow the array's gm/C when the
+passives move against the devices (f1 and f2 both low by 3 to 8 % at ss_rclow, with the replica crossing
+at 66.0 ns against its 64 ns window). The case stays on the
+pending list (crossed_detector_tuning). A finer step at the low codes, for example a larger base with a
+fifth trim bit, is the fix that we expect to need; it changes the logic's g[3:0] port.
 
 The trim range has no row or bench of its own. It was taken with a scratch deck on the slicer_trim fixture,
 which bisects the threshold at the two full-scale codes with no mismatch. At ss_cold it is +-37 mV against +-52.6 mV at ss_hot and +-58.7 mV at tt,
@@ -94,5 +113,6 @@ Each run was made with `signoff sim benches/crossed.toml BENCH --corner NAME --o
 thread per run; the locked corners come from the same file. The folders are under /work/runs/crossed/ on
 the machine that made them: BENCH_CORNER for the first runs, fix1_BENCH_CORNER for clkpath, wordorder and
 frontend after the clkdiv change, slicer_trim_s20_ss_cold for the mismatch run and trim_range_CORNER for the
-trim range. The CTLE changed while these ran, because its redesign is in progress, so frontend is to be
-repeated with the CTLE runs.
+trim range. The ctle, ctle_cal, frontend and balance rows of the table are from the runs on the CTLE's smooth
+code family and the detector with its input attenuator (s2_BENCH_CORNER), which gave the frontend figures of
+the earlier runs within 0.1 ohm and 0.1 fF.

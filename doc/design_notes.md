@@ -166,6 +166,31 @@ schematic simulations at the corner named.
 - **The replica is far too sensitive to mismatch.** Six mismatch samples at tt gave gm codes 0 to 12 against
   6 nominal, because an 18 mV step and a 72 mV threshold meet the offsets of small pairs. Open (DR4).
 
+## balance, third cut
+
+- **The transistor detector balanced near code 31 on 14 dB while the model balanced near 20.** The CTLE's
+  output runs at 0.4 to 0.7 V rms near the balance codes, and the filters' input pairs took half of it, far
+  past their linear range, so the high band was clipped and read low. Fix: a capacitive divider behind the
+  input high-pass passes 0.15 of the signal (0.09 at the two slow rates, whose swing is larger), with the
+  filters' input pairs doubled to keep their output level. The high-pass is now 1.0 MHz.
+- **The squarers compressed.** In weak inversion (L = 0.25 um) the quad lost a third of its gain at 0.1 V
+  across the filter. Fix: L = 2 um at about 0.12 V overdrive, square within 2 % to 0.1 V and 6 % at 0.15 V.
+- **avg_a and avg_b moved by 0.6 V with the rate and corner.** The copies' whole current flowed in the load
+  resistors. Fix: two sinks whose gates sit at the common mode of avg_a and avg_b carry the common current,
+  so only the difference flows in the resistors, and both nodes stay near 0.9 V.
+- **The averaging was 0.34 us against 0.2.** The copies' own gates added about 0.4 pF to the 400 fF. Fix:
+  half the resistance.
+- **f2 after tuning fell to 5.65 % low at ff_cold** (1.0 % high at ss_hot, run s2/balance_CORNER), where
+  the first cut had been within 3 %. The doubled input pairs and loads put more device capacitance on the
+  filter nodes, most of all at 640 MHz, and the MIM replica does not follow it over the corners. On top of
+  that the trim step is about 7 % of the gm at the low codes where ff_cold lands. Open: a finer trim step
+  at the low codes, or less device capacitance at the LPF2 nodes.
+
+With these changes the balance bench at tt (run s2/balance_tt, schematic) asks for more boost in 80 of 80
+decisions at code 0 and in none at code 31, with avg_a - avg_b at +21.6 and -15.1 mV, against +22.0 and
+-19.1 mV from the link model's detector on the same bits. The model's noiseless 14 dB balance code is now 19
+or 20 at all four rates at tt (run s2/model_tt), where the compressed squarers had spread it by rate.
+
 ## clkdiv and demux, crossed corners
 
 - **The odd register missed its load at ss, 1.71 V, -40 C.** Word order failed with 11 errors there while
