@@ -6,13 +6,25 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Xbias vdd 0 en nb nb_det nb_clk bias
 
-* bench source, 1.2 V common mode behind 50 ohm a leg, into the frontend
+* bench source, 1.2 V common mode behind 50 ohm a leg
 Vcm_src src_cm 0 1.2
 Vhalf_p src_p src_cm 0
 Vhalf_n src_cm src_n 0
 Rsrc_p src_p padp 50
 Rsrc_n src_n padn 50
-Xfrontend padp padn vcm vdd 0 frontend
+
+* frontend without its ESD diodes
+* The pad-to-vdd ESD diodes (diode_pd2nw_05v5) stalled transients that start from a quiet operating
+* point, at steps of a fraction of a femtosecond, so the pads here carry the frontend's termination
+* and pad metal only. Each ESD diode passes about 1 pA at the pads' 1.2 V, mostly the simulator's gmin,
+* which moves no threshold.
+* pad metal, est. wire
+Cpadp padp 0 73f
+Cpadn padn 0 73f
+* termination legs and centre tap bypass, as in the frontend cell
+Xterm_p padp vcm 0 sky130_fd_pr__res_high_po w=5.73 l=2.2 m=4
+Xterm_n padn vcm 0 sky130_fd_pr__res_high_po w=5.73 l=2.2 m=4
+Xbypass vcm 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * code 16 at the 2 Gb/s setting, mid-range where training lands on the 14 dB channel, cal asserted
 * Every static pin is driven through 1 kohm, as from a register. Ideal sources straight on these

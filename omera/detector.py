@@ -4,8 +4,12 @@ This stands in for the logic's tune state: tune rises, and tune_out must rise TU
 code (16, 12, 8 and 5 clk_div periods at the four rates).
 """
 
+import math
 from pathlib import Path
 
+import numpy as np
+
+from linkmodel import spectrum
 from omera import measure, spice
 from omera.lanedeck import bits_of
 
@@ -15,6 +19,9 @@ TUNE_STOP = 110e-9
 EDGE = 40e-12
 
 BALANCE_PORTS = "inp inn r0 r1 g0 g1 g2 g3 tune clk t0 t1 t2 t3 t4 out tune_out nb_det vdd 0"
+
+RESIDUAL_GRID = np.logspace(5, 11, 3000)
+FILTER_KEYS = ("f1", "f2", "g1", "g2", "highpass")
 
 
 def pins(vdd, tune_code, rate_code=0, tune=0, trim=0, boost=None):
@@ -111,3 +118,54 @@ def filters(folder, vdd, tune_code):
     values = spice.run("\n".join(deck) + "\n", folder, "filters", expect=names)
     return {rate: {"f1": values[f"f1_r{rate}"], "f2": values[f"f2_r{rate}"], "g1": values[f"g1_r{rate}"],
                    "g2": values[f"g2_r{rate}"], "highpass": values[f"hp_r{rate}"]} for rate in range(4)}
+
+
+def balance_shift(rate_code, values):
+    """Shift of (c P1 - P2) / P2 on the rate's target response, from the design to the measured filters.
+
+    The design takes the measured input high-pass, because the model's design holds 1.0 MHz at every rate
+    where the cell has 0.63 MHz at the two slow rates, and that alone reads 0.2 steps at tt.
+    """
+    bit_rate = spectrum.RATES[rate_code]
+    target = spectrum.target_response(RESIDUAL_GRID, bit_rate, *spectrum.TARGET[rate_code])
+    design = spectrum.designed(rate_code, highpass=values["highpass"])
+    sample = spectrum.designed(rate_code, **values)
+    return (spectrum.metric(RESIDUAL_GRID, target, bit_rate, sample)
+            - spectrum.metric(RESIDUAL_GRID, target, bit_rate, design))
+
+
+def residual(measured):
+    """Balance error of measured filters in boost steps, per rate code.
+
+    `measured` is what `filters` returns. Each rate gives the whole error (`steps`) and the part that a
+    common scale of both cutoffs explains (`trim`, scaled by LPF1 as the replica is), so `steps - trim`
+    is what the filters' own mismatch adds.
+    """
+    missing = [rate for rate in spectrum.RATES if rate not in measured]
+    if missing:
+        raise ValueError(f"no filter values for rate code {', '.join(map(str, missing))}")
+    result = {}
+    for rate_code in spectrum.RATES:
+        values = measured[rate_code]
+        absent = [key for key in FILTER_KEYS if key not in values]
+        if absent:
+            raise ValueError(f"rate code {rate_code}: no {', '.join(absent)} among the filter values")
+        for key in FILTER_KEYS:
+            if not (isinstance(values[key], (int, float)) and math.isfinite(values[key]) and values[key] > 0):
+                raise ValueError(f"rate code {rate_code}: {key} must be a positive number, not {values[key]!r}")
+        values = {key: float(values[key]) for key in FILTER_KEYS}
+
+        scale = values["f1"] / spectrum.F1
+        common = dict(f1=values["f1"], f2=spectrum.F2[rate_code] * scale, highpass=values["highpass"])
+        slope = spectrum.SLOPE[rate_code]
+        result[rate_code] = {"steps": balance_shift(rate_code, values) / slope,
+                             "trim": balance_shift(rate_code, common) / slope}
+    return result
+
+
+def worst(steps):
+    """The rate code and value of the largest magnitude among per-rate errors."""
+    if not steps:
+        raise ValueError("no per-rate errors to compare")
+    rate_code = max(steps, key=lambda code: abs(steps[code]))
+    return rate_code, steps[rate_code]

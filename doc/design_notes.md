@@ -185,6 +185,19 @@ schematic simulations at the corner named.
   filter nodes, most of all at 640 MHz, and the MIM replica does not follow it over the corners. On top of
   that the trim step is about 7 % of the gm at the low codes where ff_cold lands. Open: a finer trim step
   at the low codes, or less device capacitance at the LPF2 nodes.
+- **The residual balance error over mismatch is 1.3 to 11.8 steps against a third of a step** (DR4, 10
+  fixed-seed samples at tt, detector_residual bench, run dr4/final). Three causes each exceed the budget on
+  their own. The replica's trim search lands 3.0 codes rms from the code that would set the sample's own f1,
+  because the array's small pairs (about 15 mV sigma), the replica loads and the threshold detector's loads
+  meet an 18 mV step and a 72 mV threshold. The filters' gain and cutoff also scatter at a fixed code
+  (f1 -11 to +15 %, g1/g2 2.92 to 3.51), because up to 40 mV of DC offset at the filter outputs compresses
+  the diode-connected trim cells. And a common error of half a trim step costs 0.8 steps at 0.625 Gb/s.
+  A larger replica (four arrays on 4.7 pF, a 36 mV step, long pairs and loads) still scattered by 3.4
+  codes, so it was not kept. Open: a replica timed twice with the step reversed, an offset servo on the
+  filter outputs and a finer trim step.
+- **The residual read 0.2 steps at tt without mismatch.** The reference assumed a 1.0 MHz input high-pass
+  at every rate, while the cell has 0.63 MHz at the two slow rates. Fix: the measured high-pass on both
+  sides.
 
 With these changes the balance bench at tt (run s2/balance_tt, schematic) asks for more boost in 80 of 80
 decisions at code 0 and in none at code 31, with avg_a - avg_b at +21.6 and -15.1 mV, against +22.0 and
@@ -201,8 +214,17 @@ or 20 at all four rates at tt (run s2/model_tt), where the compressed squarers h
   setup over the seven corners is now 362 ps, and the wordorder bench prints it.
 - **The calibration mismatch deck stalled for minutes in single steps.** Bench clocks straight from 50 ohm
   pulled the slicer tails below ground, the whole detector tripled the equation count, and ideal sources on
-  the static pins made trapezoidal steps ring. Fix: clocks through clkbuf, the detector's 18 fF input load in
-  its place, and 1 kohm on every static pin. Some samples still stall, so the deck is not in CI yet.
+  the static pins made trapezoidal steps ring. Fix: clocks through clkbuf, the detector's 18 fF input load
+  in its place, and 1 kohm on every static pin. Some samples still stalled, and the frontend's pad-to-vdd
+  ESD diodes (diode_pd2nw_05v5) were the cause. A transient that starts from a quiet operating point took
+  0.1 fs steps at about 19 Newton iterations a point, and shorting only those two diodes, with the same
+  draw, took the first 30 ps from 9.7 s to 0.5 s of CPU. Gear integration, rshunt and a larger itl4 did not
+  help, and the same diode alone behind 50 ohm runs cleanly. Fix: the bench carries the frontend's
+  termination, centre tap and pad metal without the ESD, whose 1 pA (mostly gmin) moves no threshold. With
+  the same draw the codes and CTLE offset match the frontend version, and one sample's residuals differ by
+  one 1 mV bisection step. Sixteen tt samples give 0.5 to 3.5 mV in 6 minutes on two cores (schematic,
+  run dr5/final16). The residual lands anywhere within one trim LSB (about 3.9 mV), because the search keeps
+  a bit only while the decision stays on the same side.
 
 ## control logic
 
