@@ -18,7 +18,7 @@ def generated_windows():
     """loop_window(rate, step) as written in rtl/loop_windows.svh."""
     text = (common.RTL / "loop_windows.svh").read_text()
     windows = {}
-    for rate, body in enumerate(re.split(r"\n        (?:2'd\d|default):\n", text)[1:]):
+    for rate, body in enumerate(re.split(r"\n        (?:2'd\d|default):[^\n]*\n", text)[1:]):
         for steps, cycles in re.findall(r"((?:3'd\d, )*(?:3'd\d|default)):\s+loop_window = 16'd(\d+);", body):
             for step in range(8) if steps == "default" else [int(item[-1]) for item in steps.split(", ")]:
                 windows.setdefault((rate, step), int(cycles))
