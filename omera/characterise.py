@@ -218,6 +218,9 @@ def ctle_sweep(folder, vdd, rate_codes=range(4), tune_code=8, codes=range(32),
                 control += [f"alter vcal dc = {vdd:.3f}", "op",
                             f"let offset = v(sp) - v(sn)",
                             f"echo \"offset_r{rate_code}_{code} = $&offset\"", "alter vcal dc = 0"]
+
+            # Every analysis keeps all node vectors in its own plot, and 128 of them took 2.4 GB.
+            control.append("destroy all")
     deck = (f"CTLE per code\n{bench}{nodesets}.control\n" + "\n".join(control) + "\n.endc\n.end\n")
     expected = [f"noise_r{rate}_{code}" for rate in rate_codes for code in codes if code in noise_codes]
     expected += [f"offset_r{rate}_{code}" for rate in rate_codes for code in codes if code in offset_codes]

@@ -246,6 +246,10 @@ or 20 at all four rates at tt (run s2/model_tt), where the compressed squarers h
   CTLE deck and the ladder's ABCD from the one stripline definition, equal to its S21 to 1e-15.
 - **The closed loop cost 5 ms of CPU a clk_div period.** The scipy.signal import and eight signal reads
   every period. Fix: numpy FFT convolution and edge watchers; a 110 us case at 2 Gb/s takes 15 s of CPU.
+- **The CTLE sweep was killed by the machine's memory limit in CI.** One ngspice kept every AC plot of its
+  128 analyses with all node vectors, 2.4 GB, while three corners and the lanes ran beside it. Fix: each
+  plot is destroyed once its transfer is written. The tt parameters came out identical, at 0.7 GB for the
+  whole characterisation.
 - **A 1.5 Gb/s clock would not start.** cocotb needs a period of an even number of ps (5333). Fix: 5334 ps.
 - **The squarers compress.** Forcing DC across LPF1's output gives 16.9 V/V^2 at 50 mV and 6.6 at 0.3 V,
   while LPF1's output reaches 0.22 to 0.26 V at 0.625 Gb/s, so the closed loop there balances about five
