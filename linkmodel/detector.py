@@ -101,22 +101,6 @@ def run(model, waveform, step, state, ends):
     return level, after
 
 
-def sine_level(model, frequency, amplitude, points=720):
-    """D (V, without offset) for a sine of `amplitude` V peak and `frequency` Hz at the detector's pins.
-
-    The filters are taken as linear, so each squarer sees a sine, and the squarers' curves are averaged over
-    one period of it.
-    """
-    if not (frequency > 0 and amplitude >= 0):
-        raise ValueError("a sine needs a positive frequency and an amplitude of zero or more")
-    ratio = frequency / model.highpass
-    passed = amplitude * ratio / np.hypot(1.0, ratio)
-    first = model.g1 * passed / np.hypot(1.0, frequency / model.f1)
-    second = model.g2 * passed / np.hypot(1.0, frequency / model.f2)
-    wave = np.sin(2 * np.pi * np.arange(points) / points)
-    return float(np.mean(model.squarer(first * wave, 1)) - np.mean(model.squarer(second * wave, 2)))
-
-
 def rest_state(level=0.0):
     """State of a detector that has seen a constant `level` for a long time."""
     return {"highpass": level, "lpf1": 0.0, "lpf2": 0.0, "average1": 0.0, "average2": 0.0}

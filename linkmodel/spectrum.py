@@ -31,6 +31,7 @@ SLOPE = {0: 0.0458, 1: 0.0403, 2: 0.0323, 3: 0.0195}
 # the loop's one-code decisions carry less margin than three sigma (DR2).
 WINDOW_SLOPE = 0.07
 SEARCH_BUDGET = 60e-6
+SETTLE = 0.51e-6
 
 # target equalised response per rate code (shelf_db, shelf_corner, peak_db, rolloff), fitted by fit_target
 # to the eye-optimal transfers of the 14 dB channel at tt, ss_hot and ff_cold (schematic AC runs)
@@ -245,7 +246,13 @@ def window_cycles(bit_rate, f1, slope, step):
     return math.ceil(decision_window(f1, step * slope) * bit_rate * WORDS_PER_BIT)
 
 
-def loop_windows_svh(slopes, settle=0.51e-6):
+def search_time(bit_rate, f1, slope, settle=SETTLE):
+    """The boost search's windows with checks and their settles at one rate (s)."""
+    word = 1 / (bit_rate * WORDS_PER_BIT)
+    return sum(window_cycles(bit_rate, f1, slope, step) * word + settle for step in SEARCH)
+
+
+def loop_windows_svh(slopes, settle=SETTLE):
     """rtl/loop_windows.svh text: clk_word cycles per rate code and search step index.
 
     Step indices 0 to 6 are the search steps of SEARCH (8, 4, 4, 2, 2, 1, 1 codes) and index 7 each check
@@ -264,7 +271,7 @@ def loop_windows_svh(slopes, settle=0.51e-6):
         for value in cycles.values():
             if value >= 1 << 16:
                 raise ValueError(f"a window of {value} clk_word cycles does not fit in 16 bits")
-        total = (sum(cycles[step] for step in SEARCH) / (bit_rate * WORDS_PER_BIT)) + len(SEARCH) * settle
+        total = search_time(bit_rate, F1, slopes[rate_code], settle)
         label = f"2'd{rate_code}:" if rate_code < max(slopes) else "default:"
         lines += [f"        {label:<6}  // {total * 1e6:.1f} us with settles",
                   "            case (step_index)",

@@ -17,7 +17,6 @@ from omera import channel, characterise, detector, spice  # noqa: E402
 CHANNELS = ("ch4db", "ch9db", "ch14db", "ch24db")
 DESIGN_CHANNEL = "ch14db"
 RAIL_CHANNEL = "ch24db"
-SEARCH_BUDGET = 60e-6
 
 
 def measured_detectors(folder, vdd):
@@ -32,12 +31,6 @@ def measured_detectors(folder, vdd):
               f"g1 {values['g1']:.3f}, g2 {values['g2']:.3f}, high-pass {values['highpass'] / 1e6:.2f} MHz, "
               f"c {detectors[rate_code].c:.3f}")
     return tune_code, detectors
-
-
-def search_time(bit_rate, f1, slope):
-    """The boost search's windows and settles at one rate for a slope per step (s)."""
-    word = 1 / (bit_rate * spectrum.WORDS_PER_BIT)
-    return sum(spectrum.window_cycles(bit_rate, f1, slope, step) * word + 0.51e-6 for step in spectrum.SEARCH)
 
 
 def main():
@@ -84,11 +77,11 @@ def main():
     longest = 0.0
     for rate_code, case in zip(spectrum.RATES, design):
         slope = case["slope"]
-        took = search_time(spectrum.RATES[rate_code], detectors[rate_code].f1, slope) if slope > 0 else math.inf
+        took = spectrum.search_time(spectrum.RATES[rate_code], detectors[rate_code].f1, slope) if slope > 0 else math.inf
         longest = max(longest, took)
         print(f"slope_14db_r{rate_code} = {slope:.4f}")
         print(f"search_14db_r{rate_code}_us = {took * 1e6:.1f}")
-    print(f"search_fits = {int(longest <= SEARCH_BUDGET)}")
+    print(f"search_fits = {int(longest <= spectrum.SEARCH_BUDGET)}")
     print(f"map_eye_loss_pct = {max(results[key]['loss_pct'] for key in regular):.2f}")
 
 

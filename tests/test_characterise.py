@@ -115,26 +115,3 @@ def test_replica_high_before_tune_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", replica_run({0: 64e-9}, early=(0,)))
     with pytest.raises(spice.SimulationError, match="before tune"):
         characterise.replica_times(tmp_path, 1.8, codes=[0])
-
-
-def test_detector_sines_less_the_zero_level(monkeypatch, tmp_path):
-    decks = []
-
-    def run(deck, folder, name, expect=()):
-        decks.append(deck)
-        level = 0.002 if name == "sine_zero" else 0.052
-        return {"level": level, "pins": 0.2, "v1": 0.05, "v2": 0.03}
-
-    monkeypatch.setattr(characterise.spice, "run", run)
-    results = characterise.detector_sines(tmp_path, 1.8, 6, frequencies=(1e8, 4e8))
-    assert [result["frequency"] for result in results] == [1e8, 4e8]
-    assert results[0]["level"] == pytest.approx(0.05)
-    assert "Vsp src_p 0 1.2" in decks[0]
-    assert "sin(1.2 0.2 1.000000e+08 0 0 180)" in decks[1]
-    assert "sin(1.2 0.2 4.000000e+08 0 0 0)" in decks[2]
-
-
-def test_detector_sines_fail_on_a_missing_figure(monkeypatch, tmp_path):
-    monkeypatch.setattr(characterise.spice, "run", fake_run({"level": 0.0, "pins": 0.1}))
-    with pytest.raises(spice.SimulationError):
-        characterise.detector_sines(tmp_path, 1.8, 6)

@@ -186,27 +186,6 @@ def test_squarer_follows_its_curve_in_v_squared():
     assert chain.squarer(np.array([0.3]), 1)[0] == pytest.approx(1.8)
 
 
-@pytest.mark.parametrize("frequency", [20e6, 300e6])
-def test_sine_level_matches_the_time_domain(frequency):
-    chain = model()
-    p1, p2 = powers(frequency, 0.1, chain)
-    assert detector.sine_level(chain, frequency, 0.1) == pytest.approx(20 * p1 - 25 * p2, rel=1e-3)
-    assert detector.sine_level(chain, frequency, 0.1) == pytest.approx(settle(chain, frequency, 0.1), rel=0.02)
-
-
-def test_sine_level_is_square_in_the_amplitude():
-    # a peak of 0.1 V gives a mean square of 0.005, not 0.01
-    chain = model(highpass=1.0, f1=1e15, f2=1e15, g1=1.0, g2=0.0001)
-    assert detector.sine_level(chain, 1e6, 0.1) == pytest.approx(20 * 0.005, rel=1e-3)
-    assert detector.sine_level(chain, 1e6, 0.05) == pytest.approx(20 * 0.005 / 4, rel=1e-3)
-
-
-@pytest.mark.parametrize("frequency, amplitude", [(0.0, 0.1), (1e8, -0.1)])
-def test_sine_level_refuses_a_bad_tone(frequency, amplitude):
-    with pytest.raises(ValueError):
-        detector.sine_level(model(), frequency, amplitude)
-
-
 def test_detector_scales_with_the_gm_code():
     table = synthetic()
     base = detector.from_params(table, 0, 9)

@@ -143,9 +143,13 @@ def test_committed_windows_are_the_generated_ones():
 
 def test_windows_fit_the_budget_at_the_window_slope():
     # the longest rate's search and checks with their settles
-    for rate_code, bit_rate in spectrum.RATES.items():
-        word = 1 / (bit_rate * spectrum.WORDS_PER_BIT)
-        total = sum(spectrum.window_cycles(bit_rate, spectrum.F1, spectrum.WINDOW_SLOPE, step) * word + 0.51e-6
-                    for step in spectrum.SEARCH)
+    for bit_rate in spectrum.RATES.values():
+        total = spectrum.search_time(bit_rate, spectrum.F1, spectrum.WINDOW_SLOPE)
         assert total <= spectrum.SEARCH_BUDGET
         assert total > 0.9 * spectrum.SEARCH_BUDGET
+
+
+def test_search_time_known_answer():
+    # 2 Gb/s, 7 %: windows of 23, 92, 92, 366, 366 and four of 1462 word clocks of 8 ns, nine settles
+    cycles = 23 + 2 * 92 + 2 * 366 + 4 * 1462
+    assert spectrum.search_time(2e9, 50e6, 0.07) == pytest.approx(cycles * 8e-9 + 9 * 0.51e-6)
