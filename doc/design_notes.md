@@ -275,3 +275,17 @@ or 20 at all four rates at tt (run s2/model_tt), where the compressed squarers h
 - **The bench timed out under load.** Three corners of the first lane at once on a machine running other
   simulations went past signoff's 75-minute limit. The transient now runs as three segments side by side
   and the bench's limit covers a loaded machine.
+
+## benches and sign-off, third cut
+
+- **The balance bench failed after its 40-minute decision runs** with "unknown subckt slicer". Its model
+  comparison characterises the CTLE with the slicers as its load, and the bench did not list the slicer
+  cell. Fix: slicer in the bench's cells, and the transistor fractions printed before the model part runs.
+- **`scripts/adapt.py --out` with a relative folder failed** in the closed loop, because the simulator runs
+  in the run folder and could not find its case file there. Fix: the run folder is made absolute.
+- **The logic fault aimed at a row that already failed.** A fault must turn a passing item into a failing
+  one, and logic_bench fails on its DR3 code checks without it. Fix: the fault aims at dr8_search_16, which
+  the reversed sign breaks.
+- **The boost loop's cocotb test could not read the generated windows** once the generator wrote each rate's
+  search time as a comment on its case label. Fix: the test's pattern takes the rest of the label line.
+
