@@ -5,7 +5,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIM := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/omera.toml
 
-.PHONY: setup test rtl-test lint lane model logic adapt params crossed ctle balance slicer channel sources plots signoff clean
+.PHONY: setup test rtl-test lint lane model logic adapt params crossed ctle balance slicer channel sources plots signoff layout clean
 
 setup: $(VENV)/.done
 
@@ -88,6 +88,22 @@ plots: setup
 	$(PYTHON) scripts/plot_eye.py $(LANE_RUN) doc/eye_$(CORNER).png
 	$(PYTHON) scripts/adapt.py --rate 2.0 --channel ch14db --out build/adapt/plot
 	$(PYTHON) scripts/plot_training.py build/adapt/plot doc/training_trace.png
+
+# The CTLE drawn by Magic from the kit's generators, then signoff's DRC, LVS and extraction.
+# Magic keeps going after a Tcl error, so the log is searched for one.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/ctle.gds: layout/ctle.tcl layout/devices.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && echo "quit -noprompt" | magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../layout/ctle.tcl > magic.log 2>&1
+	@if grep -B2 -A8 -E "^Error|invoked from within" build/layout/magic.log; then rm -f $@; exit 1; fi
+	test -s $@
+
+layout: build/layout/ctle.gds
+	signoff run signoff/ctle.toml --only drc,lvs,pex
+	signoff extract signoff/ctle.toml ctle
 
 signoff: setup
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/omera.toml

@@ -40,9 +40,6 @@ Xpass_pn inn cal gate_n vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 
 Xpass_nn inn cal_bar gate_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xtie_pn gate_n cal_bar vcm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xtie_nn gate_n cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* est. wire, pins to the first pair
-Cwire_gate_p gate_p vss 5f
-Cwire_gate_n gate_n vss 5f
 
 * stages
 * The two stages share one core and differ in their capacitor arrays. The first stage's unit is
@@ -55,9 +52,6 @@ Xfirst gate_p gate_n mid_p mid_n first_p first_n b0_bar b1_bar b2_bar b3_bar b4_
 Xfirst_caps first_p first_n b0 b1 b2 b3 b4 r0 r1 r0_and_r1 vss ctle_caps_first
 Xsecond mid_p mid_n outp outn second_p second_n b0_bar b1_bar b2_bar b3_bar b4_bar vcm nb vdd vss ctle_stage
 Xsecond_caps second_p second_n b0 b1 b2 b3 b4 r0 r1 r0_and_r1 vss ctle_caps_second
-* est. wire between the stages
-Cwire_mid_p mid_p vss 10f
-Cwire_mid_n mid_n vss 10f
 
 .ends ctle
 
@@ -86,9 +80,6 @@ Xshunt_n outn cm_sense vss sky130_fd_pr__res_high_po w=1.41 l=7.7
 * bleeders, 0.37 mA at tt and up to 0.65 mA at ss_hot with 0.51 V across
 Xbleed_p outp cm_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 Xbleed_n outn cm_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-* est. wire at the outputs
-Cwire_out_p outp vss 5f
-Cwire_out_n outn vss 5f
 
 * common-mode loop
 * The loop holds the output common mode at vcm, so stage 2 and the slicers see 1.2 V at every
@@ -133,9 +124,6 @@ Xdeg1_sw deg1_p b1_bar deg1_n vss sky130_fd_pr__nfet_01v8 w=0.88 l=0.15 ad=0.255
 Xdeg0_p source_p deg0_p vss sky130_fd_pr__res_high_po w=0.35 l=58.47
 Xdeg0_n deg0_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=58.47
 Xdeg0_sw deg0_p b0_bar deg0_n vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
-* est. wire, sources to the capacitor array
-Cwire_source_p source_p vss 10f
-Cwire_source_n source_n vss 10f
 .ends ctle_stage
 
 
