@@ -123,9 +123,11 @@ proc stage {name inp inn outp outn source_p source_n order} {
 
     # Switched branches: each switch sits between its two halves on the centre line, where
     # the differential signal is zero, the longest branches outermost. The common-mode OTA
-    # and its compensation MIM fill the middle.
-    set lengths {58.47 28.76 13.9 6.48 2.76}
-    set widths {0.44 0.88 1.75 3.5 7.0}
+    # and its compensation MIM fill the middle. The halves hang from the row's top with their
+    # source ends uppermost, because every micrometre of stub on a source node adds boost at code 0.
+    set lengths {18.87 8.95 3.98 3.98 3.98}
+    set counts {1 1 1 2 4}
+    set widths {1.32 2.64 5.25 10.5 21.0}
     set left {}
     set middle [list \
         [nfet ${name}_cm_tail 4 0.5 2 [list $tail nb vss] 1] \
@@ -133,9 +135,11 @@ proc stage {name inp inn outp outn source_p source_n order} {
         [rows::mim ${name}_cm_comp 22 22 1 [list $gate vdd] 1] \
         [nfet ${name}_cm_ref 2 0.5 1 [list $gate vcm $tail] -1]]
     set right {}
-    foreach bit {0 1 2 3 4} length $lengths width $widths {
-        lappend left [rows::res ${name}_deg${bit}_p 0.35 $length [list $source_p ${name}_deg${bit}_p] 1]
-        set right [linsert $right 0 [rows::res ${name}_deg${bit}_n 0.35 $length [list ${name}_deg${bit}_n $source_n] -1]]
+    foreach bit {0 1 2 3 4} length $lengths count $counts width $widths {
+        for {set unit 0} {$unit < $count} {incr unit} {
+            lappend left [rows::res ${name}_deg${bit}_p$unit 0.35 $length [list $source_p ${name}_deg${bit}_p] 1 top]
+            set right [linsert $right 0 [rows::res ${name}_deg${bit}_n$unit 0.35 $length [list $source_n ${name}_deg${bit}_n] -1 top]]
+        }
         set dir [expr {$bit % 2 == 0 ? 1 : -1}]
         set middle [linsert $middle [expr {$dir > 0 ? 0 : [llength $middle]}] \
             [nfet ${name}_deg${bit}_sw $width 0.15 1 [list ${name}_deg${bit}_p b${bit}_bar ${name}_deg${bit}_n] $dir]]

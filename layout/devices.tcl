@@ -215,7 +215,7 @@ proc rows::draw_mos {cell columns top_pads bottom_pads gy_top gy_bottom bar_x dy
     getcell $cell child 0 0
 }
 
-proc rows::res {name width length nets dir} {
+proc rows::res {name width length nets dir {align bottom}} {
     lassign $nets a b
     set model [expr {$width < 1.0 ? "res_high_po_0p35" : "res_high_po_1p41"}]
     set cell [generate sky130_fd_pr__$model [list w $width l $length guard 0]]
@@ -234,7 +234,7 @@ proc rows::res {name width length nets dir} {
     set lo [expr {$dir > 0 ? $ex1 : $x_b - 0.4}]
     set hi [expr {$dir > 0 ? $x_b + 0.4 : $ex2}]
     set draw [list rows::draw_res [dict get $cell name] $x_mid $y_a $y_b $x_a $x_b]
-    return [dict create name $name extent [list $lo $ey1 $hi $ey2] pins $pins draw $draw]
+    return [dict create name $name extent [list $lo $ey1 $hi $ey2] pins $pins draw $draw align $align]
 }
 
 proc rows::draw_res {cell x_mid y_a y_b x_a x_b x0 y0} {
@@ -272,10 +272,12 @@ proc rows::mim {name width length count nets dir {bus 0}} {
         set x_t 0
         set extent [list -1.0 0 $group_w $group_h]
         set pins {}
-        # the metal5 via sits just above the top plate's contact, which it may not overlap
-        set y_top [snap [expr {($rows - 1) * $pitch_y + $ty2 - $py1 + 0.69}]]
+        # The metal5 via sits on the top row's plate beside its contact, which it may not
+        # overlap, so the bus lies over the bottom plates. Off the plates, Magic puts the bus's
+        # edges to the substrate, and that capacitance stays on the source nodes at code 0.
+        set y_top [snap [expr {($rows - 1) * $pitch_y + $ty2 - $py1 - 0.6}]]
         for {set column 0} {$column < $columns} {incr column} {
-            lappend pins [list $top [snap [expr {$column * $pitch_x + ($tx1 + $tx2) / 2.0 - $px1}]] $y_top bus]
+            lappend pins [list $top [snap [expr {$column * $pitch_x + $tx2 - $px1 + 0.79}]] $y_top bus]
         }
     } elseif {$dir > 0} {
         set x_b [expr {$group_w + 0.7}]
@@ -320,7 +322,7 @@ proc rows::draw_mim {cell px1 py1 px2 py2 tx1 ty1 tx2 ty2 columns rows pitch_x p
     set top_row [expr {$y0 + ($rows - 1) * $pitch_y}]
     rect metal3 [expr {$x0 - 0.8}] $y0 [expr {$x0}] [expr {$top_row + $plate_h}]
     if {$bus} {
-        # stripes joined across the gaps, then a landing for the metal5 via above the top one
+        # stripes joined across the gaps, then a landing for the metal5 via beside the top one
         set half [expr {max($tx2 - $tx1, 0.4) / 2.0}]
         for {set column 0} {$column < $columns} {incr column} {
             set fx [expr {$x0 + $column * $pitch_x - $px1 + ($tx1 + $tx2) / 2.0}]
@@ -328,8 +330,10 @@ proc rows::draw_mim {cell px1 py1 px2 py2 tx1 ty1 tx2 ty2 columns rows pitch_x p
                 set ry [expr {$y0 + $row * $pitch_y - $py1}]
                 rect metal4 [expr {$fx - $half}] [expr {$ry - $pitch_y + $ty2}] [expr {$fx + $half}] [expr {$ry + $ty1}]
             }
-            set top [expr {$top_row - $py1 + $ty2}]
-            rect metal4 [expr {$fx - 0.59}] $top [expr {$fx + 0.59}] [expr {$top + 1.28}]
+            set vy [expr {$top_row - $py1 + $ty2 - 0.6}]
+            set left [expr {$x0 + $column * $pitch_x - $px1 + $tx1}]
+            set right [expr {$x0 + $column * $pitch_x - $px1 + $tx2 + 1.38}]
+            rect metal4 $left [expr {$vy - 0.59}] $right [expr {$vy + 0.59}]
         }
         return
     }
@@ -487,7 +491,12 @@ proc rows::build {} {
         set items {}
         foreach plan $plans {
             lassign [dict get $plan extent] x1 y1 x2 y2
-            lappend items [dict create plan $plan ox [grid [expr {$x - $x1}]] oy [grid [expr {1.2 - $y1}]]]
+            # a plan aligned to the top keeps its upper pin next to the channel above the row
+            set oy [expr {1.2 - $y1}]
+            if {[dict exists $plan align] && [dict get $plan align] eq "top"} {
+                set oy [expr {1.2 + $height - $y2}]
+            }
+            lappend items [dict create plan $plan ox [grid [expr {$x - $x1}]] oy [grid $oy]]
             set x [expr {$x + ($x2 - $x1) + $row_gap}]
         }
         set x_min [expr {min($x_min, -$width / 2.0)}]

@@ -98,32 +98,37 @@ Xcm_comp cm_gate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * degeneration resistor
 * 1.15 kohm fixed, gm R / 2 near 5 at code 31
 Xdegen source_p source_n vss sky130_fd_pr__res_high_po w=1.41 l=3.8
-* Five branches in parallel, each closed while its bit is low, with binary conductances of 8.4 uS
-* a code step. The resistance rises from 0.88 kohm at code 0 to 1.15 kohm at code 31 by equal
-* steps, so the DC gain falls by the same small amount at every code (1.6 dB a stage in all) and
-* adds to the boost. Switching the resistors with b3 and b4 alone made 0.3 dB steps a stage at
-* codes 8, 16 and 24, and the eye saw-toothed with the code. Each switch sits at its branch's
-* midpoint, where the differential signal is zero, and is about 4 % of its branch at ss_hot.
-* 7.4 kohm branch
-Xdeg4_p source_p deg4_p vss sky130_fd_pr__res_high_po w=0.35 l=2.76
-Xdeg4_n deg4_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=2.76
-Xdeg4_sw deg4_p b4_bar deg4_n vss sky130_fd_pr__nfet_01v8 w=7.0 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* 14.9 kohm branch
-Xdeg3_p source_p deg3_p vss sky130_fd_pr__res_high_po w=0.35 l=6.48
-Xdeg3_n deg3_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=6.48
-Xdeg3_sw deg3_p b3_bar deg3_n vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* 29.7 kohm branch
-Xdeg2_p source_p deg2_p vss sky130_fd_pr__res_high_po w=0.35 l=13.9
-Xdeg2_n deg2_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=13.9
-Xdeg2_sw deg2_p b2_bar deg2_n vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-* 59.4 kohm branch
-Xdeg1_p source_p deg1_p vss sky130_fd_pr__res_high_po w=0.35 l=28.76
-Xdeg1_n deg1_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=28.76
-Xdeg1_sw deg1_p b1_bar deg1_n vss sky130_fd_pr__nfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-* 118.8 kohm branch
-Xdeg0_p source_p deg0_p vss sky130_fd_pr__res_high_po w=0.35 l=58.47
-Xdeg0_n deg0_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=58.47
-Xdeg0_sw deg0_p b0_bar deg0_n vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
+* Five branches in parallel, each closed while its bit is low, with binary conductances of 25.2 uS
+* a code step. The resistance rises from 0.61 kohm at code 0 to 1.15 kohm at code 31 by equal
+* steps, so the DC gain falls smoothly with the code (about 3.7 dB a stage in all) and adds to the
+* boost. Switching the resistors with b3 and b4 alone made 0.3 dB steps a stage at codes 8, 16 and
+* 24, and the eye saw-toothed with the code. Each switch sits at its branch's midpoint, where the
+* differential signal is zero, and is about 4 % of its branch at ss_hot.
+* The drawn source nodes keep 0.25 to 0.35 pF each to ground at every code (wiring, the tails and
+* the floating MIM bottom plates behind open switches). With 0.88 kohm at code 0 that zero sat near
+* 1.2 GHz and the extracted block boosted by 3.9 dB at code 0 at ss_hot. Starting at 0.61 kohm
+* moves it near 1.8 GHz. Bits 3 and 4 are 2 and 4 of bit 2's halves in parallel, so the binary
+* ratios hold at every corner.
+* 2.5 kohm branch
+Xdeg4_p source_p deg4_p vss sky130_fd_pr__res_high_po w=0.35 l=3.98 m=4
+Xdeg4_n deg4_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=3.98 m=4
+Xdeg4_sw deg4_p b4_bar deg4_n vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=6 ad=3.045 as=4.06 pd=22.74 ps=30.32
+* 4.9 kohm branch
+Xdeg3_p source_p deg3_p vss sky130_fd_pr__res_high_po w=0.35 l=3.98 m=2
+Xdeg3_n deg3_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=3.98 m=2
+Xdeg3_sw deg3_p b3_bar deg3_n vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=3 ad=2.03 as=2.03 pd=15.16 ps=15.16
+* 9.9 kohm branch
+Xdeg2_p source_p deg2_p vss sky130_fd_pr__res_high_po w=0.35 l=3.98
+Xdeg2_n deg2_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=3.98
+Xdeg2_sw deg2_p b2_bar deg2_n vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.15 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+* 19.8 kohm branch
+Xdeg1_p source_p deg1_p vss sky130_fd_pr__res_high_po w=0.35 l=8.95
+Xdeg1_n deg1_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=8.95
+Xdeg1_sw deg1_p b1_bar deg1_n vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 ad=0.7656 as=0.7656 pd=5.86 ps=5.86
+* 39.5 kohm branch
+Xdeg0_p source_p deg0_p vss sky130_fd_pr__res_high_po w=0.35 l=18.87
+Xdeg0_n deg0_n source_n vss sky130_fd_pr__res_high_po w=0.35 l=18.87
+Xdeg0_sw deg0_p b0_bar deg0_n vss sky130_fd_pr__nfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
 .ends ctle_stage
 
 
