@@ -94,9 +94,11 @@ plots: setup
 
 # The CTLE drawn by Magic from the kit's generators, then signoff's DRC, LVS and extraction.
 # Magic keeps going after a Tcl error, so the log is searched for one.
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 build/layout/ctle.gds: layout/ctle.tcl layout/devices.tcl
+	test -f $(MAGICRC) || { echo "no Magic setup for the kit at $(MAGICRC)" >&2; exit 1; }
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && echo "quit -noprompt" | magic -dnull -noconsole -rcfile $(MAGICRC) \

@@ -179,7 +179,7 @@ def main():
     vdd = corner["vdd"]
     rate_code = RATE_CODE[RATE]
     folder = spice.workdir()
-    print(f"lane at {corner['name']}, {RATE} Gb/s over {CHANNEL}")
+    print(f"lane at {corner['name']}, {RATE} Gb/s over {CHANNEL}; {spice.provenance()}")
 
     setting, table = trained_setting(folder, corner)
     clock_path, aperture = table.clock_path_delay, table.sampling_delay

@@ -46,7 +46,7 @@ def main():
     start_wall = time.time()
     corner = spice.corner()
     folder = spice.workdir()
-    print(f"model at {corner['name']}")
+    print(f"model at {corner['name']}; {spice.provenance()}")
 
     # blocks at this corner
     table = params.from_blocks(folder / "blocks", corner)

@@ -47,6 +47,23 @@ def header():
             f".include {signoff_env('SIGNOFF_NETLIST')}\n")
 
 
+EXTRACTED = re.compile(r"^\*\s*(\w+), extracted by Magic\s*$")
+
+
+def extracted_cells(netlist=None):
+    """Names of the cells that signoff's netlist gives as extracted from their layout, in its order."""
+    path = Path(netlist or signoff_env("SIGNOFF_NETLIST"))
+    if not path.is_file():
+        raise SimulationError(f"no netlist at {path}")
+    return [match.group(1) for line in path.read_text().splitlines() if (match := EXTRACTED.match(line))]
+
+
+def provenance(netlist=None):
+    """'CTLE extracted' style words for a run's figures: which cells are extracted, the rest schematic."""
+    cells = extracted_cells(netlist)
+    return f"{', '.join(cells)} extracted by Magic, other cells schematic" if cells else "every cell schematic"
+
+
 def workdir(*parts):
     folder = Path(signoff_env("SIGNOFF_DIR")).joinpath(*parts)
     folder.mkdir(parents=True, exist_ok=True)

@@ -71,7 +71,8 @@ def characterised(args):
         command = f"python3 scripts/adapt.py --corner {corner['name']} --save {args.save}"
         if corner["name"] == "tt" and ROOT / args.save == PARAMS:
             command = f"make params ({command})"
-        table = dataclasses.replace(table, generated_by=f"{command}, blocks simulated by signoff sim at {corner['name']}")
+        table = dataclasses.replace(table, generated_by=f"{command}, blocks simulated by signoff sim at {corner['name']} "
+                                                       f"({spice.provenance()})")
         params.save(table, ROOT / args.save)
         print(f"parameters at {corner['name']} saved in {args.save}")
     print(f"tune_code = {table.tune_code}")

@@ -14,7 +14,7 @@ KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 def tcl(script):
     if shutil.which("tclsh") is None:
-        pytest.skip("tclsh is not installed")
+        pytest.fail("tclsh is not installed")
     # tclsh reading its standard input reports an error and goes on, so exit on one here
     wrapped = f"if {{[catch {{source {DEVICES}\n{script}\n}} message]}} {{puts stderr $message; exit 1}}\n"
     return subprocess.run(["tclsh"], input=wrapped, text=True, capture_output=True)
@@ -22,7 +22,7 @@ def tcl(script):
 
 def klayout(*args):
     if not Path(KLAYOUT_PYTHON).is_file():
-        pytest.skip("no Python with the klayout module")
+        pytest.fail("no Python with the klayout module")
     return subprocess.run([KLAYOUT_PYTHON, *map(str, args)], text=True, capture_output=True)
 
 

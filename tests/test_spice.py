@@ -68,3 +68,23 @@ def test_garbled_wrdata_fails(tmp_path):
     (tmp_path / "garbled.txt").write_text("0 1 0 2\n1e-9 x 1e-9 3\n")
     with pytest.raises(spice.SimulationError):
         spice.read_wrdata(tmp_path / "garbled.txt", 2)
+
+
+def test_extracted_cells_are_read_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench lane\n* ctle, extracted by Magic\n.subckt ctle a b\n.ends\n"
+                       "* frontend\n.subckt frontend a b\n.ends\n* slicer, extracted by Magic\n")
+    assert spice.extracted_cells(netlist) == ["ctle", "slicer"]
+    assert spice.provenance(netlist) == "ctle, slicer extracted by Magic, other cells schematic"
+
+
+def test_schematic_only_netlist_says_so(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench lane\n* ctle\n.subckt ctle a b\n.ends\n")
+    assert spice.extracted_cells(netlist) == []
+    assert spice.provenance(netlist) == "every cell schematic"
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.extracted_cells(tmp_path / "none.spice")

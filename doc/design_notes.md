@@ -289,3 +289,31 @@ or 20 at all four rates at tt (run s2/model_tt), where the compressed squarers h
 - **The boost loop's cocotb test could not read the generated windows** once the generator wrote each rate's
   search time as a comment on its case label. Fix: the test's pattern takes the rest of the label line.
 
+## ctle, drawn in Magic
+
+- **Magic wrote some generated cells at its coarser lambda grid**, so rectangles read back from a saved
+  .mag came out at half or double size. Cause: a cell whose coordinates all fit the lambda grid is saved
+  with a `magscale` line. Fix: the reader scales by the file's own `magscale`.
+- **Devices landed away from where the script placed them.** `getcell` puts a child by its own origin
+  only with `child 0 0`; without it the child's lower-left corner went to the box. Fix: every placement
+  uses `getcell CELL child 0 0`.
+- **Edges that should meet missed by a nanometre** and left slivers that DRC flagged: coordinates were
+  printed with three decimals from sums of 5 nm values. Fix: every rectangle snaps to 5 nm, and pins,
+  tracks and origins to a 10 nm grid, so that edges drawn from them agree exactly.
+- **DRC hits while drawing**, each fixed in the script rather than waived: metal4 spacing next to wide
+  metal4 (met4.5b, now 0.4 um), connector pitches (now 0.85 um between a device's source, drain and gate
+  connectors), a contact too close to a gate in the switch rows (licon.7, 0.135 um now), via4 without its
+  landing pad (1.18 um of metal4 and 1.6 um of metal5 now drawn with every via4), and a notch in metal4
+  where a strap met a bus.
+- **The extracted boost first came out 16.2 dB at the top code and 3.9 dB at code 0** (schematic 20.0 and
+  -0.6 at ss_hot). Cause: 0.25 to 0.35 pF on each degeneration source node (wiring, the tails' drains and
+  the MIM bottom plates floating behind open switches), which put a zero near 1.2 GHz with the 0.88 kohm of
+  code 0 and loaded the top code's zero. Fix: shorter source stubs (22 to 31 fF saved), the metal5 bus moved
+  off the plates (5 fF), and the degeneration family starting at 0.61 kohm, which moves the code-0 zero
+  near 1.8 GHz: extracted 19.0 / 18.8 / 18.1 dB at the top code and +0.40 / -0.23 / -0.42 dB at code 0 at
+  ss_hot / tt / ff_cold (`signoff run signoff/ctle.toml` and `signoff sim signoff/omera.toml ctle`). The
+  cost: the DC gain now falls 7.5 dB over the codes (3.1 dB before), so the absolute eye height on 14 dB
+  peaks at lower codes than before, and the balance codes sit further above the eye-optimal codes (DR3).
+- **A wrong-length resistor is not caught by LVS**: signoff's LVS does not compare resistor bodies. The
+  extracted netlist carries the drawn lengths, so the ctle bench on it shows such an error as a boost or DC
+  gain shift; the layout fault is a crossed input pair, which LVS catches.
