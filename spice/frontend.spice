@@ -3,10 +3,12 @@
 .subckt frontend padp padn vcm vdd vss
 
 * pad metal, est. wire
-* The pad with its metal stack, plus the route to ESD and termination. The value is trimmed so
-* the pin, CTLE input included, lands near 205 fF at tt. Retrim it when that input changes.
-Cpadp padp vss 73f   $ est. wire
-Cpadn padn vss 73f   $ est. wire
+* A 60 um pad on metal5 alone, with metals 1 to 4 kept out from under it (32 fF by the kit's
+* metal5 area and fringe figures), plus the via stack and the route to ESD and termination. The
+* pad ring must draw it so. A stacked pad (73 fF) put the pin at 239 to 252 fF once the CTLE's
+* input wiring was extracted.
+Cpadp padp vss 45f   $ est. wire
+Cpadn padn vss 45f   $ est. wire
 
 * ESD diodes
 * Two 20 x 1 um stripes each, long and thin for perimeter at little area cap

@@ -317,3 +317,15 @@ or 20 at all four rates at tt (run s2/model_tt), where the compressed squarers h
 - **A wrong-length resistor is not caught by LVS**: signoff's LVS does not compare resistor bodies. The
   extracted netlist carries the drawn lengths, so the ctle bench on it shows such an error as a boost or DC
   gain shift; the layout fault is a crossed input pair, which LVS catches.
+- **The pin capacitance went over 230 fF once the CTLE was extracted** (239 fF at tt, 252 at ss_hot, 227 at
+  ff_cold on the frontend bench). The CTLE's input wiring adds about 10 fF on each pin net and 29 fF on
+  each pair's gate net, 4 fF of it to the first stage's output, which the Miller effect multiplies. Fix:
+  the pad estimate is now a 60 um pad on metal5 alone (45 fF with its via stack and route, against 73 fF
+  for a stacked pad), which the pad ring must draw: 211 / 224 / 190 fF at tt / ss_hot / ff_cold
+  (`signoff sim signoff/omera.toml frontend`).
+- **The CTLE's cal-mode isolation failed on the extracted block**: 51 to 59 mVpp at the output with PRBS
+  on the pads, against 1 mV (0.01 to 0.06 on the schematic). Cause: each input pass gate, off, couples
+  5.3 to 5.8 fF from its pin to its pair's gate net, mostly across its own folded source and drain, and the
+  1.2 kohm tie to vcm does not hold the gate at 1 GHz. Taking those two capacitors out of the extracted
+  netlist gives 0.40 mV at tt. A series-shunt-series switch or a cross-coupled dummy switch would cancel
+  it, but each adds capacitance at the pins, where the pin row now has 6 fF of margin at ss_hot. Open.
