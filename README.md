@@ -25,96 +25,119 @@ and sets the codes that the transistor lane then runs with.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit b85dd0a, the run that CI makes
-(`signoff run signoff/omera.toml`, SIGNOFF OPEN, every failure on the pending list). "Schematic" is
-every block as drawn in `spice/`, with junction areas and estimated wire loads. No block in this tree is
-laid out yet, and the specification asks for the PRBS, eye and boost rows on the extracted CTLE. "Model"
-is the bit-by-bit link model with its parameters from block simulations at the same corner. "Lane" is the
-whole transistor lane carrying PRBS7 at 2 Gb/s from the bench transmitter through the 14 dB channel to the
+The CTLE is drawn in Magic by a short script (layout/ctle.tcl) and is clean in DRC (the kit's KLayout deck
+and Magic's full rules) and LVS. Every bench that uses it simulates its capacitance-only extraction:
+"extracted" below means that CTLE with every other block as schematic. "Schematic" is a block as written in
+`spice/`, with junction areas and estimated wire loads. "Model" is the bit-by-bit link model with its
+parameters from block simulations at the same corner, the extracted CTLE among them. "Lane" is the whole
+transistor lane carrying PRBS7 at 2 Gb/s from the bench transmitter through the 14 dB channel to the
 demultiplexer outputs, with the boost code, trims, detector gm code and sampling phase that the control
 logic found on the model at that corner.
 
-| Row (limit) | tt | ss_hot | ff_cold | From | Bench |
-|---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s over 14 dB (0) | 0 | 0 | 0 | schematic | lane |
-| Bits compared (at least 254) | 264 | 264 | 264 | schematic | lane |
-| Slicer-input eye height, mVppd (at least 60 at ss_hot) | 456 | 441 | 395 | schematic | lane |
-| Slicer-input eye width, UI (at least 0.40 at ss_hot) | 0.81 | 0.80 | 0.83 | schematic | lane |
-| Energy, pJ/bit (at most 20 at tt; stretch 12) | 4.76 | 4.61 | 4.99 | schematic | lane |
-| Model eye against the transistor eye, % (at most 20) | 9.8 | 7.7 | 9.3 | model and schematic | lane |
-| Boost code and detector gm code trained on the model (no limit) | 20, 6 | 16, 12 | 25, 2 | model | lane |
-| CTLE boost at 1 GHz, top code, dB (at least 13 at ss_hot) | 18.8 | 19.7 | 17.3 | schematic | ctle |
-| CTLE code-0 boost, dB (at most 1) | -0.94 | -0.71 | -0.86 | schematic | ctle |
-| CTLE steps that fail to raise the boost, any rate (0) | 0 | 0 | 0 | schematic | ctle |
-| CTLE output in cal mode, PRBS on the pads, mVpp (at most 1) | 0.013 | 0.057 | 0.008 | schematic | ctle_cal |
-| Slicer offset after trim, worst of 20 samples, mV (at most 12) | 3.8 | 4.6 | 4.4 | schematic | slicer_trim |
-| Slicer resolution, 15 mV beyond offset, ps (at most 400 at ss_hot) |  | 224 |  | schematic | slicer |
-| Calibration residual at the slicer inputs, worst of 16 samples, mV (at most 12) | 3.5 |  |  | schematic | cal_mismatch |
-| Pin capacitance at 1 GHz, fF (180 to 230) | 205 | 219 | 192 | schematic | frontend |
-| Differential termination, ohm (80 to 120) | 98.7 | 116.6 | 83.3 | schematic | frontend |
-| Channel loss at 1 GHz, dB (14.0 to 14.3) | 14.15 |  |  | schematic | channel |
-| Bias unit current after a slow ramp, uA (at least 10) | 21.3 | 21.3 | 22.1 | schematic | bias |
-| Clock path delay, source to slicer clock pin, ps (at most 200) | 110.6 | 141.7 | 87.6 | schematic | clkpath |
-| Clock path skew, ps (at most 10) | 0.67 | 1.25 | 0.45 | schematic | clkpath |
-| Word-order errors, four rates (0) | 0 | 0 | 0 | schematic | wordorder |
-| Demultiplexer setup, worst of four rates, ps (at least 250) | 481 | 391 | 548 | schematic | wordorder |
-| Demultiplexer hold, worst of four rates, ps (at least 300) | 402 | 478 | 363 | schematic | wordorder |
-| Detector f1 error after tuning, % (at most 5) | 0.16 | 1.01 | 4.08 | schematic | balance |
-| Detector worst f2 error after tuning, % (at most 5) | 0.18 | 2.84 | 5.65 | schematic | balance |
-| Detector decisions asking for more at code 0 (at least 0.5) | 1.00 |  |  | schematic | balance |
-| Detector decisions asking for more at code 31 (at most 0.5) | 0.00 |  |  | schematic | balance |
-| DR4 residual balance error, worst of 10 samples, steps (at most 0.33) | 11.8 (9 of 10 measured) | | | schematic | detector_residual |
-| Adaptation settling, worst of 12 cases, us (at most 100) | never (110) * | never (110) | never (110) | model | model |
-| Cases settled within one step of eye-optimal, of 12 (12) | 1 * | 4 | 0 | model | model |
-| 24 dB rails with its flag (1) | 0 * | 0 | 1 | model | model |
-| Error-rate estimate at 2 Gb/s over 14 dB, log10 (stretch: at most -12) | -943 * | -974 | -850 | model | model |
-| 14 dB eye steps against code that go the wrong way (0) | 1 * | 2 | 0 | model | model |
+Each figure names its run. Runs A are `signoff sim signoff/omera.toml BENCH --corner CORNER` on commit
+92234bb (lane, model, frontend) or on d2579cd, whose CTLE and its benches are the same (ctle, ctle_cal).
+Runs B are `.ci/run` on a clean clone of commit b85dd0a, before the CTLE was drawn, for the blocks and
+benches that the drawing does not touch and for the detector's balance bench, which has not been rerun on
+the extracted CTLE outside CI.
 
-\* The model bench's tt run in that CI run was stopped by the machine's memory limit while it characterised
-the CTLE (one ngspice holding every AC plot of its 128 analyses, 2.4 GB). The tt model figures are from
-`signoff sim signoff/omera.toml model --corner tt` on commit 446ce48, whose circuits and model are those of
-b85dd0a, and the same figures came from a whole-spec run of the same tree. The sweep now frees each plot
-after reading it, and gives the same parameters at 0.7 GB.
+| Row (limit) | tt | ss_hot | ff_cold | From | Bench, run |
+|---|---|---|---|---|---|
+| PRBS7 errors at 2 Gb/s over 14 dB (0) | 0 | 0 | 0 | extracted | lane, A |
+| Bits compared (at least 254) | 264 | 264 | 264 | extracted | lane, A |
+| Slicer-input eye height, mVppd (at least 60 at ss_hot) | 576 | 550 | 487 | extracted | lane, A |
+| Slicer-input eye width, UI (at least 0.40 at ss_hot) | 0.75 | 0.74 | 0.78 | extracted | lane, A |
+| Energy, pJ/bit (at most 20 at tt; stretch 12) | 4.76 | 4.54 | 5.10 | extracted | lane, A |
+| Model eye against the transistor eye, % (at most 20) | 11.9 | 6.2 | 11.2 | model and extracted | lane, A |
+| Boost code and detector gm code trained on the model (no limit) | 20, 6 | 17, 12 | 22, 2 | model | lane, A |
+| CTLE boost at 1 GHz, top code, dB (at least 13 at ss_hot) | 18.8 | 19.0 | 18.1 | extracted | ctle, A |
+| CTLE code-0 boost, dB (at most 1) | -0.22 | 0.41 | -0.40 | extracted | ctle, A |
+| CTLE steps that fail to raise the boost, any rate (0) | 0 | 0 | 0 | extracted | ctle, A |
+| CTLE DC gain spread over the codes, dB (no limit) | 7.6 | 7.5 | 7.5 | extracted | ctle, A |
+| CTLE output in cal mode, PRBS on the pads, mVpp (at most 1) | 59.2 † | 55.6 † | 51.5 † | extracted | ctle_cal, A |
+| Pin capacitance at 1 GHz, fF (180 to 230) | 211 | 224 | 190 | extracted | frontend, A |
+| Differential termination, ohm (80 to 120) | 98.7 | 116.6 | 83.3 | extracted | frontend, A |
+| Slicer offset after trim, worst of 20 samples, mV (at most 12) | 3.8 | 4.6 | 4.4 | schematic | slicer_trim, B |
+| Slicer resolution, 15 mV beyond offset, ps (at most 400 at ss_hot) |  | 224 |  | schematic | slicer, B |
+| Calibration residual at the slicer inputs, worst of 16 samples, mV (at most 12) | 3.5 |  |  | schematic CTLE | cal_mismatch, B |
+| Channel loss at 1 GHz, dB (14.0 to 14.3) | 14.15 |  |  | schematic | channel, B |
+| Bias unit current after a slow ramp, uA (at least 10) | 21.3 | 21.3 | 22.1 | schematic | bias, B |
+| Clock path delay, source to slicer clock pin, ps (at most 200) | 110.6 | 141.7 | 87.6 | schematic | clkpath, B |
+| Clock path skew, ps (at most 10) | 0.67 | 1.25 | 0.45 | schematic | clkpath, B |
+| Word-order errors, four rates (0) | 0 | 0 | 0 | schematic | wordorder, B |
+| Demultiplexer setup, worst of four rates, ps (at least 250) | 481 | 391 | 548 | schematic | wordorder, B |
+| Demultiplexer hold, worst of four rates, ps (at least 300) | 402 | 478 | 363 | schematic | wordorder, B |
+| Detector f1 error after tuning, % (at most 5) | 0.16 | 1.01 | 4.08 | schematic | balance, B |
+| Detector worst f2 error after tuning, % (at most 5) | 0.18 | 2.84 | 5.65 † | schematic | balance, B |
+| Detector decisions asking for more at code 0 (at least 0.5) | 1.00 |  |  | schematic CTLE | balance, B |
+| Detector decisions asking for more at code 31 (at most 0.5) | 0.00 |  |  | schematic CTLE | balance, B |
+| DR4 residual balance error, worst of 10 samples, steps (at most 0.33) | 11.8 † (9 of 10 measured) | | | schematic | detector_residual, B |
+| Adaptation settling, worst of 12 cases, us (at most 100) | never (110) † | never (110) † | never (110) † | model | model, A |
+| Cases settled within one step of eye-optimal, of 12 (12) | 0 † | 0 † | 0 † | model | model, A |
+| 24 dB rails with its flag (1) | 0 † | 0 † | 0 † | model | model, A |
+| Error-rate estimate at 2 Gb/s over 14 dB, log10 (stretch: at most -12) | -1736 | -1755 | -1409 | model | model, A |
+| 14 dB eye steps against code that go the wrong way (0) | 4 † | 1 † | 4 † | model | model, A |
+
+† Not met, and listed in signoff/pending with its reason.
+
+Drawing the CTLE changed the figures before it. Against the schematic with estimated wire loads (runs B),
+the boost at the top code went from 18.8 / 19.7 / 17.3 dB to 18.8 / 19.0 / 18.1 dB at tt / ss_hot /
+ff_cold, and the lane's slicer-input eye from 456 / 441 / 395 mVppd to 576 / 550 / 487 mVppd. The code-0
+boost first came out at 3.9 dB on the extracted block, from the capacitance on the degeneration source
+nodes, and the degeneration now starts at 0.61 kohm. Its DC gain then falls 7.5 dB over the codes, so the
+absolute eye peaks at low codes and the detector's balance codes sit 4 to 16 codes above it. The pins rose
+to 239 to 252 fF with the CTLE's input wiring, and the pad estimate is now a metal5-only pad. The input
+pass gates, off in cal mode, couple about 5.5 fF each from pin to gate, which lets 51 to 59 mVpp through in
+cal mode. doc/design_notes.md gives each failure with its cause and fix, and doc/design_review.rst the
+findings L1 to L4.
+
+| CTLE layout (signoff run signoff/ctle.toml, SIGNOFF PASS, commit 0f371b9, same drawing) | Figure |
+|---|---|
+| Size | 184.9 x 714.6 um, 132,165 um2 |
+| Devices matched in LVS | 262 |
+| Extracted wiring capacitance | 5,854 fF |
+| Boost at 1 GHz, top code, ss_hot (at least 13 dB) | 19.0 dB |
+
+![CTLE layout](doc/ctle_layout.png)
 
 The logic bench runs once, in Icarus on the link model with the tt parameters of
-tests/cases/model_params_tt.json:
+tests/cases/model_params_tt.json (generated by `make params` on the extracted CTLE):
 
 | Row (limit) | Figure | From |
 |---|---|---|
-| Logic bench checks that fail (0) | 7 | model and RTL |
+| Logic bench checks that fail (0) | 8 † | model and RTL |
 | Outputs unknown after reset in the Icarus reset test (0) | 0 | RTL |
 | Calibration that cannot succeed raises cal_fail (1) | 1 | model and RTL |
 | DR8 search, seeds settling within one code of balance 8, 16 and 24 (at least 0.9 each) | 1.00, 1.00, 1.00 | model and RTL |
 
-The seven logic checks that fail are the code checks of bring-up at 2.0, 1.0 and 0.625 Gb/s over 14 dB and
-of the four rate changes over 4 dB (DR6). Each ends within a code of where the detector balances, which is
-more than one code from the eye-optimal code there (DR3).
+The eight logic checks that fail are the code checks of bring-up at the four rates over 14 dB and of the
+four rate changes over 4 dB (DR6). Each ends within a code of where the detector balances, which is more
+than one code from the eye-optimal code there (DR3). Those figures are from `signoff sim
+signoff/omera.toml logic` on commit 92234bb.
 
-The eye below is from the tt lane of the same CI run (doc/eye_tt.png, drawn by scripts/plot_eye.py), and the
-training trace from the training run of `make plots` (scripts/adapt.py at 2 Gb/s over 14 dB on the committed
-tt parameters; doc/training_trace.png, drawn by scripts/plot_training.py).
+The eye below is from the tt lane of runs B (doc/eye_tt.png, drawn by scripts/plot_eye.py), and the
+training trace from the training run of `make plots` (scripts/adapt.py at 2 Gb/s over 14 dB on the
+committed tt parameters as they were then; doc/training_trace.png, drawn by scripts/plot_training.py).
 
 ![tt eye](doc/eye_tt.png)
 
 ![training trace](doc/training_trace.png)
 
-The adaptation rows are not met, and signoff/pending gives each open row with its reason. On the model the
-loop settles where the detector balances, and the detector's noiseless balance code lies more than one
-code from the eye-optimal code in most of the twelve cases (9, 5 and 11 of 12 at tt, ss_hot and ff_cold).
-The eye is flat near its peak, so the eye at the balance code is within 7 % of the best in every case, but
-the specification asks for the code itself. The design review (doc/design_review.rst, DR2 and DR3) and the
-design notes give the attempts made so far.
+The adaptation rows are not met. On the model the loop settles where the detector balances, and on the
+extracted CTLE the noiseless balance code lies 4 to 16 codes above the eye-optimal code in every one of the
+twelve cases, with 7 to 22 % less eye height there. The design review (doc/design_review.rst, DR2, DR3 and
+L1) and the design notes give the attempts made so far.
 
 The lane bench characterises the blocks at its corner, trains the control logic on the link model from
 reset (PRBS31 from the all-ones state), and runs the transient as three segments side by side, each with 40
-settling bits before its compared window. The transient costs 3.8 CPU seconds a bit simulated at tt (5.3 at
-ss_hot; 471 bits simulated for 264 compared; characterisation and training excluded), and CI took 88
-minutes on 8 cores for commit b85dd0a, above its 30-minute aim.
+settling bits before its compared window. On the extracted CTLE the transient costs 4.6 CPU seconds a bit
+simulated at tt (5.7 at ss_hot, 4.5 at ff_cold; 474 bits simulated for 264 compared; characterisation and
+training excluded; runs A, with the machine shared by other runs). CI took 88 minutes on 8 cores for commit
+b85dd0a, before the CTLE was drawn.
 
 ## Running it
 
-The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45, Icarus Verilog, Verilator and
-Yosys, Python 3 with the packages of requirements.txt (installed into `.venv` by `make setup`), and
+The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45, Icarus Verilog, Verilator,
+Yosys, Magic and Tcl, Python 3 with the packages of requirements.txt (installed into `.venv` by `make setup`), and
 `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that all that failed is on the pending list.
 
@@ -128,6 +151,7 @@ make adapt RATE=2.0 CHANNEL=ch14db           # the logic trained on the model, w
 |---|---|
 | `make test`, `make rtl-test`, `make lint` | pytest and cocotb tests; Verilator, Icarus and Yosys on the logic |
 | `make lane`, `make ctle`, `make balance`, `make slicer` | one bench at `CORNER` |
+| `make layout` | the CTLE drawn by Magic, then DRC, LVS and extraction |
 | `make model`, `make logic` | the model's twelve cases and the rail case at `CORNER`; the logic bench |
 | `make adapt` | training on the committed tt parameters, or at `CORNER` when it is given |
 | `make params` | tests/cases/model_params_tt.json, characterised through signoff at tt |
@@ -145,6 +169,7 @@ make adapt RATE=2.0 CHANNEL=ch14db           # the logic trained on the model, w
 | `benches/channel/` | the channel ladders, generated by `scripts/gen_channel.py` |
 | `omera/` | channel definition, bench transmitter, characterisation, measurements, ngspice runner |
 | `linkmodel/` | the link model: parameters, channel and CTLE per code, detector, slicers, closed loop, spectrum |
+| `layout/` | the CTLE's drawing script, on the kit's device generators |
 | `rtl/` | the control logic, one SystemVerilog module a file |
 | `tb/` | cocotb tests of each module and the Icarus reset test |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

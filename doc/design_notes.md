@@ -325,7 +325,7 @@ or 20 at all four rates at tt (run s2/model_tt), where the compressed squarers h
   (`signoff sim signoff/omera.toml frontend`).
 - **The CTLE's cal-mode isolation failed on the extracted block**: 51 to 59 mVpp at the output with PRBS
   on the pads, against 1 mV (0.01 to 0.06 on the schematic). Cause: each input pass gate, off, couples
-  5.3 to 5.8 fF from its pin to its pair's gate net, mostly across its own folded source and drain, and the
+  5.3 to 5.8 fF from its pin to its pair's gate net, in the switch and its connectors, and the
   1.2 kohm tie to vcm does not hold the gate at 1 GHz. Taking those two capacitors out of the extracted
   netlist gives 0.40 mV at tt. A series-shunt-series switch or a cross-coupled dummy switch would cancel
   it, but each adds capacitance at the pins, where the pin row now has 6 fF of margin at ss_hot. Open.
