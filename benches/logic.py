@@ -22,7 +22,7 @@ from omera import spice  # noqa: E402
 from omera.prbs import prbs7, prbs31  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
-WORKERS = 2
+WORKERS = 4
 
 DESIGN_CHANNEL = "ch14db"
 BRING_UP_US = 140.0
