@@ -327,5 +327,12 @@ or 20 at all four rates at tt (run s2/model_tt), where the compressed squarers h
   on the pads, against 1 mV (0.01 to 0.06 on the schematic). Cause: each input pass gate, off, couples
   5.3 to 5.8 fF from its pin to its pair's gate net, in the switch and its connectors, and the
   1.2 kohm tie to vcm does not hold the gate at 1 GHz. Taking those two capacitors out of the extracted
-  netlist gives 0.40 mV at tt. A series-shunt-series switch or a cross-coupled dummy switch would cancel
-  it, but each adds capacitance at the pins, where the pin row now has 6 fF of margin at ss_hot. Open.
+  netlist gives 0.40 mV at tt. A series-shunt-series switch, tried on the extracted netlist (a copy of
+  each pass gate in series, a 8 to 24 um shunt pfet to vcm between them and a wider tie), gives 0.54 to
+  0.71 mV at tt but puts the pins at 230.4 to 233.0 fF at ss_hot and costs 2.5 dB of boost at the top code
+  from the doubled series resistance. Open: the switch must be rebalanced within the pin budget.
+- **CI stretched to 140 minutes on the extracted CTLE.** The balance bench's decision on real data at tt
+  (0.82 us of PRBS31 through the whole front end) takes about 75 minutes on the extracted netlist, against
+  about 35 on the schematic, and sign-off starts runs in the order of the rows that need them, so it began
+  51 minutes in. Fix: its rows come first among the project's, and the logic bench, whose fault run ends
+  CI, uses four workers.
