@@ -59,7 +59,7 @@ def extracted_cells(netlist=None):
 
 
 def provenance(netlist=None):
-    """'CTLE extracted' style words for a run's figures: which cells are extracted, the rest schematic."""
+    """Which cells a run simulated as extracted, and that the rest are schematic, in words for its log."""
     cells = extracted_cells(netlist)
     return f"{', '.join(cells)} extracted by Magic, other cells schematic" if cells else "every cell schematic"
 
