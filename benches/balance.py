@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from linkmodel import detector as detector_model  # noqa: E402
 from linkmodel.link import symbol_response  # noqa: E402
 from linkmodel.params import pad_grid  # noqa: E402
-from omera import channel, characterise, measure, prbs, spice, tx  # noqa: E402
+from omera import channel, characterise, lanesim, measure, prbs, spice, tx  # noqa: E402
 from omera.detector import BALANCE_PORTS, TUNE_WINDOW, common, filters, search  # noqa: E402
 
 F1 = 50e6
@@ -26,10 +26,12 @@ CHANNEL = "ch14db"
 DECISION_CLOCK = 250e6
 IDLE = 20e-9
 SETTLE = 0.5e-6
-DECISIONS = 80
+# Decisions 4 ns apart read one 0.2 us average, so 40 of them span most of an averaging time.
+DECISIONS = 40
 # The all-ones start of PRBS31 runs long for its first ten thousand bits, where 1000-bit windows
-# read c near 4, so the sent bits start 98304 bits in. That window reads 7.9 against the ideal 7.63
-# (logged with each run), since a microsecond of PRBS31 is itself only a sample of the spectrum.
+# read c near 4, so the sent bits start 98304 bits in. That window of 0.64 us reads 8.07 against the
+# ideal 7.63 (logged with each run), since so short a stretch of PRBS31 is itself only a sample of the
+# spectrum.
 PATTERN_START = 3 * 2**15
 
 
@@ -75,20 +77,23 @@ def pattern_ratio(bits, ui, oversample=16):
     return np.sum(power / (1 + (frequency / F2[0]) ** 2)) / np.sum(power / (1 + (frequency / F1) ** 2))
 
 
-def idle_start(transmitter):
-    """Hold the transmitter at its common mode until IDLE, so the operating point carries no differential.
+def bench_sources(sent, vdd, stop):
+    """Transmitter and decision clock as B sources, the transmitter at its common mode until IDLE.
 
-    Without it the input high-pass starts charged to the first bit and takes half a microsecond to forget it.
+    Held at the common mode, the operating point carries no differential, so the input high-pass does not
+    start charged to the first bit. B sources set no breakpoints, which saves a fifth of the time points
+    against PWL and pulse sources with the same corners.
     """
-    lines = []
-    for line in transmitter.splitlines():
-        if line.startswith("Vtx_"):
-            head, first = line.split("pwl(0.000000e+00 ")
-            level = first.split(" ", 1)[0]
-            line = (f"{head}pwl(0.000000e+00 1.200000 {IDLE - EDGE:.6e} 1.200000 "
-                    f"{IDLE:.6e} {level} " + first.split(" ", 1)[1])
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+    points = lanesim.idle_start(tx.nrz_points(sent, 1 / BIT_RATE, EDGE, IDLE), IDLE, EDGE)
+    clock = lanesim.clock_points(DECISION_CLOCK, 0.5 / DECISION_CLOCK, stop, EDGE)
+    return "\n".join([
+        "* bench transmitter and decision clock",
+        f"Btx_p tx_src_p 0 V = {lanesim.behavioural_pwl(points, 1.2, 0.4)}",
+        f"Btx_n tx_src_n 0 V = {lanesim.behavioural_pwl(points, 1.2, -0.4)}",
+        "Rtx_p tx_src_p txp 50", "Rtx_n tx_src_n txn 50", "Ctx_p txp 0 200f", "Ctx_n txn 0 200f",
+        f"Bclk clk_src 0 V = {lanesim.behavioural_pwl(clock, 0.0, vdd)}",
+        "Rclk clk_src clk 50",
+    ])
 
 
 def sent_bits():
@@ -105,19 +110,15 @@ def balance_fraction(folder, vdd, tune_code, boost):
     stop = SETTLE + (DECISIONS + 1) * period
     sent = sent_bits()
     print(f"code {boost}: sent bits read c {pattern_ratio(sent, ui):.2f} through ideal filters, sinc^2 gives 7.63")
-    transmitter = tx.transmitter(sent, ui, pos="txp", neg="txn", delay=IDLE)
     deck = ["balance decision on PRBS31", common(vdd, tune_code, boost=boost),
             f".include {ROOT / 'benches' / 'channel' / (CHANNEL + '.spice')}",
-            idle_start(transmitter),
+            bench_sources(sent, vdd, stop),
             f"Xch txp txn padp padn {CHANNEL}",
             "Xfront padp padn vcm vdd 0 frontend",
             "Xctle padp padn vcm outp outn b0 b1 b2 b3 b4 r0 r1 cal nb_ctle vdd 0 ctle",
             slicer_inputs(),
             "* est. wire, CTLE output to both slicers and the detector",
             "Cwire_p outp 0 25f", "Cwire_n outn 0 25f",
-            f"Vclk clk_src 0 pulse(0 {{vdd}} {period / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
-            f"{period / 2 - EDGE:.6e} {period:.6e})",
-            "Rclk clk_src clk 50",
             f"X1 outp outn {BALANCE_PORTS.split(' ', 2)[2]} balance",
             ".control",
             f"tran 5p {stop:.6e} 0 20p",

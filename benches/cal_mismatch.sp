@@ -19,8 +19,8 @@ Rsrc_n src_n padn 50
 * and pad metal only. Each ESD diode passes about 1 pA at the pads' 1.2 V, mostly the simulator's gmin,
 * which moves no threshold.
 * pad metal, est. wire
-Cpadp padp 0 73f
-Cpadn padn 0 73f
+Cpadp padp 0 45f
+Cpadn padn 0 45f
 * termination legs and centre tap bypass, as in the frontend cell
 Xterm_p padp vcm 0 sky130_fd_pr__res_high_po w=5.73 l=2.2 m=4
 Xterm_n padn vcm 0 sky130_fd_pr__res_high_po w=5.73 l=2.2 m=4

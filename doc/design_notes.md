@@ -336,3 +336,22 @@ or 20 at all four rates at tt (run s2/model_tt), where the compressed squarers h
   about 35 on the schematic, and sign-off starts runs in the order of the rows that need them, so it began
   51 minutes in. Fix: its rows come first among the project's, and the logic bench, whose fault run ends
   CI, uses four workers.
+- **The balance decision was still the longest run in CI.** Fix: the bench's transmitter and decision
+  clock are now B sources (a B source sets no breakpoints; on a 60 ns slice of the tt deck 189 CPU s
+  against 237 with PWL and pulse sources, and avg_a - avg_b within 0.65 mV of the old deck over the
+  slice), and the decision part reads 40 decisions, 4 ns apart, instead of 80; the detector's average
+  spans 0.2 us, so 40 decisions still cover most of one averaging time. `.option klu` was tried on the
+  same slice and ran longer than 430 CPU s before it was stopped; it is not used.
+
+## Faults in a circuit for the model's rows
+
+- **Two circuit faults aimed at the lane's model agreement (at most 20 %) were not caught.** With the
+  CTLE's tail mirror at half its multiplier in spice/bias.spice, the lane at tt trained on the model
+  characterised from the same faulty blocks, ran error-free with a 529 mV eye at 3.23 pJ/bit, and the model
+  missed the eye by 12.5 %: the model takes the CTLE's response from the faulty block, so it follows the
+  fault. With the slicer's input pair at 50 um the lane bench stopped in characterisation, with the
+  slicer's sampling instant outside its -150 to 250 ps search; a bench that crashes does not catch a fault.
+  A third trial, the mirror at a quarter, trained boost code 27 with a 377.5 mV model eye; its transient
+  was lost with the machine before it reported. A fault that moves the agreement has to change the lane
+  where the model's block simulations do not look; none is built yet (fault_circuit_model on the pending
+  list).
