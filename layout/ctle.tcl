@@ -185,13 +185,18 @@ proc stage {name inp inn outp outn source_p source_n order} {
 proc control {} {
     set inverters {cal b0 b1 b2 b3 b4}
 
-    # pass gates at the row ends, the p side's on the left as in the pair
+    # pass gates at the row ends, the p side's on the left as in the pair, from the outside in
+    # pass, shunt, pass2 and tie
     set lower [list \
-        [fet pass_np nfet_01v8_lvt 4 0.15 1 {inp cal_bar gate_p} 1] \
+        [fet pass_np nfet_01v8_lvt 3.67 0.15 1 {inp cal_bar in_iso_p} 1] \
+        [fet shunt_np nfet_01v8_lvt 0.42 0.15 1 {in_iso_p cal vcm} 1] \
+        [fet pass2_np nfet_01v8_lvt 3.33 0.15 1 {in_iso_p cal_bar gate_p} 1] \
         [fet tie_np nfet_01v8_lvt 0.42 0.15 1 {gate_p cal vcm} 1]]
     set upper [list \
-        [pfet pass_pp 12 0.15 1 {inp cal gate_p} 1] \
-        [pfet tie_pp 8 0.15 1 {gate_p cal_bar vcm} 1]]
+        [pfet pass_pp 11 0.15 1 {inp cal in_iso_p} 1] \
+        [pfet shunt_pp 24 0.15 1 {in_iso_p cal_bar vcm} 1] \
+        [pfet pass2_pp 10 0.15 1 {in_iso_p cal gate_p} 1] \
+        [pfet tie_pp 16 0.15 1 {gate_p cal_bar vcm} 1]]
     foreach pin $inverters {
         lappend lower [nfet ${pin}_inv_n 0.42 0.15 1 [list ${pin}_bar $pin vss] 1]
         lappend upper [pfet ${pin}_inv_p 0.84 0.15 1 [list ${pin}_bar $pin vdd] 1]
@@ -203,9 +208,13 @@ proc control {} {
     lappend upper [pfet rate_nand_pb 0.84 0.15 1 {rate_nand r1 vdd} 1]
     lappend upper [pfet rate_inv_p 0.84 0.15 1 {r0_and_r1 rate_nand vdd} 1]
     lappend lower [fet tie_nn nfet_01v8_lvt 0.42 0.15 1 {gate_n cal vcm} -1]
-    lappend lower [fet pass_nn nfet_01v8_lvt 4 0.15 1 {inn cal_bar gate_n} -1]
-    lappend upper [pfet tie_pn 8 0.15 1 {gate_n cal_bar vcm} -1]
-    lappend upper [pfet pass_pn 12 0.15 1 {inn cal gate_n} -1]
+    lappend lower [fet pass2_nn nfet_01v8_lvt 3.33 0.15 1 {in_iso_n cal_bar gate_n} -1]
+    lappend lower [fet shunt_nn nfet_01v8_lvt 0.42 0.15 1 {in_iso_n cal vcm} -1]
+    lappend lower [fet pass_nn nfet_01v8_lvt 3.67 0.15 1 {inn cal_bar in_iso_n} -1]
+    lappend upper [pfet tie_pn 16 0.15 1 {gate_n cal_bar vcm} -1]
+    lappend upper [pfet pass2_pn 10 0.15 1 {in_iso_n cal gate_n} -1]
+    lappend upper [pfet shunt_pn 24 0.15 1 {in_iso_n cal_bar vcm} -1]
+    lappend upper [pfet pass_pn 11 0.15 1 {inn cal in_iso_n} -1]
     rows::row nmos vss $lower
     rows::row pmos vdd $upper
 }
@@ -222,6 +231,9 @@ capacitor_array second down
 
 # nodes that set the response, on straps close to their pins
 rows::strap first_p first_n second_p second_n mid_p mid_n outp outn gate_p gate_n inp inn
+# The isolation nodes' tracks sort between the gates' and the pins', so the pin and gate tracks
+# of a side stay two slots apart and their direct coupling stays near 0.1 fF.
+rows::strap in_iso_p in_iso_n
 foreach stage {first second} {
     rows::strap ${stage}_cm_gate ${stage}_cm_sense ${stage}_cm_mirror
 }
