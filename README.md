@@ -34,28 +34,26 @@ transistor lane carrying PRBS7 at 2 Gb/s from the bench transmitter through the 
 demultiplexer outputs, with the boost code, trims, detector gm code and sampling phase that the control
 logic found on the model at that corner.
 
-Each figure names its run. Runs A are `signoff sim signoff/omera.toml BENCH --corner CORNER` on commit
-92234bb (lane, model, frontend) or on d2579cd, whose CTLE and its benches are the same (ctle, ctle_cal).
-Runs B are `.ci/run` on a clean clone of commit b85dd0a, before the CTLE was drawn, for the blocks and
-benches that the drawing does not touch and for the detector's balance bench, which has not been rerun on
-the extracted CTLE outside CI.
+Each figure names its run. Runs C are `signoff sim signoff/omera.toml BENCH --corner CORNER` on commit
+0373376 or on f180aa4, which carry the same CTLE, drawn with its input switch split in two. Runs B are `.ci/run` on a clean clone of commit b85dd0a, before
+the CTLE was drawn, for the blocks and benches that the drawing does not touch.
 
 | Row (limit) | tt | ss_hot | ff_cold | From | Bench, run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s over 14 dB (0) | 0 | 0 | 0 | extracted | lane, A |
-| Bits compared (at least 254) | 264 | 264 | 264 | extracted | lane, A |
-| Slicer-input eye height, mVppd (at least 60 at ss_hot) | 576 | 550 | 487 | extracted | lane, A |
-| Slicer-input eye width, UI (at least 0.40 at ss_hot) | 0.75 | 0.74 | 0.78 | extracted | lane, A |
-| Energy, pJ/bit (at most 20 at tt; stretch 12) | 4.76 | 4.54 | 5.10 | extracted | lane, A |
-| Model eye against the transistor eye, % (at most 20) | 11.9 | 6.2 | 11.2 | model and extracted | lane, A |
-| Boost code and detector gm code trained on the model (no limit) | 20, 6 | 17, 12 | 22, 2 | model | lane, A |
-| CTLE boost at 1 GHz, top code, dB (at least 13 at ss_hot) | 18.8 | 19.0 | 18.1 | extracted | ctle, A |
-| CTLE code-0 boost, dB (at most 1) | -0.22 | 0.41 | -0.40 | extracted | ctle, A |
-| CTLE steps that fail to raise the boost, any rate (0) | 0 | 0 | 0 | extracted | ctle, A |
-| CTLE DC gain spread over the codes, dB (no limit) | 7.6 | 7.5 | 7.5 | extracted | ctle, A |
-| CTLE output in cal mode, PRBS on the pads, mVpp (at most 1) | 59.2 † | 55.6 † | 51.5 † | extracted | ctle_cal, A |
-| Pin capacitance at 1 GHz, fF (180 to 230) | 211 | 224 | 190 | extracted | frontend, A |
-| Differential termination, ohm (80 to 120) | 98.7 | 116.6 | 83.3 | extracted | frontend, A |
+| PRBS7 errors at 2 Gb/s over 14 dB (0) | 0 | 0 | 0 | extracted | lane, C |
+| Bits compared (at least 254) | 264 | 264 | 264 | extracted | lane, C |
+| Slicer-input eye height, mVppd (at least 60 at ss_hot) | 489 | 481 | 398 | extracted | lane, C |
+| Slicer-input eye width, UI (at least 0.40 at ss_hot) | 0.65 | 0.63 | 0.67 | extracted | lane, C |
+| Energy, pJ/bit (at most 20 at tt; stretch 12) | 4.76 | 4.54 | 5.10 | extracted | lane, C |
+| Model eye against the transistor eye, % (at most 20) | 12.6 | 7.3 | 11.6 | model and extracted | lane, C |
+| Boost code and detector gm code trained on the model (no limit) | 23, 6 | 20, 12 | 26, 2 | model | lane, C |
+| CTLE boost at 1 GHz, top code, dB (at least 13 at ss_hot) | 15.0 | 15.6 | 14.2 | extracted | ctle, C |
+| CTLE code-0 boost, dB (at most 1) | -3.15 | -2.27 | -3.39 | extracted | ctle, C |
+| CTLE steps that fail to raise the boost, any rate (0) | 0 | 0 | 0 | extracted | ctle, C |
+| CTLE DC gain spread over the codes, dB (no limit) | 7.6 | 7.5 | 7.5 | extracted | ctle, C |
+| CTLE output in cal mode, PRBS on the pads, mVpp (at most 1) | 0.49 | 0.38 | 0.54 | extracted | ctle_cal, C |
+| Pin capacitance at 1 GHz, fF (180 to 230) | 208.0 | 225.5 | 191.1 | extracted | frontend, C |
+| Differential termination, ohm (80 to 120) | 98.7 | 116.6 | 83.3 | extracted | frontend, C |
 | Slicer offset after trim, worst of 20 samples, mV (at most 12) | 3.8 | 4.6 | 4.4 | schematic | slicer_trim, B |
 | Slicer resolution, 15 mV beyond offset, ps (at most 400 at ss_hot) |  | 224 |  | schematic | slicer, B |
 | Calibration residual at the slicer inputs, worst of 16 samples, mV (at most 12) | 3.5 |  |  | schematic CTLE | cal_mismatch, B |
@@ -71,31 +69,33 @@ the extracted CTLE outside CI.
 | Detector decisions asking for more at code 0 (at least 0.5) | 1.00 |  |  | schematic CTLE | balance, B |
 | Detector decisions asking for more at code 31 (at most 0.5) | 0.00 |  |  | schematic CTLE | balance, B |
 | DR4 residual balance error, worst of 10 samples, steps (at most 0.33) | 11.8 † (9 of 10 measured) | | | schematic | detector_residual, B |
-| Adaptation settling, worst of 12 cases, us (at most 100) | never (110) † | never (110) † | never (110) † | model | model, A |
-| Cases settled within one step of eye-optimal, of 12 (12) | 0 † | 0 † | 0 † | model | model, A |
-| 24 dB rails with its flag (1) | 0 † | 0 † | 0 † | model | model, A |
-| Error-rate estimate at 2 Gb/s over 14 dB, log10 (stretch: at most -12) | -1736 | -1755 | -1409 | model | model, A |
-| 14 dB eye steps against code that go the wrong way (0) | 4 † | 1 † | 4 † | model | model, A |
+| Adaptation settling, worst of 12 cases, us (at most 100) | never (110) † | never (110) † | never (110) † | model | model, C |
+| Cases settled within one step of eye-optimal, of 12 (12) | 0 † | 0 † | 0 † | model | model, C |
+| 24 dB rails with its flag (1) | 0 † | 0 † | 1 | model | model, C |
+| Error-rate estimate at 2 Gb/s over 14 dB, log10 (stretch: at most -12) | -1135 | -1145 | -977 | model | model, C |
+| 14 dB eye steps against code that go the wrong way (0) | 3 † | 0 | 3 † | model | model, C |
 
 † Not met, and listed in signoff/pending with its reason.
 
-Drawing the CTLE changed the figures before it. Against the schematic with estimated wire loads (runs B),
-the boost at the top code went from 18.8 / 19.7 / 17.3 dB to 18.8 / 19.0 / 18.1 dB at tt / ss_hot /
-ff_cold, and the lane's slicer-input eye from 456 / 441 / 395 mVppd to 576 / 550 / 487 mVppd. The code-0
-boost first came out at 3.9 dB on the extracted block, from the capacitance on the degeneration source
-nodes, and the degeneration now starts at 0.61 kohm. Its DC gain then falls 7.5 dB over the codes, so the
-absolute eye peaks at low codes and the detector's balance codes sit 4 to 16 codes above it. The pins rose
-to 239 to 252 fF with the CTLE's input wiring, and the pad estimate is now a metal5-only pad. The input
-pass gates, off in cal mode, couple about 5.5 fF each from pin to gate, which lets 51 to 59 mVpp through in
-cal mode. doc/design_notes.md gives each failure with its cause and fix, and doc/design_review.rst the
-findings L1 to L4.
+Drawing the CTLE changed the figures before it. The code-0 boost first came out at 3.9 dB on the extracted
+block, from the capacitance on the degeneration source nodes, and the degeneration now starts at 0.61 kohm.
+Its DC gain then falls 7.5 dB over the codes, so the absolute eye peaks at low codes and the detector's
+balance codes sit well above it. The pins rose to 239 to 252 fF with the CTLE's input wiring, and the pad
+estimate is now a metal5-only pad. The input pass gates, off in cal mode, coupled about 5.5 fF each from
+pin to gate and let 51 to 59 mVpp through in cal mode; each is now split in two with a shunt to vcm
+between the halves, which meets the 1 mV at the three corners but costs 3.4 to 3.9 dB of boost at the top
+code (19.0 / 18.1 dB before at ss_hot / ff_cold) and lowers the lane's eye from 576 / 550 / 487 mVppd to
+489 / 481 / 398 at tt / ss_hot / ff_cold. At the crossed corners the split switch leaves the pins at 174
+and 233 fF and the boost at 11.3 dB at slow and cold (doc/crossed_corners.md, on the pending list).
+doc/design_notes.md gives each failure with its cause and fix, and doc/design_review.rst the findings L1
+to L4.
 
-| CTLE layout (signoff run signoff/ctle.toml, SIGNOFF PASS, commit 0f371b9, same drawing) | Figure |
+| CTLE layout (signoff run signoff/ctle.toml, SIGNOFF PASS, on f180aa4) | Figure |
 |---|---|
-| Size | 184.9 x 714.6 um, 132,165 um2 |
-| Devices matched in LVS | 262 |
-| Extracted wiring capacitance | 5,854 fF |
-| Boost at 1 GHz, top code, ss_hot (at least 13 dB) | 19.0 dB |
+| Size | 184.9 x 722.3 um, 133,581 um2 |
+| Devices matched in LVS | 270 |
+| Extracted wiring capacitance | 6,012 fF |
+| Boost at 1 GHz, top code, ss_hot (at least 13 dB) | 15.6 dB |
 
 ![CTLE layout](doc/ctle_layout.png)
 
@@ -111,8 +111,8 @@ tests/cases/model_params_tt.json (generated by `make params` on the extracted CT
 
 The eight logic checks that fail are the code checks of bring-up at the four rates over 14 dB and of the
 four rate changes over 4 dB (DR6). Each ends within a code of where the detector balances, which is more
-than one code from the eye-optimal code there (DR3). Those figures are from `signoff sim
-signoff/omera.toml logic` on commit 92234bb.
+than one code from the eye-optimal code there (DR3): it ends 6 to 12 codes above it. Those figures are from
+`signoff sim signoff/omera.toml logic` on commit f180aa4, with the parameters that `make params` wrote there (runs C).
 
 The eye below is from the tt lane of runs B (doc/eye_tt.png, drawn by scripts/plot_eye.py), and the
 training trace from the training run of `make plots` (scripts/adapt.py at 2 Gb/s over 14 dB on the
@@ -123,16 +123,17 @@ committed tt parameters as they were then; doc/training_trace.png, drawn by scri
 ![training trace](doc/training_trace.png)
 
 The adaptation rows are not met. On the model the loop settles where the detector balances, and on the
-extracted CTLE the noiseless balance code lies 4 to 16 codes above the eye-optimal code in every one of the
-twelve cases, with 7 to 22 % less eye height there. The design review (doc/design_review.rst, DR2, DR3 and
+extracted CTLE the noiseless balance code lies 6 to 17 codes above the eye-optimal code in every one of the
+twelve cases, with 11 to 26 % less eye height there (runs C). The design review (doc/design_review.rst, DR2, DR3 and
 L1) and the design notes give the attempts made so far.
 
 The lane bench characterises the blocks at its corner, trains the control logic on the link model from
 reset (PRBS31 from the all-ones state), and runs the transient as three segments side by side, each with 40
-settling bits before its compared window. On the extracted CTLE the transient costs 4.6 CPU seconds a bit
-simulated at tt (5.7 at ss_hot, 4.5 at ff_cold; 474 bits simulated for 264 compared; characterisation and
-training excluded; runs A, with the machine shared by other runs). CI took 88 minutes on 8 cores for commit
-b85dd0a, before the CTLE was drawn.
+settling bits before its compared window. On the extracted CTLE the transient costs 4.3 CPU seconds a bit
+simulated at tt (5.9 at ss_hot, 3.8 at ff_cold; 474 bits simulated for 264 compared; characterisation and
+training excluded; runs C, with the machine shared by other runs). CI took 105 minutes on 8 cores for commit
+0d582de, whose balance decision on the extracted CTLE, 80 decisions from PWL sources, ran for about 75 of
+them; it now reads 40 decisions from B sources.
 
 ## Running it
 

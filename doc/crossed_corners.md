@@ -81,6 +81,40 @@ line, and threshold voltages are highest there. It still covers three sigma of t
 run at ss_cold (20 samples) tests that margin: the raw offsets spread from -18.8 to +15.7 mV (8.7 mV sigma),
 the largest magnitude code was 6 of 15, and the worst offset after trim was 3.4 mV against the 12 mV row.
 
+## On the drawn CTLE
+
+The CTLE is now the block drawn in Magic and extracted, so its benches and the frontend's, whose pins it
+loads, were run again at the four crossings: first on the drawing with one pass gate a side (commit
+0d582de), then on the drawing whose input switch is split in two with a shunt to vcm between the halves
+(commit 0373376, the CTLE of the design now; doc/design_notes.md gives the reason). Each figure is the
+extracted CTLE with every other block as schematic.
+
+| Bench | Figure | Drawing | ss_cold | ff_hot | ss_rclow | ff_rchigh | Limit | Met |
+|---|---|---|---|---|---|---|---|---|
+| frontend | pin capacitance, fF | one pass gate | 192.0 | 211.2 | 222.1 | 193.2 | 180 to 230 | yes |
+| frontend | pin capacitance, fF | split switch | 174.3 | 232.8 | 223.8 | 192.9 | 180 to 230 | no at ss_cold, ff_hot |
+| frontend | termination, ohm | both | 109.5 | 88.6 | 88.3 | 110.0 | 80 to 120 | yes |
+| ctle | boost at 1 GHz over DC, code 31, 2 Gb/s, dB | one pass gate | 17.6 | 18.6 | 16.2 | 19.4 | 13 (ss_hot) | yes |
+| ctle | boost at 1 GHz over DC, code 31, 2 Gb/s, dB | split switch | 11.3 | 16.6 | 12.9 | 15.5 | 13 (ss_hot) | no at ss_cold, ss_rclow |
+| ctle | boost at code 0, dB | one pass gate | -1.60 | 0.82 | 0.27 | -0.49 | 1 | yes |
+| ctle | boost at code 0, dB | split switch | -7.30 | -0.67 | -2.36 | -3.51 | 1 | yes |
+| ctle | steps that fail to raise the boost, four rates | both | 0 | 0 | 0 | 0 | 0 | yes |
+| ctle | DC gain spread over the codes, dB | both | 8.0 | 7.1 | 6.3 | 7.7 | none | |
+| ctle_cal | output in cal mode with PRBS on the pads, mVpp | one pass gate | 108.1 | 22.5 | 30.3 | 78.2 | 1 | no |
+| ctle_cal | output in cal mode with PRBS on the pads, mVpp | split switch | 1.23 | 0.25 | 0.24 | 0.73 | 1 | no at ss_cold |
+
+The split switch meets the cal-mode isolation at the locked corners (0.49 / 0.38 / 0.54 mVpp at tt /
+ss_hot / ff_cold) and at three of the four crossings, where the single pass gate missed by 20 to 100
+times. Its two pass gates in series cost bandwidth at the input, most where the pfet is slowest: at
+ss_cold the top code's boost falls to 11.3 dB and code 0 droops 7.3 dB at 1 GHz. The pins then see less
+of the input pair's capacitance at ss_cold and more at ff_hot, and leave the 180 to 230 fF window at
+both. These cases are on the pending list (crossed_pin_cap, crossed_ctle_boost, crossed_cal_isolation).
+The code-0 row only bounds boost from above, so the droop passes it.
+
+These runs are `signoff sim benches/crossed.toml BENCH --corner NAME` on each commit, one ngspice thread a
+run; the folders are under /work/runs/s6/ on the machine that made them (crossed/ for the single pass
+gate, xcal/ for the split switch).
+
 ## Word order at ss_cold
 
 The first wordorder run at ss_cold gave 11 word-order errors at 2 Gb/s, while setup and hold at the first

@@ -331,6 +331,27 @@ or 20 at all four rates at tt (run s2/model_tt), where the compressed squarers h
   each pass gate in series, a 8 to 24 um shunt pfet to vcm between them and a wider tie), gives 0.54 to
   0.71 mV at tt but puts the pins at 230.4 to 233.0 fF at ss_hot and costs 2.5 dB of boost at the top code
   from the doubled series resistance. Open: the switch must be rebalanced within the pin budget.
+- **The series-shunt-series switch, rebalanced and drawn, meets the cal-mode isolation at the locked
+  corners.** The first trial's pin figures read about 6 fF high: its runs used ngspice without signoff's
+  .spiceinit (ngbehavior=hsa). Each side is now
+  a pass gate of 11 um pfet and 3.67 um lvt nfet from the pin to a held node, a 24 um pfet shunt from that
+  node to vcm, a second pass gate of 10 um and 3.33 um to the pair's gate, and the gate's tie to vcm
+  widened from 8 to 16 um; the held nodes' tracks sit between the gate and pin tracks, so that a pin and
+  its gate are two track slots apart. Among the trials on netlist edits of the extracted block before
+  this one, a cross-coupled dummy switch put the pins at 242 fF, and two other arrangements left 1.3 and
+  about 1.9 mV. Drawn and
+  extracted (`signoff sim signoff/omera.toml BENCH --corner CORNER` on commit 0373376): 0.49 / 0.38 /
+  0.54 mVpp at tt / ss_hot / ff_cold against 1 mV, pins 208.0 / 225.5 fF at tt / ss_hot. The cost is
+  bandwidth at the input: the top code's boost at 1 GHz fell to 15.6 dB at ss_hot and 14.2 at ff_cold
+  (19.0 and 18.1 before), code 0 now droops 2.3 and 3.4 dB at 1 GHz, and the trained boost codes rose to
+  23 / 20 / 26 at tt / ss_hot / ff_cold. The lane still carries PRBS7 without error at all three, with
+  489 / 481 / 398 mVppd at the slicer inputs. At the crossed corners the pins are 174.3 fF at ss,
+  1.71 V, -40 C and 232.8 fF at ff, 1.71 V, 125 C, outside 180 to 230 (192 to 222 fF before the split);
+  the boost at ss, 1.71 V, 125 C with low passives is 12.9 dB, and the isolation at ss, 1.71 V, -40 C
+  1.23 mV (doc/crossed_corners.md). The suspect for the pins, not yet isolated by a run, is the two pass
+  gates' series resistance, which follows the pfet's threshold and decides how much of the input pair's
+  Miller capacitance the pins see. Those cases are on the pending list; a pass gate whose resistance
+  varies less (a larger lvt nfet share, or a bootstrapped gate) is the next trial.
 - **CI stretched to 140 minutes on the extracted CTLE.** The balance bench's decision on real data at tt
   (0.82 us of PRBS31 through the whole front end) takes about 75 minutes on the extracted netlist, against
   about 35 on the schematic, and sign-off starts runs in the order of the rows that need them, so it began
