@@ -64,10 +64,10 @@ the CTLE was drawn, for the blocks and benches that the drawing does not touch.
 | Word-order errors, four rates (0) | 0 | 0 | 0 | schematic | wordorder, B |
 | Demultiplexer setup, worst of four rates, ps (at least 250) | 481 | 391 | 548 | schematic | wordorder, B |
 | Demultiplexer hold, worst of four rates, ps (at least 300) | 402 | 478 | 363 | schematic | wordorder, B |
-| Detector f1 error after tuning, % (at most 5) | 0.16 | 1.01 | 4.08 | schematic | balance, B |
-| Detector worst f2 error after tuning, % (at most 5) | 0.18 | 2.84 | 5.65 † | schematic | balance, B |
-| Detector decisions asking for more at code 0 (at least 0.5) | 1.00 |  |  | schematic CTLE | balance, B |
-| Detector decisions asking for more at code 31 (at most 0.5) | 0.00 |  |  | schematic CTLE | balance, B |
+| Detector f1 error after tuning, % (at most 5) | 0.16 | 1.01 | 4.08 | schematic | balance, C at tt, B |
+| Detector worst f2 error after tuning, % (at most 5) | 0.18 | 2.84 | 5.65 † | schematic | balance, C at tt, B |
+| Fraction of 40 detector decisions asking for more at code 0 (at least 0.5) | 1.00 |  |  | extracted CTLE | balance, C |
+| Fraction of 40 detector decisions asking for more at code 31 (at most 0.5) | 0.00 |  |  | extracted CTLE | balance, C |
 | DR4 residual balance error, worst of 10 samples, steps (at most 0.33) | 11.8 † (9 of 10 measured) | | | schematic | detector_residual, B |
 | Adaptation settling, worst of 12 cases, us (at most 100) | never (110) † | never (110) † | never (110) † | model | model, C |
 | Cases settled within one step of eye-optimal, of 12 (12) | 0 † | 0 † | 0 † | model | model, C |
@@ -133,7 +133,9 @@ settling bits before its compared window. On the extracted CTLE the transient co
 simulated at tt (5.9 at ss_hot, 3.8 at ff_cold; 474 bits simulated for 264 compared; characterisation and
 training excluded; runs C, with the machine shared by other runs). CI took 105 minutes on 8 cores for commit
 0d582de, whose balance decision on the extracted CTLE, 80 decisions from PWL sources, ran for about 75 of
-them; it now reads 40 decisions from B sources.
+them; it now reads 40 decisions from B sources and took 36 minutes at tt in runs C. There the detector's
+average avg_a - avg_b was +46.8 mV at code 0 and -18.5 mV at code 31, against +47.9 and -21.9 mV from the
+model's detector on the same bits.
 
 ## Running it
 

@@ -111,6 +111,11 @@ of the input pair's capacitance at ss_cold and more at ff_hot, and leave the 180
 both. These cases are on the pending list (crossed_pin_cap, crossed_ctle_boost, crossed_cal_isolation).
 The code-0 row only bounds boost from above, so the droop passes it.
 
+To see whether the lane still works where the CTLE is weakest, the lane bench ran once at ss_cold on the
+split switch (`signoff sim benches/crossed.toml lane --corner ss_cold` on commit f180aa4): trained on the
+model at boost code 26 and gm code 13, it carried PRBS7 with 0 errors in 264 bits compared (474 simulated),
+with a 287 mVppd, 0.45 UI eye at the slicer inputs, 3.32 pJ/bit, and the model's eye 9.8 % from it.
+
 These runs are `signoff sim benches/crossed.toml BENCH --corner NAME` on each commit, one ngspice thread a
 run; the folders are under /work/runs/s6/ on the machine that made them (crossed/ for the single pass
 gate, xcal/ for the split switch).

@@ -348,7 +348,8 @@ or 20 at all four rates at tt (run s2/model_tt), where the compressed squarers h
   489 / 481 / 398 mVppd at the slicer inputs. At the crossed corners the pins are 174.3 fF at ss,
   1.71 V, -40 C and 232.8 fF at ff, 1.71 V, 125 C, outside 180 to 230 (192 to 222 fF before the split);
   the boost at ss, 1.71 V, 125 C with low passives is 12.9 dB, and the isolation at ss, 1.71 V, -40 C
-  1.23 mV (doc/crossed_corners.md). The suspect for the pins, not yet isolated by a run, is the two pass
+  1.23 mV (doc/crossed_corners.md); the lane still runs error-free at ss, 1.71 V, -40 C, with a 287 mVppd eye
+  at code 26. The suspect for the pins, not yet isolated by a run, is the two pass
   gates' series resistance, which follows the pfet's threshold and decides how much of the input pair's
   Miller capacitance the pins see. Those cases are on the pending list; a pass gate whose resistance
   varies less (a larger lvt nfet share, or a bootstrapped gate) is the next trial.
