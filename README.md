@@ -131,8 +131,9 @@ The lane bench characterises the blocks at its corner, trains the control logic 
 reset (PRBS31 from the all-ones state), and runs the transient as three segments side by side, each with 40
 settling bits before its compared window. On the extracted CTLE the transient costs 4.3 CPU seconds a bit
 simulated at tt (5.9 at ss_hot, 3.8 at ff_cold; 474 bits simulated for 264 compared; characterisation and
-training excluded; runs C, with the machine shared by other runs). CI took 105 minutes on 8 cores for commit
-0d582de, whose balance decision on the extracted CTLE, 80 decisions from PWL sources, ran for about 75 of
+training excluded; runs C, with the machine shared by other runs). CI took 64 minutes on 8 cores for commit
+0fdad6a (`.ci/run` on a clean clone: SIGNOFF OPEN with every failure on the pending list, 2 of 2 faults
+caught, and signoff/ctle.toml SIGNOFF PASS), and 105 minutes for commit 0d582de, whose balance decision on the extracted CTLE, 80 decisions from PWL sources, ran for about 75 of
 them; it now reads 40 decisions from B sources and took 36 minutes at tt in runs C. There the detector's
 average avg_a - avg_b was +46.8 mV at code 0 and -18.5 mV at code 31, against +47.9 and -21.9 mV from the
 model's detector on the same bits.
