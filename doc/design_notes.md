@@ -331,6 +331,9 @@ or 20 at all four rates at tt (run s2/model_tt), where the compressed squarers h
   each pass gate in series, a 8 to 24 um shunt pfet to vcm between them and a wider tie), gives 0.54 to
   0.71 mV at tt but puts the pins at 230.4 to 233.0 fF at ss_hot and costs 2.5 dB of boost at the top code
   from the doubled series resistance. Open: the switch must be rebalanced within the pin budget.
+- **The drawn split switch first failed LVS**: its schematic held the held nodes' estimated wire
+  capacitors, ideal elements that cannot be drawn. Fix: they are gone from spice/ctle.spice, since every
+  bench simulates the extraction, which carries the drawn wiring.
 - **The series-shunt-series switch, rebalanced and drawn, meets the cal-mode isolation at the locked
   corners.** The first trial's pin figures read about 6 fF high: its runs used ngspice without signoff's
   .spiceinit (ngbehavior=hsa). Each side is now
@@ -359,16 +362,19 @@ or 20 at all four rates at tt (run s2/model_tt), where the compressed squarers h
   51 minutes in. Fix: its rows come first among the project's, and the logic bench, whose fault run ends
   CI, uses four workers.
 - **The balance decision was still the longest run in CI.** Fix: the bench's transmitter and decision
-  clock are now B sources (a B source sets no breakpoints; on a 60 ns slice of the tt deck 189 CPU s
-  against 237 with PWL and pulse sources, and avg_a - avg_b within 0.65 mV of the old deck over the
-  slice), and the decision part reads 40 decisions, 4 ns apart, instead of 80; the detector's average
+  clock are now B sources (a B source sets no breakpoints; on a 60 ns slice of the tt decision deck,
+  extracted CTLE, run by hand with ngspice on commit 0d582de and the bench as changed, 189 CPU s against
+  237 with PWL and pulse sources, and avg_a - avg_b within 0.65 mV of the old deck over the slice), and the decision part reads 40 decisions, 4 ns apart, instead of 80; the detector's average
   spans 0.2 us, so 40 decisions still cover most of one averaging time. `.option klu` was tried on the
-  same slice and ran longer than 430 CPU s before it was stopped; it is not used.
+  same slice and ran longer than 430 CPU s before it was stopped; it is not used. The whole decision at tt
+  then took 36 minutes (`signoff sim signoff/omera.toml balance --corner tt` on f180aa4, extracted CTLE,
+  with other runs beside it), asking for more in 40 of 40 decisions at code 0 and 0 of 40 at code 31.
 
 ## Faults in a circuit for the model's rows
 
 - **Two circuit faults aimed at the lane's model agreement (at most 20 %) were not caught.** With the
-  CTLE's tail mirror at half its multiplier in spice/bias.spice, the lane at tt trained on the model
+  CTLE's tail mirror at half its multiplier in spice/bias.spice, the lane bench at tt (on a copy of
+  commit 0d582de with the fault applied; extracted CTLE, the rest schematic) trained on the model
   characterised from the same faulty blocks, ran error-free with a 529 mV eye at 3.23 pJ/bit, and the model
   missed the eye by 12.5 %: the model takes the CTLE's response from the faulty block, so it follows the
   fault. With the slicer's input pair at 50 um the lane bench stopped in characterisation, with the
