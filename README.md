@@ -174,16 +174,20 @@ with other runs (so the figures compare run against run, not with an idle machin
 
 Each cut's effect on the figures is in doc/design_notes.md (CI within two cores).
 
-A clean-clone `.ci/run` of 9bd41c1 with an empty HOME, on six of the eight cores (`taskset -c 2-7`) with
-two other single-thread jobs on the remaining two, took 2,027 s wall and 152.6 CPU-minutes. Of that, the
-sign-off of signoff/omera.toml took 1,955 s and 151.4 CPU-minutes, and signoff/ctle.toml 152 s and 2.2.
-The three benches that cost the most were the lane (48.9 CPU-minutes over three corners, 903 to 1,044 s
-each), the balance decision (22.3, 1,299 s at tt) and the model (15.2), with the flow next (14.8). The
-whole run is 2.6 CPU-minutes over the 150 budget here, and the project's CI machine took 269.3 CPU-minutes
-for the same benches on a189c21 (3,600 s wall), so the budget stands on the pending list (ci_cpu_budget).
-The two-core run (`taskset -c 0,1`) was not made on this commit; at 152.6 CPU-minutes it needs at least
-76 minutes. The lane's 10 ps maximum step binds on 95 % of its time points, and no solver option tried
-held its eye (doc/design_notes.md, CI within two cores).
+Two clean-clone runs of `.ci/run` on 392644d, with an empty HOME and side by side on this eight-core
+machine, give the figures below. Both ended green, with signoff/omera.toml SIGNOFF OPEN (every failure on the
+pending list) and signoff/ctle.toml SIGNOFF PASS.
+
+| Cores | Wall time | CPU-minutes | Costliest benches, CPU-minutes |
+|---|---|---|---|
+| six (`taskset -c 2-7`) | 1,963 s | 148.6 | lane 36.6, balance decision 27.0, model 15.8, flow 15.6 |
+| two (`taskset -c 0,1`) | 4,347 s (72 minutes) | 143.4 | lane 38.7, balance decision 23.8, flow 22.2, model 18.4 |
+
+On two cores signoff/omera.toml took 4,283 s and signoff/ctle.toml 204 s. The project's CI machine ran the same
+commit green in 1,862 s; its CPU-minutes are not on record, since CI keeps the output of failed runs only. On
+a189c21, whose benches are the same as 9bd41c1's, that machine printed 269.3 CPU-minutes in 3,600 s, against
+152.6 here. The lane's 10 ps maximum step binds on 95 % of its time points, and no solver option tried held
+its eye (doc/design_notes.md, CI within two cores).
 
 ## Running it
 
