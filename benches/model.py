@@ -96,14 +96,18 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(one, runs))
 
-    print("rate_gbps channel seed optimal trained settle_us flags gm trims state locked trace")
+    print("rate_gbps channel seed optimal trained share_pct settle_us flags gm trims state locked trace")
     trained = None
+    shares = []
     for (rate_code, channel, index, optimal, case), result in results:
         settle = adaptation.settle_time(result["boost_trace"], optimal)
         trace = " ".join(f"{when:.1f}:{code}" for when, code in result["boost_trace"])
         shown = "never" if settle is None else f"{settle:.2f}"
+        share = adaptation.eye_share(mapped[(rate_code, channel)]["heights"], result["boost"])
+        if channel != RAIL_CHANNEL:
+            shares.append(share)
         print(f"{params.BIT_RATES[rate_code] / 1e9:9.3f} {channel:>7} {index:4d} {optimal:7d} {result['boost']:7d} "
-              f"{shown:>9} {result['flags']:#06x} {result['gm_trim']:2d} "
+              f"{100 * share:9.1f} {shown:>9} {result['flags']:#06x} {result['gm_trim']:2d} "
               f"{result['trim_even']}/{result['trim_odd']}/{result['trim_det']} {result['state']} "
               f"{result['locked']} {trace}")
         if rate_code == 0 and channel == "ch14db" and index == 0:
@@ -135,6 +139,7 @@ def main():
 
     print(f"settle_us = {rows['settle_us']:.2f}")
     print(f"cases_settled = {rows['cases_settled']}")
+    print(f"trained_share_min_pct = {100 * min(shares):.1f}")
     print(f"rail_flagged = {rows['rail_flagged']}")
     print(f"ber_log10 = {error_rate:.2f}")
     print(f"wrong_way_steps = {wrong_way}")

@@ -56,6 +56,19 @@ def figures(runs, limit, run_length, rail_channel):
             "rail_flagged": int(bool(rails) and all(rails))}
 
 
+def eye_share(heights, code):
+    """The eye at `code` as a share of the best eye over the codes."""
+    heights = np.asarray(heights, dtype=float)
+    if heights.ndim != 1 or heights.size < 2 or not np.all(np.isfinite(heights)):
+        raise ValueError("eye heights must be a finite 1-D sequence of two codes or more")
+    if not 0 <= int(code) < heights.size:
+        raise ValueError(f"code {code} is outside the {heights.size} codes")
+    best = heights.max()
+    if not best > 0:
+        raise ValueError("no code opens the eye")
+    return float(heights[int(code)] / best)
+
+
 # ---- the logic bench's checks ----
 
 FLAG_NAMES = ("tune_fail", "cal_fail_even", "cal_fail_odd", "cal_fail_detector", "rail", "tune_timeout",

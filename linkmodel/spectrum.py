@@ -19,18 +19,19 @@ HIGHPASS = 1.0e6
 GAINS = (3.02, 1.0)
 
 # unit counts (N, D) of the weight c = (N / D) (g1 / g2)^2, as drawn in the balance cell
-UNITS = {0: (16, 12), 1: (13, 12), 2: (12, 15), 3: (12, 24)}
+UNITS = {0: (13, 16), 1: (7, 12), 2: (7, 16), 3: (7, 24)}
 
-# relative change of (c P1 - P2) / P2 per boost step at the 14 dB channel's balance code, the least of
-# tt, ss_hot and ff_cold, from the balance map's AC data (schematic) with the drawn weights and square-law
-# squarers
-SLOPE = {0: 0.0458, 1: 0.0403, 2: 0.0323, 3: 0.0195}
+# relative change of (c P1 - P2) / P2 per boost step at the balance code, the least of the 12 cases (4, 9 and
+# 14 dB) at tt, ss_hot and ff_cold, from the noiseless map of scripts/weights.py on the extracted CTLE with
+# the drawn weights
+SLOPE = {0: 0.0471, 1: 0.0402, 2: 0.0359, 3: 0.0253}
 
-# The boost loop's windows are built for 7 % a step at every rate, the least slope whose search and checks
-# fit the 60 us adaptation budget with three sigma a decision. The measured slopes above are smaller, so
-# the loop's one-code decisions carry less margin than three sigma (DR2).
-WINDOW_SLOPE = 0.07
-SEARCH_BUDGET = 60e-6
+# Adaptation starts 12.3 us after reset (tuning and calibration), so the search and its checks get 85 us of
+# the 100 us row. At f1 = 50 MHz no rate's three-sigma windows fit that (124 to 419 us), so every rate's
+# windows are the longest that fit, built for WINDOW_SLOPE a step, and carry 2.4, 2.1, 1.9 and 1.3 sigma
+# at the slopes above (DR2).
+WINDOW_SLOPE = 0.058
+SEARCH_BUDGET = 85e-6
 SETTLE = 0.51e-6
 
 # target equalised response per rate code (shelf_db, shelf_corner, peak_db, rolloff), fitted by fit_target
@@ -252,6 +253,12 @@ def search_time(bit_rate, f1, slope, settle=SETTLE):
     return sum(window_cycles(bit_rate, f1, slope, step) * word + settle for step in SEARCH)
 
 
+def window_slopes():
+    """The slope per rate that the loop's windows are built for: the measured one where its three-sigma search
+    fits the budget, WINDOW_SLOPE where it does not."""
+    return {rate_code: max(SLOPE[rate_code], WINDOW_SLOPE) for rate_code in RATES}
+
+
 def loop_windows_svh(slopes, settle=SETTLE):
     """rtl/loop_windows.svh text: clk_word cycles per rate code and search step index.
 
@@ -290,24 +297,20 @@ def main(argv=None):
                         help=f"write the loop windows (default {SVH.relative_to(SVH.parents[1])})")
     options = parser.parse_args(argv)
 
-    frequency = np.logspace(5, 11, 3000)
-    table = {}
-    print("rate_gbps f1_mhz f2_mhz c_sinc2 c_target c_built slope noise_lsb window_us window_words search_us "
-          "margin_sigma")
+    built = window_slopes()
+    print("rate_gbps f1_mhz f2_mhz c_sinc2 c_drawn drawn_over_sinc2 slope window_slope noise window_us "
+          "window_words search_us margin_sigma")
     for rate_code, bit_rate in RATES.items():
-        detector = designed(rate_code)
         ideal = balancing_weight(None, None, bit_rate, F1, F2[rate_code])
-        shaped = balancing_weight(frequency, target_response(frequency, bit_rate, *TARGET[rate_code]), bit_rate,
-                                  F1, F2[rate_code])
-        slope = SLOPE[rate_code]
-        cycles = {step: window_cycles(bit_rate, F1, slope, step) for step in STEPS}
-        table[rate_code] = cycles
+        drawn = designed(rate_code).c
+        cycles = {step: window_cycles(bit_rate, F1, built[rate_code], step) for step in STEPS}
         word = 1 / (bit_rate * WORDS_PER_BIT)
         window = cycles[1] * word
-        search = sum(cycles[step] for step in SEARCH) * word
-        print(f"{bit_rate / 1e9:9.3f} {F1 / 1e6:6.1f} {F2[rate_code] / 1e6:6.0f} {ideal:7.3f} {shaped:8.3f} "
-              f"{detector.c:7.3f} {slope:5.3f} {noise(F1, window):9.4f} {window * 1e6:9.2f} {cycles[1]:12d} "
-              f"{search * 1e6:9.1f} {slope / noise(F1, window):12.2f}")
+        spread = noise(F1, window)
+        print(f"{bit_rate / 1e9:9.3f} {F1 / 1e6:6.1f} {F2[rate_code] / 1e6:6.0f} {ideal:7.3f} {drawn:7.3f} "
+              f"{drawn / ideal:16.3f} {SLOPE[rate_code]:5.3f} {built[rate_code]:12.3f} {spread:5.3f} "
+              f"{window * 1e6:9.2f} {cycles[1]:12d} {search_time(bit_rate, F1, built[rate_code]) * 1e6:9.1f} "
+              f"{SLOPE[rate_code] / spread:12.2f}")
 
     print()
     print("published design, Table 1: f1 30 MHz, LPF gains 6 and 3.5 dB")
@@ -319,7 +322,7 @@ def main(argv=None):
               f"{ideal / gain_ratio ** 2:8.3f} {noise(PUBLISHED_F1, 0.2e-6):11.3f}")
 
     if options.svh:
-        Path(options.svh).write_text(loop_windows_svh({rate_code: WINDOW_SLOPE for rate_code in RATES}))
+        Path(options.svh).write_text(loop_windows_svh(window_slopes()))
         print(f"\nwrote {options.svh}")
     return 0
 

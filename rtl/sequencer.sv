@@ -61,26 +61,26 @@ module sequencer (
             2'd0: begin
                 two_us        = 16'd250;
                 ten_us        = 16'd1250;
-                adapt_quarter = 16'd2000;
+                adapt_quarter = 16'd3000;
             end
             2'd1: begin
                 two_us        = 16'd188;
                 ten_us        = 16'd938;
-                adapt_quarter = 16'd1500;
+                adapt_quarter = 16'd2250;
             end
             2'd2: begin
                 two_us        = 16'd125;
                 ten_us        = 16'd625;
-                adapt_quarter = 16'd1000;
+                adapt_quarter = 16'd1500;
             end
             default: begin
                 two_us        = 16'd79;
                 ten_us        = 16'd391;
-                adapt_quarter = 16'd625;
+                adapt_quarter = 16'd938;
             end
         endcase
 
-    // Adaptation is allowed 64 us, stretched with the loop windows when they are scaled up.
+    // Adaptation is allowed 96 us, stretched with the loop windows when they are scaled up.
     assign adapt_limit = adapt_quarter * {12'd0, scale > 4'd4 ? scale : 4'd4};
 
     always_comb

@@ -139,7 +139,6 @@ Xr_nor r0 r1 nor_r vdd vss balance_nor
 Xr_or nor_r en_a vdd vss balance_inv
 Xr_nand r0 r1 nand_r vdd vss balance_nand
 Xr_and nand_r en_c vdd vss balance_inv
-Xr1_inv r1 r1_b vdd vss balance_inv
 
 * transconductor trim
 * A bit's tail gates are passed na when the bit is set and pulled to vss otherwise. The lines are
@@ -179,25 +178,22 @@ Xcf_s2 gs2 vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ same as cf_s1
 Xcf_r2 gr2 vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ same as cf_s1
 
 * weight c
-* c = (N / D) (G1 / G2)^2 with G1 = 3 G2 by design, so N / D = c / 9. c is set by the balance map
-* (eye-optimal code against balance code over the channels and corners), not by the ideal sinc^2
-* spectrum. Unit counts (N, D) by r1 r0: 00 (16, 12), 01 (13, 12), 10 (12, 15), 11 (12, 24).
-* The filters' own conductances make G1 / G2 = 3.04, so the weights come out 3 % above 9 N / D.
+* c = (N / D) (G1 / G2)^2 with G1 = 3 G2 by design. Each rate's c is the P2 / P1 of random NRZ through
+* the tuned filters (the plain sinc^2 spectrum), taken a few per cent lower at 2.0, 1.5 and 1.0 Gb/s where
+* the noiseless balance map at tt, ss_hot and ff_cold lands more cases within one code of the eye optimum
+* (scripts/weights.py). Unit counts (N, D) by r1 r0: 00 (13, 16), 01 (7, 12), 10 (7, 16), 11 (7, 24).
 * avg_a takes N units of LPF1's square and D of LPF2's reference, avg_b the other two. A copy is on
-* while its switch gate is low: r1 at rates 00 and 01, en_a at 00 alone, r1_b at 10 and 11, nand_r
-* at 11 alone.
-Xn_s1 gs1 vss avg_a vdd balance_copy m=12
-Xn_s1a gs1 r1 avg_a vdd balance_copy m=1
-Xn_s1b gs1 en_a avg_a vdd balance_copy m=3
-Xn_r1 gr1 vss avg_b vdd balance_copy m=12
-Xn_r1a gr1 r1 avg_b vdd balance_copy m=1
-Xn_r1b gr1 en_a avg_b vdd balance_copy m=3
+* while its switch gate is low: en_a at 00 alone, r0 at 00 and 10, nand_r at 11 alone.
+Xn_s1 gs1 vss avg_a vdd balance_copy m=7
+Xn_s1a gs1 en_a avg_a vdd balance_copy m=6
+Xn_r1 gr1 vss avg_b vdd balance_copy m=7
+Xn_r1a gr1 en_a avg_b vdd balance_copy m=6
 Xd_s2 gs2 vss avg_b vdd balance_copy m=12
-Xd_s2a gs2 r1_b avg_b vdd balance_copy m=3
-Xd_s2b gs2 nand_r avg_b vdd balance_copy m=9
+Xd_s2a gs2 r0 avg_b vdd balance_copy m=4
+Xd_s2b gs2 nand_r avg_b vdd balance_copy m=12
 Xd_r2 gr2 vss avg_a vdd balance_copy m=12
-Xd_r2a gr2 r1_b avg_a vdd balance_copy m=3
-Xd_r2b gr2 nand_r avg_a vdd balance_copy m=9
+Xd_r2a gr2 r0 avg_a vdd balance_copy m=4
+Xd_r2b gr2 nand_r avg_a vdd balance_copy m=12
 
 * comparator load
 * The copies' common current goes to ground through two sinks whose gates sit at the common

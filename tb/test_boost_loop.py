@@ -87,7 +87,7 @@ async def noiseless_cases(dut, rate, balances):
         code, rail, taken = await train(dut, lambda trial: int(trial < balance))
         dut._log.info("rate %d, balance %.1f: code %d rail %d in %.1f us", rate, balance, code, rail, taken)
         assert (code, bool(rail)) == noiseless_search(balance)
-        assert taken <= 60.0, "the search must fit the 60 us adaptation budget"
+        assert taken <= 85.0, "the search must fit the 85 us adaptation budget"
 
 
 @cocotb.test()

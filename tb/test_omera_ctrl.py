@@ -177,7 +177,7 @@ async def bring_up(dut, rate, **options):
     assert common.value(dut.state) == PARK
     await write(dut, CONTROL, RESTART | PRBS31)
     began_us = cocotb.utils.get_sim_time("ns") / 1e3
-    await wait_for_state(dut, RUN, 100)
+    await wait_for_state(dut, RUN, 120)
     return lane, began_us
 
 
@@ -188,7 +188,7 @@ async def bring_up_2g0(dut):
         assert await read(dut, address) == wanted, f"register {address:#04x} after reset"
     assert common.value(dut.bias_en) == 1
     await write(dut, CONTROL, PRBS31)
-    await wait_for_state(dut, RUN, 100)
+    await wait_for_state(dut, RUN, 120)
     await trained(dut, lane, 0.0)
 
 
@@ -235,7 +235,7 @@ async def change_rate(dut, lane, rate, parked_us):
     began_us = cocotb.utils.get_sim_time("ns") / 1e3
     await common.falling(dut.clk_word, 2)
     assert common.value(dut.state) == TUNE
-    await wait_for_state(dut, RUN, 100)
+    await wait_for_state(dut, RUN, 120)
     await trained(dut, lane, began_us)
     assert not await read(dut, FLAGS) & RAIL
 

@@ -8,7 +8,7 @@ RESET, SETTLE, TUNE, CAL, ADAPT, RECAL, RUN, PARK = range(8)
 NAMES = ["reset", "settle", "tune", "cal", "adapt", "recal", "run", "park"]
 TWO_US = {0: 250, 1: 188, 2: 125, 3: 79}
 TEN_US = {0: 1250, 1: 938, 2: 625, 3: 391}
-ADAPT_LIMIT = {0: 8000, 1: 6000, 2: 4000, 3: 2500}
+ADAPT_LIMIT = {0: 12000, 1: 9000, 2: 6000, 3: 3752}
 
 # flag bits
 TUNE_FAIL, CAL_FAIL_EVEN, CAL_FAIL_ODD, CAL_FAIL_DET, RAIL = 0, 1, 2, 3, 4

@@ -45,9 +45,9 @@ def test_common_scale_is_all_trim():
     for error in errors.values():
         assert error["steps"] > 0
         assert error["trim"] == pytest.approx(error["steps"], rel=1e-9)
-    # a 4 % scale costs about 0.36 steps at 2 Gb/s and 0.81 at 0.625 Gb/s
-    assert errors[0]["steps"] == pytest.approx(0.36, abs=0.02)
-    assert errors[3]["steps"] == pytest.approx(0.81, abs=0.03)
+    # a 4 % scale costs about 0.21 steps at 2 Gb/s and 0.36 at 0.625 Gb/s
+    assert errors[0]["steps"] == pytest.approx(0.21, abs=0.02)
+    assert errors[3]["steps"] == pytest.approx(0.36, abs=0.03)
 
 
 def test_a_slow_lpf2_alone_is_the_filters_part():

@@ -1,5 +1,6 @@
 import pytest
 
+from linkmodel import adaptation
 from linkmodel.adaptation import figures, railed, settle_time
 
 
@@ -61,3 +62,18 @@ def test_rail_needs_the_top_code_and_the_flag_in_every_run():
 def test_no_settling_runs_fails():
     with pytest.raises(ValueError):
         figures([run(0, "ch24db", 31, [(0.0, 31)], flags=0x10)], 100.0, 110.0, "ch24db")
+
+
+def test_eye_share_against_the_best_code():
+    heights = [0.2, 0.5, 0.4, 0.1]
+    assert adaptation.eye_share(heights, 1) == pytest.approx(1.0)
+    assert adaptation.eye_share(heights, 2) == pytest.approx(0.8)
+    assert adaptation.eye_share(heights, 3) == pytest.approx(0.2)
+    assert adaptation.eye_share(heights[::-1], 0) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("heights, code", [([0.2, 0.5], 2), ([0.2, 0.5], -1), ([0.3], 0), ([0.2, float("nan")], 0),
+                                           ([0.0, -0.1], 0)])
+def test_eye_share_refuses_bad_input(heights, code):
+    with pytest.raises(ValueError):
+        adaptation.eye_share(heights, code)
