@@ -22,6 +22,9 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.5
 export HOLD_SLACK_MARGIN = 0.1
 
+# global routing's layer capacities
+export FASTROUTE_TCL = $(OMERA_ROOT)/flow/fastroute.tcl
+
 # timing repair after the tree is ours, with the SDC read again on the built tree
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(OMERA_ROOT)/flow/post_cts.tcl
