@@ -120,16 +120,17 @@ after the route at the cell library's slow and fast corners (ss, 100 C, 1.60 V a
 
 | Row (limit) | Slow | Fast |
 |---|---|---|
-| Worst setup slack (at least 0 ns) | 0.27 ns | 2.71 ns |
-| Worst hold slack (at least 0 ns) | 0.25 ns | 0.12 ns |
+| Worst setup slack (at least 0 ns) | 0.27 ns | 2.72 ns |
+| Worst hold slack (at least 0 ns) | 0.30 ns | 0.14 ns |
 | Detailed-route violations (0) | 0 | |
 | Antenna violations (0) | 0 | |
-| Cells with logic | 3,563 | |
-| Area, with tap cells | 33,586 um2 | |
-| Power at the flow's default activity | 2.31 mW | 3.39 mW |
+| Cells with logic | 3,574 | |
+| Area, with tap cells | 33,677 um2 | |
+| Power at the flow's default activity | 2.22 mW | 3.27 mW |
 
-Those figures are from `signoff sim signoff/omera.toml flow` on commit ede6cef, which took 1,740 s of CPU on
-one thread, 1,274 s of them in detailed routing. The picture shows its metals (doc/logic_layout.png, drawn by
+Those figures are from `python3 benches/flow.py` with the flow files of commit 4661165, which took 702 s of
+CPU on one thread, 577 s of them in detailed routing (doc/design_notes.md, control logic through the flow).
+The picture shows the metals of the earlier route on ede6cef (doc/logic_layout.png, drawn by
 scripts/plot_layout.py).
 
 ![logic layout](doc/logic_layout.png)

@@ -286,11 +286,11 @@ commit named and with fanouts buffered. The later ones are from `flow/run.sh` on
   spacing at the pins. Its first four passes took 399 s of CPU and a stubborn-tile pass for the last three
   shorts 167 s. Fix: flow/fastroute.tcl gives global routing 40 % of metal 1's tracks (an adjustment of 0.6,
   the other layers keep the kit's 0.2), so metal 1 carries 25 % less of its demand and metal 3 more than
-  twice as much. On e6d0efc the first pass left 1,391 violations and the fifth none. The longer upper-layer
+  twice as much. On 4661165 the first pass left 1,391 violations and the fifth none. The longer upper-layer
   wires left one antenna violation after detailed routing, and its repair ran a second route of 146 s, pin
   access included. Every limit holds and no figure got worse:
 
-  | Figure | 392644d | e6d0efc |
+  | Figure | 392644d | 4661165 |
   |---|---|---|
   | Setup slack, slow / fast (ns) | 0.27 / 2.71 | 0.27 / 2.72 |
   | Hold slack, slow / fast (ns) | 0.25 / 0.12 | 0.30 / 0.14 |
@@ -308,9 +308,9 @@ commit named and with fanouts buffered. The later ones are from `flow/run.sh` on
   0.21 ns while fast-corner power rose to 3.50 mW. A place density of 0.45 in place of 0.5 (392644d
   otherwise) left metal 1 at 44 % and the first pass at 2,264 violations. It took 718 s only because the
   fifth pass happened to clear the last 20 violations without a stubborn-tile pass, and setup slack fell to
-  0.24 ns and power rose to 3.49 mW. Both changes together on e6d0efc took 558 s, but with 0.23 ns of setup
+  0.24 ns and power rose to 3.49 mW. Both changes together on 4661165 took 558 s, but with 0.23 ns of setup
   slack and 3.60 mW.
-  An antenna ratio margin of 40 % in global routing's repair (on e6d0efc) did not save the second route,
+  An antenna ratio margin of 40 % in global routing's repair (on 4661165) did not save the second route,
   which still found one violation, and a stubborn-tile pass of 278 s for one short took the flow to 976 s.
 
 ## link model
