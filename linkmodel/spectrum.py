@@ -24,7 +24,7 @@ UNITS = {0: (13, 16), 1: (7, 12), 2: (7, 16), 3: (7, 24)}
 # relative change of (c P1 - P2) / P2 per boost step at the balance code, the least of the 12 cases (4, 9 and
 # 14 dB) at tt, ss_hot and ff_cold, from the noiseless map of scripts/weights.py on the extracted CTLE with
 # the drawn weights
-SLOPE = {0: 0.0471, 1: 0.0402, 2: 0.0359, 3: 0.0253}
+SLOPE = {0: 0.0475, 1: 0.0403, 2: 0.0360, 3: 0.0254}
 
 # Adaptation starts 12.3 us after reset (tuning and calibration), so the search and its checks get 85 us of
 # the 100 us row. At f1 = 50 MHz no rate's three-sigma windows fit that (124 to 419 us), so every rate's

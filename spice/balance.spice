@@ -24,19 +24,21 @@ Xbit3_t s3 tg3 vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=2 m=11 ad=0.4205 as=0.42
 * squarer quad
 * The pair on the filter outputs and the pair on its centre tap share one tail, so their
 * currents differ by k v^2 / 4 whatever the common mode and the tail do. The devices run at about
-* 0.12 V overdrive, where the square law holds within 2 % up to 0.1 V and 6 % at 0.15 V across
-* the filter. In weak inversion the quad had lost a third of its gain at 0.1 V.
+* 0.17 V overdrive, where the square law holds within 1 % up to 0.1 V and 3.5 % at 0.14 V across
+* the filter at tt. At 0.12 V overdrive the squarers compressed enough at ff_cold, with the CTLE's
+* largest output over 4 dB, that the loop trained two codes low. In weak inversion the quad had
+* lost a third of its gain at 0.1 V.
 .subckt balance_square vp vn vm ds dr na vss
-Xs_p ds vp src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 uA, long for the square law
+Xs_p ds vp src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 uA, long for the square law
 Xs_n ds vn src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as s_p
 Xr_p dr vm src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ reference, same as s_p
 Xr_n dr vm src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ reference, same as s_p
-Xt src na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 uA
+Xt src na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 16 uA, twice the first design's for the range at ff_cold
 .ends balance_square
 
 * one unit of the weight c
 .subckt balance_copy g sw out vdd
-Xm mid g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.5 uA, an eighth of its diode
+Xm mid g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 uA, an eighth of its diode
 Xs out sw mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, on when sw is low
 .ends balance_copy
 
@@ -159,7 +161,7 @@ Xtg3_off tg3 g3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * squarers
 Xsq1 o1p o1n m1 ds1 dr1 na vss balance_square
 Xsq2 o2p o2n m2 ds2 dr2 na vss balance_square
-Xds1 ds1 ds1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 4 uA in eight copy units
+Xds1 ds1 ds1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 uA in eight copy units
 Xdr1 dr1 dr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ds1
 Xds2 ds2 ds2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ds1
 Xdr2 dr2 dr2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ds1
@@ -201,8 +203,8 @@ Xd_r2b gr2 nand_r avg_a vdd balance_copy m=12
 * 0.3 Mohm for c P1 - P2 while avg_a and avg_b stay near 0.9 V at every rate.
 Xrl_a avg_a cm_avg vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm
 Xrl_b avg_b cm_avg vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rl_a
-Xsk_a avg_a cm_avg vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 14 to 18 uA at 0.9 V, long for output resistance
-Xsk_b avg_b cm_avg vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as sk_a
+Xsk_a avg_a cm_avg vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ twice the copies' earlier current at 0.9 V, long for output resistance
+Xsk_b avg_b cm_avg vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ same as sk_a
 Xcavg_a avg_a vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 100 fF, takes the comparator's kick-back
 Xcavg_b avg_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ same as cavg_a
 Cavg_a avg_a vss 10f   $ est. wire

@@ -545,3 +545,40 @@ run.
   was lost with the machine before it reported. A fault that moves the agreement has to change the lane
   where the model's block simulations do not look; none is built yet (fault_circuit_model on the pending
   list).
+- **A weight unit of the balance cell moves a model row.** The model characterises the balance cell, so a
+  slip in its unit counts reaches the closed loop as a different c. With the 2.0 Gb/s units at m=16 in place
+  of m=6 (tests/faults/balance_weight_unit.patch, applied to a copy of f7b0459), the model bench at tt
+  trained codes 12, 18 and 24 over 4, 9 and 14 dB against eye-optimal codes 4, 8 and 15, and the eye at the
+  trained code fell to 79.4 % of the best, against 97.6 % without the fault. The project row
+  trained_eye_share (at least 85 %) catches it.
+
+## balance, weights from the plain spectrum
+
+- **The balance codes sat 6 to 17 codes above the eye-optimal codes** in all 12 cases at tt, ss_hot and
+  ff_cold on the extracted CTLE. The drawn weights came from the sinc^2 spectrum shaped by a target fitted
+  on the schematic, about 1.7 times the plain sinc^2 values, while the extracted CTLE's DC gain falls
+  7.2 dB over the codes. The balance is a power ratio and cannot see that fall, but the eye in mV can.
+  Fix: each rate's weight from the plain sinc^2 spectrum through the tuned filters (c = 7.77, 5.92, 4.08
+  and 2.70 at tt), drawn as unit counts 13/16, 7/12, 7/16 and 7/24 (c = 7.41, 5.32, 3.99 and 2.66). The
+  noiseless map of scripts/weights.py on parameters characterised at 902a2c1 puts 9, 9, 7 and 5 cases of
+  nine within one code at 2.0, 1.5, 1.0 and 0.625 Gb/s (11, 10 and 9 of 12 at tt, ss_hot and ff_cold),
+  with the eye at the balance code at least 96.8 % of the best. The plain values themselves land 5, 3, 5
+  and 3 of nine, and the drawn ratios lie 5, 10, 2 and 2 % below them where the map lands the most.
+  The misses are at 1.0 and 0.625 Gb/s, on eyes flat within 3 % over several codes.
+- **No rate's three-sigma windows fit the adaptation time.** The least slope a code at the new balance
+  codes, over the 12 cases and three corners, is 4.75, 4.03, 3.60 and 2.54 % at 2.0, 1.5, 1.0 and
+  0.625 Gb/s (with the squarers below). At f1 = 50 MHz the search with its checks then needs 123, 168, 210
+  and 416 us for three sigma
+  a decision, and adaptation starts 12.3 us after reset. The windows are the longest that fit 85 us
+  (5.8 % a step), which gives 2.4, 2.1, 1.9 and 1.3 sigma at those slopes, and the sequencer's adaptation
+  time-out is 96 us. A higher f1 would lower the slope at 0.625 Gb/s (RV3).
+- **The loop trained two codes low at ff_cold over 4 dB.** In the link model at 1.5 Gb/s over 4 dB, the
+  squarers' measured curves put the detector's turn at code 2.4 against 4.1 with an ideal square law at
+  their small-signal gains; at tt the two differ by half a code. The squarers compressed by 8 % at 0.1 V at
+  ff_cold, where the CTLE's output is largest. Fix: the squarer tails at 16 uA in place of 8 (about 0.17 V
+  of overdrive) and the comparator sinks twice as wide for the copies' larger pedestal. The turn moved to
+  3.35 against 4.27, and on the model bench at ff_cold the worst eye share rose from 73.2 to 91.5 % and the
+  cases within one code from 7 to 8. The squarers' gain fell by 16 %, and the ratio of their gains moved
+  c by up to 3.5 % at ss_hot, so the noiseless map now lands 10, 10 and 8 of 12 at tt, ss_hot and
+  ff_cold. A quad at 32 uA lost five sixths of
+  its gain, because its copies and diodes left saturation, and was not kept.
