@@ -5,7 +5,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIM := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/omera.toml
 
-.PHONY: setup test rtl-test lint lane model logic flow adapt params crossed ctle balance slicer channel sources windows plots signoff layout clean
+.PHONY: setup test rtl-test lint lane model logic flow adapt params crossed ctle balance slicer channel sources windows weights plots signoff layout clean
 
 setup: $(VENV)/.done
 
@@ -87,6 +87,15 @@ sources: setup
 
 windows: setup
 	$(PYTHON) -m linkmodel.spectrum --svh
+
+# The balance weights and the noiseless map on blocks characterised at the three locked corners
+MAP_CORNERS := tt ss_hot ff_cold
+weights: setup
+	mkdir -p build/weights
+	for corner in $(MAP_CORNERS); do \
+		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) scripts/adapt.py --corner $$corner --save build/weights/$$corner.json || exit 1; \
+	done
+	$(PYTHON) scripts/weights.py $(foreach corner,$(MAP_CORNERS),build/weights/$(corner).json)
 
 LANE_RUN ?= build/signoff/omera.sim.lane/spec/lane/$(CORNER)
 

@@ -213,6 +213,7 @@ make adapt RATE=2.0 CHANNEL=ch14db           # the logic trained on the model, w
 | `make adapt` | training on the committed tt parameters, or at `CORNER` when it is given |
 | `make params` | tests/cases/model_params_tt.json, characterised through signoff at tt |
 | `make windows` | rtl/loop_windows.svh from linkmodel/spectrum.py |
+| `make weights` | the blocks characterised at tt, ss_hot and ff_cold, then the balance weights beside the plain sinc^2 values and the published design's, the noiseless map and the windows (scripts/weights.py) |
 | `make crossed` | every block's shortest bench at the crossed corners (doc/crossed_corners.md) |
 | `make channel`, `make sources`, `make plots` | generated ladders, bench sources and plots |
 | `make signoff` | the whole sign-off; `.ci/run` is what CI runs |
