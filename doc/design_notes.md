@@ -564,7 +564,7 @@ run.
   nine within one code at 2.0, 1.5, 1.0 and 0.625 Gb/s (11, 10 and 9 of 12 at tt, ss_hot and ff_cold),
   with the eye at the balance code at least 96.8 % of the best. The plain values themselves land 5, 3, 5
   and 3 of nine, and the drawn ratios lie 5, 10, 2 and 2 % below them where the map lands the most.
-  The misses are at 1.0 and 0.625 Gb/s, on eyes flat within 3 % over several codes.
+  The misses are at 1.0 and 0.625 Gb/s, on eyes within 3 % of their best over several codes.
 - **No rate's three-sigma windows fit the adaptation time.** The least slope a code at the new balance
   codes, over the 12 cases and three corners, is 4.75, 4.03, 3.60 and 2.54 % at 2.0, 1.5, 1.0 and
   0.625 Gb/s (with the squarers below). At f1 = 50 MHz the search with its checks then needs 123, 168, 210
