@@ -137,7 +137,7 @@ scripts/plot_layout.py).
 
 The eye below is from the tt lane of runs B (doc/eye_tt.png, drawn by scripts/plot_eye.py), and the
 training trace from the training run of `make plots` (scripts/adapt.py at 2 Gb/s over 14 dB on the
-committed tt parameters as they were then; doc/training_trace.png, drawn by scripts/plot_training.py).
+committed tt parameters of e8d7ba3; doc/training_trace.png, drawn by scripts/plot_training.py).
 
 ![tt eye](doc/eye_tt.png)
 
