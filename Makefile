@@ -1,6 +1,7 @@
 # OMERA receive lane
 CORNER ?= tt
 RATE ?= 2.0
+CHANNEL ?= ch14db
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIM := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/omera.toml
@@ -28,8 +29,9 @@ lint:
 	iverilog -g2012 -Wall -I rtl -o build/lint.vvp $(RTL)
 	yosys -q -p "read_verilog -sv -I rtl $(RTL); synth -top omera_ctrl" -l build/lint_yosys.log
 
+# one run folder a channel, so that the 4, 14 and 24 dB lanes stand side by side
 lane: setup
-	OMERA_RATE=$(RATE) $(SIM) lane --corner $(CORNER)
+	OMERA_RATE=$(RATE) OMERA_CHANNEL=$(CHANNEL) $(SIM) lane --corner $(CORNER) --out build/lane/$(CHANNEL)
 
 model: setup
 	$(SIM) model --corner $(CORNER)
@@ -42,7 +44,6 @@ flow: setup
 	$(SIM) flow
 
 PARAMS_FILE := tests/cases/model_params_tt.json
-CHANNEL ?= ch14db
 
 # Training on the committed tt parameters, or, with CORNER on the command line, on blocks characterised there
 adapt: setup
@@ -97,7 +98,7 @@ weights: setup
 	done
 	$(PYTHON) scripts/weights.py $(foreach corner,$(MAP_CORNERS),build/weights/$(corner).json)
 
-LANE_RUN ?= build/signoff/omera.sim.lane/spec/lane/$(CORNER)
+LANE_RUN ?= build/lane/$(CHANNEL)/spec/lane/$(CORNER)
 
 plots: setup
 	$(PYTHON) scripts/plot_channel.py

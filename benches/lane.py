@@ -40,7 +40,8 @@ JOBS = int(os.environ.get("OMERA_LANE_JOBS", SEGMENTS))
 # KLU in place of Sparse 1.3, which spent a third of the transient factoring and solving. Bypass skips
 # re-evaluating devices whose terminals have not moved: 13 % less CPU, the slicer input within 4 mV.
 OPTIONS = ".option klu bypass=1"
-VECTORS = ["v(xlane.sp)", "v(xlane.sn)", "v(clk_div)", "i(vip)"] + [f"v({name})" for name in OUTPUTS]
+VECTORS = (["v(xlane.sp)", "v(xlane.sn)", "v(clk_div)", "i(vip)"] + [f"v({name})" for name in OUTPUTS]
+           + ["v(padp)", "v(padn)"])
 
 
 class Setting(NamedTuple):
@@ -142,7 +143,7 @@ def run_segments(folder, decks):
 def segment_figures(segment, time, waves, vdd, setting, table, window_start):
     words = segment_words()
     slicer_input = waves[0] - waves[1]
-    clock_div, supply, outputs = waves[2], waves[3], waves[4:]
+    clock_div, supply, outputs = waves[2], waves[3], waves[4:4 + len(OUTPUTS)]
 
     # words read on clk_div after settling
     received, _ = lanesim.read_words(time, clock_div, outputs, vdd, window_start + 2 * PERIOD, words)
@@ -158,8 +159,9 @@ def segment_figures(segment, time, waves, vdd, setting, table, window_start):
     bits = segment.sent[start:start + samples.size]
     eye = lanesim.eye_parts(time, slicer_input, UI, first, bits)
 
-    # the model's eye on the same bits at the same instants, its time counted from the first bit
-    model_time, model_wave = train.model_waveform(table, segment.sent, setting.boost, RATE, CHANNEL)
+    # the model's eye on the same bits at the same instants, from the same idle level
+    model_time, model_wave = train.model_waveform(table, segment.sent, setting.boost, RATE, CHANNEL,
+                                                  idle=lanesim.mean_symbol())
     model_eye = lanesim.eye_parts(model_time, model_wave, UI, setting.phase + start * UI, bits)
 
     # settling from the quiet start, against the same bit one pattern period later

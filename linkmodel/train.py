@@ -105,19 +105,24 @@ def train(params, rate, channel, seed, folder=None, run_us=TRAIN_US):
                  clock_phase=phase, height=height, flags=result["flags"], locked=bool(result["locked"]))
 
 
-def model_waveform(params, bits, code, rate=2.0, channel="ch14db"):
+def model_waveform(params, bits, code, rate=2.0, channel="ch14db", idle=0.0):
     """The model's slicer-input waveform for `bits` sent from t = 0: (time, volts), ui / FINE_PER_UI apart.
 
-    Before t = 0 the line holds the first bit, as the bench transmitter's source does.
+    Before t = 0 the transmitter has held `idle` (in symbols, +1 for a one) for as long as the response
+    lasts. The default is its common mode, as in Link; the lane bench idles at its pattern's mean instead.
     """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.isin(bits, (0, 1)).all():
+        raise ValueError("bits must be a non-empty 1-D sequence of 0 and 1")
+    if not -1.0 <= idle <= 1.0:
+        raise ValueError(f"an idle level of {idle} symbols is outside -1 to 1")
     rate_code = RATE_CODE[rate]
     frequency, transfers = params.equalised(rate_code, channel)
     ui = 1 / parameters.BIT_RATES[rate_code]
     step = ui / FINE_PER_UI
     pulse, lead = symbol_response(frequency, transfers[code], ui, step)
-    bits = np.asarray(bits)
     held = int(np.ceil(pulse.size / FINE_PER_UI))
-    symbols = 2.0 * np.concatenate((np.full(held, bits[0]), bits)) - 1.0
+    symbols = np.concatenate((np.full(held, float(idle)), 2.0 * bits - 1.0))
     impulses = np.zeros(symbols.size * FINE_PER_UI)
     impulses[::FINE_PER_UI] = symbols
     start = held * FINE_PER_UI + lead
@@ -125,16 +130,16 @@ def model_waveform(params, bits, code, rate=2.0, channel="ch14db"):
     return np.arange(bits.size * FINE_PER_UI) * step, wave
 
 
-def model_eye(params, bits, code, phase, rate=2.0, channel="ch14db", start=0, stop=None):
+def model_eye(params, bits, code, phase, rate=2.0, channel="ch14db", start=0, stop=None, idle=0.0):
     """The model's inner eye (height in V, width in UI) on the lane's own bits at its boost code.
 
     Bit k of `bits` (sent from t = 0) is sampled at `phase` + k ui; the eye is read over bits start .. stop - 1
-    with the lane bench's own measurement (omera.measure.eye).
+    with the lane bench's own measurement (omera.measure.eye). `idle` is as in model_waveform.
     """
     bits = np.asarray(bits)
     stop = bits.size if stop is None else stop
     ui = 1 / parameters.BIT_RATES[RATE_CODE[rate]]
-    time, wave = model_waveform(params, bits, code, rate, channel)
+    time, wave = model_waveform(params, bits, code, rate, channel, idle)
     first = phase + start * ui
     if first + (stop - start - 1) * ui > time[-1]:
         raise ValueError("the eye window runs past the bits sent")

@@ -3,9 +3,9 @@ import dataclasses
 import numpy as np
 import pytest
 
-from linkmodel import closedloop, train
+from linkmodel import closedloop, params, train
 from omera.prbs import prbs7
-from test_link import UI, flat, synthetic
+from test_link import UI, flat, smooth, synthetic
 
 
 @pytest.fixture(scope="module")
@@ -82,3 +82,35 @@ def test_the_model_waveform_is_the_sum_of_pulses():
     time, wave = train.model_waveform(table, np.array([1, 0, 0, 1, 1]), 0)
     middle = np.searchsorted(time, (np.arange(5) + 0.5) * UI)
     assert np.allclose(wave[middle], [0.4, -0.4, -0.4, 0.4, 0.4], atol=3e-3)
+
+
+def echo_table(delay_ui):
+    """A 0.4 V main cursor and a 0.1 V echo `delay_ui` later, on the synthetic parameter set."""
+    table = synthetic()
+    frequency = params.pad_grid()
+    transfer = 0.5 * (1 + 0.25 * np.exp(-2j * np.pi * frequency * delay_ui * UI)) * smooth(frequency)
+    table.equalised = lambda rate_code, channel: (frequency, [transfer] * 32)
+    return table
+
+
+@pytest.mark.parametrize("idle", [0.0, 0.5, -1.0])
+def test_the_model_waveform_starts_from_its_idle_level(idle):
+    # the echo of the idle level lands on the first ten bits, the echo of the bits after that
+    bits = prbs7(30)
+    time, wave = train.model_waveform(echo_table(10), bits, 0, idle=idle)
+    middle = np.searchsorted(time, (np.arange(30) + 0.5) * UI)
+    symbols = 2.0 * bits - 1.0
+    expected = 0.4 * symbols + 0.1 * np.concatenate((np.full(10, idle), symbols[:-10]))
+    assert np.allclose(wave[middle], expected, atol=6e-3)
+
+
+@pytest.mark.parametrize("idle", [1.5, -2.0, float("nan")])
+def test_an_idle_level_outside_a_symbol_fails(idle):
+    with pytest.raises(ValueError, match="idle"):
+        train.model_waveform(echo_table(10), prbs7(30), 0, idle=idle)
+
+
+@pytest.mark.parametrize("bits", [np.array([]), np.array([0, 1, 2, 1]), np.ones((4, 2))])
+def test_the_model_waveform_needs_binary_bits(bits):
+    with pytest.raises(ValueError, match="bits"):
+        train.model_waveform(echo_table(10), bits, 0)
