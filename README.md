@@ -199,14 +199,14 @@ SIGNOFF OPEN means that all that failed is on the pending list.
 
 ```
 make setup && make test                      # the tests of the measurement, model and logic code
-make lane CORNER=tt RATE=2.0                 # the transistor lane at one corner
+make lane CORNER=tt CHANNEL=ch24db           # the transistor lane at one corner, into build/lane/CHANNEL
 make adapt RATE=2.0 CHANNEL=ch14db           # the logic trained on the model, with its trace
 ```
 
 | Target | What it runs |
 |---|---|
 | `make test`, `make rtl-test`, `make lint` | pytest and cocotb tests; Verilator, Icarus and Yosys on the logic |
-| `make lane`, `make ctle`, `make balance`, `make slicer` | one bench at `CORNER` |
+| `make lane`, `make ctle`, `make balance`, `make slicer` | one bench at `CORNER` (the lane at `RATE` over `CHANNEL`, ch14db unless given) |
 | `make layout` | the CTLE drawn by Magic, then DRC, LVS and extraction |
 | `make model`, `make logic` | the model's twelve cases and the rail case at `CORNER`; the logic bench |
 | `make flow` | the logic through ORFS on sky130hd (flow/run.sh) and its figures |

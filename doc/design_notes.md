@@ -582,3 +582,51 @@ run.
   c by up to 3.5 % at ss_hot, so the noiseless map now lands 10, 10 and 8 of 12 at tt, ss_hot and
   ff_cold. A quad at 32 uA lost five sixths of
   its gain, because its copies and diodes left saturation, and was not kept.
+
+
+## lane model over 4, 14 and 24 dB
+
+The lane bench compares its slicer-input eye with the model's on the same bits at the same instants
+(model_eye_error_pct, at most 20 %). Runs named below are `make lane CORNER=tt CHANNEL=...` or the same
+`signoff sim signoff/omera.toml lane --corner tt` with OMERA_CHANNEL set, at 2 Gb/s, extracted CTLE, the rest
+schematic. Each trained its boost code on the model and ran 264 bits without error.
+
+- **The model's eye fell below the lane's as the loss grew.** The model waveform held the segment's first bit
+  for the whole length of its response before t = 0, while the bench transmitter idles at the PRBS7 mean
+  (1/127 of a symbol) and the transient starts from that operating point. The inner eye is read from bit 40,
+  and the start's error decays with the channel's low-frequency tail, so it grew with the loss. On the 24 dB
+  run of e48f2c5 the model's samples over the first 20 bits of the window sat 82 mV above the lane's on
+  average, and within 0.2 mV over the last 100. When the lane still ran three segments, each segment carried
+  such a start, and the combined eye took the worst of them. The model over the three-segment plan, on the
+  parameters of the e48f2c5 runs, gives 1,096.6 mV at 4 dB (code 11) and 66.4 mV at 24 dB (code 31), which
+  are the 7.6 % high and 54 % low found in the design review (R10). Fix: `train.model_waveform` takes the
+  level held before t = 0 (the common mode by default, as in `Link`), and the lane passes the pattern's
+  mean. The bench also saves the pad voltages, so that the channel and the CTLE can be judged apart.
+
+The lane's own eye is the same at both commits, since only the model changed.
+
+| Channel | Boost code | Lane eye (mVppd) | Model, e48f2c5 | Model, 60d9cd8 |
+|---|---|---|---|---|
+| ch4db | 11 | 1,020.1 | 1,106.6 (+8.5 %) | 1,116.5 (+9.5 %) |
+| ch14db | 23 | 491.7 | 470.3 (-4.4 %) | 507.1 (+3.1 %) |
+| ch24db | 31 | 141.3 | 127.3 (-9.9 %) | 163.9 (+16.0 %) |
+
+- **The model is still 16 % high over 24 dB, because the CTLE is characterised with the slicers' clocks held
+  low.** On the 24 dB run of 60d9cd8 the model's channel into the pads matches the lane's pad voltage within
+  1 % in gain and 2 ps (5.9 mV rms on a 101 mV rms signal), and the model's CTLE transfer on the lane's own
+  pad voltage gives a 157.9 mV eye, so the CTLE accounts for most of the difference. The CTLE
+  characterisation deck at code 31, run by hand as a transient on the lane's pad voltage with its slicer
+  clocks low as in the AC sweep, gives the same 157.9 mV, and 157.5 mV at a tenth of the swing scaled back,
+  so compression does not account for it. With the two slicers clocked at the lane's phase the same deck
+  gives 142.1 mV against the lane's 141.3 (the lane's slicer input is 0.999 times the deck's, 1 ps later and
+  1.7 mV rms apart), where against the unclocked deck the lane was 6 ps late. Holding one slicer's clock high
+  in the AC sweep recovers only about a quarter of the difference (163.9 to 158.3 mV on the model's pads),
+  so most of it is the clocked slicers' kickback, which a linear transfer does not hold. Open: the CTLE's
+  characterisation leaves out its clocked load.
+- **Over 4 dB the model is 9.5 % high, mostly because the CTLE compresses.** The lane's slicer input there
+  is 0.84 times the model's (best fit on the waveforms of the 60d9cd8 run), against 0.93 over 14 dB and 0.97
+  over 24 dB, and the CTLE swings most over 4 dB (about 1.4 Vppd at the slicers). The characterisation deck
+  at code 11 with clocked slicers, run by hand on that run's pad voltage, gives 1,017.2 mV against the lane's
+  1,020.1. At a tenth of the swing, scaled back, it gives 1,097.0 mV, and the full-swing output is 0.85
+  times that one. Compression thus takes 80 of the 96 mV, and the clocked load most of the rest. The
+  small-signal transfer cannot carry it, and the eye stays within the row.
