@@ -601,7 +601,9 @@ schematic. Each trained its boost code on the model and ran 264 bits without err
   parameters of the e48f2c5 runs, gives 1,096.6 mV at 4 dB (code 11) and 66.4 mV at 24 dB (code 31), which
   are the 7.6 % high and 54 % low found in the design review (R10). Fix: `train.model_waveform` takes the
   level held before t = 0 (the common mode by default, as in `Link`), and the lane passes the pattern's
-  mean. The bench also saves the pad voltages, so that the channel and the CTLE can be judged apart.
+  mean. The bench also saves the pad voltages, so that the channel and the CTLE can be judged apart. The
+  eye-optimal and trained codes come from the periodic eye of `eyemodel.pattern_eye`, which has no start,
+  so they did not move.
 
 The lane's own eye is the same at both commits, since only the model changed.
 
