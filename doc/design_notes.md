@@ -605,7 +605,8 @@ schematic. Each trained its boost code on the model and ran 264 bits without err
   eye-optimal and trained codes come from the periodic eye of `eyemodel.pattern_eye`, which has no start,
   so they did not move.
 
-The lane's own eye is the same at both commits, since only the model changed.
+The lane's own eye is the same at both commits, since only the model changed. Commit 60d9cd8 is e48f2c5
+with this fix, before the weights from the plain sinc^2 spectrum; the fix landed as fe428ed.
 
 | Channel | Boost code | Lane eye (mVppd) | Model, e48f2c5 | Model, 60d9cd8 |
 |---|---|---|---|---|
