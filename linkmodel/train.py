@@ -13,7 +13,8 @@ from omera import measure
 from omera.lanedeck import RATE_CODE
 from omera.prbs import prbs7
 
-TRAIN_US = 100.0
+# adaptation may take 96 us from 12 us after reset, and re-calibration follows before run
+TRAIN_US = 120.0
 SEEDS = {0: (1 << 31) - 1}
 
 
