@@ -143,10 +143,19 @@ committed tt parameters of e8d7ba3; doc/training_trace.png, drawn by scripts/plo
 
 ![training trace](doc/training_trace.png)
 
-The adaptation rows are not met. On the model the loop settles where the detector balances, and on the
-extracted CTLE the noiseless balance code lies 6 to 17 codes above the eye-optimal code in every one of the
-twelve cases, with 11 to 26 % less eye height there (runs C). The design review (doc/design_review.rst, DR2, DR3 and
-L1) and the design notes give the attempts made so far.
+The detector's weight per rate now comes from the plain sinc^2 spectrum of random NRZ through the tuned
+filters, as in the published design, and is drawn as unit counts 13/16, 7/12, 7/16 and 7/24 in the balance
+cell (c = 7.41, 5.32, 3.99 and 2.66 at 2.0, 1.5, 1.0 and 0.625 Gb/s, against 7.77, 5.92, 4.08 and 2.70 for
+the plain spectrum through the designed filters). The published design's Table 1, recomputed, gives 7.94,
+6.24, 4.44 and 2.81 at its own rates and f1 of 30 MHz. `make weights` prints the derivation, the noiseless
+map and the windows. On the model the loop lands within one code of the eye-optimal code in 10, 9 and 8 of
+the 12 cases at tt, ss_hot and ff_cold, and the eye at the trained code is at least 98.2, 95.8 and 91.5 %
+of the best (`signoff sim signoff/omera.toml model --corner CORNER` on the circuits of 4d8c23f). The
+adaptation rows are still not met. The one-code decision windows carry 1.3 to 2.5 sigma within the 100 us,
+and at 1.0 and 0.625 Gb/s the eye is flat within 3 % over several codes, so the balance and the eye optimum
+part there. The 24 dB channel's own eye optimum lies inside the boost range (codes 24, 21, 17 and 18 at
+tt), so a loop that lands on the eye optimum does not rail there. doc/design_review.rst (DR2, DR3, R6 and
+RV1 to RV3) and the design notes give the analysis.
 
 The lane bench characterises the blocks at its corner (the CTLE at the lane's own rate), trains the
 control logic on the link model from reset (PRBS31 from the all-ones state), and runs the transient as one
