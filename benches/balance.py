@@ -24,13 +24,14 @@ BIT_RATE = 2e9
 CHANNEL = "ch14db"
 DECISION_CLOCK = 250e6
 IDLE = 20e-9
-SETTLE = 0.5e-6
+# The decisions read the same from 0.2 us on. The level at code 0 reaches its mean by 0.3 us, and the
+# mean at code 31 from 0.35 us reads 11 % below the one from 0.5 us.
+SETTLE = 0.35e-6
 # Decisions 4 ns apart read one 0.2 us average, so 40 of them span most of an averaging time.
 DECISIONS = 40
 # The all-ones start of PRBS31 runs long for its first ten thousand bits, where 1000-bit windows
-# read c near 4, so the sent bits start 98304 bits in. That window of 0.64 us reads 8.07 against the
-# ideal 7.63 (logged with each run), since so short a stretch of PRBS31 is itself only a sample of the
-# spectrum.
+# read c near 4, so the sent bits start 98304 bits in. A window of 0.64 us read 8.07 against the ideal
+# 7.63 (logged with each run), since so short a stretch of PRBS31 is itself only a sample of the spectrum.
 PATTERN_START = 3 * 2**15
 
 

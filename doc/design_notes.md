@@ -532,6 +532,14 @@ run.
   candidates are a larger metal 1 adjustment in global routing and one access point a pin in detailed
   routing.
 
+- **The balance decision settled for 0.5 us before its 40 decisions**, the longest single run of CI
+  (1,450 CPU s for the two codes in the CI run of e8d7ba3). Read from that run's own trace of avg_a - avg_b,
+  of which a shorter run is a prefix: the decisions ask for more in 1.000 of 40 at code 0 and 0.000 at code
+  31 for every settle from 0.2 to 0.5 us. The mean level at code 0 is +25.4 mV from 0.3 us and +22.1 mV from
+  0.5 us (it moves with the data), and at code 31 it is -25.7, -27.9 and -31.4 mV from 0.3, 0.35 and
+  0.5 us. Fix: the decisions start at 0.35 us, which cuts the simulated time from 0.66 to 0.51 us a code.
+  The model's levels are read at the same instants, so the two stay comparable.
+
 ## Faults in a circuit for the model's rows
 
 - **Two circuit faults aimed at the lane's model agreement (at most 20 %) were not caught.** With the
