@@ -312,6 +312,14 @@ commit named and with fanouts buffered. The later ones are from `flow/run.sh` on
   slack and 3.60 mW.
   An antenna ratio margin of 40 % in global routing's repair (on 4661165) did not save the second route,
   which still found one violation, and a stubborn-tile pass of 278 s for one short took the flow to 976 s.
+- **The metal 1 setting did not carry over to the next netlist.** With the longer loop windows and the
+  96 us adaptation time-out of 902a2c1 the logic synthesises differently, and in the CI run of e8d7ba3
+  detailed routing kept four metal 3 spacing violations from its fifth pass to its thirtieth, 1,722 s of CPU
+  for the flow against 702 s before. On that netlist, runs of benches/flow.py on one thread each, stopped
+  after 25 to 35 minutes, were still held by a few violations: metal 1 at 0.6 (4 after 21 passes), 0.5
+  (4 after 18), 0.6 with place density 0.45 (7 after 20), 0.6 with metal 3 at 0.35 (2 after 11), 0.55 with
+  the other layers at 0.25 (4 after 9). The platform's own layer settings cleared them on the 25th pass.
+  The stubborn passes depend on the netlist, not on a setting found so far, so flow/fastroute.tcl stays.
 
 ## link model
 
