@@ -37,16 +37,18 @@ logic found on the model at that corner.
 Each figure names its run. Runs C are `signoff sim signoff/omera.toml BENCH --corner CORNER` on commit
 0373376 or on f180aa4, which carry the same CTLE, drawn with its input switch split in two. Runs B are `.ci/run` on a clean clone of commit b85dd0a, before
 the CTLE was drawn, for the blocks and benches that the drawing does not touch.
+Runs E are `.ci/run` on a clean clone of commit 6ffdc00 (empty HOME, eight cores), with the balance weights
+from the plain sinc^2 spectrum and the squarers at twice their first tail current.
 
 | Row (limit) | tt | ss_hot | ff_cold | From | Bench, run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s over 14 dB (0) | 0 | 0 | 0 | extracted | lane, C |
-| Bits compared (at least 254) | 264 | 264 | 264 | extracted | lane, C |
-| Slicer-input eye height, mVppd (at least 60 at ss_hot) | 489 | 481 | 398 | extracted | lane, C |
-| Slicer-input eye width, UI (at least 0.40 at ss_hot) | 0.65 | 0.63 | 0.67 | extracted | lane, C |
-| Energy, pJ/bit (at most 20 at tt; stretch 12) | 4.76 | 4.54 | 5.10 | extracted | lane, C |
-| Model eye against the transistor eye, % (at most 20) | 12.6 | 7.3 | 11.6 | model and extracted | lane, C |
-| Boost code and detector gm code trained on the model (no limit) | 23, 6 | 20, 12 | 26, 2 | model | lane, C |
+| PRBS7 errors at 2 Gb/s over 14 dB (0) | 0 | 0 | 0 | extracted | lane, E |
+| Bits compared (at least 254) | 264 | 264 | 264 | extracted | lane, E |
+| Slicer-input eye height, mVppd (at least 60 at ss_hot) | 561 | 539 | 501 | extracted | lane, E |
+| Slicer-input eye width, UI (at least 0.40 at ss_hot) | 0.80 | 0.77 | 0.81 | extracted | lane, E |
+| Energy, pJ/bit (at most 20 at tt; stretch 12) | 4.80 | 4.59 | 5.15 | extracted | lane, E |
+| Model eye against the transistor eye, % (at most 20) | 7.8 | 8.7 | 6.0 | model and extracted | lane, E |
+| Boost code and detector gm code trained on the model (no limit) | 14, 6 | 12, 12 | 17, 2 | model | lane, E |
 | CTLE boost at 1 GHz, top code, dB (at least 13 at ss_hot) | 15.0 | 15.6 | 14.2 | extracted | ctle, C |
 | CTLE code-0 boost, dB (at most 1) | -3.15 | -2.27 | -3.39 | extracted | ctle, C |
 | CTLE steps that fail to raise the boost, any rate (0) | 0 | 0 | 0 | extracted | ctle, C |
@@ -64,16 +66,17 @@ the CTLE was drawn, for the blocks and benches that the drawing does not touch.
 | Word-order errors, four rates (0) | 0 | 0 | 0 | schematic | wordorder, B |
 | Demultiplexer setup, worst of four rates, ps (at least 250) | 481 | 391 | 548 | schematic | wordorder, B |
 | Demultiplexer hold, worst of four rates, ps (at least 300) | 402 | 478 | 363 | schematic | wordorder, B |
-| Detector f1 error after tuning, % (at most 5) | 0.16 | 1.01 | 4.08 | schematic | balance, C at tt, B |
-| Detector worst f2 error after tuning, % (at most 5) | 0.18 | 2.84 | 5.65 † | schematic | balance, C at tt, B |
-| Fraction of 40 detector decisions asking for more at code 0 (at least 0.5) | 1.00 |  |  | extracted CTLE | balance, C |
-| Fraction of 40 detector decisions asking for more at code 31 (at most 0.5) | 0.00 |  |  | extracted CTLE | balance, C |
-| DR4 residual balance error, worst of 10 samples, steps (at most 0.33) | 11.8 † (9 of 10 measured) | | | schematic | detector_residual, B |
-| Adaptation settling, worst of 12 cases, us (at most 100) | never (110) † | never (110) † | never (110) † | model | model, C |
-| Cases settled within one step of eye-optimal, of 12 (12) | 0 † | 0 † | 0 † | model | model, C |
-| 24 dB rails with its flag (1) | 0 † | 0 † | 1 | model | model, C |
-| Error-rate estimate at 2 Gb/s over 14 dB, log10 (stretch: at most -12) | -1135 | -1145 | -977 | model | model, C |
-| 14 dB eye steps against code that go the wrong way (0) | 3 † | 0 | 3 † | model | model, C |
+| Detector f1 error after tuning, % (at most 5) | 0.01 | 0.86 | 4.21 | schematic | balance, E |
+| Detector worst f2 error after tuning, % (at most 5) | 0.65 | 1.82 | 6.18 † | schematic | balance, E |
+| Fraction of 40 detector decisions asking for more at code 0 (at least 0.5) | 1.00 |  |  | extracted CTLE | balance, E |
+| Fraction of 40 detector decisions asking for more at code 31 (at most 0.5) | 0.00 |  |  | extracted CTLE | balance, E |
+| DR4 residual balance error, worst of 10 samples, steps (at most 0.33) | 5.48 † | | | schematic | detector_residual, E |
+| Adaptation settling, worst of 12 cases, us (at most 100) | never (110) † | never (110) † | never (110) † | model | model, E |
+| Cases settled within one step of eye-optimal, of 12 (12) | 10 † | 9 † | 8 † | model | model, E |
+| 24 dB rails with its flag (1) | 0 † | 0 † | 0 † | model | model, E |
+| Error-rate estimate at 2 Gb/s over 14 dB, log10 (stretch: at most -12) | -1406 | -1119 | -1268 | model | model, E |
+| 14 dB eye steps against code that go the wrong way (0) | 3 † | 0 | 3 † | model | model, E |
+| Eye at the trained code, share of the best, worst of 12 cases, % (at least 85) | 98.2 | 95.8 | 91.5 | model | model, E |
 
 † Not met, and listed in signoff/pending with its reason.
 
@@ -120,16 +123,17 @@ after the route at the cell library's slow and fast corners (ss, 100 C, 1.60 V a
 
 | Row (limit) | Slow | Fast |
 |---|---|---|
-| Worst setup slack (at least 0 ns) | 0.27 ns | 2.72 ns |
-| Worst hold slack (at least 0 ns) | 0.30 ns | 0.14 ns |
+| Worst setup slack (at least 0 ns) | 0.21 ns | 2.72 ns |
+| Worst hold slack (at least 0 ns) | 0.36 ns | 0.16 ns |
 | Detailed-route violations (0) | 0 | |
 | Antenna violations (0) | 0 | |
-| Cells with logic | 3,574 | |
-| Area, with tap cells | 33,677 um2 | |
-| Power at the flow's default activity | 2.22 mW | 3.27 mW |
+| Cells with logic | 3,597 | |
+| Area, with tap cells | 34,154 um2 | |
+| Power at the flow's default activity | 2.31 mW | 3.40 mW |
 
-Those figures are from `python3 benches/flow.py` with the flow files of commit 4661165, which took 702 s of
-CPU on one thread, 577 s of them in detailed routing (doc/design_notes.md, control logic through the flow).
+Those figures are from the flow bench in the clean-clone `.ci/run` of 6ffdc00 (runs E), which took 1,772 s
+of CPU on one thread, most of it in detailed routing, whose last four metal 3 spacing violations took 18
+further passes to clear (doc/design_notes.md, control logic through the flow).
 The picture shows the metals of the earlier route on ede6cef (doc/logic_layout.png, drawn by
 scripts/plot_layout.py).
 
@@ -150,7 +154,7 @@ the plain spectrum through the designed filters). The published design's Table 1
 6.24, 4.44 and 2.81 at its own rates and f1 of 30 MHz. `make weights` prints the derivation, the noiseless
 map and the windows. On the model the loop lands within one code of the eye-optimal code in 10, 9 and 8 of
 the 12 cases at tt, ss_hot and ff_cold, and the eye at the trained code is at least 98.2, 95.8 and 91.5 %
-of the best (`signoff sim signoff/omera.toml model --corner CORNER` on the circuits of 4d8c23f). The
+of the best (runs E). The
 adaptation rows are still not met. The one-code decision windows carry 1.3 to 2.5 sigma within the 100 us,
 and at 1.0 and 0.625 Gb/s the eye is flat within 3 % over several codes, so the balance and the eye optimum
 part there. The 24 dB channel's own eye optimum lies inside the boost range (codes 24, 21, 17 and 18 at
@@ -193,11 +197,18 @@ pending list) and signoff/ctle.toml SIGNOFF PASS.
 | six (`taskset -c 2-7`) | 1,963 s | 148.6 | lane 36.6, balance decision 27.0, model 15.8, flow 15.6 |
 | two (`taskset -c 0,1`) | 4,347 s (72 minutes) | 143.4 | lane 38.7, balance decision 23.8, flow 22.2, model 18.4 |
 
-On two cores signoff/omera.toml took 4,283 s and signoff/ctle.toml 204 s. The project's CI machine ran the same
-commit green in 1,862 s; its CPU-minutes are not on record, since CI keeps the output of failed runs only. On
+On two cores signoff/omera.toml took 4,283 s and signoff/ctle.toml 204 s. The project's CI machine ran the same commit green in 1,862 s; its CPU-minutes are not on record, since CI keeps the output of failed runs only. On
 a189c21, whose benches are the same as 9bd41c1's, that machine printed 269.3 CPU-minutes in 3,600 s, against
 152.6 here. The lane's 10 ps maximum step binds on 95 % of its time points, and no solver option tried held
 its eye (doc/design_notes.md, CI within two cores).
+
+The work since has pushed the run over the budget again. The clean-clone run of 6ffdc00 (runs E) on all
+eight cores of this machine, alone on it, took 3,124 s wall and 186.1 CPU-minutes, ending with
+signoff/omera.toml SIGNOFF OPEN and signoff/ctle.toml SIGNOFF PASS. Its costliest items were the lane
+(46.1 CPU-minutes), the flow (29.5), the balance decision (22.8), the model (15.2) and the model's rerun at
+three corners under the balance weight fault (14.8). The flow's detailed routing took 18 more passes on the
+netlist of the longer loop windows than on the one before, and that fault is new. The budget is on the
+pending list (ci_cpu_budget).
 
 ## Running it
 

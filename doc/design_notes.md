@@ -548,6 +548,12 @@ run.
   0.5 us. Fix: the decisions start at 0.35 us, which cuts the simulated time from 0.66 to 0.51 us a code.
   The model's levels are read at the same instants, so the two stay comparable.
 
+- **CI went over its budget again** with the new weights (the clean-clone run of 6ffdc00 on eight cores:
+  186.1 CPU-minutes against 148.6 for 392644d). The flow took 29.5 CPU-minutes against 15.6, because its
+  detailed routing kept four metal 3 spacing violations for 18 passes on the netlist of the longer loop
+  windows, and the balance weight fault reruns the model at three corners (14.8). The balance decision's
+  shorter settle saved about 2.5 CPU-minutes. Not fixed yet; the budget is on the pending list.
+
 ## Faults in a circuit for the model's rows
 
 - **Two circuit faults aimed at the lane's model agreement (at most 20 %) were not caught.** With the
