@@ -3,7 +3,6 @@
 decision windows from the slopes at the balance codes."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 

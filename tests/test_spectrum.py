@@ -133,12 +133,12 @@ def test_slope_must_be_positive():
 def test_svh_option_writes_the_file(tmp_path, capsys):
     path = tmp_path / "windows.svh"
     assert spectrum.main(["--svh", str(path)]) == 0
-    assert path.read_text() == spectrum.loop_windows_svh({rate: spectrum.WINDOW_SLOPE for rate in spectrum.RATES})
+    assert path.read_text() == spectrum.loop_windows_svh(spectrum.window_slopes())
     assert str(path) in capsys.readouterr().out
 
 
 def test_committed_windows_are_the_generated_ones():
-    assert spectrum.SVH.read_text() == spectrum.loop_windows_svh({rate: spectrum.WINDOW_SLOPE for rate in spectrum.RATES})
+    assert spectrum.SVH.read_text() == spectrum.loop_windows_svh(spectrum.window_slopes())
 
 
 def test_windows_fit_the_budget_at_the_window_slope():
@@ -153,3 +153,10 @@ def test_search_time_known_answer():
     # 2 Gb/s, 7 %: windows of 23, 92, 92, 366, 366 and four of 1462 word clocks of 8 ns, nine settles
     cycles = 23 + 2 * 92 + 2 * 366 + 4 * 1462
     assert spectrum.search_time(2e9, 50e6, 0.07) == pytest.approx(cycles * 8e-9 + 9 * 0.51e-6)
+
+
+def test_window_slopes_floor_the_measured_slopes_at_the_budget():
+    built = spectrum.window_slopes()
+    for rate, slope in spectrum.SLOPE.items():
+        assert built[rate] == max(slope, spectrum.WINDOW_SLOPE)
+        assert spectrum.search_time(spectrum.RATES[rate], spectrum.F1, built[rate]) <= spectrum.SEARCH_BUDGET
