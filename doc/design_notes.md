@@ -594,6 +594,11 @@ run.
   a decision, and adaptation starts 12.3 us after reset. The windows are the longest that fit 85 us
   (5.8 % a step), which gives 2.4, 2.1, 1.9 and 1.3 sigma at those slopes, and the sequencer's adaptation
   time-out is 96 us. A higher f1 would lower the slope at 0.625 Gb/s (RV3).
+- **The lane bench stopped with the logic in re-calibration** in the CI run of e8d7ba3 (all three corners:
+  "the logic ended in state 5, not in run"). Training on the model ran 100 us, but with the longer windows
+  adaptation may end 96 us after reset and re-calibration follows, so run came at about 112 us. Fix: the
+  training runs 120 us (linkmodel/train.py). Trained at 2 Gb/s over 14 dB on the parameters of 4d8c23f, it
+  reaches run at tt, ss_hot and ff_cold with codes 14, 12 and 17.
 - **The loop trained two codes low at ff_cold over 4 dB.** In the link model at 1.5 Gb/s over 4 dB, the
   squarers' measured curves put the detector's turn at code 2.4 against 4.1 with an ideal square law at
   their small-signal gains; at tt the two differ by half a code. The squarers compressed by 8 % at 0.1 V at
