@@ -22,6 +22,14 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.5
 export HOLD_SLACK_MARGIN = 0.1
 
+# The power grid puts a VDD strap at the core's right edge whenever the core's width leaves room for one, and
+# the metal 3 pads of its vias then lie closer than the spacing rule to the metal 3 pins at the die's edge. A 3 um
+# margin keeps every pin clear of them.
+export CORE_MARGIN = 3
+
+# two free sites between neighbouring cells, for metal 1 pin access
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # global routing's layer capacities
 export FASTROUTE_TCL = $(OMERA_ROOT)/flow/fastroute.tcl
 
