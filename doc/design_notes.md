@@ -320,6 +320,44 @@ commit named and with fanouts buffered. The later ones are from `flow/run.sh` on
   (4 after 18), 0.6 with place density 0.45 (7 after 20), 0.6 with metal 3 at 0.35 (2 after 11), 0.55 with
   the other layers at 0.25 (4 after 9). The platform's own layer settings cleared them on the 25th pass.
   The stubborn passes depend on the netlist, not on a setting found so far, so flow/fastroute.tcl stays.
+- **The stubborn violations were right-edge pins next to the power grid's last strap.** The grid places a
+  VDD strap on metal 4 every 27.14 um from the core's left edge, and it keeps one at the right edge when it
+  fits, even if it overhangs the core a little. At 40 % utilization the core of 03143ec is 271.86 um wide,
+  2.76 um more than on 392644d, which is just enough for such a strap (x = 271.98 to 273.58 um). Its via
+  stacks down to the metal 1 rails leave a metal 3 pad at every VDD rail out to x = 273.57 um, while the
+  right edge's metal 3 pins start at x = 273.545 um. The pins of reg_rdata[9] and reg_rdata[12] lay
+  0.025 um above such a pad against a spacing of 0.3 um, and the router found a legal way into them only on
+  its 23rd pass. The RTL of 392644d does the same once its core is as wide (39.19 % utilization): six
+  right-edge pins (trim_even[2], trim_even[3], reg_rdata[3], reg_rdata[8], reg_rdata[12] and boost[1]) kept
+  their violations from the sixth pass to the tenth, where the run was stopped. The layer adjustments and
+  place densities tried before do not change the die, so they never moved the pins or the strap.
+  Fix: flow/config.mk sets a core margin of 3 um in place of ORFS's 1 um, so the pins lie about 2 um outside
+  the pads wherever the strap falls. With the margin alone the edge violations were gone, but on 392644d's
+  RTL three metal 1 shorts and two spacing violations between small cells took the first route to eight
+  passes, and the flows took 763 s (03143ec) and 808 s (392644d). The cells are therefore also padded by a
+  site on either side in detailed placement, which leaves at least two free sites between neighbours. That
+  brought the violations after the fourth pass from 65 and 92 down to 51 and 40, halved pin access (54 s
+  against 118 s on 03143ec), and both first routes were clean after their fifth pass:
+
+  | Figure | 03143ec | 9e0e641 | 392644d RTL, 03143ec flow | 392644d RTL, 9e0e641 flow |
+  |---|---|---|---|---|
+  | Setup slack, slow / fast (ns) | 0.21 / 2.72 | 0.23 / 2.71 | 0.27 / 2.72 | 0.25 / 2.66 |
+  | Hold slack, slow / fast (ns) | 0.36 / 0.16 | 0.34 / 0.15 | 0.30 / 0.14 | 0.28 / 0.14 |
+  | Route / antenna violations | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+  | Cells | 3,597 | 3,596 | 3,574 | 3,569 |
+  | Cell area (um^2) | 34,154 | 34,109 | 33,677 | 33,667 |
+  | Power, slow / fast (mW) | 2.31 / 3.40 | 2.35 / 3.45 | 2.22 / 3.27 | 2.31 / 3.39 |
+  | Detailed routing passes | 23 | 5 + 4 | 5 + 4 | 5 |
+  | CPU, detailed routing (s) | 1,547 | 427 | 639 | 402 |
+  | CPU, flow (s) | 1,686 | 545 | 773 | 518 |
+
+  9e0e641 has the RTL of 03143ec. The passes after a plus sign are the second route that follows an antenna
+  repair. Every column is one run of flow/run.sh on one thread, two at a time on two cores, with the flow's
+  CPU taken over the whole run and detailed routing's from its own step. The margin and the padding cost up
+  to 0.12 mW at the fast corner and up to 0.06 ns of setup slack, and every limit still holds.
+  benches/flow.py through `signoff sim` on 9e0e641 printed the same figures in 535 s of CPU. The RTL of
+  392644d at 39.19 % utilization with the flow of 9e0e641, which puts the strap at the core's edge again,
+  was also clean after its fifth pass, with no second route, in 422 s of CPU for the flow.
 
 ## link model
 
