@@ -592,6 +592,27 @@ run.
   windows, and the balance weight fault reruns the model at three corners (14.8). The balance decision's
   shorter settle saved about 2.5 CPU-minutes. Not fixed yet; the budget is on the pending list.
 
+  A clean-clone run of 03143ec on six cores of this machine (`taskset -c 2-7`, with two flows and a
+  single-bench run beside it) took 163.9 CPU-minutes and 2,967 s wall. By bench: lane 35.4, flow 28.5,
+  balance 19.6 (1,131 CPU s of it the decision at tt), model 15.2, the model under the balance weight fault
+  14.3, word order 9.4, calibration mismatch 9.4, slicer trim 8.3, CTLE 5.4, CTLE calibration 4.7. The lane
+  alone read 646 to 777 CPU s a corner there, against 922 on average in runs E, so the same benches vary by
+  a quarter with what runs beside them. The flow's share is fixed under the flow's own notes.
+- **The balance decision's step and device bypass change nothing worth having.** Each trial is the whole tt
+  bench (`signoff sim signoff/omera.toml balance --corner tt` on 03143ec with only the deck changed), two
+  trials side by side. A 50 or 80 ps maximum step took 953 and 871 CPU s for the two decisions against 820
+  with 30 ps, so the step is set by the error control and not by the limit. Device bypass took 762 s but
+  moved the levels from +23.37 and -27.91 mV to +33.94 and -22.83 mV, so it is rejected. Every trial gave
+  the same decisions (1.000 at code 0, 0.000 at code 31).
+- **Ending the model's closed-loop runs once the lane runs saves nothing.** The boost code is frozen once
+  the sequencer leaves adapt, so a run could stop 12 us after it enters run. At tt on 03143ec, 46 of the 48
+  runs reached run only at about 98 us, because the search's windows are fixed in length and use the whole
+  adaptation time-out, and the bench took 274 CPU s against 291. The runs keep their 110 us.
+- **The word order bench costs twice as much at ff_cold** (231 CPU s alone on one core, against about 150
+  at tt). On the 2 Gb/s deck ngspice's accounting gives 16,165 Newton iterations for 2,305 time points at
+  ff_cold against 8,506 for 1,871 at tt, with two thirds of the time in device loading. KLU left the
+  iterations as they were and did not shorten the run, so the deck is unchanged.
+
 ## Faults in a circuit for the model's rows
 
 - **Two circuit faults aimed at the lane's model agreement (at most 20 %) were not caught.** With the
