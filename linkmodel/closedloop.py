@@ -9,8 +9,8 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import Edge, Event, FallingEdge, First, RisingEdge, Timer
-from cocotb.utils import get_sim_time
+from cocotb.triggers import Edge, Event, FallingEdge, First, ReadWrite, RisingEdge, Timer
+from cocotb.utils import get_sim_steps, get_sim_time, get_time_from_sim_steps
 
 from linkmodel import params as parameters
 from linkmodel.link import Link
@@ -18,7 +18,10 @@ from linkmodel.slicer import decide_periods
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
-TOP = "omera_ctrl"
+LOGIC = "omera_ctrl"
+TOP = "closedloop_tb"
+TESTBENCH = Path(__file__).resolve().parent / f"{TOP}.sv"
+WORD_BITS = 9
 
 # register map (doc/registers.md)
 RATE, CONTROL, STATUS, FLAGS, ERRORS = 0x00, 0x01, 0x02, 0x03, 0x04
@@ -48,11 +51,11 @@ def build(build_dir):
     """Compile the RTL once; cases then run on it side by side, each in its own folder."""
     from cocotb_tools.runner import get_runner
     sources = sorted(RTL.glob("*.sv"))
-    if not any(source.stem == TOP for source in sources):
-        raise LoopError(f"no {TOP}.sv in {RTL}")
+    if not any(source.stem == LOGIC for source in sources):
+        raise LoopError(f"no {LOGIC}.sv in {RTL}")
     runner = get_runner("icarus")
-    runner.build(sources=sources, includes=[RTL], hdl_toplevel=TOP, build_dir=build_dir, always=True,
-                 timescale=("1ns", "1ps"), log_file=Path(build_dir) / "build.log")
+    runner.build(sources=sources + [TESTBENCH], includes=[RTL], hdl_toplevel=TOP, build_dir=build_dir,
+                 always=True, timescale=("1ns", "1ps"), log_file=Path(build_dir) / "build.log")
     return Path(build_dir)
 
 
@@ -113,11 +116,16 @@ async def _replica(dut, params, crossings):
         crossing = params.crossing(code)
         fall = FallingEdge(dut.tune)
         if crossing is not None:
-            timer = Timer(round(crossing * 1e12), unit="ps")
+            # tune_out is raised one step before the crossing, once that step's edges have been taken, so that
+            # a clk_div edge at the crossing itself sees it high. The GPI clock drives an edge ahead of every
+            # write of its step.
+            timer = Timer(round(crossing * 1e12) - 1, unit="ps")
             if await First(timer, fall) is timer:
-                dut.tune_out.value = 1
-                crossings.append(code)
-                await fall
+                await ReadWrite()
+                if _value(dut.tune):
+                    dut.tune_out.value = 1
+                    crossings.append(code)
+                    await fall
         else:
             await fall
         dut.tune_out.value = 0
@@ -126,11 +134,12 @@ async def _replica(dut, params, crossings):
 WATCHED = ("boost", "cal", "gm_trim", "trim_even", "trim_odd", "trim_det", "state", "locked")
 
 
-async def _watch(signal, pins, name):
-    """Keep pins[name] equal to the output, so the loop reads no signal of its own each period."""
+async def _watch(signal, pins, name, wake):
+    """Keep pins[name] equal to the output and wake the period loop when it changes."""
     while True:
         await Edge(signal)
         pins[name] = _value(signal)
+        wake.set()
 
 
 async def _write(dut, address, data):
@@ -170,11 +179,11 @@ async def _bring_up(dut, rate_code):
         raise LoopError("the host's register writes did not take")
 
 
-async def _host(dut, rate_code, change, events, now):
+async def _host(dut, rate_code, change, events, now, wake):
     """The host's side of the case. It waits out the logic's reset synchronisers first, since a write before
     them is lost. With a rate change it lets the lane run, reads the flags, writes the new rate, waits for the
     line's clock to switch (done by the period loop) and its settling time, reads the flags again and
-    restarts."""
+    restarts. It wakes the period loop whenever it adds an event that the loop acts on."""
     for _ in range(HOST_WAIT):
         await FallingEdge(dut.clk_word)
     await _bring_up(dut, rate_code)
@@ -187,6 +196,7 @@ async def _host(dut, rate_code, change, events, now):
         await _write(dut, RATE, change["rate_code"])
         events["rate_write"] = now()
         events["switch_due"] = events["rate_write"] + change["switch_us"]
+        wake.set()
         await events["switched"].wait()
         await Timer(round(SETTLE * 1e12), unit="ps")
         events["flags_parked"] = await _read(dut, FLAGS)
@@ -195,6 +205,7 @@ async def _host(dut, rate_code, change, events, now):
         if await _read(dut, RATE) != change["rate_code"]:
             raise LoopError("the rate write did not take")
     events["host_done"] = now()
+    wake.set()
 
 
 def _clock_ps(period):
@@ -239,7 +250,7 @@ async def closed_loop(dut):
 
     for name in ("rst_n", "d_even", "d_odd", "bal_out", "tune_out", "reg_write", "reg_addr", "reg_wdata"):
         getattr(dut, name).value = 0
-    clock = Clock(dut.clk_div, _clock_ps(period), unit="ps")
+    clock = Clock(dut.clk_div, _clock_ps(period), unit="ps", impl="gpi")
     clock.start()
     for _ in range(RESET_PERIODS):
         await FallingEdge(dut.clk_div)
@@ -253,76 +264,136 @@ async def closed_loop(dut):
     def now():
         return round(get_sim_time(unit="us") - start, 6) + 0.0
 
+    def at(steps):
+        return round(get_time_from_sim_steps(steps, "us") - start, 6) + 0.0
+
+    wake = Event()
     events = {"switched": Event()}
-    host = cocotb.start_soon(_host(dut, rate_code, change, events, now))
+    host = cocotb.start_soon(_host(dut, rate_code, change, events, now, wake))
 
     pins = {name: _value(getattr(dut, name)) for name in WATCHED}
     for name in WATCHED:
-        cocotb.start_soon(_watch(getattr(dut, name), pins, name))
+        cocotb.start_soon(_watch(getattr(dut, name), pins, name, wake))
     flags_trace = []
     if case.get("trace_flags"):
-        cocotb.start_soon(_trace(dut.control.flags, flags_trace, now))
+        cocotb.start_soon(_trace(dut.ctrl.control.flags, flags_trace, now))
     thresholds = {code: params.slicer_threshold(code) for code in range(32)}
 
     fed = [] if os.environ.get("OMERA_TRACE") else None
     detector = {}
     boost_trace, state_trace = [], []
-    last_boost = last_state = last_balance = None
-    last_even = last_odd = 0
+    last_boost = last_state = None
     slicers = _Slicers(thresholds)
-    d_even, d_odd, bal_out = dut.d_even, dut.d_odd, dut.bal_out
-    falling = FallingEdge(dut.clk_div)
+    queue = dut.queue
+    depth = len(queue) // WORD_BITS
     status = {}
     reader = None
     stop = periods
-    held = False
+    held = switching = False
     count = index = 0
-    while count < stop:
-        await falling
+
+    # We work out the words of a run of periods ahead, from the pins at its first period, and queue them in the
+    # testbench, which puts one out on each falling clk_div edge. The outputs change only on rising edges, so
+    # a run is set up one step after the rising edge before its first period. A pin change or a host event
+    # within a run takes back the periods after it, which are then set up again with the new pins.
+    clock_steps = get_sim_steps(_clock_ps(period), "ps")
+    edge = get_sim_time() + clock_steps
+    await Timer(clock_steps // 2 + 1, unit="step")
+    while True:
+        wake.clear()
 
         # the line and its clock switch at the new rate
-        if change is not None and not events["switched"].is_set() and now() >= events.get("switch_due", math.inf):
-            when = now()
-            clock.stop()
+        if (change is not None and not events["switched"].is_set()
+                and at(edge) >= events.get("switch_due", math.inf)):
+            when = at(edge)
             rate_code = int(change["rate_code"])
             period = 8 / parameters.BIT_RATES[rate_code]
-            clock = Clock(dut.clk_div, _clock_ps(period), unit="ps")
-            clock.start(start_high=False)
             stop = count + max(int(round((case["run_us"] - when) * 1e-6 / period)), READ_PERIODS + 1)
             link = _line(params, rate_code, case["channel"], stop - count, {}, change.get("prbs_seed"),
                          case["noise_seed"] + 1, change["instant"])
             index = 0
-            events["switch"] = when
-            events["switched"].set()
+            switching = True
 
         if until is not None and not held and "host_done" in events and pins["state"] == until:
             held = True
             stop = min(stop, count + max(int(round(hold_us * 1e-6 / period)), READ_PERIODS + 1))
-            events["until"] = now()
+            events["until"] = at(edge)
         if reader is None and count >= stop - READ_PERIODS:
             reader = cocotb.start_soon(_status(dut, status))
 
         boost, state = pins["boost"], pins["state"]
         if boost != last_boost:
-            boost_trace.append([now(), boost])
+            boost_trace.append([at(edge), boost])
             last_boost = boost
         if state != last_state:
-            state_trace.append([now(), state])
+            state_trace.append([at(edge), state])
             last_state = state
-        _, level = link.period(index, boost, pins["cal"], pins["gm_trim"])
-        even, odd = slicers.words(link.block, index, pins["trim_even"], pins["trim_odd"])
-        if even != last_even:
-            d_even.value = last_even = even
-        if odd != last_odd:
-            d_odd.value = last_odd = odd
+
+        # the run stops before the status read and the rate switch
+        limit = min(depth, stop - count)
+        if reader is None:
+            limit = min(limit, stop - READ_PERIODS - count)
+        if change is not None and not events["switched"].is_set() and not switching and "switch_due" in events:
+            ahead = 1
+            while ahead < limit and at(edge + ahead * clock_steps) < events["switch_due"]:
+                ahead += 1
+            limit = ahead
+
+        # a run ends with the link's block, whose levels are then read directly
+        first = count
+        link.period(index, boost, pins["cal"], pins["gm_trim"])
+        block = link.block
+        size = min(limit, block["stop"] - index)
+        offset = index - block["start"]
+        run_levels = block["levels"][offset:offset + size]
+        even, odd = slicers.words(block, index, size, pins["trim_even"], pins["trim_odd"])
+        balance = run_levels + slicers.trim(block["model"], pins["trim_det"]) > 0
+        codes = even | odd << 4 | balance.astype(int) << 8
+        bits = (codes[:, np.newaxis] >> np.arange(WORD_BITS)) & 1
+        queue.value = int.from_bytes(np.packbits(bits.astype(np.uint8), bitorder="little").tobytes(), "little")
+        dut.head.value = 0
+        levels = detector.setdefault(state, [])
+        levels.extend(run_levels.tolist())
         if fed is not None:
-            fed.append((count, state, even, odd, pins["locked"]))
-        balance = int(level + slicers.trim(link.block["model"], pins["trim_det"]) > 0)
-        if balance != last_balance:
-            bal_out.value = last_balance = balance
-        detector.setdefault(state, []).append(level)
-        count += 1
-        index += 1
+            fed.extend((count + step, state, word_even, word_odd, pins["locked"])
+                       for step, (word_even, word_odd) in enumerate(zip(even.tolist(), odd.tolist())))
+        count += size
+        index += size
+
+        if switching:
+            await FallingEdge(dut.clk_div)
+            clock.stop()
+            clock = Clock(dut.clk_div, _clock_ps(period), unit="ps", impl="gpi")
+            clock.start(start_high=False)
+            clock_steps = get_sim_steps(_clock_ps(period), "ps")
+            events["switch"] = when
+            events["switched"].set()
+            switching = False
+
+        # on to the next run, or to the last period's edge
+        if count >= stop:
+            target = edge + (stop - 1 - first) * clock_steps
+        else:
+            target = edge + (count - first) * clock_steps - clock_steps // 2 + 1
+        timer = Timer(target - get_sim_time(), unit="step")
+        if await First(timer, wake.wait()) is timer:
+            if count >= stop:
+                break
+            edge += (count - first) * clock_steps
+            continue
+
+        moment = get_sim_time()
+        if moment <= edge or (moment - edge) % clock_steps == 0:
+            raise LoopError(f"an output changed on a falling clk_div edge at {now()} us")
+        resume = first + (moment - edge) // clock_steps + 1
+        if resume < count:
+            undo = count - resume
+            del levels[-undo:]
+            if fed is not None:
+                del fed[-undo:]
+            count, index = resume, index - undo
+        edge += (count - first) * clock_steps
+        await Timer(1, unit="step")
 
     if host.done():
         await host
@@ -353,13 +424,14 @@ class _Slicers:
         self.block = self.trims = None
         self.model = self.trim_code = None
 
-    def words(self, block, index, trim_even, trim_odd):
+    def words(self, block, index, size, trim_even, trim_odd):
+        """The even and odd words of `size` periods from `index`, as arrays."""
         if block is not self.block or (trim_even, trim_odd) != self.trims:
             self.block, self.trims = block, (trim_even, trim_odd)
-            self.even, self.odd = decide_periods(block["samples"], self.thresholds[trim_even],
-                                                 self.thresholds[trim_odd])
+            even, odd = decide_periods(block["samples"], self.thresholds[trim_even], self.thresholds[trim_odd])
+            self.even, self.odd = np.array(even), np.array(odd)
         offset = index - block["start"]
-        return self.even[offset], self.odd[offset]
+        return self.even[offset:offset + size], self.odd[offset:offset + size]
 
     def trim(self, model, trim_code):
         if model is not self.model or trim_code != self.trim_code:

@@ -58,15 +58,15 @@ def from_params(params, rate_code, gm_code):
         trim_plus=table["trim_plus_v"], trim_minus=table["trim_minus_v"])
 
 
-def _lowpass(values, cutoff, step, last):
+def _lowpass(values, cutoff, step, last, spectra=None):
     """First-order low-pass y[n] = a y[n-1] + (1 - a) x[n], started from the previous output `last`.
 
     The recursion is done as a convolution with its decaying kernel, cut where it falls below 1e-12, so
-    that numpy's FFT serves and the model needs no compiled filter.
+    that numpy's FFT serves and the model needs no compiled filter. `spectra` is as in filtered.
     """
     values = np.asarray(values, dtype=float)
     kernel, decay = _lowpass_kernel(cutoff, step, values.size)
-    output = filtered(values, kernel)[:values.size]
+    output = filtered(values, kernel, spectra)[:values.size]
     return output + last * decay
 
 
@@ -99,11 +99,20 @@ def fft_points(size):
     return 1 << int(np.ceil(np.log2(size)))
 
 
-def filtered(values, kernel):
-    """Full linear convolution of `values` with a Kernel by FFT, as convolve gives it."""
+def filtered(values, kernel, spectra=None):
+    """Full linear convolution of `values` with a Kernel by FFT, as convolve gives it.
+
+    `spectra` is a dict that keeps the spectra of `values` by FFT length, for filtering the same values again.
+    """
     size = values.size + kernel.size - 1
     points = fft_points(size)
-    return np.fft.irfft(np.fft.rfft(values, points) * kernel.spectrum(points), points)[:size]
+    if spectra is None:
+        spectrum = np.fft.rfft(values, points)
+    elif points in spectra:
+        spectrum = spectra[points]
+    else:
+        spectrum = spectra[points] = np.fft.rfft(values, points)
+    return np.fft.irfft(spectrum * kernel.spectrum(points), points)[:size]
 
 
 def convolve(first, second):
@@ -124,8 +133,9 @@ def run(model, waveform, step, state, ends):
     """
     slow = _lowpass(waveform, model.highpass, step, state["highpass"])
     passed = waveform - slow
-    first = model.g1 * _lowpass(passed, model.f1, step, state["lpf1"] / model.g1)
-    second = model.g2 * _lowpass(passed, model.f2, step, state["lpf2"] / model.g2)
+    spectra = {}
+    first = model.g1 * _lowpass(passed, model.f1, step, state["lpf1"] / model.g1, spectra)
+    second = model.g2 * _lowpass(passed, model.f2, step, state["lpf2"] / model.g2, spectra)
     average1 = _lowpass(model.squarer(first, 1), model.averaging, step, state["average1"])
     average2 = _lowpass(model.squarer(second, 2), model.averaging, step, state["average2"])
     level = average1[ends] - average2[ends] + model.offset

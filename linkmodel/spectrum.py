@@ -7,7 +7,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 # rate code: bit rate, LPF2 cutoff
 RATES = {0: 2.0e9, 1: 1.5e9, 2: 1.0e9, 3: 0.625e9}
@@ -209,6 +208,10 @@ def fit_target(frequency, transfers, bit_rate):
 
     The fit is in log magnitude, each transfer normalised to its lowest point, from there up to the bit rate.
     """
+    # Imported here because scipy.optimize takes over half a second to load, and every closed-loop case
+    # imports this module through the characterisation without fitting anything.
+    from scipy.optimize import least_squares
+
     frequency = np.asarray(frequency, dtype=float)
     band = frequency <= bit_rate
     if np.count_nonzero(band) < 8:

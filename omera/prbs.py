@@ -16,12 +16,14 @@ def prbs(order, count, seed=None):
     if not 0 < state < (1 << order):
         raise ValueError("the seed must be a non-zero state of the register")
 
-    bits = np.empty(count, dtype=np.uint8)
-    for index in range(count):
-        new = ((state >> (tap_a - 1)) ^ (state >> (tap_b - 1))) & 1
-        bits[index] = new
-        state = ((state << 1) | new) & ((1 << order) - 1)
-    return bits
+    # Bit n is bit n - tap_a xor bit n - tap_b, the register's own bits (oldest first) coming before bit 0,
+    # so tap_b bits at a time follow from those already known.
+    bits = np.empty(order + count, dtype=np.uint8)
+    bits[:order] = [(state >> shift) & 1 for shift in range(order - 1, -1, -1)]
+    for start in range(order, order + count, tap_b):
+        stop = min(start + tap_b, order + count)
+        bits[start:stop] = bits[start - tap_a:stop - tap_a] ^ bits[start - tap_b:stop - tap_b]
+    return bits[order:]
 
 
 def prbs7(count, seed=None):
