@@ -358,6 +358,53 @@ commit named and with fanouts buffered. The later ones are from `flow/run.sh` on
   16 us of PRBS31 from the all-ones state, far from random at low frequency, so the targets sat two codes
   above where the loop turns. Fix: levels from a hashed start state over 48 us, and the weight set by the
   median of the squarer ratio, because the loop counts signs.
+- **A closed-loop case still spent most of its CPU beside the model.** linkmodel.spectrum imported
+  scipy.optimize when loaded, about a third of a second a case, and every case loads it through the
+  characterisation that params.equalised calls. cocotb's Python clock took two scheduler passes a period, and
+  the period loop woke on every falling clk_div edge to write d_even, d_odd and bal_out. Fix: least_squares is
+  imported inside fit_target, the clock is cocotb's GPI clock, and the loop queues its words. The testbench
+  top linkmodel/closedloop_tb.sv wraps omera_ctrl and puts out one word {bal_out, d_odd, d_even} on each
+  falling clk_div edge from a queue of 256. The loop wakes one step after the rising edge before a run's first
+  period, when the outputs have settled, and works out the run's words from its pins up to the end of the
+  link's block, the status read or the rate switch. A pin change or a host event within a run takes back the
+  periods after it, and they are set up again with the new pins. link.period sees the same calls in the same
+  order as before, so every block is the same.
+- **The GPI clock moved tuning by a code on round figures.** It drives its edge ahead of every write of its
+  time step, where the Python clock's write went out in the ReadWrite phase together with the replica's
+  tune_out. On the synthetic table of tests/test_link.py a crossing falls on a clk_div edge, and tuning ended
+  at gm code 10 instead of 9. Fix: tune_out rises one step before the crossing, after that step's edges, so
+  an edge at the crossing sees it high as before.
+- **Smaller costs in the same runs.** LPF1 and LPF2 now share the spectrum of their common input, 11 FFTs a
+  256-period block instead of 12. PRBS bits are generated tap_b bits at a time (28 for PRBS31) instead of
+  one, 10 ms instead of 57 ms for a 110 us case at 2 Gb/s.
+
+The result files of 41 cases are identical key for key between 03143ec and a0e4fd8. On
+tests/cases/model_params_tt.json these are the model bench's 16 combinations of rate codes 0 to 3 with
+ch4db, ch9db, ch14db and ch24db (PRBS31 from all ones, noise seed 100), three more from its other two seeds,
+the logic bench's four bring-ups, four rate changes and failing calibration, six DR8 cases at balance codes
+8, 16 and 24, and two training runs with flag traces. On the synthetic table they are training at three rates and
+the rate change and short run of tests/test_logic_bench.py. The period trace (OMERA_TRACE) of the 0.625 to
+2 Gb/s rate change is identical too. The CPU of each case below is the simulator's (getrusage of run_case's
+children), the lowest of three runs alternating between the two commits, one core each on the shared machine.
+
+| case | 03143ec, s | a0e4fd8, s | change |
+| --- | --- | --- | --- |
+| model, 2 Gb/s over ch14db | 3.30 | 2.11 | -36 % |
+| model, 1.5 Gb/s over ch9db | 2.83 | 1.82 | -36 % |
+| model, 1 Gb/s over ch24db | 2.31 | 1.56 | -33 % |
+| model, 0.625 Gb/s over ch4db | 1.93 | 1.26 | -35 % |
+| model, 0.625 Gb/s over ch24db | 2.03 | 1.43 | -30 % |
+| bring-up, 1 Gb/s | 2.28 | 1.44 | -37 % |
+| bring-up, 0.625 Gb/s | 1.82 | 1.17 | -36 % |
+| rate change 2 to 0.625 Gb/s, 20 us | 5.52 | 2.88 | -48 % |
+| rate change 0.625 to 2 Gb/s, 20 us | 4.70 | 2.62 | -44 % |
+| failing calibration | 3.33 | 1.98 | -41 % |
+| DR8, balance code 16, seed 1 | 3.18 | 1.98 | -38 % |
+| training, 2 Gb/s over ch14db, flag trace | 3.27 | 2.00 | -39 % |
+| training, 1.5 Gb/s over ch9db, flag trace | 2.97 | 1.90 | -36 % |
+
+What remains is mostly the detector's FFTs (0.6 s of the 0.625 Gb/s case over ch24db) and half a second
+to start the simulator, import cocotb and numpy and find the channel's length, so the lowest rates gain least.
 
 ## lane bench, second cut
 
