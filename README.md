@@ -38,7 +38,8 @@ Each figure names its run. Runs C are `signoff sim signoff/omera.toml BENCH --co
 0373376 or on f180aa4, which carry the same CTLE, drawn with its input switch split in two. Runs B are `.ci/run` on a clean clone of commit b85dd0a, before
 the CTLE was drawn, for the blocks and benches that the drawing does not touch.
 Runs E are `.ci/run` on a clean clone of commit 6ffdc00 (empty HOME, eight cores), with the balance weights
-from the plain sinc^2 spectrum and the squarers at twice their first tail current.
+from the plain sinc^2 spectrum and the squarers at twice their first tail current. Runs F, the same on
+41e2e95 on six and on two cores, gave the same figures in every row below that runs E made.
 
 | Row (limit) | tt | ss_hot | ff_cold | From | Bench, run |
 |---|---|---|---|---|---|
@@ -123,19 +124,22 @@ after the route at the cell library's slow and fast corners (ss, 100 C, 1.60 V a
 
 | Row (limit) | Slow | Fast |
 |---|---|---|
-| Worst setup slack (at least 0 ns) | 0.21 ns | 2.72 ns |
-| Worst hold slack (at least 0 ns) | 0.36 ns | 0.16 ns |
+| Worst setup slack (at least 0 ns) | 0.23 ns | 2.71 ns |
+| Worst hold slack (at least 0 ns) | 0.34 ns | 0.15 ns |
 | Detailed-route violations (0) | 0 | |
 | Antenna violations (0) | 0 | |
-| Cells with logic | 3,597 | |
-| Area, with tap cells | 34,154 um2 | |
-| Power at the flow's default activity | 2.31 mW | 3.40 mW |
+| Cells with logic | 3,596 | |
+| Area, with tap cells | 34,109 um2 | |
+| Power at the flow's default activity | 2.35 mW | 3.45 mW |
 
-Those figures are from the flow bench in the clean-clone `.ci/run` of 6ffdc00 (runs E), which took 1,772 s
-of CPU on one thread, most of it in detailed routing, whose last four metal 3 spacing violations took 18
-further passes to clear (doc/design_notes.md, control logic through the flow).
-The picture shows the metals of the earlier route on ede6cef (doc/logic_layout.png, drawn by
-scripts/plot_layout.py).
+Those figures are from the flow bench in the clean-clone `.ci/run` of 41e2e95 on six cores (runs F), which
+took 525 s of CPU on one thread. The core has a 3 um margin, so that no IO pin sits against the via pads of
+a power strap at the core's edge, and the cells are padded by a site in detailed placement. The first route
+is clean after its fifth pass, and the second, which follows the antenna repair, after its fourth
+(doc/design_notes.md, control logic through the flow). The lane's energy row
+(4.80 pJ/bit at tt) counts the transistor lane alone, and the logic's power above, at the flow's default
+activity, is not in it. The picture shows the metals of that route (doc/logic_layout.png, drawn by
+scripts/plot_layout.py from the run's 6_final.gds).
 
 ![logic layout](doc/logic_layout.png)
 
@@ -202,12 +206,30 @@ a189c21, whose benches are the same as 9bd41c1's, that machine printed 269.3 CPU
 152.6 here. The lane's 10 ps maximum step binds on 95 % of its time points, and no solver option tried held
 its eye (doc/design_notes.md, CI within two cores).
 
-The work since has pushed the run over the budget again. The clean-clone run of 6ffdc00 (runs E) on all
-eight cores of this machine, alone on it, took 3,124 s wall and 186.1 CPU-minutes, ending with
-signoff/omera.toml SIGNOFF OPEN and signoff/ctle.toml SIGNOFF PASS. Its costliest items were the lane
-(46.1 CPU-minutes), the flow (29.5), the balance decision (22.8), the model (15.2) and the model's rerun at
-three corners under the balance weight fault (14.8). The flow's detailed routing took 18 more passes on the
-netlist of the longer loop windows than on the one before, and that fault is new. The budget is on the
+The work since pushed the run over the budget, and two cuts brought it back on six cores. The clean-clone
+run of 6ffdc00 (runs E) on all eight cores took 3,124 s wall and 186.1 CPU-minutes, its flow held by four
+metal 3 spacing violations for 18 routing passes. The flow now keeps its pins clear of the edge strap's via
+pads (525 against 1,686 CPU s), and the closed loop queues its periods in a testbench top and takes its
+clock from cocotb's GPI clock (30 to 48 % less CPU a case, with the result files of 41 cases equal to the
+last bit). Two clean-clone runs of 41e2e95 (runs F), with an empty HOME and side by side on this machine,
+both ended green with signoff/omera.toml SIGNOFF OPEN (40 of 47 spec items, every failure on the pending
+list, faults 3 of 3 caught) and signoff/ctle.toml SIGNOFF PASS, and wrote the same 185 figures to their
+spec tables:
+
+| Cores | Wall time | CPU-minutes | Costliest benches, CPU-minutes |
+|---|---|---|---|
+| six (`taskset -c 2-7`) | 1,943 s (32 minutes) | 129.0 | lane 30.6, balance 17.4, model under the weight fault 13.4, model 12.1, calibration mismatch 10.3 ‡, flow 8.8 |
+| two (`taskset -c 0,1`) | 4,828 s (80 minutes) | 158.2 | lane 34.6, balance 24.3, model under the weight fault 15.7, model 15.1, calibration mismatch 14.6 ‡, flow 10.0 |
+
+‡ The decks' one-thread wall time, which overstates their CPU where more processes than cores ran. The flow's
+figures are the CPU time that benches/flow.py prints (525 and 599 s).
+
+On two cores signoff/omera.toml took 4,759 s and signoff/ctle.toml 205 s. The same benches cost 23 % more
+CPU there, and the cause is this machine rather than the run. The balance bench at tt, the same work each
+time, took 848 CPU s on two cores beside other runs, 1,010 in the six-core run, 1,417 in the two-core run
+and 1,642 alone on the two idle cores of that run an hour later, and one fixed Python loop took 2.5 to
+4.7 s on one core from minute to minute. The two-core run stays well inside CI's 120 minutes, but a budget
+of 150 CPU-minutes needs the benches about a quarter below it to hold on such a machine, so it stays on the
 pending list (ci_cpu_budget).
 
 ## Running it

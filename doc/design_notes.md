@@ -659,6 +659,15 @@ run.
   at tt). On the 2 Gb/s deck ngspice's accounting gives 16,165 Newton iterations for 2,305 time points at
   ff_cold against 8,506 for 1,871 at tt, with two thirds of the time in device loading. KLU left the
   iterations as they were and did not shorten the run, so the deck is unchanged.
+- **The same run costs a quarter more CPU on one day's two cores than on another's six.** With the flow's
+  core margin and the closed loop's queued periods, the clean-clone runs of 41e2e95 (runs F), side by side,
+  printed 129.0 CPU-minutes on six cores and 158.2 on two, with the same 185 figures in their spec tables.
+  The two-core run's balance bench at tt took 1,417 CPU s against 1,010. Rerun alone on the same two cores
+  an hour later, with nothing else on the machine, it took 1,642 CPU s, and on two other cores beside other
+  runs earlier that night 848. A fixed Python loop took 2.5 to 4.7 s on one core over a few minutes. So the
+  CPU time of a fixed piece of work on this virtual machine moves by up to a factor of two with the load
+  on its host, and the extra processes that two benches at a time put on two cores are not what sets the
+  figure. Not fixed; the budget stays on the pending list until the benches sit about a quarter below it.
 
 ## Faults in a circuit for the model's rows
 
