@@ -224,6 +224,11 @@ spec tables:
 ‡ The decks' one-thread wall time, which overstates their CPU where more processes than cores ran. The flow's
 figures are the CPU time that benches/flow.py prints (525 and 599 s).
 
+A third clean-clone run, of 7e1ec9d (the same benches, with only this README, the pending list, the design notes
+and the routed picture changed), alone on all eight cores, ended the same way with the same 185 figures, in
+2,109 s wall and 144.1 CPU-minutes: lane 39.8, balance 20.1, model under the weight fault 13.4, model 11.8,
+flow 9.3.
+
 On two cores signoff/omera.toml took 4,759 s and signoff/ctle.toml 205 s. The same benches cost 23 % more
 CPU there, and the cause is this machine rather than the run. The balance bench at tt, the same work each
 time, took 848 CPU s on two cores beside other runs, 1,010 in the six-core run, 1,417 in the two-core run
