@@ -186,17 +186,22 @@ proc control {} {
     set inverters {cal b0 b1 b2 b3 b4}
 
     # pass gates at the row ends, the p side's on the left as in the pair, from the outside in
-    # pass, shunt, pass2 and tie
+    # pass, shunt, pass2 and tie. Their pfets share an n-well tied to vcm.
     set lower [list \
-        [fet pass_np nfet_01v8_lvt 3.67 0.15 1 {inp cal_bar in_iso_p} 1] \
+        [fet pass_np nfet_01v8_lvt 3.1 0.15 1 {inp cal_bar in_iso_p} 1] \
         [fet shunt_np nfet_01v8_lvt 0.42 0.15 1 {in_iso_p cal vcm} 1] \
-        [fet pass2_np nfet_01v8_lvt 3.33 0.15 1 {in_iso_p cal_bar gate_p} 1] \
+        [fet pass2_np nfet_01v8_lvt 2.85 0.15 1 {in_iso_p cal_bar gate_p} 1] \
         [fet tie_np nfet_01v8_lvt 0.42 0.15 1 {gate_p cal vcm} 1]]
-    set upper [list \
-        [pfet pass_pp 11 0.15 1 {inp cal in_iso_p} 1] \
+    set isolation [list \
+        [pfet pass_pp 9.4 0.15 1 {inp cal in_iso_p} 1] \
         [pfet shunt_pp 24 0.15 1 {in_iso_p cal_bar vcm} 1] \
-        [pfet pass2_pp 10 0.15 1 {in_iso_p cal gate_p} 1] \
-        [pfet tie_pp 16 0.15 1 {gate_p cal_bar vcm} 1]]
+        [pfet pass2_pp 8.5 0.15 1 {in_iso_p cal gate_p} 1] \
+        [pfet tie_pp 16 0.15 1 {gate_p cal_bar vcm} 1] \
+        [pfet tie_pn 16 0.15 1 {gate_n cal_bar vcm} -1] \
+        [pfet pass2_pn 8.5 0.15 1 {in_iso_n cal gate_n} -1] \
+        [pfet shunt_pn 24 0.15 1 {in_iso_n cal_bar vcm} -1] \
+        [pfet pass_pn 9.4 0.15 1 {inn cal in_iso_n} -1]]
+    set upper {}
     foreach pin $inverters {
         lappend lower [nfet ${pin}_inv_n 0.42 0.15 1 [list ${pin}_bar $pin vss] 1]
         lappend upper [pfet ${pin}_inv_p 0.84 0.15 1 [list ${pin}_bar $pin vdd] 1]
@@ -208,14 +213,11 @@ proc control {} {
     lappend upper [pfet rate_nand_pb 0.84 0.15 1 {rate_nand r1 vdd} 1]
     lappend upper [pfet rate_inv_p 0.84 0.15 1 {r0_and_r1 rate_nand vdd} 1]
     lappend lower [fet tie_nn nfet_01v8_lvt 0.42 0.15 1 {gate_n cal vcm} -1]
-    lappend lower [fet pass2_nn nfet_01v8_lvt 3.33 0.15 1 {in_iso_n cal_bar gate_n} -1]
+    lappend lower [fet pass2_nn nfet_01v8_lvt 2.85 0.15 1 {in_iso_n cal_bar gate_n} -1]
     lappend lower [fet shunt_nn nfet_01v8_lvt 0.42 0.15 1 {in_iso_n cal vcm} -1]
-    lappend lower [fet pass_nn nfet_01v8_lvt 3.67 0.15 1 {inn cal_bar in_iso_n} -1]
-    lappend upper [pfet tie_pn 16 0.15 1 {gate_n cal_bar vcm} -1]
-    lappend upper [pfet pass2_pn 10 0.15 1 {in_iso_n cal gate_n} -1]
-    lappend upper [pfet shunt_pn 24 0.15 1 {in_iso_n cal_bar vcm} -1]
-    lappend upper [pfet pass_pn 11 0.15 1 {inn cal in_iso_n} -1]
+    lappend lower [fet pass_nn nfet_01v8_lvt 3.1 0.15 1 {inn cal_bar in_iso_n} -1]
     rows::row nmos vss $lower
+    rows::row pmos vcm $isolation
     rows::row pmos vdd $upper
 }
 

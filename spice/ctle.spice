@@ -25,33 +25,34 @@ Xrate_inv_p r0_and_r1 rate_nand vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 Xrate_inv_n r0_and_r1 rate_nand vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input isolation
-* The pfet carries the signal at the 1.2 V common mode, where a plain nfet is off, and the lvt
-* nfet helps on the low half of a large swing. Drawn, each pass gate, off in cal mode, still couples
-* about 5.5 fF from its pin to the gate node, which let 51 to 59 mVpp through, so the switch is split
-* in two with a shunt to vcm between the halves: the pin's PRBS reaches the gate through two off
-* switches and a held node. The two halves in series cost about 3 dB of boost at the top code.
-* pass pfet, 0.82 kohm at 1.2 V, a little narrower to give back the pin capacitance of in_iso_p
-Xpass_pp inp cal in_iso_p vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
+* The pin's PRBS reaches the gate through two off switches and a held node, because one off pass gate
+* couples about 5.5 fF from its pin to the gate node, which let 51 to 59 mVpp through in cal mode.
+* The pfets sit in an n-well of their own tied to vcm, so at the 1.2 V common mode they see no body
+* effect. With the well at vdd the pass pfet's threshold rose to 1.07 V at ss, 1.71 V, -40 C, left
+* 0.13 V of overdrive and drooped code 0 by 7.3 dB at 1 GHz. The p+ junctions are forward biased by
+* at most the pin's swing above vcm, about 0.2 V.
+* pass pfet, narrow enough that the pins stay under 230 fF where the switch is strongest
+Xpass_pp inp cal in_iso_p vcm sky130_fd_pr__pfet_01v8 w=9.4 l=0.15 ad=2.726 as=2.726 pd=19.38 ps=19.38
 * pass nfet, the pfet's 3:1 ratio kept, for the low half of the swing
-Xpass_np inp cal_bar in_iso_p vss sky130_fd_pr__nfet_01v8_lvt w=3.67 l=0.15 ad=1.0643 as=1.0643 pd=7.92 ps=7.92
-* shunt to vcm, 0.38 kohm, holds in_iso_p against the pin's coupling
-Xshunt_pp in_iso_p cal_bar vcm vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xpass_np inp cal_bar in_iso_p vss sky130_fd_pr__nfet_01v8_lvt w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78
+* shunt to vcm, holds in_iso against the pin's coupling in cal mode
+Xshunt_pp in_iso_p cal_bar vcm vcm sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * as the tie nfet, covers a low vcm
 Xshunt_np in_iso_p cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* second pass pfet, 0.9 kohm, narrow for less coupling to the gate and less pin capacitance
-Xpass2_pp in_iso_p cal gate_p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpass2_np in_iso_p cal_bar gate_p vss sky130_fd_pr__nfet_01v8_lvt w=3.33 l=0.15 ad=0.9657 as=0.9657 pd=7.24 ps=7.24
-* tie to vcm, 0.6 kohm, 1.7 times the isolation of 8 um for about 0.1 dB less boost
-Xtie_pp gate_p cal_bar vcm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* second pass gate, a little narrower for less coupling to the gate
+Xpass2_pp in_iso_p cal gate_p vcm sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
+Xpass2_np in_iso_p cal_bar gate_p vss sky130_fd_pr__nfet_01v8_lvt w=2.85 l=0.15 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
+* tie to vcm, 1.7 times the isolation of 8 um for about 0.1 dB less boost
+Xtie_pp gate_p cal_bar vcm vcm sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * tie nfet, minimum, covers a low vcm before the transmitter drives the pads
 Xtie_np gate_p cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xpass_pn inn cal in_iso_n vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-Xpass_nn inn cal_bar in_iso_n vss sky130_fd_pr__nfet_01v8_lvt w=3.67 l=0.15 ad=1.0643 as=1.0643 pd=7.92 ps=7.92
-Xshunt_pn in_iso_n cal_bar vcm vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xpass_pn inn cal in_iso_n vcm sky130_fd_pr__pfet_01v8 w=9.4 l=0.15 ad=2.726 as=2.726 pd=19.38 ps=19.38
+Xpass_nn inn cal_bar in_iso_n vss sky130_fd_pr__nfet_01v8_lvt w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78
+Xshunt_pn in_iso_n cal_bar vcm vcm sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xshunt_nn in_iso_n cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xpass2_pn in_iso_n cal gate_n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xpass2_nn in_iso_n cal_bar gate_n vss sky130_fd_pr__nfet_01v8_lvt w=3.33 l=0.15 ad=0.9657 as=0.9657 pd=7.24 ps=7.24
-Xtie_pn gate_n cal_bar vcm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xpass2_pn in_iso_n cal gate_n vcm sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
+Xpass2_nn in_iso_n cal_bar gate_n vss sky130_fd_pr__nfet_01v8_lvt w=2.85 l=0.15 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
+Xtie_pn gate_n cal_bar vcm vcm sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xtie_nn gate_n cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stages
