@@ -111,7 +111,7 @@ plots: setup
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/ctle.gds: layout/ctle.tcl layout/devices.tcl
+build/layout/ctle.gds: layout/ctle.tcl
 	test -f $(MAGICRC) || { echo "no Magic setup for the kit at $(MAGICRC)" >&2; exit 1; }
 	rm -rf build/layout
 	mkdir -p build/layout
