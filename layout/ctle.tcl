@@ -631,21 +631,23 @@ set spines(left) {vss {first_rate_a_p nb second_rate_b_p} r0 {first_rate_b_p b4_
     {first_rate_c_p b2_bar second_rate_a_p} r0_and_r1 b4 b3 b2 b1 b0 b0_bar vcm b1_bar b3_bar cal_bar cal rate_nand}
 set spines(right) {{first_rate_c_n vdd second_rate_c_n} {first_rate_b_n second_rate_b_n} {first_rate_a_n second_rate_a_n}}
 
-# Quiet nets ride metal5 straps, each at a device's pin on that net plus an offset (um). A
+# Quiet nets ride metal5 straps, each at one pin of a named device plus an offset (um). A
 # source strap stands over its side's deg4 units and collects the array's bus on its way to
 # the stage. The switches' straps each stand at a pin in one control row, so a wider switch
 # only moves them apart. Straps whose spans overlap must stay 3.3 um apart, which sets the
-# OTA straps' offsets from the output straps.
+# second stage's OTA strap offsets.
 set straps {
-    gate_p {tie_np 0} gate_n {tie_pn 0}
-    in_iso_p {shunt_np 0} in_iso_n {shunt_pn 0}
-    inp {pass_np 0} inn {pass_pn 0}
-}
-foreach {stage outp outn} {first mid_p mid_n second outp outn} {
-    lappend straps ${stage}_p [list ${stage}_deg4_p2 0] ${stage}_n [list ${stage}_deg4_n1 0] \
-        $outp [list ${stage}_shunt_p 0] $outn [list ${stage}_shunt_n 0] \
-        ${stage}_cm_gate [list ${stage}_bleed_nb 0.8] ${stage}_cm_sense [list ${stage}_shunt_p 2.5] \
-        ${stage}_cm_mirror [list ${stage}_cm_in 0]
+    first_p {first_deg4_p2 upper 0} first_n {first_deg4_n1 upper 0}
+    second_p {second_deg4_p2 upper 0} second_n {second_deg4_n1 upper 0}
+    mid_p {first_shunt_p upper 0} mid_n {first_in_nb drain 0}
+    outp {second_shunt_p upper 0} outn {second_shunt_n upper 0}
+    gate_p {tie_np drain 0} gate_n {tie_pn drain 0}
+    in_iso_p {shunt_np drain 0} in_iso_n {shunt_pn drain 0}
+    inp {pass_np drain 0} inn {pass_pn drain 0}
+    first_cm_gate {first_bleed_nb gate 0} first_cm_sense {first_shunt_p lower 0}
+    first_cm_mirror {first_cm_in drain 0}
+    second_cm_gate {second_bleed_nb gate 0.8} second_cm_sense {second_shunt_p lower 2.5}
+    second_cm_mirror {second_cm_in drain 0}
 }
 
 set ports {inp inn vcm outp outn b0 b1 b2 b3 b4 r0 r1 cal nb vdd vss}
@@ -794,11 +796,8 @@ foreach side {left right} sign {-1 1} edge [list $x_min $x_max] {
 # strap positions
 set strap_x [dict create]
 dict for {net anchor} $straps {
-    lassign $anchor device offset
-    set at [lsearch -inline -index 0 [dict get $device_pins $device] $net]
-    if {$at eq ""} {
-        error "$device has no pin on $net"
-    }
+    lassign $anchor device role offset
+    set at [lindex [dict get $device_pins $device] [dict get {source 0 drain 1 gate 2 upper 0 lower 1} $role]]
     dict set strap_x $net [snap_10nm [expr {[lindex $at 1] + $offset}]]
 }
 dict for {net x} $strap_x {
