@@ -17,11 +17,9 @@ proc snap_10nm {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    set xa [snap_5nm [expr {min($x1, $x2)}]]
-    set xb [snap_5nm [expr {max($x1, $x2)}]]
-    set ya [snap_5nm [expr {min($y1, $y2)}]]
-    set yb [snap_5nm [expr {max($y1, $y2)}]]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    box values {*}[lmap value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
+        string cat [snap_5nm $value] um
+    }]
     paint $layer
 }
 
@@ -41,10 +39,8 @@ proc via {type x y} {
 
 proc stack {x y from to} {
     set order {metal1 metal2 metal3 metal4}
-    set start [lsearch $order $from]
-    set stop [lsearch $order $to]
-    for {set i $start} {$i < $stop} {incr i} {
-        via [lindex {via1 via2 via3} $i] $x $y
+    foreach cut [lrange {via1 via2 via3} [lsearch $order $from] [lsearch $order $to]-1] {
+        via $cut $x $y
     }
 }
 
@@ -381,8 +377,8 @@ proc draw_switched_mim {group switch gy sx sy x_link x_drain y_drain dir x0 y0} 
 # ---- rows ----
 # A row is its kind (nmos with a substrate tap strip, pmos with its n-well and tap strip, or
 # passive), its tap's net, and its devices from left to right. The channel above it holds the
-# quiet nets first, nearest the row and with a free slot either side for their metal5 vias,
-# then its other tracks in order; nets sharing a track are listed together.
+# quiet nets first, nearest the row and 2 um apart so that their metal5 vias have room, then
+# the other tracks 0.9 um apart in the order given. Nets that share a track are listed together.
 
 set rows {}
 
@@ -676,7 +672,6 @@ foreach entry $rows {
     set x_min [expr {min($x_min, -$width / 2.0)}]
     set x_max [expr {max($x_max, $width / 2.0)}]
 
-    # A device aligned to the top keeps its upper pin next to the channel above the row.
     set row_pins {}
     set buses [dict create]
     if {[dict get $entry kind] ne "passive"} {
@@ -684,6 +679,7 @@ foreach entry $rows {
     }
     set x [expr {-$width / 2.0 + 1.6}]
     foreach device $devices {
+        # A device aligned to the top keeps its upper pin next to the channel above the row.
         lassign [dict get $device extent] x1 y1 x2 y2
         set oy [expr {1.2 - $y1}]
         if {[dict exists $device align] && [dict get $device align] eq "top"} {
