@@ -631,7 +631,7 @@ set spines(right) {{first_rate_c_n vdd second_rate_c_n} {first_rate_b_n second_r
 # source strap stands over its side's deg4 units and collects the array's bus on its way to
 # the stage. The switches' straps each stand at a pin in one control row, so a wider switch
 # only moves them apart. Straps whose spans overlap must stay 3.3 um apart, which sets the
-# second stage's OTA strap offsets.
+# offsets of the OTA straps from the output straps beside them.
 set straps {
     first_p {first_deg4_p2 upper 0} first_n {first_deg4_n1 upper 0}
     second_p {second_deg4_p2 upper 0} second_n {second_deg4_n1 upper 0}
@@ -641,9 +641,9 @@ set straps {
     in_iso_p {shunt_np drain 0} in_iso_n {shunt_pn drain 0}
     inp {pass_np drain 0} inn {pass_pn drain 0}
     first_cm_gate {first_bleed_nb gate 0} first_cm_sense {first_shunt_p lower 0}
-    first_cm_mirror {first_cm_in drain 0}
+    first_cm_mirror {first_shunt_p upper -3.32}
     second_cm_gate {second_bleed_nb gate 0.8} second_cm_sense {second_shunt_p lower 2.5}
-    second_cm_mirror {second_cm_in drain 0}
+    second_cm_mirror {second_shunt_p upper -3.32}
 }
 
 set ports {inp inn vcm outp outn b0 b1 b2 b3 b4 r0 r1 cal nb vdd vss}
