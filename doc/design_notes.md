@@ -554,6 +554,33 @@ to start the simulator, import cocotb and numpy and find the channel's length, s
   same slice and ran longer than 430 CPU s before it was stopped; it is not used. The whole decision at tt
   then took 36 minutes (`signoff sim signoff/omera.toml balance --corner tt` on f180aa4, extracted CTLE,
   with other runs beside it), asking for more in 40 of 40 decisions at code 0 and 0 of 40 at code 31.
+- **Two helper names collided with Magic's own commands.** Magic has `snap` and `grid` commands, and the
+  script's procedures of those names replaced them, so Magic's own scripts that call `snap` stopped the
+  first build of the single script with "wrong # args". Fix: the helpers are snap_5nm and snap_10nm.
+- **The layout fault first broke the build instead of LVS.** The mid_n strap stood at first_in_nb's pin on
+  mid_n, and the crossed pair takes that pin off mid_n, so the strap had nowhere to stand. Fix: a strap is
+  placed at a named device's pin by its role (source, drain, gate, or a resistor's upper or lower end), which
+  a wrong net leaves in place, so the fault builds and LVS refuses it.
+- **Moving the OTA straps changed the cal-mode leakage.** Early redraws put the mirror straps over the OTA
+  input's drain, 1.8 um further from the output straps, and one of them also gave both stages the same OTA
+  strap offsets. The p side's outputs lost about 0.8 fF each (mid_p 69.6 fF against 70.4, outp 41.7 against
+  42.6) and the n side's almost nothing, and the cal-mode output at tt rose from 0.54 to 0.57 and 0.59 mVpp
+  (`signoff sim signoff/omera.toml ctle_cal --corner tt`). The shared offsets also added 0.12 to 0.14 fF on
+  the first stage's source nodes. Fix: every strap stands where it stood before, the OTA mirror straps
+  3.3 um beside the output straps.
+- **The drawing is now one script.** layout/ctle.tcl places the kit's generated devices row by row and
+  wires them itself, with no track packer or general router under it. Each row's channel lists its nets in
+  track order (the strapped nets nearest the row), the spines are listed from the block's edge outwards,
+  and every metal5 strap stands at a named device's pin plus an offset. The script checks that nets sharing
+  a track or spine stay apart and that overlapping straps keep 3.3 um, so a wider device fails the build
+  instead of shorting. It is 887 lines, against 1,075 in two files before. The metal is the same as before
+  (only the port shapes now land on the pin layers), so the area stays 133,581 um2 (184.9 x 722.3 um),
+  the wiring capacitance 6,012 fF and the 270 devices match in LVS (`signoff run signoff/ctle.toml` on
+  32d3140). Every sensitive net's extracted capacitance is unchanged to 0.1 fF (first_p 374.6 fF, second_p
+  272.1, gate_p 36.0, inp 18.2, in_iso_p 35.1, mid_p 70.4, outp 42.6), and so are the benches on it: 15.65 dB
+  of boost at the top code and -2.27 dB at code 0 at ss_hot, 0.54 mVpp in cal mode and 208.0 fF on the pins
+  at tt, as on 244c1b5 before the redraw. The input switches (pass, shunt, pass2 and tie) widened by 10 and
+  by 25 %, in the script and the schematic, still pass DRC and LVS.
 
 ## CI within two cores
 
