@@ -33,25 +33,26 @@ Xrate_inv_n r0_and_r1 rate_nand vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 * at most the pin's swing above vcm, about 0.2 V.
 * pass pfet, narrow enough that the pins stay under 230 fF where the switch is strongest
 Xpass_pp inp cal in_iso_p vcm sky130_fd_pr__pfet_01v8 w=9.4 l=0.15 ad=2.726 as=2.726 pd=19.38 ps=19.38
-* pass nfet, the pfet's 3:1 ratio kept, for the low half of the swing
-Xpass_np inp cal_bar in_iso_p vss sky130_fd_pr__nfet_01v8_lvt w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78
+* pass nfet for the low half of the swing, narrow because it conducts mostly at the fast corners,
+* where the pins see the most through the switch
+Xpass_np inp cal_bar in_iso_p vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * shunt to vcm, holds in_iso against the pin's coupling in cal mode
 Xshunt_pp in_iso_p cal_bar vcm vcm sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * as the tie nfet, covers a low vcm
 Xshunt_np in_iso_p cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * second pass gate, a little narrower for less coupling to the gate
 Xpass2_pp in_iso_p cal gate_p vcm sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
-Xpass2_np in_iso_p cal_bar gate_p vss sky130_fd_pr__nfet_01v8_lvt w=2.85 l=0.15 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
+Xpass2_np in_iso_p cal_bar gate_p vss sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
 * tie to vcm, 1.7 times the isolation of 8 um for about 0.1 dB less boost
 Xtie_pp gate_p cal_bar vcm vcm sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * tie nfet, minimum, covers a low vcm before the transmitter drives the pads
 Xtie_np gate_p cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpass_pn inn cal in_iso_n vcm sky130_fd_pr__pfet_01v8 w=9.4 l=0.15 ad=2.726 as=2.726 pd=19.38 ps=19.38
-Xpass_nn inn cal_bar in_iso_n vss sky130_fd_pr__nfet_01v8_lvt w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78
+Xpass_nn inn cal_bar in_iso_n vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xshunt_pn in_iso_n cal_bar vcm vcm sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xshunt_nn in_iso_n cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpass2_pn in_iso_n cal gate_n vcm sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
-Xpass2_nn in_iso_n cal_bar gate_n vss sky130_fd_pr__nfet_01v8_lvt w=2.85 l=0.15 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
+Xpass2_nn in_iso_n cal_bar gate_n vss sky130_fd_pr__nfet_01v8_lvt w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
 Xtie_pn gate_n cal_bar vcm vcm sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xtie_nn gate_n cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
