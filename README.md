@@ -35,8 +35,9 @@ transistor lane carrying PRBS7 at 2 Gb/s from the bench transmitter through the 
 demultiplexer outputs, with the boost code, trims, detector gm code and sampling phase that the control
 logic found on the model at that corner.
 
-Each figure names its run. Runs C are `signoff sim signoff/omera.toml BENCH --corner CORNER` on commit
-0373376 or on f180aa4, which carry the same CTLE, drawn with its input switch split in two. Runs B are `.ci/run` on a clean clone of commit b85dd0a, before
+Each figure names its run. Runs G are `signoff sim signoff/omera.toml BENCH --corner CORNER` on commit
+a399bc7, whose CTLE has its input switch's pfets in an n-well tied to vcm. Runs C are the same on 0373376
+or on f180aa4, whose CTLE had that switch's pfets in the vdd n-well. Runs B are `.ci/run` on a clean clone of commit b85dd0a, before
 the CTLE was drawn, for the blocks and benches that the drawing does not touch.
 Runs E are `.ci/run` on a clean clone of commit 6ffdc00 (empty HOME, eight cores), with the balance weights
 from the plain sinc^2 spectrum and the squarers at twice their first tail current. Runs F, the same on
@@ -51,13 +52,13 @@ from the plain sinc^2 spectrum and the squarers at twice their first tail curren
 | Energy, pJ/bit (at most 20 at tt; stretch 12) | 4.80 | 4.59 | 5.15 | extracted | lane, E |
 | Model eye against the transistor eye, % (at most 20) | 7.8 | 8.7 | 6.0 | model and extracted | lane, E |
 | Boost code and detector gm code trained on the model (no limit) | 14, 6 | 12, 12 | 17, 2 | model | lane, E |
-| CTLE boost at 1 GHz, top code, dB (at least 13 at ss_hot) | 15.0 | 15.6 | 14.2 | extracted | ctle, C |
-| CTLE code-0 boost, dB (at most 1) | -3.15 | -2.27 | -3.39 | extracted | ctle, C |
-| CTLE steps that fail to raise the boost, any rate (0) | 0 | 0 | 0 | extracted | ctle, C |
-| CTLE DC gain spread over the codes, dB (no limit) | 7.6 | 7.5 | 7.5 | extracted | ctle, C |
-| CTLE output in cal mode, PRBS on the pads, mVpp (at most 1) | 0.49 | 0.38 | 0.54 | extracted | ctle_cal, C |
-| Pin capacitance at 1 GHz, fF (180 to 230) | 208.0 | 225.5 | 191.1 | extracted | frontend, C |
-| Differential termination, ohm (80 to 120) | 98.7 | 116.6 | 83.3 | extracted | frontend, C |
+| CTLE boost at 1 GHz, top code, dB (at least 13 at ss_hot) | 15.2 | 15.5 | 14.6 | extracted | ctle, G |
+| CTLE code-0 boost, dB (at most 1) | -3.02 | -2.39 | -3.08 | extracted | ctle, G |
+| CTLE steps that fail to raise the boost, any rate (0) | 0 | 0 | 0 | extracted | ctle, G |
+| CTLE DC gain spread over the codes, dB (no limit) | 7.6 | 7.5 | 7.5 | extracted | ctle, G |
+| CTLE output in cal mode, PRBS on the pads, mVpp (at most 1) | 0.53 | 0.32 | 0.39 | extracted | ctle_cal, G |
+| Pin capacitance at 1 GHz, fF (180 to 230) | 210.9 | 225.1 | 194.6 | extracted | frontend, G |
+| Differential termination, ohm (80 to 120) | 98.7 | 116.6 | 83.3 | extracted | frontend, G |
 | Slicer offset after trim, worst of 20 samples, mV (at most 12) | 3.8 | 4.6 | 4.4 | schematic | slicer_trim, B |
 | Slicer resolution, 15 mV beyond offset, ps (at most 400 at ss_hot) |  | 224 |  | schematic | slicer, B |
 | Calibration residual at the slicer inputs, worst of 16 samples, mV (at most 12) | 3.5 |  |  | schematic CTLE | cal_mismatch, B |
@@ -90,18 +91,23 @@ estimate is now a metal5-only pad. The input pass gates, off in cal mode, couple
 pin to gate and let 51 to 59 mVpp through in cal mode; each is now split in two with a shunt to vcm
 between the halves, which meets the 1 mV at the three corners but costs 3.4 to 3.9 dB of boost at the top
 code (19.0 / 18.1 dB before at ss_hot / ff_cold) and lowers the lane's eye from 576 / 550 / 487 mVppd to
-489 / 481 / 398 at tt / ss_hot / ff_cold. At the crossed corners the split switch leaves the pins at 174
-and 233 fF and the boost at 11.3 dB at slow and cold (doc/crossed_corners.md, on the pending list).
+489 / 481 / 398 at tt / ss_hot / ff_cold. At the crossed corners that switch left the pins at 174 and
+233 fF, the boost at 11.3 dB and the cal-mode output at 1.23 mVpp at slow and cold, because its pfets sat
+in the vdd n-well and at ss, 1.71 V, -40 C their body bias left 0.13 V of overdrive. The switch's pfets
+now sit in a row of their own whose n-well is tied to vcm, and the pass gates are narrower. That puts the
+pins at 182.9 to 228.3 fF and the cal-mode output at 0.62 mVpp or less over the seven corners, and the
+boost at 13.1 dB at slow and cold. The boost at ss, 1.71 V, 125 C with low passives, 12.8 dB, stays on
+the pending list (doc/crossed_corners.md).
 doc/design_notes.md gives each failure with its cause and fix, and doc/design_review.rst the findings L1
 to L4.
 
-| CTLE layout (signoff run signoff/ctle.toml, SIGNOFF PASS, on 32d3140) | Figure |
+| CTLE layout (signoff run signoff/ctle.toml, SIGNOFF PASS, on a399bc7) | Figure |
 |---|---|
-| Script | layout/ctle.tcl, 887 lines |
-| Size | 184.9 x 722.3 um, 133,581 um2 |
-| Devices matched in LVS | 270 |
-| Extracted wiring capacitance | 6,012 fF |
-| Boost at 1 GHz, top code, ss_hot (at least 13 dB) | 15.6 dB |
+| Script | layout/ctle.tcl, 892 lines |
+| Size | 184.9 x 729.1 um, 134,839 um2 |
+| Devices matched in LVS | 286 |
+| Extracted wiring capacitance | 5,973 fF |
+| Boost at 1 GHz, top code, ss_hot (at least 13 dB) | 15.5 dB |
 
 ![CTLE layout](doc/ctle_layout.png)
 

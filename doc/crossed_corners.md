@@ -93,15 +93,20 @@ extracted CTLE with every other block as schematic.
 |---|---|---|---|---|---|---|---|---|
 | frontend | pin capacitance, fF | one pass gate | 192.0 | 211.2 | 222.1 | 193.2 | 180 to 230 | yes |
 | frontend | pin capacitance, fF | split switch | 174.3 | 232.8 | 223.8 | 192.9 | 180 to 230 | no at ss_cold, ff_hot |
+| frontend | pin capacitance, fF | vcm well | 182.9 | 228.3 | 223.8 | 196.7 | 180 to 230 | yes |
 | frontend | termination, ohm | both | 109.5 | 88.6 | 88.3 | 110.0 | 80 to 120 | yes |
 | ctle | boost at 1 GHz over DC, code 31, 2 Gb/s, dB | one pass gate | 17.6 | 18.6 | 16.2 | 19.4 | 13 (ss_hot) | yes |
 | ctle | boost at 1 GHz over DC, code 31, 2 Gb/s, dB | split switch | 11.3 | 16.6 | 12.9 | 15.5 | 13 (ss_hot) | no at ss_cold, ss_rclow |
+| ctle | boost at 1 GHz over DC, code 31, 2 Gb/s, dB | vcm well | 13.1 | 16.2 | 12.8 | 15.9 | 13 (ss_hot) | no at ss_rclow |
 | ctle | boost at code 0, dB | one pass gate | -1.60 | 0.82 | 0.27 | -0.49 | 1 | yes |
 | ctle | boost at code 0, dB | split switch | -7.30 | -0.67 | -2.36 | -3.51 | 1 | yes |
+| ctle | boost at code 0, dB | vcm well | -5.67 | -0.97 | -2.47 | -3.20 | 1 | yes |
 | ctle | steps that fail to raise the boost, four rates | both | 0 | 0 | 0 | 0 | 0 | yes |
-| ctle | DC gain spread over the codes, dB | both | 8.0 | 7.1 | 6.3 | 7.7 | none | |
+| ctle | DC gain spread over the codes, dB | split switch | 8.0 | 7.1 | 6.3 | 7.7 | none | |
+| ctle | DC gain spread over the codes, dB | vcm well | 8.0 | 7.1 | 6.3 | 7.7 | none | |
 | ctle_cal | output in cal mode with PRBS on the pads, mVpp | one pass gate | 108.1 | 22.5 | 30.3 | 78.2 | 1 | no |
 | ctle_cal | output in cal mode with PRBS on the pads, mVpp | split switch | 1.23 | 0.25 | 0.24 | 0.73 | 1 | no at ss_cold |
+| ctle_cal | output in cal mode with PRBS on the pads, mVpp | vcm well | 0.62 | 0.22 | 0.22 | 0.43 | 1 | yes |
 
 The split switch meets the cal-mode isolation at the locked corners (0.49 / 0.38 / 0.54 mVpp at tt /
 ss_hot / ff_cold) and at three of the four crossings, where the single pass gate missed by 20 to 100
@@ -111,6 +116,18 @@ of the input pair's capacitance at ss_cold and more at ff_hot, and leave the 180
 both. These cases are on the pending list (crossed_pin_cap, crossed_ctle_boost, crossed_cal_isolation).
 The code-0 row only bounds boost from above, so the droop passes it.
 
+The "vcm well" rows are the drawing of a399bc7, in which the switch's eight pfets sit in a row of their own
+whose n-well is tied to vcm and the pass gates are narrower (pfets 9.4 and 8.5 um, lvt nfets 2.5 and 2.3 um).
+With the n-well at vdd the pass pfet saw 0.51 V of body bias at the 1.2 V common mode, and at ss_cold its
+threshold of 1.07 V left 0.13 V of overdrive. The pins, which see the gate node through the switch's
+resistance, then swung from 174.3 to 232.8 fF over the crossings. Runs that isolate that cause, the 11 %
+wider shunt and tie that were tried first (1.05 mVpp at ss_cold) and the strap placement of the new row
+are in doc/design_notes.md (the input switch at the crossed corners). At the locked corners the same
+drawing gives pins of 210.9 / 225.1 / 194.6 fF, 0.53 / 0.32 / 0.39 mVpp in cal mode and 15.2 / 15.5 /
+14.6 dB at the top code at tt / ss_hot / ff_cold. The one crossing left is the top code's boost at
+ss_rclow, 12.8 dB, where the low load resistors lower the DC gain. Wider pass gates would lift it only
+through the pins, which already read 228.3 fF at ff_hot.
+
 To see whether the lane still works where the CTLE is weakest, the lane bench ran once at ss_cold on the
 split switch (`signoff sim benches/crossed.toml lane --corner ss_cold` on commit f180aa4): trained on the
 model at boost code 26 and gm code 13, it carried PRBS7 with 0 errors in 264 bits compared (474 simulated),
@@ -118,7 +135,7 @@ with a 287 mVppd, 0.45 UI eye at the slicer inputs, 3.32 pJ/bit, and the model's
 
 These runs are `signoff sim benches/crossed.toml BENCH --corner NAME` on each commit, one ngspice thread a
 run; the folders are under /work/runs/s6/ on the machine that made them (crossed/ for the single pass
-gate, xcal/ for the split switch).
+gate, xcal/ for the split switch), and under /work/runs/final/ for the vcm well (BENCH_CORNER).
 
 ## Word order at ss_cold
 

@@ -582,6 +582,52 @@ to start the simulator, import cocotb and numpy and find the channel's length, s
   at tt, as on 244c1b5 before the redraw. The input switches (pass, shunt, pass2 and tie) widened by 10 and
   by 25 %, in the script and the schematic, still pass DRC and LVS.
 
+## The input switch at the crossed corners
+
+Runs in this section are the frontend, ctle and ctle_cal benches. The analysis runs used the decks that
+`signoff sim benches/crossed.toml BENCH --corner CORNER` writes, on copies of the extracted CTLE of
+244c1b5 with the edits named. The figures of the final drawing are `signoff sim` on a399bc7.
+
+- **Code 0 drooped 7.3 dB at 1 GHz at ss, 1.71 V, -40 C, and the top code gave 11.3 dB.** Cause: the
+  switch's pfets sat in the vdd n-well, 0.51 V above their sources at the 1.2 V common mode. At that corner
+  the pass pfet's threshold read 1.07 V against 1.20 V of gate drive (0.22 mS a 3.67 um finger), and the lvt
+  nfet beside it was off (0.83 V against 0.51 V). From the pads to the pair's gates code 0 lost 7.6 dB at
+  1 GHz, 4.9 dB of it in the first pass gate, while the stage itself peaked by 0.6 dB. Fix: the eight
+  isolation pfets sit in a row of their own whose n-well is tied to vcm, so they see no body effect. The
+  p+ junctions are then forward biased by at most the pin's swing above vcm, about 0.2 V. On the
+  extracted netlist with only the body terminals moved, the top code gave 14.2 dB and code 0 -4.7 dB at
+  ss_cold, and the cal-mode output fell to 0.67 mVpp.
+- **The pins left 180 to 230 fF at the crossings (174.3 fF at ss_cold, 232.8 at ff_hot).** Cause, from three
+  runs of the frontend bench at five corners: with no CTLE the pins read 99.3 to 120.0 fF, and with the CTLE
+  in cal mode 118.7 to 140.8, so the switch and its wiring add about 20 fF that does not move. In normal mode
+  the pins also see the held node and the gate node through the switch, 38.9 fF at ss_cold, 72.5 at
+  ff_cold, 80.5 at tt, 84.7 at ss_hot and 109.6 at ff_hot. With the second pass gate taken out the pins read
+  172 to 177 fF at ss_cold, tt and ff_hot alike. So the part that moves is the gate node (its wiring, the
+  tie and the input pair) seen through the series resistance of the two pass gates, and the pass pfet's
+  threshold sets that resistance. The suspect of the earlier note was the right one. The body tie shrinks
+  the spread from 58.5 to about 45 fF but lifts every corner (244.6 fF at ff_hot, 241.4 at ss_hot). Fix: the
+  pass gates narrower with the body tie, pfets 9.4 and 8.5 um (11 and 10 before) and lvt nfets 2.5 and
+  2.3 um (3.67 and 3.33). The nfets conduct mostly at the fast corners, where the pins see the most, so
+  they lost a larger share. Wiring cuts did not help much: 40 % less extracted wiring on the held and gate
+  nodes lowered the pins by only 3 to 8 fF.
+- **Widening the shunt and tie 11 % did not bring the cal-mode output within 1 mV at ss_cold.** With the
+  n-well at vdd it went from 1.25 to 1.05 mVpp, for 0.05 to 0.07 dB less boost at the top code and up to
+  0.5 fF more on the pins at the seven corners. The body-tied shunt and tie at their old widths (24 and
+  16 um) give 0.62 mVpp there on the drawing, so they keep their widths.
+- **The first drawing of the vcm-well row cost 0.5 dB of boost, and the next one 0.4 mVpp of isolation.**
+  The gate straps stood first beside the mid straps, which doubled the gate-to-output coupling of the
+  first stage (8.7 fF against 4.4 on the p side), then at the lower row's ties, where their tracks crossed
+  the pins' stubs in the new row (0.15 fF from pin to gate, against none). The cal-mode output at ss_cold
+  read 1.61 mVpp on that drawing. Fix: each gate strap stands 12 um outboard of its tie in the new row.
+- **What the final drawing gives.** The pins are 182.9 to 228.3 fF over the seven corners, the cal-mode
+  output at most 0.62 mVpp, and code 0 at most -0.97 dB, with no step that fails to raise the boost. The
+  top code gives 15.2, 15.5 and 14.6 dB at tt, ss_hot and ff_cold (15.0, 15.6 and 14.2 before) and
+  13.1 dB at ss_cold. At ss, 1.71 V, 125 C with low passives it gives 12.8 dB against 12.9 before. That
+  corner is limited by the low load resistors, which lower the DC gain, and not by the switch (code 0 is
+  -2.5 dB there). The pins leave no room for wider pass gates, because ff_hot is already at 228.3 fF,
+  so this crossing stays on the pending list. The block is 134,839 um2 with 5,973 fF of wiring, against
+  133,581 um2 and 6,012 fF (`signoff run signoff/ctle.toml` on a399bc7).
+
 ## CI within two cores
 
 Runs named "shared" below are `signoff sim signoff/omera.toml BENCH --corner tt` on this section's commits,
