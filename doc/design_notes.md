@@ -627,6 +627,9 @@ Runs in this section are the frontend, ctle and ctle_cal benches. The analysis r
   -2.5 dB there). The pins leave no room for wider pass gates, because ff_hot is already at 228.3 fF,
   so this crossing stays on the pending list. The block is 134,839 um2 with 5,973 fF of wiring, against
   133,581 um2 and 6,012 fF (`signoff run signoff/ctle.toml` on a399bc7).
+  On that CTLE the lane carries PRBS7 without error at tt, ss_hot and ff_cold (264 bits compared of
+  each), with 576 / 532 / 516 mVppd and 0.80 / 0.77 / 0.82 UI at the slicer inputs, against 561 / 539 / 501
+  mVppd before, and the model's eye within 7.1 / 8.2 / 5.5 % (clean-clone `.ci/run` of d7f8c02).
 
 ## CI within two cores
 
