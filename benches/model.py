@@ -25,6 +25,11 @@ RUN_US = 110.0
 LIMIT_US = 100.0
 WORKERS = int(os.environ.get("OMERA_WORKERS", "3"))
 
+# Raw offsets of the detector at zero input, the largest of each sign at 2 Gb/s over the detector_offset
+# bench's ten mismatch samples at tt. The calibration in the loop takes out what its trim reaches.
+COMPARATOR_OFFSETS_V = (0.8387, -0.8054)
+OFFSET_CASES = ((0, "ch14db"), (3, "ch14db"))
+
 
 def detector_for_map(table, rate_code):
     """The measured detector in the balance map's terms: the squarers' small-signal gains, offset left to
@@ -93,8 +98,23 @@ def main():
         name = f"r{rate_code}_{channel}_s{index}"
         return item, closedloop.run_case(case, build, folder / "runs" / name)
 
+    # the same logic with a comparator as the mismatch run found it
+    offset_runs = []
+    for offset in COMPARATOR_OFFSETS_V:
+        path = folder / f"params_offset_{offset * 1e3:+.0f}mv.json"
+        params.save(closedloop.adjusted(table, assumed={"comparator_offset_v": offset}), path)
+        for rate_code, channel in OFFSET_CASES:
+            item = next(item for item in runs if item[:3] == (rate_code, channel, 0))
+            offset_runs.append((offset, item[3], dict(item[4], params=str(path)), rate_code, channel))
+
+    def with_offset(entry):
+        offset, optimal, case, rate_code, channel = entry
+        name = f"offset_{offset * 1e3:+.0f}mv_r{rate_code}_{channel}"
+        return entry, closedloop.run_case(case, build, folder / "runs" / name)
+
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(one, runs))
+        offset_results = list(pool.map(with_offset, offset_runs))
 
     print("rate_gbps channel seed optimal trained share_pct settle_us flags gm trims state locked trace")
     trained = None
@@ -112,6 +132,16 @@ def main():
               f"{result['locked']} {trace}")
         if rate_code == 0 and channel == "ch14db" and index == 0:
             trained = result
+    print("with the comparator's offset: offset_mv rate_gbps channel optimal trained share_pct flags trim_det state")
+    offset_shares = []
+    offset_near = 0
+    for (offset, optimal, case, rate_code, channel), result in offset_results:
+        share = adaptation.eye_share(mapped[(rate_code, channel)]["heights"], result["boost"])
+        offset_shares.append(share)
+        offset_near += abs(result["boost"] - optimal) <= 1
+        print(f"{offset * 1e3:+9.1f} {params.BIT_RATES[rate_code] / 1e9:9.3f} {channel:>7} {optimal:7d} "
+              f"{result['boost']:7d} {100 * share:9.1f} {result['flags']:#06x} {result['trim_det']:8d} "
+              f"{result['state']}")
     rows = adaptation.figures([{"rate_code": item[0], "channel": item[1], "optimal": item[3], "result": result}
                                for item, result in results], LIMIT_US, RUN_US, RAIL_CHANNEL)
 
@@ -143,6 +173,8 @@ def main():
     print(f"rail_flagged = {rows['rail_flagged']}")
     print(f"ber_log10 = {error_rate:.2f}")
     print(f"wrong_way_steps = {wrong_way}")
+    print(f"offset_cases_near = {offset_near}")
+    print(f"offset_share_min_pct = {100 * min(offset_shares):.1f}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 

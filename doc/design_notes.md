@@ -851,3 +851,49 @@ with this fix, before the weights from the plain sinc^2 spectrum; the fix landed
   1,020.1. At a tenth of the swing, scaled back, it gives 1,097.0 mV, and the full-swing output is 0.85
   times that one. Compression thus takes 80 of the 96 mV, and the clocked load most of the rest. The
   small-signal transfer cannot carry it, and the eye stays within the row.
+
+## balance, the comparator's offset under mismatch
+
+The detector_offset bench runs the logic's calibration of the detector at zero input on each mismatch sample:
+the sign from the decision at zero trim, then the magnitude bits from the MSB, each kept while the decision
+stays on its starting side. It then finds the comparator's own trip point by bisecting a current pushed into
+the averaging nodes, and prints what the calibration left at avg_a - avg_b beyond that trip point, in mV and
+in boost codes at each rate's least slope on the typical parameters (1.10 to 2.27 mV a code,
+tests/cases/detector_slopes_tt.json from scripts/detector_slopes.py). Runs K are `signoff sim` of this bench
+with 10 samples at tt, ss_hot and ff_cold.
+
+- **The calibration cannot reach the detector's offset.** Over the 10 tt samples the offset at zero trim is
+  -805 to +839 mV at 2 Gb/s (sigma 508 mV), and 417 to 457 mV sigma at the other rates. The trim reaches
+  about 50 to 90 mV, so it ends at magnitude 15 with the fail bit set in every sample at 2.0, 1.5 and
+  1.0 Gb/s and in 7 of 10 at 0.625 Gb/s. The worst residual of a sample is 92 to 739 codes. At ss_hot the
+  sigma is 303 to 375 mV and at ff_cold 426 to 552 mV, with the trim railing as often. The design review
+  (R11) took the comparator's trim step for the cause. The step matters too, but the range fails first.
+- **Cause.** The weight copies carry the squarers' whole 8 uA pedestal, 29 units of 1 uA into each
+  averaging node, and only their difference flows in the 500 kohm loads. A 1.6 % error between the two
+  nodes' currents is 0.47 uA, or about 470 mV, while the balance moves avg_a - avg_b by 1 to 2 mV a code.
+  The error comes from the copy units and from their diodes' gate voltages (5 to 20 mV apart between gs1
+  and gr1 on the same samples), which the copies turn into current. The squarer pairs' own mismatch adds
+  little: the quad at 16 times its area left the spread as it was (scratch run, 10 tt samples).
+- **The comparator's own offset is -26 to +29 mV** (sigma 20 mV) at every corner. The input pair and latch
+  are minimum-length devices. Chopping the comparator's inputs, as R11 proposes, cancels only this part.
+  With it, no sample at any corner would calibrate, since none has its raw offset within 50 mV at every rate.
+- **Larger copies and diodes halve the spread but do not bring it into range.** With the copy units and
+  their diodes at 16 times their area and the same W/L, the raw offset over the same 10 tt seeds is 34 to
+  431 mV at 2 Gb/s (sigma about 240 mV), in a scratch DC run. Their gates would also load the 0.2 us
+  averaging 16 times as much.
+- **With the offset in range, the step still leaves 1.6 to 3.3 codes.** The residual of a search that keeps
+  bits while the sign holds lies anywhere within one step of about 3.6 mV, against the least slopes of 1.1
+  to 2.3 mV a code at tt and 0.37 mV at ss_hot and 0.625 Gb/s (R11).
+- **The closed loop with the measured offsets rails.** The model bench now runs 2.0 and 0.625 Gb/s over
+  14 dB with the largest raw offset of each sign at 2 Gb/s from runs K (+838.7 and -805.4 mV). The
+  calibration rails and raises its fail flag, and the loop trains code 31 for the positive offset (rail flag
+  set) and code 0 for the negative one. With a 20 mV offset, inside the trim's reach, it lands 15 and 13 at
+  2 Gb/s (optimum 14) but 10 and 6 at 0.625 Gb/s (optimum 13), because the step's residual is several
+  codes there (scratch closed-loop runs on tests/cases/model_params_tt.json).
+- **Open.** The offset must be cancelled ahead of the copies. The design under study chops the squarers:
+  each quad's signal and reference pairs swap roles on a chop pin, so the signal term of ds - dr changes
+  sign while every offset behind it (the pairs, diodes, averaging, copies, loads and comparator) does not,
+  and the logic counts half of each window inverted. The static offset that the trim leaves must then stay
+  within the data ripple at the comparator (3 to 6 mV rms at tt, about two codes' worth) for the decisions
+  to stay linear, which needs a coarse trim of about +-1.5 uA beside a fine one of about 1 mV a step. Each
+  window gains one swap and its settling (0.26 to 0.51 us).
