@@ -139,7 +139,8 @@ def residual(measured):
 
     `measured` is what `filters` returns. Each rate gives the whole error (`steps`) and the part that a
     common scale of both cutoffs explains (`trim`, scaled by LPF1 as the replica is), so `steps - trim`
-    is what the filters' own mismatch adds.
+    is what the filters' own mismatch adds. `gain` is the error of the measured gains alone at the designed
+    cutoffs, and `cutoff` that of the measured cutoffs alone at the designed gains.
     """
     missing = [rate for rate in spectrum.RATES if rate not in measured]
     if missing:
@@ -157,9 +158,15 @@ def residual(measured):
 
         scale = values["f1"] / spectrum.F1
         common = dict(f1=values["f1"], f2=spectrum.F2[rate_code] * scale, highpass=values["highpass"])
+        gains = dict(f1=spectrum.F1, f2=spectrum.F2[rate_code], g1=values["g1"], g2=values["g2"],
+                     highpass=values["highpass"])
+        cutoffs = dict(f1=values["f1"], f2=values["f2"], g1=spectrum.GAINS[0], g2=spectrum.GAINS[1],
+                       highpass=values["highpass"])
         slope = spectrum.SLOPE[rate_code]
         result[rate_code] = {"steps": balance_shift(rate_code, values) / slope,
-                             "trim": balance_shift(rate_code, common) / slope}
+                             "trim": balance_shift(rate_code, common) / slope,
+                             "gain": balance_shift(rate_code, gains) / slope,
+                             "cutoff": balance_shift(rate_code, cutoffs) / slope}
     return result
 
 

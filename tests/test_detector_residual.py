@@ -40,6 +40,17 @@ def test_gain_ratio_scales_the_weight_by_its_square():
         assert errors[rate]["trim"] == pytest.approx(0, abs=1e-9)
 
 
+def test_gain_and_cutoff_parts_each_take_their_own_error():
+    gain = detector.residual(designed_filters(g1=1.02))
+    cutoff = detector.residual(designed_filters(f2=0.98))
+    for rate in spectrum.RATES:
+        assert gain[rate]["gain"] == pytest.approx(gain[rate]["steps"], rel=1e-9)
+        assert gain[rate]["cutoff"] == pytest.approx(0, abs=1e-9)
+        assert cutoff[rate]["cutoff"] == pytest.approx(cutoff[rate]["steps"], rel=1e-9)
+        assert cutoff[rate]["gain"] == pytest.approx(0, abs=1e-9)
+        assert gain[rate]["gain"] > 0 and cutoff[rate]["cutoff"] > 0
+
+
 def test_common_scale_is_all_trim():
     errors = detector.residual(designed_filters(f1=1.04, f2=1.04))
     for error in errors.values():
