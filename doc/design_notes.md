@@ -897,3 +897,15 @@ with 10 samples at tt, ss_hot and ff_cold.
   within the data ripple at the comparator (3 to 6 mV rms at tt, about two codes' worth) for the decisions
   to stay linear, which needs a coarse trim of about +-1.5 uA beside a fine one of about 1 mV a step. Each
   window gains one swap and its settling (0.26 to 0.51 us).
+- **The calibration at ss_hot (DR5).** The cal_mismatch deck with 16 mismatch samples at ss_hot leaves 0.5 to
+  4.5 mV at the slicer inputs, CTLE offset included, against the specification's 12 mV after trim (signoff
+  sim of cal_mismatch at ss_hot, run K). The balance code's shift against the mismatch-free run is decided
+  by the detector's own offset, which its trim does not reach at ss_hot either, so the shift there is the
+  rail (code 0 or 31) and not a figure of one code or so.
+- **The kit models a device's m as one unit.** Its mismatch term divides by sqrt(l w mult), and mult is a
+  subcircuit parameter of its own that m does not set, so an m = 8 diode is modelled with one unit's
+  threshold error, fully correlated, where a drawn device of eight units has sqrt(8) less. Every m = k
+  device of the detector (the diodes at 8, the copies at 4 to 13, the trim and array tails) therefore
+  reads pessimistic by up to sqrt(k) in runs K. The pfet_01v8_lvt copies and diodes also have the kit's
+  largest threshold mismatch coefficient (10.9 mV um against 5.9 for pfet_01v8). Both bear on the
+  redesign, and neither brings the offset within the present trim's reach on its own.
