@@ -12,7 +12,7 @@ from omera import detector, spice
 from omera.lanedeck import bits_of
 
 CLK_DIV = {rate_code: bit_rate / 8 for rate_code, bit_rate in RATES.items()}
-STEP = 20e-12
+STEP = 100e-12
 INJECT_RANGE = 4e-6
 INJECT_STEPS = 16
 
