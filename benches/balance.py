@@ -14,6 +14,7 @@ from linkmodel import detector as detector_model  # noqa: E402
 from linkmodel.link import symbol_response  # noqa: E402
 from linkmodel.params import pad_grid  # noqa: E402
 from omera import channel, characterise, lanesim, measure, prbs, spice, tx  # noqa: E402
+from omera import detector  # noqa: E402
 from omera.detector import BALANCE_PORTS, TUNE_WINDOW, common, filters, search  # noqa: E402
 
 F1 = 50e6
@@ -49,7 +50,7 @@ def tuning(vdd):
     f2_error = max(100 * abs(f2[rate] / F2[rate] - 1) for rate in range(4))
 
     print(f"g_code = {code}")
-    print(f"g_margin = {min(code, 15 - code)}")
+    print(f"g_margin = {detector.margin(code)}")
     print(f"f1_mhz = {f1[0] / 1e6:.2f}")
     for rate in range(4):
         print(f"f2_r{rate}_mhz = {f2[rate] / 1e6:.1f}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Balance error of the detector after its trim search, in boost steps, for one mismatch sample."""
+"""The detector's trim search and its balance error in boost steps, for one mismatch sample."""
 
 import sys
 from pathlib import Path
@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from linkmodel.spectrum import F1, F2  # noqa: E402
 from omera import detector, spice  # noqa: E402
 
 
@@ -15,7 +16,7 @@ def main():
     vdd = corner["vdd"]
     folder = spice.workdir()
 
-    code, crossed = detector.search(folder / "tune", vdd)
+    code, crossed, failed = detector.tuning(folder / "tune", vdd)
     measured = detector.filters(folder / "filters", vdd, code)
     errors = detector.residual(measured)
     print(f"detector at {corner['name']}: trim code {code}, replica crossing {crossed * 1e9:.2f} ns "
@@ -29,10 +30,14 @@ def main():
               f"({error['trim']:+.2f} trim, {error['steps'] - error['trim']:+.2f} filters)")
 
     print(f"g_code = {code}")
+    print(f"g_margin = {detector.margin(code)}")
+    print(f"tune_fail = {int(failed)}")
     print(f"crossing_ns = {crossed * 1e9:.2f}")
     print(f"f1_mhz = {measured[0]['f1'] / 1e6:.2f}")
     for rate, values in measured.items():
         print(f"f2_r{rate}_mhz = {values['f2'] / 1e6:.1f}")
+    print(f"f1_err_pct = {100 * abs(measured[0]['f1'] / F1 - 1):.2f}")
+    print(f"f2_err_pct = {max(100 * abs(values['f2'] / F2[rate] - 1) for rate, values in measured.items()):.2f}")
     for rate, error in errors.items():
         print(f"residual_r{rate}_steps = {abs(error['steps']):.3f}")
         print(f"trim_r{rate}_steps = {abs(error['trim']):.3f}")

@@ -17,7 +17,7 @@ module closedloop_tb #(parameter int DEPTH = 256);
     logic        tune;
     logic [1:0]  rate;
     logic [4:0]  boost;
-    logic [3:0]  gm_trim;
+    logic [4:0]  gm_trim;
     logic [4:0]  trim_even;
     logic [4:0]  trim_odd;
     logic [4:0]  trim_det;

@@ -12,7 +12,7 @@ from omera import channel
 RATE_CODES = (0, 1, 2, 3)
 BIT_RATES = {0: 2.0e9, 1: 1.5e9, 2: 1.0e9, 3: 0.625e9}
 CODES = 32
-GM_CODES = 16
+GM_CODES = 32
 PAD_STEP = 10e6
 PAD_POINTS = 1000
 

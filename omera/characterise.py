@@ -88,7 +88,7 @@ def _ctle_bench(vdd, rate_code, tune_code):
     """
     pins = {f"b{index}": 0 for index in range(5)}
     pins.update({f"r{index}": bit for index, bit in enumerate(bits_of(rate_code, 2))})
-    pins.update({f"g{index}": bit for index, bit in enumerate(bits_of(tune_code, 4))})
+    pins.update({f"g{index}": bit for index, bit in enumerate(bits_of(tune_code, detector.GM_BITS))})
     pins["cal"] = 0
     return "\n".join([
         spice.header().rstrip(),
@@ -104,7 +104,7 @@ def _ctle_bench(vdd, rate_code, tune_code):
         "Vclk clk 0 0",
         "Xslice_even sp sn clk 0 0 0 0 0 qe qe_b vdd 0 slicer",
         "Xslice_odd sp sn clk 0 0 0 0 0 qo qo_b vdd 0 slicer",
-        "Xbal sp sn r0 r1 g0 g1 g2 g3 0 clk 0 0 0 0 0 bal_out tune_out nb_det vdd 0 balance",
+        "Xbal sp sn r0 r1 g0 g1 g2 g3 g4 0 clk 0 0 0 0 0 bal_out tune_out nb_det vdd 0 balance",
     ]) + "\n"
 
 
@@ -120,7 +120,7 @@ def _nodesets(folder, bench, name):
     return "\n".join(line.replace(".ic ", ".nodeset ", 1) for line in lines if line.startswith(".ic ")) + "\n"
 
 
-def ctle_sweep(folder, vdd, rate_codes=range(4), tune_code=8, codes=range(32),
+def ctle_sweep(folder, vdd, rate_codes=range(4), tune_code=16, codes=range(32),
                noise_codes=NOISE_CODES, offset_codes=OFFSET_CODES):
     """The CTLE per rate setting and code: transfer from the pad voltage to the slicer inputs, output noise
     and output offset with the CTLE isolated.
@@ -235,7 +235,7 @@ def _immittance(kind, value, omega):
     resistance, capacitance = value
     return 1.0 / (resistance + 1.0 / (1j * omega * capacitance))
 
-def replica_times(folder, vdd, codes=range(16)):
+def replica_times(folder, vdd, codes=range(detector.GM_CODES)):
     """Time from tune rising to tune_out rising at each trim code (None where it stays low), one deck.
 
     The same replica timing as omera.detector.replica_time, with the codes looped inside one ngspice run and
@@ -249,7 +249,8 @@ def replica_times(folder, vdd, codes=range(16)):
             "Vin_p inp 0 1.2", "Vin_n inn 0 1.2", "Vclk clk 0 0",
             f"X1 {detector.BALANCE_PORTS} balance", ".control"]
     for code in codes:
-        deck += [f"alter vg{index} dc = {vdd * bit:.3f}" for index, bit in enumerate(bits_of(code, 4))]
+        deck += [f"alter vg{index} dc = {vdd * bit:.3f}"
+                 for index, bit in enumerate(bits_of(code, detector.GM_BITS))]
         deck += [f"tran 0.5n {detector.TUNE_STOP:.4e}", f"wrdata tune{code}.txt v(tune_out)"]
     deck += [".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "replica_times")

@@ -11,14 +11,15 @@ import numpy as np
 
 from linkmodel import spectrum
 from omera import measure, spice
-from omera.lanedeck import bits_of
+from omera.lanedeck import GM_BITS, bits_of
 
 TUNE_WINDOW = 64e-9
 TUNE_START = 10e-9
 TUNE_STOP = 110e-9
 EDGE = 40e-12
 
-BALANCE_PORTS = "inp inn r0 r1 g0 g1 g2 g3 tune clk t0 t1 t2 t3 t4 out tune_out nb_det vdd 0"
+GM_CODES = 1 << GM_BITS
+BALANCE_PORTS = "inp inn r0 r1 g0 g1 g2 g3 g4 tune clk t0 t1 t2 t3 t4 out tune_out nb_det vdd 0"
 
 RESIDUAL_GRID = np.logspace(5, 11, 3000)
 FILTER_KEYS = ("f1", "f2", "g1", "g2", "highpass")
@@ -27,7 +28,7 @@ FILTER_KEYS = ("f1", "f2", "g1", "g2", "highpass")
 def pins(vdd, tune_code, rate_code=0, tune=0, trim=0, boost=None):
     """DC sources standing for the logic's register outputs."""
     levels = {"tune": tune}
-    levels.update({f"g{index}": bit for index, bit in enumerate(bits_of(tune_code, 4))})
+    levels.update({f"g{index}": bit for index, bit in enumerate(bits_of(tune_code, GM_BITS))})
     levels.update({f"r{index}": bit for index, bit in enumerate(bits_of(rate_code, 2))})
     levels.update({f"t{index}": bit for index, bit in enumerate(bits_of(trim, 5))})
     if boost is not None:
@@ -60,8 +61,12 @@ def replica_time(folder, vdd, code):
     return None if rising.size == 0 else rising[0] - TUNE_START - EDGE / 2
 
 
-def search(folder, vdd):
-    """The logic's binary search from the MSB, then the nearer of the last code and the next one up."""
+def tuning(folder, vdd):
+    """The logic's binary search from the MSB, then the nearer of the last code and the next one up.
+
+    Returns the code, its crossing and whether the logic would raise tune_fail: the top code still crossing
+    late, or code 0 crossing early.
+    """
     times = {}
 
     def timed(code):
@@ -69,18 +74,33 @@ def search(folder, vdd):
             times[code] = replica_time(folder, vdd, code)
         return times[code]
 
+    def late(code):
+        crossed = timed(code)
+        return crossed is None or crossed > TUNE_WINDOW
+
     code = 0
-    for bit in (8, 4, 2, 1):
-        crossed = timed(code | bit)
-        if crossed is None or crossed > TUNE_WINDOW:
+    for bit in (1 << index for index in reversed(range(GM_BITS))):
+        if late(code | bit):
             code |= bit
-    candidates = [code] + ([code + 1] if code < 15 else [])
+    failed = (code == GM_CODES - 1 and late(code)) or (code == 0 and not late(0))
+    candidates = [code] + ([code + 1] if code < GM_CODES - 1 else [])
     known = {candidate: timed(candidate) for candidate in candidates}
     known = {candidate: value for candidate, value in known.items() if value is not None}
     if not known:
         raise spice.SimulationError(f"the replica does not cross within {TUNE_STOP * 1e9:.0f} ns at code {code}")
     best = min(known, key=lambda candidate: abs(known[candidate] - TUNE_WINDOW))
-    return best, known[best]
+    return best, known[best], failed
+
+
+def search(folder, vdd):
+    """The tuned code and its crossing, as `tuning` finds them."""
+    code, crossed, _ = tuning(folder, vdd)
+    return code, crossed
+
+
+def margin(code):
+    """Codes between a trim code and the nearer end of the range."""
+    return min(code, GM_CODES - 1 - code)
 
 
 def filters(folder, vdd, tune_code):
@@ -91,7 +111,10 @@ def filters(folder, vdd, tune_code):
     """
     deck = ["balance filters", common(vdd, tune_code),
             "Vin_p inp 0 dc 1.2 ac 0.5", "Vin_n inn 0 dc 1.2 ac -0.5", "Vclk clk 0 0",
-            f"X1 {BALANCE_PORTS} balance", ".control"]
+            f"X1 {BALANCE_PORTS} balance", ".control",
+            # An operating point ahead of the first AC run, because the first one alone settled the array's
+            # common source a few tenths of a per cent off and LPF1 then read differently at rate code 0.
+            "op"]
     for rate in range(4):
         for index, bit in enumerate(bits_of(rate, 2)):
             deck.append(f"alter vr{index} dc = {vdd * bit:.3f}")

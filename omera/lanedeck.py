@@ -5,8 +5,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 RATE_CODE = {2.0: 0, 1.5: 1, 1.0: 2, 0.625: 3}
+GM_BITS = 5
 
-LANE_PORTS = ("padp padn ck0 ck90 ck180 ck270 en rst cal b0 b1 b2 b3 b4 r0 r1 g0 g1 g2 g3 tune "
+LANE_PORTS = ("padp padn ck0 ck90 ck180 ck270 en rst cal b0 b1 b2 b3 b4 r0 r1 g0 g1 g2 g3 g4 tune "
               "te0 te1 te2 te3 te4 to0 to1 to2 to3 to4 td0 td1 td2 td3 td4 "
               "de0 de1 de2 de3 do0 do1 do2 do3 clk_div bal_out tune_out vdd_ip 0")
 
@@ -33,7 +34,7 @@ def static_pins(vdd, boost, rate_code, tune_code, cal=0, tune=0, trims=None):
     levels = {"en": 1, "cal": cal, "tune": tune}
     levels.update({f"b{index}": bit for index, bit in enumerate(bits_of(boost, 5))})
     levels.update({f"r{index}": bit for index, bit in enumerate(bits_of(rate_code, 2))})
-    levels.update({f"g{index}": bit for index, bit in enumerate(bits_of(tune_code, 4))})
+    levels.update({f"g{index}": bit for index, bit in enumerate(bits_of(tune_code, GM_BITS))})
     trims = trims or {}
     for prefix in ("te", "to", "td"):
         code = trims.get(prefix, 0)

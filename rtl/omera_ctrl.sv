@@ -17,7 +17,7 @@ module omera_ctrl (
     output logic        tune,
     output logic [1:0]  rate,
     output logic [4:0]  boost,
-    output logic [3:0]  gm_trim,
+    output logic [4:0]  gm_trim,
     output logic [4:0]  trim_even,
     output logic [4:0]  trim_odd,
     output logic [4:0]  trim_det,
@@ -73,7 +73,7 @@ module omera_ctrl (
     logic [15:0] read_window;
     logic [4:0]  force_enable;
     logic [4:0]  force_boost;
-    logic [3:0]  force_gm;
+    logic [4:0]  force_gm;
     logic [4:0]  force_even;
     logic [4:0]  force_odd;
     logic [4:0]  force_detector;
@@ -141,7 +141,7 @@ module omera_ctrl (
     );
 
     // searches
-    logic [3:0] tuned_gm;
+    logic [4:0] tuned_gm;
     logic [4:0] cal_even;
     logic [4:0] cal_odd;
     logic [4:0] cal_det;
@@ -176,7 +176,7 @@ module omera_ctrl (
             cal       <= 1'b1;
             rate      <= 2'd0;
             boost     <= 5'd16;
-            gm_trim   <= 4'd8;
+            gm_trim   <= 5'd16;
             trim_even <= 5'd0;
             trim_odd  <= 5'd0;
             trim_det  <= 5'd0;

@@ -20,7 +20,7 @@ module regs (
     // forced codes: boost, g, even, odd, detector
     output logic [4:0]  force_enable,
     output logic [4:0]  force_boost,
-    output logic [3:0]  force_gm,
+    output logic [4:0]  force_gm,
     output logic [4:0]  force_even,
     output logic [4:0]  force_odd,
     output logic [4:0]  force_detector,
@@ -31,7 +31,7 @@ module regs (
     input  logic [9:0]  flags,
     input  logic [15:0] errors,
     input  logic [4:0]  boost,
-    input  logic [3:0]  gm_trim,
+    input  logic [4:0]  gm_trim,
     input  logic [4:0]  trim_even,
     input  logic [4:0]  trim_odd,
     input  logic [4:0]  trim_detector,
@@ -63,7 +63,7 @@ module regs (
             scale          <= 4'd4;
             force_enable   <= 5'd0;
             force_boost    <= 5'd0;
-            force_gm       <= 4'd0;
+            force_gm       <= 5'd0;
             force_even     <= 5'd0;
             force_odd      <= 5'd0;
             force_detector <= 5'd0;
@@ -77,7 +77,7 @@ module regs (
                     RATE:          rate <= reg_wdata[1:0];
                     CONTROL:       prbs31 <= reg_wdata[2];
                     BOOST:         {force_enable[0], force_boost} <= {reg_wdata[15], reg_wdata[4:0]};
-                    GM_TRIM:       {force_enable[1], force_gm} <= {reg_wdata[15], reg_wdata[3:0]};
+                    GM_TRIM:       {force_enable[1], force_gm} <= {reg_wdata[15], reg_wdata[4:0]};
                     TRIM_EVEN:     {force_enable[2], force_even} <= {reg_wdata[15], reg_wdata[4:0]};
                     TRIM_ODD:      {force_enable[3], force_odd} <= {reg_wdata[15], reg_wdata[4:0]};
                     TRIM_DETECTOR: {force_enable[4], force_detector} <= {reg_wdata[15], reg_wdata[4:0]};
@@ -100,7 +100,7 @@ module regs (
                 FLAGS:         reg_rdata <= {6'd0, flags};
                 ERRORS:        reg_rdata <= errors;
                 BOOST:         reg_rdata <= {force_enable[0], 10'd0, boost};
-                GM_TRIM:       reg_rdata <= {force_enable[1], 11'd0, gm_trim};
+                GM_TRIM:       reg_rdata <= {force_enable[1], 10'd0, gm_trim};
                 TRIM_EVEN:     reg_rdata <= {force_enable[2], 10'd0, trim_even};
                 TRIM_ODD:      reg_rdata <= {force_enable[3], 10'd0, trim_odd};
                 TRIM_DETECTOR: reg_rdata <= {force_enable[4], 10'd0, trim_detector};

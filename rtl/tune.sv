@@ -2,7 +2,7 @@
 // periods set by the rate, 64 ns at every rate. Each trial sets g, resets the replica with tune low, raises tune
 // and counts periods until the synchronised tune_out rises, and a crossing later than the window (or none)
 // keeps the trial bit, from the MSB down. We then keep whichever of the last late code and the code above it
-// crossed nearer the window, and raise fail when even 15 crosses late or even 0 crosses early.
+// crossed nearer the window, and raise fail when even 31 crosses late or even 0 crosses early.
 module tune (
     input  logic       clk_div,
     input  logic       rst_n,
@@ -11,7 +11,7 @@ module tune (
     input  logic [1:0] rate,
     input  logic       tune_out,
     output logic       tune_pin,
-    output logic [3:0] code,
+    output logic [4:0] code,
     output logic       done,
     output logic       fail
 );
@@ -43,16 +43,16 @@ module tune (
     logic       late;
     logic [5:0] above;
     logic [5:0] below;
-    logic [3:0] mask;
-    logic [3:0] base;
-    logic [3:0] trial;
+    logic [4:0] mask;
+    logic [4:0] base;
+    logic [4:0] trial;
     logic       zero_trial;
     logic       have_late;
     logic       have_early;
     logic [5:0] late_distance;
     logic [5:0] early_distance;
     logic       nearer;
-    logic [3:0] choice;
+    logic [4:0] choice;
     logic       choice_fail;
 
     // 16, 12, 8 and 5 periods are 64 ns at 250, 187.5, 125 and 78.125 MHz
@@ -88,7 +88,7 @@ module tune (
             limit_over <= rate_window + 6'd4;
         end
 
-    logic [3:0] next_base;
+    logic [4:0] next_base;
 
     assign next_base = (late && !zero_trial) ? base | mask : base;
 
@@ -96,7 +96,7 @@ module tune (
         if (!rst_n) begin
             state          <= IDLE;
             tune_pin       <= 1'b0;
-            code           <= 4'd8;
+            code           <= 5'd16;
             done           <= 1'b0;
             fail           <= 1'b0;
             count          <= 6'd0;
@@ -108,16 +108,16 @@ module tune (
             late           <= 1'b0;
             above          <= 6'd0;
             below          <= 6'd0;
-            mask           <= 4'd0;
-            base           <= 4'd0;
-            trial          <= 4'd0;
+            mask           <= 5'd0;
+            base           <= 5'd0;
+            trial          <= 5'd0;
             zero_trial     <= 1'b0;
             have_late      <= 1'b0;
             have_early     <= 1'b0;
             late_distance  <= 6'd0;
             early_distance <= 6'd0;
             nearer         <= 1'b0;
-            choice         <= 4'd0;
+            choice         <= 5'd0;
             choice_fail    <= 1'b0;
         end else if (!enabled) begin
             // code, done and fail change only where clk_word falls, like every path into clk_word
@@ -129,9 +129,9 @@ module tune (
             case (state)
                 IDLE:
                     if (!done) begin
-                        mask       <= 4'b1000;
-                        base       <= 4'd0;
-                        trial      <= 4'b1000;
+                        mask       <= 5'b10000;
+                        base       <= 5'd0;
+                        trial      <= 5'b10000;
                         zero_trial <= 1'b0;
                         have_late  <= 1'b0;
                         have_early <= 1'b0;
@@ -199,21 +199,21 @@ module tune (
                     end
                     base <= next_base;
 
-                    if (!zero_trial && mask != 4'b0001) begin
+                    if (!zero_trial && mask != 5'b00001) begin
                         mask  <= mask >> 1;
                         trial <= next_base | (mask >> 1);
                         state <= LOAD;
                     end else if (!zero_trial && !have_early && late) begin
-                        choice      <= 4'd15;
+                        choice      <= 5'd31;
                         choice_fail <= 1'b1;
                         state       <= FINISH;
                     end else if (!zero_trial && !have_late && !late) begin
                         // every trial was early, so code 0 itself has not been timed yet
                         zero_trial <= 1'b1;
-                        trial      <= 4'd0;
+                        trial      <= 5'd0;
                         state      <= LOAD;
                     end else if (zero_trial && !late) begin
-                        choice      <= 4'd0;
+                        choice      <= 5'd0;
                         choice_fail <= 1'b1;
                         state       <= FINISH;
                     end else begin
@@ -228,7 +228,7 @@ module tune (
 
                 // of the last late code and the one above it, the one that crossed nearer the window
                 CHOOSE: begin
-                    choice      <= nearer ? base + 4'd1 : base;
+                    choice      <= nearer ? base + 5'd1 : base;
                     choice_fail <= 1'b0;
                     state       <= FINISH;
                 end

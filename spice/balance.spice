@@ -1,24 +1,24 @@
 * OMERA spectrum-balance detector with its tuning replica
 
 * trimmed load transconductor
-* The base pair and four binary cells each have their own tail, so a cell that is switched off
-* leaves no gm behind. The cells run at low density, where gm follows the tail current.
-.subckt balance_array dp dn gp gn na tg0 tg1 tg2 tg3 vss
-Xbase_p dp gp sbase vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 uA, 0.15 V overdrive keeps it linear over the filter swing
-Xbase_n dn gn sbase vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as base_p
-Xbase_t sbase na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 15 units of 0.8 uA, about 6.5 LSB of gm
-Xbit0_p dp gp s0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same device in every cell, so the cells load the filter alike
-Xbit0_n dn gn s0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as bit0_p
-Xbit0_t s0 tg0 vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=2 m=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48   $ 1.2 uA, one LSB (about 8 % of the gm at the tt code)
-Xbit1_p dp gp s1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
-Xbit1_n dn gn s1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
-Xbit1_t s1 tg1 vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=2 m=2 ad=0.4205 as=0.4205 pd=3.48 ps=3.48   $ 2.3 uA, two LSB
-Xbit2_p dp gp s2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
-Xbit2_n dn gn s2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
-Xbit2_t s2 tg2 vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=2 m=5 ad=0.4205 as=0.4205 pd=3.48 ps=3.48   $ 5.8 uA for four LSB, because gm per uA falls as the cell leaves weak inversion
-Xbit3_p dp gp s3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
-Xbit3_n dn gn s3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as bit0
-Xbit3_t s3 tg3 vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=2 m=11 ad=0.4205 as=0.4205 pd=3.48 ps=3.48   $ 12.8 uA for eight LSB, m=10 makes code 8 fall below code 7
+* One pair on a tail built from equal units, so the trim only moves the pair's current and each step
+* adds gm whatever the pair's offset. The filters see one offset an array, and the replica's error no
+* longer changes from code to code. Codes run in four segments of eight: the unit step over 0 to 15,
+* two units over 16 to 31 (tx on with g4). The step is 8 % of the gm at code 0, 5 % at code 6
+* where ff_cold lands, and 3 to 5 % above.
+.subckt balance_array dp dn gp gn na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss pw=2.5 pl=0.25
+Xpair_p dp gp src vss sky130_fd_pr__nfet_01v8_lvt w={pw} l={pl} ad={0.29*pw} as={0.29*pw} pd={2*pw+0.58} ps={2*pw+0.58}   $ 8 to 45 uA over the codes, about 0.15 V overdrive at the tt code
+Xpair_n dn gn src vss sky130_fd_pr__nfet_01v8_lvt w={pw} l={pl} ad={0.29*pw} as={0.29*pw} pd={2*pw+0.58} ps={2*pw+0.58}   $ same as pair_p
+Xt_base src na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 units of 0.8 uA, the gm at code 0
+Xt_l0 src tl0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one unit, the step below code 16
+Xt_l1 src tl1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two units
+Xt_l2 src tl2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four units
+Xt_x0 src tx0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ doubles l0 from code 16 up
+Xt_x1 src tx1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ doubles l1
+Xt_x2 src tx2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ doubles l2
+Xt_u1 src tu1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ segment 1, eight units
+Xt_u2 src tu2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ segment 2, eight units
+Xt_u3 src tu3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ segment 3, sixteen units for the doubled step
 .ends balance_array
 
 * squarer quad
@@ -62,7 +62,7 @@ Xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 .ends balance_nor
 
 
-.subckt balance inp inn r0 r1 g0 g1 g2 g3 tune clk t0 t1 t2 t3 t4 out tune_out nb vdd vss
+.subckt balance inp inn r0 r1 g0 g1 g2 g3 g4 tune clk t0 t1 t2 t3 t4 out tune_out nb vdd vss
 
 * bias lines
 Xpb_sink pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit mirror, 20 uA
@@ -101,7 +101,7 @@ Xl1_p o1p m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58
 Xl1_n o1n m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ same as l1_p
 Xrm1_p o1p m1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm common-mode sense, 1 % of the load gm
 Xrm1_n o1n m1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rm1_p
-Xa1 o1p o1n o1p o1n na tg0 tg1 tg2 tg3 vss balance_array
+Xa1 o1p o1n o1p o1n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_array
 Xc1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=5 l=26.5   $ 275 fF, f1 = 50 MHz at the tt code
 Co1p o1p vss 5f   $ est. wire
 Co1n o1n vss 5f   $ est. wire
@@ -117,10 +117,10 @@ Xl2_p o2p m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=2
 Xl2_n o2n m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ same as l2_p
 Xrm2_p o2p m2 vss sky130_fd_pr__res_high_po w=0.35 l=106   $ 100 kohm, short for its small parasitic
 Xrm2_n o2n m2 vss sky130_fd_pr__res_high_po w=0.35 l=106   $ same as rm2_p
-Xa2a o2p o2n o2p o2n na tg0 tg1 tg2 tg3 vss balance_array
-Xa2b o2p o2n o2p o2n na tg0 tg1 tg2 tg3 vss balance_array
-Xa2c o2p o2n o2p o2n na tg0 tg1 tg2 tg3 vss balance_array
-Xc2 o2p o2n sky130_fd_pr__cap_mim_m3_1 w=5 l=3.75   $ 40 fF, 640 MHz with the 110 fF of devices on each side
+Xa2a o2p o2n o2p o2n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_array
+Xa2b o2p o2n o2p o2n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_array
+Xa2c o2p o2n o2p o2n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_array
+Xc2 o2p o2n sky130_fd_pr__cap_mim_m3_1 w=5 l=4   $ 43 fF, 640 MHz with the arrays' single pairs
 Xc2a_p o2p c2a_p sky130_fd_pr__cap_mim_m3_1 w=5 l=4.39   $ 47 fF, 480 MHz
 Xc2a_n o2n c2a_n sky130_fd_pr__cap_mim_m3_1 w=5 l=4.39   $ same as c2a_p
 Xs2a_p c2a_p en_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 500 ohm, zero above 7 GHz
@@ -143,20 +143,41 @@ Xr_nand r0 r1 nand_r vdd vss balance_nand
 Xr_and nand_r en_c vdd vss balance_inv
 
 * transconductor trim
-* A bit's tail gates are passed na when the bit is set and pulled to vss otherwise. The lines are
-* shared by LPF1, LPF2 and the replica.
+* A tail line is passed na when its control is high and pulled to vss otherwise. The lines are shared
+* by LPF1, LPF2 and the replica. tu1 to tu3 are the segments as a thermometer of g4 g3, and tx0 to tx2
+* repeat g0 to g2 while g4 is set.
 Xg0_inv g0 g0_b vdd vss balance_inv
 Xg1_inv g1 g1_b vdd vss balance_inv
 Xg2_inv g2 g2_b vdd vss balance_inv
-Xg3_inv g3 g3_b vdd vss balance_inv
-Xtg0_on na g0 tg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch on a gate line, minimum size
-Xtg0_off tg0 g0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xtg1_on na g1 tg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xtg1_off tg1 g1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xtg2_on na g2 tg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xtg2_off tg2 g2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xtg3_on na g3 tg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xtg3_off tg3 g3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xg4_inv g4 g4_b vdd vss balance_inv
+Xx0_nand g0 g4 x0_b vdd vss balance_nand
+Xx0_inv x0_b x0 vdd vss balance_inv
+Xx1_nand g1 g4 x1_b vdd vss balance_nand
+Xx1_inv x1_b x1 vdd vss balance_inv
+Xx2_nand g2 g4 x2_b vdd vss balance_nand
+Xx2_inv x2_b x2 vdd vss balance_inv
+Xu1_nor g3 g4 u1_b vdd vss balance_nor
+Xu1_inv u1_b u1 vdd vss balance_inv
+Xu3_nand g3 g4 u3_b vdd vss balance_nand
+Xu3_inv u3_b u3 vdd vss balance_inv
+Xtl0_on na g0 tl0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch on a tail line, minimum size
+Xtl0_off tl0 g0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtl1_on na g1 tl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtl1_off tl1 g1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtl2_on na g2 tl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtl2_off tl2 g2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtx0_on na x0 tx0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtx0_off tx0 x0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtx1_on na x1 tx1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtx1_off tx1 x1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtx2_on na x2 tx2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtx2_off tx2 x2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtu1_on na u1 tu1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtu1_off tu1 u1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtu2_on na g4 tu2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtu2_off tu2 g4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtu3_on na u3 tu3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtu3_off tu3 u3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
 
 * squarers
 Xsq1 o1p o1n m1 ds1 dr1 na vss balance_square
@@ -251,28 +272,28 @@ Xc_dummy qb qb_load vdd vss balance_inv
 
 * tuning replica
 * LPF1's array integrating a step onto four strips like c1. Held shorted while tune = 0, then
-* the step moves its second gate from ra to rb and tune_out rises when the output reaches the
-* four-resistor threshold, 64 ns after tune at the right code.
-Xa_rep yp yn ra rg na tg0 tg1 tg2 tg3 vss balance_array
-Xly_p yp my vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 11 uA at LPF1's load density
-Xly_n yn my vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as ly_p
+* the step moves its second gate from ra to rb and tune_out rises when the output reaches four
+* steps, 64 ns after tune at the right code. The array's pair is LPF1's scaled six times in W and L,
+* at the same W/L and current, so it keeps the filters' inversion level with a sixth of the offset.
+* With LPF1's own pair the replica's offset was as large as its step.
+Xa_rep yp yn ra rg na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_array pw=15 pl=1.5
+Xly_p yp my vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ up to 23 uA, large and long so its mismatch stays near 1 % of the step's current
+Xly_n yn my vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ same as ly_p
 Xrmy_p yp my vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm common-mode sense
 Xrmy_n yn my vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rmy_p
-Xc_rep yp yn sky130_fd_pr__cap_mim_m3_1 w=5 l=29.56 m=4   $ 1.22 pF, sets 64 ns at the tt code
+Xc_rep yp yn sky130_fd_pr__cap_mim_m3_1 w=5 l=28.5 m=4   $ 1.18 pF, sets 64 ns at the tt code
 Cyp yp vss 5f   $ est. wire
 Cyn yn vss 5f   $ est. wire
 
 * step and threshold
-* Both from unit resistors on equal currents, so the threshold is four steps at every corner.
-Xra_p ra ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 4.8 uA, sits near the filters' output common mode
-Xrr ra rb vss sky130_fd_pr__res_high_po w=0.35 l=2.6   $ unit, 3.3 kohm, an 18 mV step
-Xra_n rb na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 4.8 uA
-Xth_p tha tha vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ra_p
-Xrt0 tha th1 vss sky130_fd_pr__res_high_po w=0.35 l=2.6   $ unit
-Xrt1 th1 th2 vss sky130_fd_pr__res_high_po w=0.35 l=2.6   $ unit
-Xrt2 th2 th3 vss sky130_fd_pr__res_high_po w=0.35 l=2.6   $ unit
-Xrt3 th3 thb vss sky130_fd_pr__res_high_po w=0.35 l=2.6   $ unit
-Xth_n thb na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ra_n
+* One string on one current, so the threshold is four steps whatever the current, and only the
+* resistors' own match is left. The units are wide for that match.
+Xra_p ra ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 9.6 uA, sits near the filters' output common mode
+Xrt0 ra rb vss sky130_fd_pr__res_high_po w=1.41 l=14   $ unit, 3.7 kohm, a 35 mV step
+Xrt1 rb th2 vss sky130_fd_pr__res_high_po w=1.41 l=14   $ unit
+Xrt2 th2 th3 vss sky130_fd_pr__res_high_po w=1.41 l=14   $ unit
+Xrt3 th3 thb vss sky130_fd_pr__res_high_po w=1.41 l=14   $ unit, 141 mV across the four
+Xth_n thb na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 9.6 uA
 
 * hold and step switches
 Xtune_inv tune tune_b vdd vss balance_inv
@@ -284,21 +305,21 @@ Xstep_bn rg tune rb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 Xstep_bp rg tune_b rb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same
 
 * threshold detector
-* Two equal pairs compare yn - yp with tha - thb, so their curvature cancels at the crossing. A
+* Two equal pairs compare yn - yp with ra - thb, so their curvature cancels at the crossing. A
 * mirror stage follows because a single stage took 10 ns to swing on the slow ramp.
-Xd1_a da yn sd1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 10 uA, linear past the 72 mV threshold
-Xd1_b db yp sd1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as d1_a
+Xd1_a da yn sd1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 10 uA, large for its offset against the 141 mV threshold
+Xd1_b db yp sd1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ same as d1_a
 Xd1_t sd1 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 uA
-Xd2_a da thb sd2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as d1_a
-Xd2_b db tha sd2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as d1_a
+Xd2_a da thb sd2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ same as d1_a
+Xd2_b db ra sd2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ same as d1_a
 Xd2_t sd2 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 uA
-Xdl_a da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ diode load, gain of about 3
-Xdl_b db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as dl_a
-Xe_a ea db se vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 10 uA
-Xe_b eb da se vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as e_a
+Xdl_a da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ diode load, twice the first cut's area for its offset
+Xdl_b db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as dl_a
+Xe_a ea db se vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA, four times the first cut's area
+Xe_b eb da se vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as e_a
 Xe_t se na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 uA
-Xel_a ea ea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ mirror
-Xel_b eb ea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as el_a
+Xel_a ea ea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror, as dl_a
+Xel_b eb ea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as el_a
 Xd_inv1 eb dx1 vdd vss balance_inv
 Xd_inv2 dx1 tune_out vdd vss balance_inv
 

@@ -33,8 +33,9 @@ class Replica:
     def crossing_ns(self, code):
         if self.never:
             return None
-        # whole picoseconds, the simulator's step
-        return round(TUNE_TARGET_NS * (1.0 + self.slope * (self.right_code - code)), 3)
+        # The crossing goes as 1/gm and gm grows by a fixed fraction a code, so it stays positive over all
+        # 32 codes. Whole picoseconds, the simulator's step.
+        return round(TUNE_TARGET_NS * (1.0 + self.slope) ** (self.right_code - code), 3)
 
     async def drive(self, tune, tune_out, gm):
         tune_out.value = int(self.stuck_high)
@@ -47,7 +48,7 @@ class Replica:
             if delay is None or delay <= 0:
                 await fell
                 continue
-            if await First(Timer(delay, "ns"), fell) is fell:
+            if await First(Timer(round(delay * 1000), "ps"), fell) is fell:
                 continue
             tune_out.value = 1
             await FallingEdge(tune)
@@ -71,7 +72,7 @@ def expected_tune(replica, rate):
         return edges if edges + 2 <= limit else limit
 
     base, late, early = 0, None, None
-    for bit in (8, 4, 2, 1):
+    for bit in (16, 8, 4, 2, 1):
         measured = periods(base | bit)
         if measured > window:
             base |= bit
@@ -79,7 +80,7 @@ def expected_tune(replica, rate):
         else:
             early = measured
     if early is None:
-        return 15, True
+        return 31, True
     if late is None:
         late = periods(0)
         if late <= window:

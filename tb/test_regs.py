@@ -71,7 +71,7 @@ async def writes_and_pulses(dut):
 @cocotb.test()
 async def forced_codes(dut):
     await start(dut)
-    fields = [(BOOST, "force_boost", 0x1f, 0), (GM_TRIM, "force_gm", 0xf, 1), (TRIM_EVEN, "force_even", 0x1f, 2),
+    fields = [(BOOST, "force_boost", 0x1f, 0), (GM_TRIM, "force_gm", 0x1f, 1), (TRIM_EVEN, "force_even", 0x1f, 2),
               (TRIM_ODD, "force_odd", 0x1f, 3), (TRIM_DETECTOR, "force_detector", 0x1f, 4)]
     pins = {BOOST: "boost", GM_TRIM: "gm_trim", TRIM_EVEN: "trim_even", TRIM_ODD: "trim_odd",
             TRIM_DETECTOR: "trim_detector"}

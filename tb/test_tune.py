@@ -40,7 +40,7 @@ async def start(dut, rate):
 async def known_answers(dut, rate):
     await start(dut, rate)
     cases = [Replica(3.3), Replica(7.6), Replica(12.2), Replica(6.1, slope=0.2), Replica(9.45, slope=0.11),
-             Replica(18.3), Replica(-3.1), Replica(5.0, never=True)]
+             Replica(18.3), Replica(27.6), Replica(34.3), Replica(-3.1), Replica(5.0, never=True)]
     for replica in cases:
         code, fail, taken = await search(dut, rate, replica)
         wanted = expected_tune(replica, rate)
@@ -72,10 +72,10 @@ async def rate_0g625(dut):
 
 @cocotb.test()
 async def hand_worked_case(dut):
-    # 64 ns x (1 + 0.04 (6.3 - g)) at 4 ns: g = 6 crosses in period 17 (late), g = 7 in period 16 (inside)
+    # 64 ns x 1.04^(6.3 - g) at 4 ns: g = 6 crosses in period 17 (late), g = 7 in period 16 (inside)
     await start(dut, 0)
     assert (await search(dut, 0, Replica(6.3)))[:2] == (7, 0)
-    # slope 0.2 with 6.1: g = 6 crosses in period 17 (one late), g = 7 in period 14 (two early)
+    # 1.2^(6.1 - g): g = 6 crosses in period 17 (one late), g = 7 in period 14 (two early)
     assert (await search(dut, 0, Replica(6.1, slope=0.2)))[:2] == (6, 0)
 
 

@@ -19,7 +19,7 @@ def test_search_takes_the_nearest_code(monkeypatch, slope, expected):
 
 
 def test_search_picks_the_next_code_up_when_nearer(monkeypatch):
-    times = {code: 100e-9 - 5e-9 * code for code in range(16)}
+    times = {code: 100e-9 - 5e-9 * code for code in range(detector.GM_CODES)}
     times[8] = 63.5e-9
     monkeypatch.setattr(detector, "replica_time", fake_replica(times.get))
     assert detector.search("unused", 1.8)[0] == 8
@@ -27,7 +27,7 @@ def test_search_picks_the_next_code_up_when_nearer(monkeypatch):
 
 def test_search_rails_at_the_top_code(monkeypatch):
     monkeypatch.setattr(detector, "replica_time", fake_replica(lambda code: 90e-9))
-    assert detector.search("unused", 1.8) == (15, 90e-9)
+    assert detector.search("unused", 1.8) == (detector.GM_CODES - 1, 90e-9)
 
 
 def test_search_fails_when_the_replica_never_crosses(monkeypatch):

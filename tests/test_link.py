@@ -18,7 +18,7 @@ def synthetic(**assumed):
         input_impedance=np.full(frequency.size, 100.0 + 0j),
         ctle_noise_rms={rate: {0: 0.0, 31: 0.0} for rate in params.RATE_CODES},
         ctle_offset={rate: {0: 0.0, 31: 0.0} for rate in params.RATE_CODES},
-        replica_times=[100e-9 - 4e-9 * code for code in range(16)], tune_code=9,
+        replica_times=[100e-9 - 3e-9 * code for code in range(32)], tune_code=12,
         detector={"f1": [50e6] * 4, "f2": [640e6, 480e6, 320e6, 200e6], "g1": [0.6] * 4, "g2": [0.2] * 4,
                   "k1": [20.0] * 4, "k2": [25.0] * 4, "square_levels": [0.1, 0.2],
                   "square1": [[0.2, 0.8]] * 4, "square2": [[0.25, 1.0]] * 4,
@@ -37,7 +37,7 @@ def flat(gain):
     return frequency, [gain * smooth(frequency)] * 32
 
 
-def run_periods(model, count, code=0, cal=False, gm_code=9):
+def run_periods(model, count, code=0, cal=False, gm_code=12):
     return np.array([model.period(index, code, cal, gm_code)[0] for index in range(count)])
 
 
@@ -196,10 +196,10 @@ def test_squarer_follows_its_curve_in_v_squared():
 
 def test_detector_scales_with_the_gm_code():
     table = synthetic()
-    base = detector.from_params(table, 0, 9)
-    faster = detector.from_params(table, 0, 13)      # crossing 48 ns against 64 ns
-    assert faster.f1 == pytest.approx(base.f1 * 64 / 48)
-    assert faster.g1 == pytest.approx(base.g1 * 48 / 64)
+    base = detector.from_params(table, 0, 12)
+    faster = detector.from_params(table, 0, 17)      # crossing 49 ns against 64 ns
+    assert faster.f1 == pytest.approx(base.f1 * 64 / 49)
+    assert faster.g1 == pytest.approx(base.g1 * 49 / 64)
 
 
 def test_a_kept_kernel_spectrum_filters_exactly_as_a_fresh_one():

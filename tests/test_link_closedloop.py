@@ -32,8 +32,8 @@ def test_a_detector_that_always_asks_for_more_rails_with_its_flag(trained):
 
 
 def test_tuning_finds_the_replica_code_nearest_64_ns(trained):
-    # the replica crosses at 100 - 4 g ns, so 64 ns at g = 9
-    assert trained[1].gm_code == 9
+    # the replica crosses at 100 - 3 g ns, so 64 ns at g = 12
+    assert trained[1].gm_code == 12
 
 
 def test_calibration_ends_within_a_step_of_the_slicer_offset(trained):

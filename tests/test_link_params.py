@@ -43,7 +43,7 @@ def test_a_missing_figure_is_named(tmp_path, key):
     (lambda data: data["ctle"]["1"]["re"].pop(), "ctle"),
     (lambda data: data["detector"].pop("f2"), "f2"),
     (lambda data: data["detector"]["square2"][0].append(1.0), "square2"),
-    (lambda data: data.update(tune_code=17), "tune_code"),
+    (lambda data: data.update(tune_code=32), "tune_code"),
     (lambda data: data["slicer_thresholds"].pop("0"), "slicer_thresholds"),
     (lambda data: data["assumed"].pop("jitter_s"), "jitter_s"),
     (lambda data: data.update(vdd="high"), "garbled"),
