@@ -47,7 +47,7 @@ def main():
     params.save(table, folder / "params.json")
     figures = table.detector
     print(f"characterisation: {spice.cpu_seconds() - start_cpu:.0f} s of CPU")
-    print("replica crossing, ns, gm codes 0 to 15: " + " ".join(
+    print("replica crossing, ns, gm codes 0 to 31: " + " ".join(
         "-" if time is None else f"{time * 1e9:.1f}" for time in table.replica_times))
     print(f"detector at gm code {table.tune_code}: f1 {figures['f1'][0] / 1e6:.2f} MHz, f2 "
           + ", ".join(f"{value / 1e6:.1f}" for value in figures["f2"]) + " MHz, high-pass "

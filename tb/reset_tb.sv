@@ -20,7 +20,7 @@ module reset_tb;
     logic        tune;
     logic [1:0]  rate;
     logic [4:0]  boost;
-    logic [3:0]  gm_trim;
+    logic [4:0]  gm_trim;
     logic [4:0]  trim_even;
     logic [4:0]  trim_odd;
     logic [4:0]  trim_det;

@@ -64,8 +64,8 @@ def test_noise_adds_the_slicer_to_the_ctle():
 
 def test_gm_scale_follows_the_replica_time():
     table = synthetic()
-    assert table.gm_scale(9) == 1.0
-    assert table.gm_scale(5) == pytest.approx(64 / 80)
+    assert table.gm_scale(12) == 1.0
+    assert table.gm_scale(4) == pytest.approx(64 / 88)
     table.replica_times[0] = None
     with pytest.raises(params.ParameterError):
         table.gm_scale(0)

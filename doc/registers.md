@@ -18,7 +18,7 @@ The reset column gives what a read returns just after reset, which for STATUS is
 | 0x04 | ERRORS | [15:0] | r | 0x0000 | Bit errors counted while locked, saturating at 0xffff. A word's errors are added one clk_word after it. |
 | 0x05 | BOOST | [4:0] | rw | 0x0010 | Boost code on the pins b4..b0. A write with bit 15 set forces the written code. |
 | | | [15] | rw | | Force the boost code. Writing 0 hands the pins back to the loop. |
-| 0x06 | GM_TRIM | [3:0] | rw | 0x0008 | Detector gm trim on g3..g0, forced by bit 15 as for BOOST. |
+| 0x06 | GM_TRIM | [4:0] | rw | 0x0010 | Detector gm trim on g4..g0, forced by bit 15 as for BOOST. |
 | | | [15] | rw | | Force the gm trim. |
 | 0x07 | TRIM_EVEN | [4:0] | rw | 0x0000 | Even slicer trim on te4..te0 (bit 4 sign, bits 3:0 magnitude), forced by bit 15. |
 | | | [15] | rw | | Force the even slicer trim. |
@@ -63,7 +63,7 @@ stays in run either way.
 
 | Bit | Flag | Raised when |
 |---|---|---|
-| 0 | tune_fail | the gm search ended at 15 still crossing late or at 0 still crossing early |
+| 0 | tune_fail | the gm search ended at 31 still crossing late or at 0 still crossing early |
 | 1 | cal_fail_even | the even slicer trim ended at magnitude 15 still on the side it started |
 | 2 | cal_fail_odd | the same for the odd slicer |
 | 3 | cal_fail_detector | the same for the detector comparator |
