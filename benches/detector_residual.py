@@ -27,7 +27,8 @@ def main():
         error = errors[rate]
         print(f"rate {rate}: f1 {values['f1'] / 1e6:.2f} MHz, f2 {values['f2'] / 1e6:.1f} MHz, "
               f"g1/g2 {values['g1'] / values['g2']:.3f}, {error['steps']:+.2f} steps "
-              f"({error['trim']:+.2f} trim, {error['steps'] - error['trim']:+.2f} filters)")
+              f"({error['trim']:+.2f} trim, {error['steps'] - error['trim']:+.2f} filters; {error['gain']:+.2f} from "
+              f"the gains alone, {error['cutoff']:+.2f} from the cutoffs alone)")
 
     print(f"g_code = {code}")
     print(f"g_margin = {detector.margin(code)}")
@@ -41,6 +42,8 @@ def main():
     for rate, error in errors.items():
         print(f"residual_r{rate}_steps = {abs(error['steps']):.3f}")
         print(f"trim_r{rate}_steps = {abs(error['trim']):.3f}")
+        print(f"gain_r{rate}_steps = {abs(error['gain']):.3f}")
+        print(f"cutoff_r{rate}_steps = {abs(error['cutoff']):.3f}")
     rate, steps = detector.worst({rate: error["steps"] for rate, error in errors.items()})
     print(f"worst at rate code {rate}: {steps:+.3f} steps")
     print(f"residual_steps = {abs(steps):.3f}")

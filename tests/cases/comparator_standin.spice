@@ -6,7 +6,7 @@
 Rnb nb_det vss 1meg
 .ends bias
 
-.subckt balance inp inn r0 r1 g0 g1 g2 g3 tune clk t0 t1 t2 t3 t4 out tune_out nb vdd vss
+.subckt balance inp inn r0 r1 g0 g1 g2 g3 g4 tune clk t0 t1 t2 t3 t4 out tune_out nb vdd vss
 Bmag mag vss v = (v(t0) + 2 * v(t1) + 4 * v(t2) + 8 * v(t3)) / v(vdd)
 Bsign sign vss v = v(t4) / v(vdd) > 0.5 ? 1 : -1
 Ba src_a vss v = 0.9 + offset / 2 + v(sign) * v(mag) * lsb / 2
