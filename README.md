@@ -70,11 +70,11 @@ from the plain sinc^2 spectrum and the squarers at twice their first tail curren
 | Word-order errors, four rates (0) | 0 | 0 | 0 | schematic | wordorder, B |
 | Demultiplexer setup, worst of four rates, ps (at least 250) | 481 | 391 | 548 | schematic | wordorder, B |
 | Demultiplexer hold, worst of four rates, ps (at least 300) | 402 | 478 | 363 | schematic | wordorder, B |
-| Detector f1 error after tuning, % (at most 5) | 0.01 | 0.86 | 4.21 | schematic | balance, E |
-| Detector worst f2 error after tuning, % (at most 5) | 0.65 | 1.82 | 6.18 † | schematic | balance, E |
+| Detector f1 error after tuning, % (at most 5) | 0.12 | 0.59 | 0.35 | schematic | balance, E |
+| Detector worst f2 error after tuning, % (at most 5) | 0.92 | 2.70 | 1.61 | schematic | balance, E |
 | Fraction of 40 detector decisions asking for more at code 0 (at least 0.5) | 1.00 |  |  | extracted CTLE | balance, E |
 | Fraction of 40 detector decisions asking for more at code 31 (at most 0.5) | 0.00 |  |  | extracted CTLE | balance, E |
-| DR4 residual balance error, worst of 10 samples, steps (at most 0.33) | 5.48 † | | | schematic | detector_residual, E |
+| DR4 residual balance error, worst of 10 samples, steps (at most 0.33) | 2.18 † | | | schematic | detector_residual, E |
 | Adaptation settling, worst of 12 cases, us (at most 100) | never (110) † | never (110) † | never (110) † | model | model, H |
 | Cases settled within one step of eye-optimal, of 12 (12) | 10 † | 10 † | 8 † | model | model, H |
 | 24 dB rails with its flag (1) | 0 † | 0 † | 0 † | model | model, H |

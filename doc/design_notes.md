@@ -851,3 +851,64 @@ with this fix, before the weights from the plain sinc^2 spectrum; the fix landed
   1,020.1. At a tenth of the swing, scaled back, it gives 1,097.0 mV, and the full-swing output is 0.85
   times that one. Compression thus takes 80 of the 96 mV, and the clocked load most of the rest. The
   small-signal transfer cannot carry it, and the eye stays within the row.
+
+## balance, filter tuning under mismatch
+
+Mismatch runs are the detector_residual bench at 10 fixed-seed samples a corner (runs/tune/dr_tt,
+runs/tune/dr_ss_hot, runs/tune/dr_ff_cold). The nominal figures are the balance bench's tuning part
+(runs/tune/bal_tt, runs/tune/bal_ss_hot, runs/tune/bal_ff_cold).
+
+- **The replica's crossing went backwards with the code under mismatch.** Each trim cell had its own small
+  pair, and a pair's offset adds to the replica's 18 mV step, so a cell whose offset is below -18 mV takes
+  current away from the integrator when it turns on. On the four-bit design a sample at tt crossed at 55.6,
+  57.5, 66.0 and 68.5 ns at codes 4 to 7 and 38.4 ns at code 8. Fix: one pair an array on a tail made of
+  equal units, so the trim only moves the pair's current and every step adds gm whatever the offset.
+- **One pair at the tail current of all the cells gave too much gm.** A 4 um pair at the old tt current put
+  f1 at 50 MHz near code 2 of 32. Fix: a 2.5 um pair and a base of 10 units, which puts the tt code at 15 and
+  needs 43 fF for c2 (was 40 fF), since the arrays now bring less device capacitance to LPF2.
+- **A fifth bit with the unit step all the way up left too little range, and a coarser step everywhere put
+  7 % steps where ff_cold lands.** Fix: four segments of eight codes. The unit step holds over codes 0 to
+  15 and two units over 16 to 31 (g0 to g2 repeated while g4 is set), with the segments as a thermometer of
+  g4 and g3. The crossing falls by 5.5 % a code at ff_cold's code 6 and by 3 % at the tt and ss_hot codes.
+- **The new tail lines shorted the threshold chain.** The first netlist named the doubled lines th0 to th2,
+  which the threshold string already used, and the threshold read 484 mV. Fix: they are tx0 to tx2.
+- **LPF1 read 0.4 % apart at rate code 0.** The AC run's first operating point, found from scratch, left
+  the array's common source slightly off, which the balance bench's rate check rejects. Fix: the filters
+  deck solves an operating point first.
+- **With LPF1's own pair the replica still scattered by 4.7 codes rms at tt.** Its 18 mV step meets the
+  offset of a single 2.5 um by 0.25 um pair. Fix: the replica's array takes the pair six times larger in W
+  and L at the same W/L and current, so it keeps the filters' inversion level with a sixth of the offset.
+- **The step and the threshold came from two strings.** Their currents and the 0.35 um wide resistors
+  matched poorly, and one sample's threshold read 172 mV against 144. Fix: one string on one current, so
+  the threshold is always four steps, on 1.41 um wide units for a 35 mV step and a 141 mV threshold. The
+  replica's loads are 32 by 4 um and the threshold detector's pairs 8 by 2 um, with its loads and second
+  stage at four times their former area.
+- **The scatter is still 3.3 codes rms at tt, about 11 % of the gm** (3.7 codes and about 30 % before). On the
+  first enlarged replica, one sample diagnosed by hand at tt read a 10 % faster ramp than nominal at code
+  16 with an offset ramp of only 3 %, and tripped about 17 mV early at the threshold detector, which is why
+  the detector grew. What is left is shared by the detector and the replica's remaining offset. Open: a replica timed twice with the step reversed.
+
+| Corner | Nominal code | f1 error after tuning | f2 error after tuning, worst rate |
+|---|---|---|---|
+| tt | 15 | 0.12 % | 0.92 % |
+| ss_hot | 23 | 0.59 % | 2.70 % |
+| ff_cold | 6 | 0.35 % | 1.61 % |
+
+| Corner | Codes over 10 samples | Mean | Sigma | Least margin to a rail | Mean - 3 sigma, mean + 3 sigma | tune_fail |
+|---|---|---|---|---|---|---|
+| tt | 9 to 19 | 13.2 | 3.26 | 9 | 3.4, 23.0 | 0 |
+| ss_hot | 19 to 29 | 22.5 | 2.95 | 2 | 13.6, 31.4 | 0 |
+| ff_cold | 2 to 11 | 5.1 | 2.73 | 2 | -3.1, 13.3 | 0 |
+
+The mismatch bench costs 28 CPU s a sample (six or seven replica runs and one AC run). Every sample of the
+three corners lands at least two codes inside the range and none would raise tune_fail, but the three-sigma
+spread overruns the top at ss_hot and the bottom at ff_cold: the corners alone span 17 codes, and six sigma
+takes another 17 of the 31.
+
+Every code from 0 to 31 timed at tt, nominal and on the two samples whose four-bit crossing went backwards,
+crosses earlier than the code below it (runs/tune/o_final_tt_0, _2 and _4). The largest step is 5.3 to
+6.2 % of the crossing, at the lowest codes that cross within 110 ns.
+- **The crossed corner with low passives at ss and 125 C now tunes 20 % fast.** The search ends at code 13
+  with f1 20.3 % and f2 18.7 % high (runs/tune/crossed_ss_rclow), where ff, 1.89 V, -40 C with high passives
+  holds 4.8 and 4.5 % at code 19 (runs/tune/crossed_ff_rchigh). The replica's pair is six times longer than
+  the filters', and the two part at the larger bias current that low passives give at 125 C. Open.
