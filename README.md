@@ -42,7 +42,10 @@ the CTLE was drawn, for the blocks and benches that the drawing does not touch.
 Runs E are `.ci/run` on a clean clone of commit 6ffdc00 (empty HOME, eight cores), with the balance weights
 from the plain sinc^2 spectrum and the squarers at twice their first tail current. Runs F, the same on
 41e2e95 on six and on two cores, gave the same figures in every row below that runs E made. Runs H are
-`.ci/run` on a clean clone of d7f8c02 (empty HOME, six cores), on the CTLE of runs G.
+`.ci/run` on a clean clone of d7f8c02 (empty HOME, six cores), on the CTLE of runs G. Runs T are `signoff sim`
+on c58900c, the detector's five-bit gm trim, with 10 mismatch samples a corner for the tuning rows. Runs K are
+`signoff sim` of the detector_offset bench with 10 mismatch samples a corner, of the model bench at tt and of
+cal_mismatch at ss_hot, on the four-bit trim (b2cffcf and b435cbd, which give the same figures).
 
 | Row (limit) | tt | ss_hot | ff_cold | From | Bench, run |
 |---|---|---|---|---|---|
@@ -70,11 +73,16 @@ from the plain sinc^2 spectrum and the squarers at twice their first tail curren
 | Word-order errors, four rates (0) | 0 | 0 | 0 | schematic | wordorder, B |
 | Demultiplexer setup, worst of four rates, ps (at least 250) | 481 | 391 | 548 | schematic | wordorder, B |
 | Demultiplexer hold, worst of four rates, ps (at least 300) | 402 | 478 | 363 | schematic | wordorder, B |
-| Detector f1 error after tuning, % (at most 5) | 0.12 | 0.59 | 0.35 | schematic | balance, E |
-| Detector worst f2 error after tuning, % (at most 5) | 0.92 | 2.70 | 1.61 | schematic | balance, E |
+| Detector f1 error after tuning, % (at most 5) | 0.12 | 0.59 | 0.35 | schematic | balance, T |
+| Detector worst f2 error after tuning, % (at most 5) | 0.92 | 2.70 | 1.61 | schematic | balance, T |
 | Fraction of 40 detector decisions asking for more at code 0 (at least 0.5) | 1.00 |  |  | extracted CTLE | balance, E |
 | Fraction of 40 detector decisions asking for more at code 31 (at most 0.5) | 0.00 |  |  | extracted CTLE | balance, E |
-| DR4 residual balance error, worst of 10 samples, steps (at most 0.33) | 2.18 † | | | schematic | detector_residual, E |
+| DR4 residual balance error, worst of 10 samples, steps (at most 0.33) | 2.18 † | | | schematic | detector_residual, T |
+| Detector gm code's margin to the nearer rail, least of 10 samples, codes (at least 2) | 9 | 2 | 2 | schematic | detector_residual, T |
+| Samples whose tuning would raise tune_fail, of 10 (0) | 0 | 0 | 0 | schematic | detector_residual, T |
+| Detector gm code, mean - 3 sigma and mean + 3 sigma over 10 samples (within 1 to 30) | 3.4, 23.0 | 13.6, 31.4 † | -3.1 †, 13.3 | schematic | detector_residual, T |
+| Detector offset left by its calibration, worst of 10 samples, codes at the least slope (at most 1) | 739 † | 519 ‡ | 833 ‡ | schematic | detector_offset, K |
+| Closed-loop cases with the largest measured detector offsets within one code of the optimum, of 4 (4) | 0 † | | | model | model, K |
 | Adaptation settling, worst of 12 cases, us (at most 100) | never (110) † | never (110) † | never (110) † | model | model, H |
 | Cases settled within one step of eye-optimal, of 12 (12) | 10 † | 10 † | 8 † | model | model, H |
 | 24 dB rails with its flag (1) | 0 † | 0 † | 0 † | model | model, H |
@@ -82,7 +90,8 @@ from the plain sinc^2 spectrum and the squarers at twice their first tail curren
 | 14 dB eye steps against code that go the wrong way (0) | 3 † | 0 | 3 † | model | model, H |
 | Eye at the trained code, share of the best, worst of 12 cases, % (at least 85) | 98.3 | 95.2 | 92.1 | model | model, H |
 
-† Not met, and listed in signoff/pending with its reason.
+† Not met, and listed in signoff/pending with its reason. ‡ Printed by the run outside the row, which holds at
+tt only, in codes at the typical corner's least slopes.
 
 Drawing the CTLE changed the figures before it. The code-0 boost first came out at 3.9 dB on the extracted
 block, from the capacitance on the degeneration source nodes, and the degeneration now starts at 0.61 kohm.

@@ -920,7 +920,7 @@ stays on its starting side. It then finds the comparator's own trip point by bis
 the averaging nodes, and prints what the calibration left at avg_a - avg_b beyond that trip point, in mV and
 in boost codes at each rate's least slope on the typical parameters (1.10 to 2.27 mV a code,
 tests/cases/detector_slopes_tt.json from scripts/detector_slopes.py). Runs K are `signoff sim` of this bench
-with 10 samples at tt, ss_hot and ff_cold.
+with 10 samples at tt, ss_hot and ff_cold, on the four-bit gm trim (b2cffcf and b435cbd).
 
 - **The calibration cannot reach the detector's offset.** Over the 10 tt samples the offset at zero trim is
   -805 to +839 mV at 2 Gb/s (sigma 508 mV), and 417 to 457 mV sigma at the other rates. The trim reaches
