@@ -969,3 +969,37 @@ with 10 samples at tt, ss_hot and ff_cold, on the four-bit gm trim (b2cffcf and 
   reads pessimistic by up to sqrt(k) in runs K. The pfet_01v8_lvt copies and diodes also have the kit's
   largest threshold mismatch coefficient (10.9 mV um against 5.9 for pfet_01v8). Both bear on the
   redesign, and neither brings the offset within the present trim's reach on its own.
+
+## balance, a chopper for the detector (study, not built)
+
+The study ran on copies of the detector's netlist outside the project (scratch runs S, 10 tt seeds and 5 each
+at ss_hot and ff_cold, at the same fixed seeds as the benches). Its devices carry mult equal to m, so their
+mismatch is modelled per unit. What it found decides the next cut of the detector.
+
+- **Transmission gates in front of the w = 2 um, l = 2 um squarers either slowed LPF2 or loaded it.** The
+  filter outputs and the centre tap sit at 1.05 to 1.10 V, where the nfet half is off, and the squarer gate is
+  20 fF. Switches from w = 0.42 to 4 um cut f2 by up to 15 % or left the gate behind a pole below 1 GHz. Fix
+  in the study: squarers at w = 1 um, l = 1 um (the chopper cancels their larger offset) and pfet_01v8_lvt
+  switches alone at w = 2 um, l = 0.35 um. Then f2 moves 2.9 % at tt and the squarer gate follows LPF2 to
+  682 MHz.
+- **The chopper works as intended.** With 50 mV across one squarer, avg_a - avg_b moves by +60 to +74 mV at
+  chop 0 and -62 to -74 mV at chop 1 (LPF1 at 2 Gb/s, tt), and the two differ by at most 6.4, 7.2 and 4.0 %
+  at tt, ss_hot and ff_cold. Demodulated, the spread of c over the samples falls from 4.6 to 5.2 % to 2.4
+  to 3.3 %, because each state uses the other pair.
+- **Not all of the zero-input level is offset.** Its part that flips with chop is -3 to +51 mV at tt and up
+  to 169 mV at ff_cold. It grows with the LPF1 copy count, so it is LPF1's own output offset squared by the
+  quad, which the squarer takes as signal. One trim code for both states would leave up to 20 codes. Fix
+  in the study: one trim code for each chop state, found by two searches at calibration.
+- **A coarse and fine trim reaches about 1 mV.** A coarse sign and 6 bits (110 nA units) and a fine sign and
+  7 bits (2.2 nA units, fed from one coarse unit) leave 0.62 to 1.13 mV in each chop state at tt, and the
+  demodulated bias is -0.38 to +0.41 mV, about a third of a code at the typical least slopes. The largest
+  codes are 28 of 63 and 51 of 127. At ss_hot an nfet-switched fine DAC railed in one sample, because at
+  1.1 V its gates had too little overdrive. With pfet switches two ss_hot seeds reached 0.70 mV at every
+  rate. The tt and ff_cold seeds have not yet been rerun on that cell.
+- **Larger copies do not save a coarse bit.** With each unit's mismatch modelled, the raw offset is 281 to
+  357 mV sigma at 1x, 271 to 366 mV at 4x and 269 to 379 mV at 16x area. Most of what is left comes from
+  the squarers and the filters' offsets, and the averaging time grows 2 to 7 times.
+- **What it costs.** 16 trim and chop pins in place of 5. About 30 calibration decisions a rate in place of
+  5. The trim units take about 2,800 um2, and the detector draws about 8 uW more (17 uW at worst). After a
+  swap the averaging needs 1.56 to 1.90 us to settle within 0.1 mV, about 15 us over the nine windows of a
+  search that now uses 83.8 of its 85 us, so the windows or the averaging must change with it.
