@@ -972,8 +972,8 @@ with 10 samples at tt, ss_hot and ff_cold, on the four-bit gm trim (b2cffcf and 
 
 ## balance, a chopper for the detector (study, not built)
 
-The study ran on copies of the detector's netlist outside the project (scratch runs S, 10 tt seeds and 5 each
-at ss_hot and ff_cold, at the same fixed seeds as the benches). Its devices carry mult equal to m, so their
+The study ran on copies of the detector's netlist outside the project (scratch runs S: seeds 1 to 10 at tt and 1 to 5
+at ss_hot and ff_cold). Its devices carry mult equal to m, so their
 mismatch is modelled per unit. What it found decides the next cut of the detector.
 
 - **Transmission gates in front of the w = 2 um, l = 2 um squarers either slowed LPF2 or loaded it.** The
@@ -1002,4 +1002,4 @@ mismatch is modelled per unit. What it found decides the next cut of the detecto
 - **What it costs.** 16 trim and chop pins in place of 5. About 30 calibration decisions a rate in place of
   5. The trim units take about 2,800 um2, and the detector draws about 8 uW more (17 uW at worst). After a
   swap the averaging needs 1.56 to 1.90 us to settle within 0.1 mV, about 15 us over the nine windows of a
-  search that now uses 83.8 of its 85 us, so the windows or the averaging must change with it.
+  search that already fills most of its time, so the windows or the averaging must change with it.
