@@ -81,8 +81,8 @@ cal_mismatch at ss_hot, on the four-bit trim (b2cffcf and b435cbd, which give th
 | Detector gm code's margin to the nearer rail, least of 10 samples, codes (at least 2) | 9 | 2 | 2 | schematic | detector_residual, T |
 | Samples whose tuning would raise tune_fail, of 10 (0) | 0 | 0 | 0 | schematic | detector_residual, T |
 | Detector gm code, mean - 3 sigma and mean + 3 sigma over 10 samples (within 1 to 30) | 3.4, 23.0 | 13.6, 31.4 † | -3.1 †, 13.3 | schematic | detector_residual, T |
-| Detector offset left by its calibration, worst of 10 samples, codes at the least slope (at most 1) | 739 † | 519 ‡ | 833 ‡ | schematic | detector_offset, K |
-| Closed-loop cases with the largest measured detector offsets within one code of the optimum, of 4 (4) | 0 † | | | model | model, K |
+| Detector offset left by its calibration, worst of 10 samples, codes at the least slope (at most 1) | 696 † (I), 739 (K) | 519 ‡ | 833 ‡ | schematic | detector_offset, I and K |
+| Closed-loop cases with the largest measured detector offsets within one code of the optimum, of 4 (4) | 0 † | 0 † | 0 † | model | model, I |
 | Adaptation settling, worst of 12 cases, us (at most 100) | never (110) † | never (110) † | never (110) † | model | model, H |
 | Cases settled within one step of eye-optimal, of 12 (12) | 10 † | 10 † | 8 † | model | model, H |
 | 24 dB rails with its flag (1) | 0 † | 0 † | 0 † | model | model, H |
@@ -263,6 +263,14 @@ and 1,642 alone on the two idle cores of that run an hour later, and one fixed P
 4.7 s on one core from minute to minute. The two-core run stays well inside CI's 120 minutes, but a budget
 of 150 CPU-minutes needs the benches about a quarter below it to hold on such a machine, so it stays on the
 pending list (ci_cpu_budget).
+
+A clean-clone run of 873329b on six cores (`taskset -c 2-7`), with the five-bit gm trim and the detector's
+offset and tuning mismatch runs, failed in the CTLE benches, whose decks still wired the detector's old port
+list. It took 2,491 s wall and 169.7 CPU-minutes: lane 45.0, balance 24.1, model 16.1, model under the
+weight fault 14.2, wordorder 12.7, detector_residual 12.6 (30 samples), cal_mismatch 10.6, detector_offset 6.7.
+The two-core run beside it was stopped, so the two-core time of this work is not measured, and at that CPU it
+would be near 90 minutes. Runs I are the clean-clone run of 7d19fdf, with the decks fixed, on all eight
+cores with an empty HOME.
 
 ## Running it
 

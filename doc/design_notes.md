@@ -911,6 +911,10 @@ crosses earlier than the code below it (runs T, the replica timed at every code 
   with f1 20.3 % and f2 18.7 % high (runs T, benches/crossed.toml), where ff, 1.89 V, -40 C with high passives
   holds 4.8 and 4.5 % at code 19 (runs T). The replica's pair is six times longer than
   the filters', and the two part at the larger bias current that low passives give at 125 C. Open.
+- **The CTLE benches stopped on the detector's new port.** The ctle and ctle_cal decks load the CTLE with the
+  detector and still wired its four-bit port list, so every run there ended with "too few parameters for
+  subcircuit type balance" (clean-clone `.ci/run` of 873329b, rc 1). Fix: the load gains g4 and sits at the
+  typical gm code 15, where ctle_cal reads 0.62 mVpp at tt.
 
 ## balance, the comparator's offset under mismatch
 
