@@ -270,7 +270,9 @@ list. It took 2,491 s wall and 169.7 CPU-minutes: lane 45.0, balance 24.1, model
 weight fault 14.2, wordorder 12.7, detector_residual 12.6 (30 samples), cal_mismatch 10.6, detector_offset 6.7.
 The two-core run beside it was stopped, so the two-core time of this work is not measured, and at that CPU it
 would be near 90 minutes. Runs I are the clean-clone run of 7d19fdf, with the decks fixed, on all eight
-cores with an empty HOME.
+cores with an empty HOME. It ended rc 0 in 2,368 s wall and 159.0 CPU-minutes, with 493 tests passed,
+signoff/omera.toml SIGNOFF OPEN (43 of 52 spec items, every failure on the pending list, faults 3 of 3 caught) and
+signoff/ctle.toml SIGNOFF PASS.
 
 ## Running it
 
