@@ -32,7 +32,7 @@ Xslicer_odd outp outn clk 0 0 0 0 0 q_odd qb_odd vdd 0 slicer
 * the detector on the same nodes, on its own supply, at rate 00, gm code 15, clock stopped
 Vdet_supply vdd_det 0 {vdd}
 Vdet_high det_high 0 {vdd}
-Xdet outp outn 0 0 det_high det_high det_high det_high 0 0 0 0 0 0 0 0 det_out det_tune nb_det vdd_det 0 balance
+Xdet outp outn 0 0 det_high det_high det_high det_high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 det_out det_tune nb_det vdd_det 0 balance
 
 * est. wire to the slicers and the detector
 Cwire_outp outp 0 25f

@@ -29,21 +29,27 @@ def main():
     slopes = least_slopes()
 
     tune_code, crossed = detector.search(folder / "tune", vdd)
-    result, trip = comparator.calibrate(folder / "comparator", vdd, tune_code)
-    left = {rate: values["left"] - trip for rate, values in result.items()}
+    result, steps = comparator.calibrate(folder / "comparator", vdd, tune_code)
+    left = {rate: values["left"] - values["trip"] for rate, values in result.items()}
     codes = comparator.residual_codes(left, slopes)
-    print(f"comparator at {corner['name']}: gm code {tune_code}, trip point {trip * 1e3:+.3f} mV at avg_a - avg_b; "
-          f"least slopes from {SLOPES.name} (typical parameters)")
+    print(f"comparator at {corner['name']}: gm code {tune_code}, LSB steps {steps['coarse'] * 1e3:.2f} mV coarse "
+          f"and {steps['fine'] * 1e3:.4f} mV fine at avg_a - avg_b; least slopes from {SLOPES.name} "
+          "(typical parameters)")
     for rate, values in result.items():
-        print(f"rate {rate}: offset at zero trim {values['raw'] * 1e3:+.2f} mV, trim code {values['trim']}, "
-              f"fail {values['fail']}, left {left[rate] * 1e3:+.3f} mV, {codes[rate]:+.2f} codes at "
-              f"{slopes[rate] * 1e3:.3f} mV a code")
+        print(f"rate {rate}: offset at zero trim {values['raw'] * 1e3:+.2f} mV, trip point "
+              f"{values['trip'] * 1e3:+.3f} mV, sign {values['sign']}, coarse {values['coarse']}, fine "
+              f"{values['fine']}, fail {values['fail']}, left {left[rate] * 1e3:+.3f} mV, "
+              f"{codes[rate]:+.2f} codes at {slopes[rate] * 1e3:.3f} mV a code")
 
     for rate, values in result.items():
         print(f"raw_r{rate}_mv = {values['raw'] * 1e3:.3f}")
+        print(f"coarse_r{rate} = {values['coarse']}")
+        print(f"fine_r{rate} = {values['fine']}")
+        print(f"trip_r{rate}_mv = {values['trip'] * 1e3:.3f}")
         print(f"residual_r{rate}_mv = {left[rate] * 1e3:.3f}")
         print(f"residual_r{rate}_codes = {abs(codes[rate]):.3f}")
-    print(f"trip_mv = {trip * 1e3:.3f}")
+    print(f"step_coarse_mv = {steps['coarse'] * 1e3:.3f}")
+    print(f"step_fine_mv = {steps['fine'] * 1e3:.4f}")
     print(f"cal_fail = {max(values['fail'] for values in result.values())}")
     rate, worst = detector.worst(codes)
     print(f"worst at rate code {rate}: {worst:+.3f} codes")

@@ -267,6 +267,8 @@ def replica_times(folder, vdd, codes=range(detector.GM_CODES)):
 
 
 SQUARER_LEVELS = (0.02, 0.04, 0.07, 0.1, 0.14, 0.2, 0.3)
+# Two coarse units keep avg_a - avg_b within about 70 mV, where the load is still linear
+TRIM_POINTS = (("coarse_plus", 1, 2, 0), ("coarse_minus", 0, 2, 0), ("fine_plus", 1, 0, 255), ("fine_minus", 0, 0, 255))
 
 
 def detector_gains(folder, vdd, tune_code, rate_codes=range(4), levels=SQUARER_LEVELS):
@@ -276,13 +278,13 @@ def detector_gains(folder, vdd, tune_code, rate_codes=range(4), levels=SQUARER_L
     comparator's differential input (avg_a - avg_b) for a DC differential forced across each filter's output,
     at each of `levels`, so they hold the squarer, the copy units of the weight and the load resistors. The
     averaging bandwidth is the pole of that path seen with a small AC on top of the middle level. Offset and
-    trim step are read at zero input with the trim at 0 and at +-15.
+    trim steps are read at zero input with the trim at 0 and at two coarse units and 255 fine units of either sign.
 
     Returns a dict of per-rate lists: f1, f2, g1, g2 (gain from the input pins to each filter's output below
     its cutoff, the high-pass in its passband), square1 and square2 (the shift at each of `square_levels`,
     the second counted positive although it lowers avg_a - avg_b), k1 and k2 (their small-signal V per V^2),
-    averaging_hz and offset_v (avg_a - avg_b at zero input); and highpass_hz, trim_step_v (per code) and
-    trim_plus_v, trim_minus_v (the shift at magnitude 15 with bit 4 set and clear).
+    averaging_hz and offset_v (avg_a - avg_b at zero input); and highpass_hz, trim_coarse_v and trim_fine_v
+    (the shift a unit of each trim, positive, the mean of its two signs).
     """
     rate_codes = list(rate_codes)
     base = detector.common(vdd, tune_code)
@@ -323,15 +325,17 @@ def detector_gains(folder, vdd, tune_code, rate_codes=range(4), levels=SQUARER_L
                      f"alter vforce{stage} ac = 0", f"alter vforce{stage} dc = 0",
                      f"alter rforce{stage} = 1e12"]
     deck += [f"alter vr{index} dc = 0" for index in range(2)]
-    for name, code in (("plus", 31), ("minus", 15)):
-        deck += [f"alter vt{index} dc = {vdd * bit:.3f}" for index, bit in enumerate(bits_of(code, 5))]
+    for name, sign, coarse, fine in TRIM_POINTS:
+        trim = detector.trim_levels((sign << 14) | (coarse << 8) | fine)
+        deck += [f"alter v{pin} dc = {vdd * level:.3f}" for pin, level in trim.items()]
         deck += ["op", "let shift = v(x1.avg_a) - v(x1.avg_b)", f"echo \"trim_{name} = $&shift\""]
     deck += [".endc", ".end"]
     names = [f"{kind}_r{rate}" for rate in rate_codes
              for kind in ("hp", "pass", "low1", "low2", "f1", "f2", "zero", "avg1", "avg2")]
     names += [f"shift{stage}_r{rate}_{number}" for rate in rate_codes for stage in (1, 2)
               for number in range(len(levels))]
-    values = spice.run("\n".join(deck) + "\n", folder, "detector_gains", expect=names + ["trim_plus", "trim_minus"])
+    trims = [f"trim_{name}" for name, *_ in TRIM_POINTS]
+    values = spice.run("\n".join(deck) + "\n", folder, "detector_gains", expect=names + trims)
 
     result = {key: [] for key in ("f1", "f2", "g1", "g2", "k1", "k2", "square1", "square2", "averaging_hz",
                                   "offset_v")}
@@ -353,9 +357,12 @@ def detector_gains(folder, vdd, tune_code, rate_codes=range(4), levels=SQUARER_L
     result["highpass_hz"] = highpass
     result["square_levels"] = [float(level) for level in levels]
     reference = values[f"zero_r{rate_codes[0]}"]
-    result["trim_step_v"] = (values["trim_plus"] - values["trim_minus"]) / 30
-    result["trim_plus_v"] = values["trim_plus"] - reference
-    result["trim_minus_v"] = values["trim_minus"] - reference
+    for kind, units in (("coarse", TRIM_POINTS[0][2]), ("fine", TRIM_POINTS[2][3])):
+        plus = (values[f"trim_{kind}_plus"] - reference) / units
+        minus = (reference - values[f"trim_{kind}_minus"]) / units
+        result[f"trim_{kind}_v"] = (plus + minus) / 2
+        print(f"detector trim, {kind}: {plus * 1e3:.4f} mV a unit with ts = 1, {minus * 1e3:.4f} mV with ts = 0, "
+              f"asymmetry {(plus - minus) / (plus + minus) * 200:+.2f} %")
     return result
 
 

@@ -1,8 +1,10 @@
 """The detector comparator's calibration at zero input, as the logic runs it, and what offset it leaves.
 
-The search is offset_cal's: the sign from the decision at zero trim, then the magnitude bits from the MSB,
-each kept while the decision stays on the side it had at zero. The comparator has no noise here, so one
-decision a trial serves.
+The search is detector_cal's: the sign from the decision at zero trim, then the coarse bits from the MSB and
+the fine bits after them, each kept while the decision stays on the side it had at zero. The comparator has
+no noise here and a trial starts from the operating point at its code, so its decision is fixed by
+avg_a - avg_b against the comparator's own trip point. We find that trip point once a rate from transient
+decisions and judge the trials' operating points against it, which costs a fifth of a transient a trial.
 """
 
 import math
@@ -11,98 +13,165 @@ from linkmodel.spectrum import RATES
 from omera import detector, spice
 from omera.lanedeck import bits_of
 
-CLK_DIV = {rate_code: bit_rate / 8 for rate_code, bit_rate in RATES.items()}
 STEP = 100e-12
-INJECT_RANGE = 4e-6
-INJECT_STEPS = 16
+TRIAL_CLOCK = (0.5e-9, 1.5e-9, 4e-9)
+TRIAL_READ = 2.4e-9
+LOAD_GUESS = 3e5
+TRIP_WINDOW = 0.12e-6
+TRIP_STEPS = 11
+COARSE_BITS = 6
+FINE_BITS = 8
 
-# t4 = 0 lowers avg_a, which lowers the share of ones
+# ts = 0 lowers avg_a, which lowers the share of ones
 ONES_SIGN = 0
 
 
-def _decide(name, vdd, period):
-    """Lines that run one clock period from the operating point and leave the decision in `name`."""
-    return [f"tran {STEP:.3e} {1.5 * period:.4e}",
-            f"meas tran level find v(out) at={1.4 * period:.4e}",
+def trim_code(sign, coarse, fine):
+    """The 15-bit trim_det code {ts, tc5..tc0, tf7..tf0}."""
+    return (sign << (COARSE_BITS + FINE_BITS)) | (coarse << FINE_BITS) | fine
+
+
+def _settled(name):
+    """Lines that leave avg_a - avg_b at the operating point in `name`."""
+    return ["op", "let probe = v(x1.avg_a) - v(x1.avg_b)", "set probe_text = \"$&probe\"", "destroy all",
+            f"let {name} = $probe_text"]
+
+
+def _decide(name, vdd):
+    """Lines that run one comparator decision from the operating point and leave it in `name`."""
+    return [f"tran {STEP:.3e} {TRIAL_READ + 0.1e-9:.4e}",
+            f"meas tran level find v(out) at={TRIAL_READ:.4e}",
             f"let const.{name} = level gt {vdd / 2:.4f}",
             "let const.dv_now = v(x1.avg_a)[0] - v(x1.avg_b)[0]",
             "destroy all"]
 
 
-def deck(vdd, tune_code, rate_codes=tuple(RATES)):
-    """A deck that calibrates the comparator at each rate setting and finds its own trip point at the first.
+def _trip(rate_code, vdd):
+    """Lines that find the comparator's trip point at zero trim, as avg_a - avg_b, into trip_r<rate>.
 
-    It prints for each rate r: raw_r (avg_a - avg_b at zero trim, V), left_r (the same after the search),
-    trim_r (the 5-bit code) and fail_r (1 when the trim kept every bit, as the logic flags it). After the
-    first rate's search it bisects a current pushed from avg_b into avg_a until the decision turns, and
-    prints trip_low and trip_high, the avg_a - avg_b on either side of the turn.
+    Two operating points put an injected current where avg_a - avg_b is near zero, and decisions then bisect
+    the current over TRIP_WINDOW either side of it.
     """
+    trip = f"trip_r{rate_code}"
+    lines = ["alter iinject dc = 0"] + _settled("dv_zero")
+    lines += [f"let guess = -dv_zero / {LOAD_GUESS:.3e}", "alter iinject dc = $&guess"] + _settled("dv_guess")
+    lines += ["let load = (dv_guess - dv_zero) / guess",
+              "let centre = guess - dv_guess / load",
+              f"let low = centre - {TRIP_WINDOW:.3e}", f"let high = centre + {TRIP_WINDOW:.3e}",
+              "alter iinject dc = $&low"]
+    lines += _decide("at_low", vdd)
+    lines += ["let trip_low = dv_now", "alter iinject dc = $&high"]
+    lines += _decide("at_high", vdd)
+    lines += ["let trip_high = dv_now", f"let turns_r{rate_code} = at_low ne at_high", "let count = 0",
+              f"while (count lt {TRIP_STEPS}) and turns_r{rate_code}",
+              "  let middle = (low + high) / 2",
+              "  alter iinject dc = $&middle"]
+    lines += ["  " + line for line in _decide("decision", vdd)]
+    lines += ["  if decision eq at_low", "    let low = middle", "    let trip_low = dv_now",
+              "  else", "    let high = middle", "    let trip_high = dv_now", "  end",
+              "  let count = count + 1", "end", "alter iinject dc = 0",
+              f"let {trip} = (trip_low + trip_high) / 2"]
+    return lines
+
+
+def _judge(rate_code):
+    """Lines that turn avg_a - avg_b at the operating point into the comparator's decision at this rate."""
+    return _settled("dv_now") + [f"let decision = dv_now gt trip_r{rate_code}"]
+
+
+def _approximate(prefix, bits, rate_code, vdd):
+    """Lines of one successive approximation over the pins prefix0..prefix<bits-1>, from the MSB."""
+    code = f"{prefix}_r{rate_code}"
+    lines = [f"let {code} = 0"]
+    for bit in reversed(range(bits)):
+        lines.append(f"alter v{prefix}{bit} dc = {vdd:.3f}")
+        lines += _judge(rate_code)
+        lines += ["if decision eq reference", f"  let {code} = {code} + {2 ** bit}",
+                  "else", f"  alter v{prefix}{bit} dc = 0", "end"]
+    lines.append(f"let full_{code} = ({code} eq {2 ** bits - 1}) and (decision eq reference)")
+    return lines
+
+
+def _lsb_steps(rate_code, vdd):
+    """Lines that leave step_coarse and step_fine, the avg_a - avg_b moved by each LSB about the found code."""
+    lines = []
+    for name, pin in (("step_coarse", "tc0"), ("step_fine", "tf0")):
+        lines += [f"let flipped = {vdd:.3f} - @v{pin}[dc]", f"let restored = {vdd:.3f} - flipped",
+                  f"alter v{pin} dc = $&flipped"]
+        lines += _settled("dv_flipped")
+        lines += [f"let {name} = abs(dv_flipped - left_r{rate_code})", f"alter v{pin} dc = $&restored"]
+    return lines
+
+
+def deck(vdd, tune_code, rate_codes=tuple(RATES)):
+    """A deck that calibrates the comparator at each rate setting.
+
+    For each rate r it first finds the comparator's trip point at zero trim (trip_r, as avg_a - avg_b) from
+    transient decisions, then runs the search on operating points judged against that trip point. It prints
+    raw_r (avg_a - avg_b at zero trim, V), left_r (the same after the search), sign_r, coarse_r and fine_r
+    (the codes found), fail_r (1 when the coarse or the fine search kept every bit and the side still held,
+    as the logic flags it) and agree_r (1 when a transient decision at the found code agrees with its
+    judged one). It also prints step_coarse and step_fine, each LSB's step about the first rate's code.
+    """
+    delay, width, period = TRIAL_CLOCK
     lines = ["detector comparator calibration", detector.common(vdd, tune_code),
              "Vin_p inp 0 1.2", "Vin_n inn 0 1.2",
              "Iinject x1.avg_b x1.avg_a dc 0",
-             "Vclk clk 0 pulse(0 1 1n 50p 50p 1n 2n)",
+             f"Vclk clk 0 pulse(0 {vdd:.3f} {delay:.4e} 50p 50p {width:.4e} {period:.4e})",
              f"X1 {detector.BALANCE_PORTS} balance", ".control", "setplot const",
              "let decision = 0", "let dv_now = 0", "let reference = 0", "let at_low = 0", "let at_high = 0"]
     first = rate_codes[0]
     for rate_code in rate_codes:
-        period = 1 / CLK_DIV[rate_code]
-        lines += [f"* rate {rate_code}",
-                  f"alter @vclk[pulse] = [ 0 {vdd:.3f} {0.5 * period:.4e} 50p 50p {0.5 * period - 50e-12:.4e} "
-                  f"{period:.4e} ]"]
+        lines.append(f"* rate {rate_code}")
         for index, bit in enumerate(bits_of(rate_code, 2)):
             lines.append(f"alter vr{index} dc = {vdd * bit:.3f}")
-        lines += [f"alter vt{bit} dc = 0" for bit in range(5)]
-        lines += _decide("decision", vdd, period)
+        lines += [f"alter v{pin} dc = 0" for pin in detector.TRIM_PINS]
+        lines += _trip(rate_code, vdd)
+        lines += _judge(rate_code)
         lines += [f"let raw_r{rate_code} = dv_now", "let reference = decision",
                   f"let sign_r{rate_code} = decision" if ONES_SIGN else f"let sign_r{rate_code} = 1 - decision",
-                  f"if sign_r{rate_code} gt 0.5", f"  alter vt4 dc = {vdd:.3f}", "end",
-                  f"let magnitude_r{rate_code} = 0"]
-        for bit in (3, 2, 1, 0):
-            lines.append(f"alter vt{bit} dc = {vdd:.3f}")
-            lines += _decide("decision", vdd, period)
-            lines += ["if decision eq reference",
-                      f"  let magnitude_r{rate_code} = magnitude_r{rate_code} + {2 ** bit}",
-                      "else", f"  alter vt{bit} dc = 0", "end"]
-        lines += [f"let fail_r{rate_code} = (magnitude_r{rate_code} eq 15) and (decision eq reference)",
-                  f"let trim_r{rate_code} = 16 * sign_r{rate_code} + magnitude_r{rate_code}"]
-        lines += _decide("decision", vdd, period)
-        lines += [f"let left_r{rate_code} = dv_now"]
+                  f"if sign_r{rate_code} gt 0.5", f"  alter vts dc = {vdd:.3f}", "end"]
+        lines += _approximate("tc", COARSE_BITS, rate_code, vdd)
+        lines += _approximate("tf", FINE_BITS, rate_code, vdd)
+        lines += [f"let coarse_r{rate_code} = tc_r{rate_code}", f"let fine_r{rate_code} = tf_r{rate_code}",
+                  f"let fail_r{rate_code} = full_tc_r{rate_code} or full_tf_r{rate_code}"]
+        lines += _settled(f"left_r{rate_code}")
+        lines += _decide("decision", vdd)
+        lines += [f"let agree_r{rate_code} = decision eq (left_r{rate_code} gt trip_r{rate_code})"]
         if rate_code == first:
-            lines += [f"let low = {-INJECT_RANGE:.3e}", f"let high = {INJECT_RANGE:.3e}",
-                      "let trip_low = 0", "let trip_high = 0",
-                      "alter iinject dc = low"]
-            lines += _decide("at_low", vdd, period)
-            lines += ["let trip_low = dv_now", "alter iinject dc = high"]
-            lines += _decide("at_high", vdd, period)
-            lines += ["let trip_high = dv_now", "let turns = at_low ne at_high",
-                      "let count = 0",
-                      f"while (count lt {INJECT_STEPS}) and turns",
-                      "  let middle = (low + high) / 2",
-                      "  alter iinject dc = $&middle"]
-            lines += ["  " + line for line in _decide("decision", vdd, period)]
-            lines += ["  if decision eq at_low", "    let low = middle", "    let trip_low = dv_now",
-                      "  else", "    let high = middle", "    let trip_high = dv_now", "  end",
-                      "  let count = count + 1", "end", "alter iinject dc = 0"]
+            lines += _lsb_steps(rate_code, vdd)
     names = []
     for rate_code in rate_codes:
-        names += [f"raw_r{rate_code}", f"left_r{rate_code}", f"trim_r{rate_code}", f"fail_r{rate_code}"]
-    names += ["turns", "trip_low", "trip_high"]
+        names += [f"{kind}_r{rate_code}" for kind in ("raw", "left", "trip", "turns", "agree", "sign", "coarse",
+                                                      "fine", "fail")]
+    names += ["step_coarse", "step_fine"]
     lines += [f"print {name}" for name in names] + [".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
 def calibrate(folder, vdd, tune_code, rate_codes=tuple(RATES)):
-    """Run the calibration deck and return {rate: dict(raw, left, trim, fail)} and the trip point (V)."""
+    """Run the calibration deck.
+
+    Returns {rate: dict(raw, left, trip, sign, coarse, fine, fail)} and the LSB steps about the first rate's
+    code, {"coarse": V, "fine": V}. The residual of a rate is its left minus its trip.
+    """
     text, names = deck(vdd, tune_code, rate_codes)
     values = spice.run(text, folder, "comparator", expect=names)
-    if values["turns"] < 0.5:
-        raise spice.SimulationError(f"the decision did not turn over +-{INJECT_RANGE * 1e6:.0f} uA injected "
-                                    "at the averaging nodes")
-    trip = (values["trip_low"] + values["trip_high"]) / 2
-    result = {rate_code: {"raw": values[f"raw_r{rate_code}"], "left": values[f"left_r{rate_code}"],
-                          "trim": int(round(values[f"trim_r{rate_code}"])),
-                          "fail": int(round(values[f"fail_r{rate_code}"]))} for rate_code in rate_codes}
-    return result, trip
+    result = {}
+    for rate_code in rate_codes:
+        if values[f"turns_r{rate_code}"] < 0.5:
+            raise spice.SimulationError(f"rate code {rate_code}: the decision did not turn over "
+                                        f"+-{TRIP_WINDOW * 1e6:.2f} uA about the balanced averaging nodes")
+        if values[f"agree_r{rate_code}"] < 0.5:
+            raise spice.SimulationError(f"rate code {rate_code}: the comparator's decision at the found code "
+                                        "disagrees with its trip point")
+        codes = {kind: int(round(values[f"{kind}_r{rate_code}"])) for kind in ("sign", "coarse", "fine", "fail")}
+        if not (0 <= codes["sign"] <= 1 and 0 <= codes["coarse"] < 1 << COARSE_BITS
+                and 0 <= codes["fine"] < 1 << FINE_BITS and 0 <= codes["fail"] <= 1):
+            raise spice.SimulationError(f"rate code {rate_code}: the search returned codes out of range {codes}")
+        result[rate_code] = {"raw": values[f"raw_r{rate_code}"], "left": values[f"left_r{rate_code}"],
+                             "trip": values[f"trip_r{rate_code}"], **codes}
+    return result, {"coarse": values["step_coarse"], "fine": values["step_fine"]}
 
 
 def residual_codes(residual_v, slopes_v):

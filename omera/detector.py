@@ -19,10 +19,19 @@ TUNE_STOP = 110e-9
 EDGE = 40e-12
 
 GM_CODES = 1 << GM_BITS
-BALANCE_PORTS = "inp inn r0 r1 g0 g1 g2 g3 g4 tune clk t0 t1 t2 t3 t4 out tune_out nb_det vdd 0"
+TRIM_PINS = ["ts"] + [f"tc{bit}" for bit in range(6)] + [f"tf{bit}" for bit in range(8)]
+BALANCE_PORTS = f"inp inn r0 r1 g0 g1 g2 g3 g4 tune clk {' '.join(TRIM_PINS)} out tune_out nb_det vdd 0"
 
 RESIDUAL_GRID = np.logspace(5, 11, 3000)
 FILTER_KEYS = ("f1", "f2", "g1", "g2", "highpass")
+
+
+def trim_levels(trim):
+    """Pin levels of a comparator trim code {ts, tc5..tc0, tf7..tf0}, as the logic drives trim_det."""
+    if not 0 <= trim < 1 << len(TRIM_PINS):
+        raise ValueError(f"trim code {trim} is not a {len(TRIM_PINS)}-bit code")
+    order = [f"tf{bit}" for bit in range(8)] + [f"tc{bit}" for bit in range(6)] + ["ts"]
+    return dict(zip(order, bits_of(trim, len(order))))
 
 
 def pins(vdd, tune_code, rate_code=0, tune=0, trim=0, boost=None):
@@ -30,7 +39,7 @@ def pins(vdd, tune_code, rate_code=0, tune=0, trim=0, boost=None):
     levels = {"tune": tune}
     levels.update({f"g{index}": bit for index, bit in enumerate(bits_of(tune_code, GM_BITS))})
     levels.update({f"r{index}": bit for index, bit in enumerate(bits_of(rate_code, 2))})
-    levels.update({f"t{index}": bit for index, bit in enumerate(bits_of(trim, 5))})
+    levels.update(trim_levels(trim))
     if boost is not None:
         levels.update({f"b{index}": bit for index, bit in enumerate(bits_of(boost, 5))})
         levels["cal"] = 0

@@ -9,16 +9,16 @@
 .subckt balance_array dp dn gp gn na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss pw=2.5 pl=0.25
 Xpair_p dp gp src vss sky130_fd_pr__nfet_01v8_lvt w={pw} l={pl} ad={0.29*pw} as={0.29*pw} pd={2*pw+0.58} ps={2*pw+0.58}   $ 8 to 45 uA over the codes, about 0.15 V overdrive at the tt code
 Xpair_n dn gn src vss sky130_fd_pr__nfet_01v8_lvt w={pw} l={pl} ad={0.29*pw} as={0.29*pw} pd={2*pw+0.58} ps={2*pw+0.58}   $ same as pair_p
-Xt_base src na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 units of 0.8 uA, the gm at code 0
+Xt_base src na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=10 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 units of 0.8 uA, the gm at code 0
 Xt_l0 src tl0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one unit, the step below code 16
-Xt_l1 src tl1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two units
-Xt_l2 src tl2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four units
+Xt_l1 src tl1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two units
+Xt_l2 src tl2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four units
 Xt_x0 src tx0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ doubles l0 from code 16 up
-Xt_x1 src tx1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ doubles l1
-Xt_x2 src tx2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ doubles l2
-Xt_u1 src tu1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ segment 1, eight units
-Xt_u2 src tu2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ segment 2, eight units
-Xt_u3 src tu3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ segment 3, sixteen units for the doubled step
+Xt_x1 src tx1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ doubles l1
+Xt_x2 src tx2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ doubles l2
+Xt_u1 src tu1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ segment 1, eight units
+Xt_u2 src tu2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ segment 2, eight units
+Xt_u3 src tu3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ segment 3, sixteen units for the doubled step
 .ends balance_array
 
 * squarer quad
@@ -33,13 +33,13 @@ Xs_p ds vp src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 Xs_n ds vn src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as s_p
 Xr_p dr vm src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ reference, same as s_p
 Xr_n dr vm src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ reference, same as s_p
-Xt src na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 16 uA, twice the first design's for the range at ff_cold
+Xt src na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=20 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 16 uA, twice the first design's for the range at ff_cold
 .ends balance_square
 
 * one unit of the weight c
-.subckt balance_copy g sw out vdd
-Xm mid g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 uA, an eighth of its diode
-Xs out sw mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, on when sw is low
+.subckt balance_copy g sw out vdd mult=1
+Xm mid g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 mult={mult} ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 uA, an eighth of its diode
+Xs out sw mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult={mult} ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, on when sw is low
 .ends balance_copy
 
 .subckt balance_inv a y vdd vss
@@ -62,13 +62,13 @@ Xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 .ends balance_nor
 
 
-.subckt balance inp inn r0 r1 g0 g1 g2 g3 g4 tune clk t0 t1 t2 t3 t4 out tune_out nb vdd vss
+.subckt balance inp inn r0 r1 g0 g1 g2 g3 g4 tune clk ts tc0 tc1 tc2 tc3 tc4 tc5 tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 out tune_out nb vdd vss
 
 * bias lines
 Xpb_sink pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit mirror, 20 uA
 Xpb_diode pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 uA at about 0.85 V
 Xna_src na pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copies pb_diode
-Xna_diode na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.8 uA a unit, the detector's own small unit
+Xna_diode na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=25 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.8 uA a unit, the detector's own small unit
 Cna na vss 20f   $ est. wire
 Xrvb_top vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=450   $ 420 kohm
 Xrvb_bot vb vss vss sky130_fd_pr__res_high_po w=0.35 l=622   $ 580 kohm, vb = 0.58 vdd biases the input pairs' gates
@@ -94,9 +94,9 @@ Chpp hpp vss 3f   $ est. wire
 Chpn hpn vss 3f   $ est. wire
 
 * LPF1, f1 = 50 MHz
-Xi1_p o1n hpp si1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 40 uA, 0.2 V overdrive, twice the gm to make up for the divider
-Xi1_n o1p hpn si1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as i1_p
-Xi1_t si1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 80 uA
+Xi1_p o1n hpp si1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 40 uA, 0.2 V overdrive, twice the gm to make up for the divider
+Xi1_n o1p hpn si1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as i1_p
+Xi1_t si1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 80 uA
 Xl1_p o1p m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 50 uA at 0.75 V, L=1 for a small parallel conductance
 Xl1_n o1n m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ same as l1_p
 Xrm1_p o1p m1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm common-mode sense, 1 % of the load gm
@@ -110,9 +110,9 @@ Co1n o1n vss 5f   $ est. wire
 * Three arrays against LPF1's one, with the same input pair, so LPF1 has three times LPF2's gain
 * and both squarers see similar swings. Every MIM here is 5 um wide like c1, so their ratio
 * holds when the cap corner moves the edges.
-Xi2_p o2n hpp si2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same pair as LPF1's
-Xi2_n o2p hpn si2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as i2_p
-Xi2_t si2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 80 uA
+Xi2_p o2n hpp si2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same pair as LPF1's
+Xi2_n o2p hpn si2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as i2_p
+Xi2_t si2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 80 uA
 Xl2_p o2p m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ 70 uA at 0.7 V, L=0.5 to keep the 640 MHz node light
 Xl2_n o2n m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ same as l2_p
 Xrm2_p o2p m2 vss sky130_fd_pr__res_high_po w=0.35 l=106   $ 100 kohm, short for its small parasitic
@@ -182,10 +182,10 @@ Xtu3_off tu3 u3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * squarers
 Xsq1 o1p o1n m1 ds1 dr1 na vss balance_square
 Xsq2 o2p o2n m2 ds2 dr2 na vss balance_square
-Xds1 ds1 ds1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 uA in eight copy units
-Xdr1 dr1 dr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ds1
-Xds2 ds2 ds2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ds1
-Xdr2 dr2 dr2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ds1
+Xds1 ds1 ds1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 uA in eight copy units
+Xdr1 dr1 dr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ds1
+Xds2 ds2 ds2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ds1
+Xdr2 dr2 dr2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as ds1
 
 * averaging, 0.2 us
 * The average is taken on the copy gates, where a 400 fF capacitor does what 8 pF would do on
@@ -207,16 +207,16 @@ Xcf_r2 gr2 vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ same as cf_s1
 * (scripts/weights.py). Unit counts (N, D) by r1 r0: 00 (13, 16), 01 (7, 12), 10 (7, 16), 11 (7, 24).
 * avg_a takes N units of LPF1's square and D of LPF2's reference, avg_b the other two. A copy is on
 * while its switch gate is low: en_a at 00 alone, r0 at 00 and 10, nand_r at 11 alone.
-Xn_s1 gs1 vss avg_a vdd balance_copy m=7
-Xn_s1a gs1 en_a avg_a vdd balance_copy m=6
-Xn_r1 gr1 vss avg_b vdd balance_copy m=7
-Xn_r1a gr1 en_a avg_b vdd balance_copy m=6
-Xd_s2 gs2 vss avg_b vdd balance_copy m=12
-Xd_s2a gs2 r0 avg_b vdd balance_copy m=4
-Xd_s2b gs2 nand_r avg_b vdd balance_copy m=12
-Xd_r2 gr2 vss avg_a vdd balance_copy m=12
-Xd_r2a gr2 r0 avg_a vdd balance_copy m=4
-Xd_r2b gr2 nand_r avg_a vdd balance_copy m=12
+Xn_s1 gs1 vss avg_a vdd balance_copy mult=7 m=7
+Xn_s1a gs1 en_a avg_a vdd balance_copy mult=6 m=6
+Xn_r1 gr1 vss avg_b vdd balance_copy mult=7 m=7
+Xn_r1a gr1 en_a avg_b vdd balance_copy mult=6 m=6
+Xd_s2 gs2 vss avg_b vdd balance_copy mult=12 m=12
+Xd_s2a gs2 r0 avg_b vdd balance_copy mult=4 m=4
+Xd_s2b gs2 nand_r avg_b vdd balance_copy mult=12 m=12
+Xd_r2 gr2 vss avg_a vdd balance_copy mult=12 m=12
+Xd_r2a gr2 r0 avg_a vdd balance_copy mult=4 m=4
+Xd_r2b gr2 nand_r avg_a vdd balance_copy mult=12 m=12
 
 * comparator load
 * The copies' common current goes to ground through two sinks whose gates sit at the common
@@ -231,22 +231,84 @@ Xcavg_b avg_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ same as cavg_a
 Cavg_a avg_a vss 10f   $ est. wire
 Cavg_b avg_b vss 10f   $ est. wire
 
-* comparator trim, sign-magnitude
-* t4 = 0 sinks the trim current from avg_a and t4 = 1 from avg_b. The source follows the copy
-* units, so the trim follows the squarers' pedestal that it corrects.
-Xtr_src trd gr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ a fifth of a copy unit for the 0.3 Mohm load
-Xtr_diode trd trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 7 nA a unit
-Xtr0 tr0 trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ LSB, 2.2 mV on avg_a or avg_b
-Xtr1 tr1 trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two LSB
-Xtr2 tr2 trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four LSB
-Xtr3 tr3 trd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ eight LSB
-Xts0 trs t0 tr0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, minimum size
-Xts1 trs t1 tr1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xts2 trs t2 tr2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xts3 trs t3 tr3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xt4_inv t4 t4_b vdd vss balance_inv
-Xtsa avg_a t4_b trs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ sign switch, minimum size
-Xtsb avg_b t4 trs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ sign switch, minimum size
+* comparator trim, coarse and fine
+* ts = 0 sinks the trim from avg_a and ts = 1 from avg_b, through one pair of transmission gates for
+* both DACs. The current comes from copy units on gr1, so the trim follows the squarers' pedestal that
+* it corrects. Each unit conducts at every code and its bit steers it onto trs or away, so a code
+* change moves no unit's gate or source.
+* The fine units dump into cm_avg, which sits within a few mV of trs, so their drains hardly move when
+* a bit changes. Dumped into vdd they swung 0.35 V and kicked the fine gate line, which then took
+* microseconds to recover. The coarse current would shift cm_avg with the code, so it goes to vdd.
+Xtc_src tcd gr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4   $ four copy units, 4 uA
+Xtc_diode tcd tcd vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=40 m=40   $ 40 coarse units, 100 nA each
+Xtc0 tcu0 tcd vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ coarse unit, 0.1 V overdrive, long for 1 % a unit
+Xtc1 tcu1 tcd vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2   $ 2 coarse units
+Xtc2 tcu2 tcd vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4   $ 4 coarse units
+Xtc3 tcu3 tcd vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8   $ 8 coarse units
+Xtc4 tcu4 tcd vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16   $ 16 coarse units
+Xtc5 tcu5 tcd vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32   $ 32 coarse units
+Xtf_feed tfp tcd vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one coarse unit feeds the fine line
+Xtf_pd tfp tfp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ large for a 3 % error in the fine to coarse ratio
+Xtf_pm tfd tfp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as tf_pd
+Xtf_diode tfd tfd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=160 m=160   $ 160 fine units, 0.63 nA each
+Xtf0 tfu0 tfd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ fine unit, weak inversion, 8 um2 for about 3 % a unit
+Xtf1 tfu1 tfd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2   $ 2 fine units
+Xtf2 tfu2 tfd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4   $ 4 fine units
+Xtf3 tfu3 tfd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8   $ 8 fine units
+Xtf4 tfu4 tfd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16   $ 16 fine units
+Xtf5 tfu5 tfd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32   $ 32 fine units
+Xtf6 tfu6 tfd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=64 m=64   $ 64 fine units
+Xtf7 tfu7 tfd vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=128 m=128   $ 128 fine units
+
+* trim steering
+Xtc0_inv tc0 tc0_b vdd vss balance_inv
+Xtc0_on trs tc0 tcu0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size, a cascode of its units up to 3.2 uA
+Xtc0_off vdd tc0_b tcu0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtc1_inv tc1 tc1_b vdd vss balance_inv
+Xtc1_on trs tc1 tcu1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtc1_off vdd tc1_b tcu1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtc2_inv tc2 tc2_b vdd vss balance_inv
+Xtc2_on trs tc2 tcu2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtc2_off vdd tc2_b tcu2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtc3_inv tc3 tc3_b vdd vss balance_inv
+Xtc3_on trs tc3 tcu3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtc3_off vdd tc3_b tcu3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtc4_inv tc4 tc4_b vdd vss balance_inv
+Xtc4_on trs tc4 tcu4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtc4_off vdd tc4_b tcu4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtc5_inv tc5 tc5_b vdd vss balance_inv
+Xtc5_on trs tc5 tcu5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtc5_off vdd tc5_b tcu5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf0_inv tf0 tf0_b vdd vss balance_inv
+Xtf0_on trs tf0 tfu0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf0_off cm_avg tf0_b tfu0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf1_inv tf1 tf1_b vdd vss balance_inv
+Xtf1_on trs tf1 tfu1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf1_off cm_avg tf1_b tfu1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf2_inv tf2 tf2_b vdd vss balance_inv
+Xtf2_on trs tf2 tfu2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf2_off cm_avg tf2_b tfu2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf3_inv tf3 tf3_b vdd vss balance_inv
+Xtf3_on trs tf3 tfu3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf3_off cm_avg tf3_b tfu3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf4_inv tf4 tf4_b vdd vss balance_inv
+Xtf4_on trs tf4 tfu4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf4_off cm_avg tf4_b tfu4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf5_inv tf5 tf5_b vdd vss balance_inv
+Xtf5_on trs tf5 tfu5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf5_off cm_avg tf5_b tfu5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf6_inv tf6 tf6_b vdd vss balance_inv
+Xtf6_on trs tf6 tfu6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf6_off cm_avg tf6_b tfu6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf7_inv tf7 tf7_b vdd vss balance_inv
+Xtf7_on trs tf7 tfu7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtf7_off cm_avg tf7_b tfu7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xts_inv ts ts_b vdd vss balance_inv
+Xtsa_n avg_a ts_b trs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sign, a full gate for avg_a from 0.5 to 1.3 V
+Xtsa_p avg_a ts trs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as tsa_n
+Xtsb_n avg_b ts trs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as tsa_n
+Xtsb_p avg_b ts_b trs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as tsa_n
+
 
 * comparator, out = 1 when c P1 > P2
 Xc_tail ct clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ clocked tail, fast next to 4 ns periods
@@ -281,7 +343,7 @@ Xly_p yp my vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.5
 Xly_n yn my vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ same as ly_p
 Xrmy_p yp my vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm common-mode sense
 Xrmy_n yn my vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rmy_p
-Xc_rep yp yn sky130_fd_pr__cap_mim_m3_1 w=5 l=28.5 m=4   $ 1.18 pF, sets 64 ns at the tt code
+Xc_rep yp yn sky130_fd_pr__cap_mim_m3_1 w=5 l=28.5 mult=4 m=4   $ 1.18 pF, sets 64 ns at the tt code
 Cyp yp vss 5f   $ est. wire
 Cyn yn vss 5f   $ est. wire
 
@@ -293,7 +355,7 @@ Xrt0 ra rb vss sky130_fd_pr__res_high_po w=1.41 l=14   $ unit, 3.7 kohm, a 35 mV
 Xrt1 rb th2 vss sky130_fd_pr__res_high_po w=1.41 l=14   $ unit
 Xrt2 th2 th3 vss sky130_fd_pr__res_high_po w=1.41 l=14   $ unit
 Xrt3 th3 thb vss sky130_fd_pr__res_high_po w=1.41 l=14   $ unit, 141 mV across the four
-Xth_n thb na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 9.6 uA
+Xth_n thb na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=12 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 9.6 uA
 
 * hold and step switches
 Xtune_inv tune tune_b vdd vss balance_inv
@@ -309,15 +371,15 @@ Xstep_bp rg tune_b rb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58
 * mirror stage follows because a single stage took 10 ns to swing on the slow ramp.
 Xd1_a da yn sd1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 10 uA, large for its offset against the 141 mV threshold
 Xd1_b db yp sd1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ same as d1_a
-Xd1_t sd1 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 uA
+Xd1_t sd1 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=25 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 uA
 Xd2_a da thb sd2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ same as d1_a
 Xd2_b db ra sd2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ same as d1_a
-Xd2_t sd2 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 uA
+Xd2_t sd2 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=25 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 uA
 Xdl_a da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ diode load, twice the first cut's area for its offset
 Xdl_b db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as dl_a
 Xe_a ea db se vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA, four times the first cut's area
 Xe_b eb da se vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as e_a
-Xe_t se na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 uA
+Xe_t se na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=25 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 uA
 Xel_a ea ea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirror, as dl_a
 Xel_b eb ea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as el_a
 Xd_inv1 eb dx1 vdd vss balance_inv

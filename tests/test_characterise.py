@@ -47,7 +47,8 @@ def fake_run(values):
 
 def detector_values(zero=1e-4):
     levels = characterise.SQUARER_LEVELS
-    values = {"trim_plus": zero + 0.03, "trim_minus": zero - 0.033}
+    values = {"trim_coarse_plus": zero + 0.066, "trim_coarse_minus": zero - 0.070,
+              "trim_fine_plus": zero + 0.051, "trim_fine_minus": zero - 0.0561}
     for rate in range(4):
         values.update({f"hp_r{rate}": 2e6, f"pass_r{rate}": 0.56, f"low1_r{rate}": 1.0, f"low2_r{rate}": 0.33,
                        f"f1_r{rate}": 50e6, f"f2_r{rate}": 640e6 / (rate + 1), f"zero_r{rate}": zero,
@@ -69,9 +70,25 @@ def test_detector_gains_from_the_printed_figures(monkeypatch, tmp_path):
     assert gains["averaging_hz"][0] == pytest.approx(4.9e5)
     assert gains["offset_v"] == pytest.approx([1e-4] * 4)
     assert gains["square2"][1][-1] == pytest.approx(25 * 0.3 ** 2)
-    assert gains["trim_plus_v"] == pytest.approx(0.03)
-    assert gains["trim_minus_v"] == pytest.approx(-0.033)
-    assert gains["trim_step_v"] == pytest.approx(0.063 / 30)
+    assert gains["trim_coarse_v"] == pytest.approx(0.034)
+    assert gains["trim_fine_v"] == pytest.approx(0.00021)
+    assert "trim_step_v" not in gains and "trim_plus_v" not in gains
+
+
+def test_detector_gains_print_the_trim_asymmetry(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(spice, "run", fake_run(detector_values()))
+    characterise.detector_gains(tmp_path, 1.8, 6)
+    printed = capsys.readouterr().out
+    assert "coarse: 33.0000 mV a unit with ts = 1, 35.0000 mV with ts = 0, asymmetry -5.88 %" in printed
+    assert "fine: 0.2000 mV a unit with ts = 1, 0.2200 mV with ts = 0, asymmetry -9.52 %" in printed
+
+
+def test_detector_gains_fail_on_a_missing_trim_figure(monkeypatch, tmp_path):
+    values = detector_values()
+    del values["trim_fine_minus"]
+    monkeypatch.setattr(spice, "run", fake_run(values))
+    with pytest.raises(spice.SimulationError, match="trim_fine_minus"):
+        characterise.detector_gains(tmp_path, 1.8, 6)
 
 
 def test_detector_gains_fail_on_a_missing_figure(monkeypatch, tmp_path):
