@@ -145,6 +145,8 @@ def model_levels(folder, vdd, tune_code, codes):
 
     The CTLE is characterised at this corner with its real loads, the channel and pads come from the
     stripline definition, and the detector from its block characterisation at the trim code found here.
+    The level is read without the comparator trim, which is at zero on the transistors too, so the
+    model's trim is left at zero.
     """
     sweep = characterise.ctle_sweep(folder / "ctle", vdd, rate_codes=(0,), tune_code=tune_code, codes=codes,
                                     noise_codes=(), offset_codes=())
@@ -153,7 +155,7 @@ def model_levels(folder, vdd, tune_code, codes):
         highpass=gains["highpass_hz"], f1=gains["f1"][0], f2=gains["f2"][0], g1=gains["g1"][0],
         g2=gains["g2"][0], levels=tuple(gains["square_levels"]), square1=tuple(gains["square1"][0]),
         square2=tuple(gains["square2"][0]), averaging=gains["averaging_hz"][0], offset=gains["offset_v"][0],
-        trim_plus=gains["trim_plus_v"], trim_minus=gains["trim_minus_v"])
+        trim_plus=0.0, trim_minus=0.0)
 
     frequency = pad_grid()
     line = channel.Stripline()
