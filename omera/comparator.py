@@ -47,30 +47,35 @@ def _decide(name, vdd):
 
 
 def _trip(rate_code, vdd):
-    """Lines that find the comparator's trip point at zero trim, as avg_a - avg_b, into trip_r<rate>.
+    """Lines that find the comparator's trip point into trip_r<rate>, as avg_a - avg_b, and its bracket.
 
-    Two operating points put an injected current where avg_a - avg_b is near zero, and decisions then bisect
-    the current over TRIP_WINDOW either side of it.
+    The current is sunk from the node that the trim will sink from, the one the decision at zero trim
+    names, so the averaging nodes' common mode at the trip is the one at the found code. Two operating
+    points put the current where avg_a - avg_b is near zero, and decisions then bisect it over TRIP_WINDOW
+    either side.
     """
-    trip = f"trip_r{rate_code}"
-    lines = ["alter iinject dc = 0"] + _settled("dv_zero")
-    lines += [f"let guess = -dv_zero / {LOAD_GUESS:.3e}", "alter iinject dc = $&guess"] + _settled("dv_guess")
-    lines += ["let load = (dv_guess - dv_zero) / guess",
-              "let centre = guess - dv_guess / load",
+    lines = _decide("decision", vdd)
+    lines += ["let side_high = decision", "alter isink_a dc = 0", "alter isink_b dc = 0"] + _settled("dv_zero")
+    lines += [f"let guess = abs(dv_zero) / {LOAD_GUESS:.3e}", "let centre = guess"]
+    lines += ["if side_high", "  alter isink_a dc = $&guess", "else", "  alter isink_b dc = $&guess", "end"]
+    lines += _settled("dv_guess")
+    lines += ["let load = abs(dv_guess - dv_zero) / guess",
+              "if load gt 0", "  let centre = guess + dv_guess / load * (2 * side_high - 1)",
+              "end",
               f"let low = centre - {TRIP_WINDOW:.3e}", f"let high = centre + {TRIP_WINDOW:.3e}",
-              "alter iinject dc = $&low"]
-    lines += _decide("at_low", vdd)
-    lines += ["let trip_low = dv_now", "alter iinject dc = $&high"]
-    lines += _decide("at_high", vdd)
+              "let inject = low"]
+    sink = ["if side_high", "  alter isink_a dc = $&inject", "else", "  alter isink_b dc = $&inject", "end"]
+    lines += sink + _decide("at_low", vdd)
+    lines += ["let trip_low = dv_now", "let inject = high"] + sink + _decide("at_high", vdd)
     lines += ["let trip_high = dv_now", f"let turns_r{rate_code} = at_low ne at_high", "let count = 0",
               f"while (count lt {TRIP_STEPS}) and turns_r{rate_code}",
-              "  let middle = (low + high) / 2",
-              "  alter iinject dc = $&middle"]
-    lines += ["  " + line for line in _decide("decision", vdd)]
-    lines += ["  if decision eq at_low", "    let low = middle", "    let trip_low = dv_now",
-              "  else", "    let high = middle", "    let trip_high = dv_now", "  end",
-              "  let count = count + 1", "end", "alter iinject dc = 0",
-              f"let {trip} = (trip_low + trip_high) / 2"]
+              "  let inject = (low + high) / 2"]
+    lines += ["  " + line for line in sink + _decide("decision", vdd)]
+    lines += ["  if decision eq at_low", "    let low = inject", "    let trip_low = dv_now",
+              "  else", "    let high = inject", "    let trip_high = dv_now", "  end",
+              "  let count = count + 1", "end", "alter isink_a dc = 0", "alter isink_b dc = 0",
+              f"let trip_r{rate_code} = (trip_low + trip_high) / 2",
+              f"let bracket_r{rate_code} = abs(trip_high - trip_low)"]
     return lines
 
 
@@ -106,17 +111,18 @@ def _lsb_steps(rate_code, vdd):
 def deck(vdd, tune_code, rate_codes=tuple(RATES)):
     """A deck that calibrates the comparator at each rate setting.
 
-    For each rate r it first finds the comparator's trip point at zero trim (trip_r, as avg_a - avg_b) from
-    transient decisions, then runs the search on operating points judged against that trip point. It prints
-    raw_r (avg_a - avg_b at zero trim, V), left_r (the same after the search), sign_r, coarse_r and fine_r
-    (the codes found), fail_r (1 when the coarse or the fine search kept every bit and the side still held,
-    as the logic flags it) and agree_r (1 when a transient decision at the found code agrees with its
-    judged one). It also prints step_coarse and step_fine, each LSB's step about the first rate's code.
+    For each rate r it first finds the comparator's trip point (trip_r, as avg_a - avg_b, within bracket_r)
+    from transient decisions, then runs the search on operating points judged against that trip point. It
+    prints raw_r (avg_a - avg_b at zero trim, V), left_r (the same after the search), sign_r, coarse_r and
+    fine_r (the codes found), fail_r (1 when the coarse or the fine search kept every bit and the side still
+    held, as the logic flags it) and agree_r (1 when a transient decision at the found code agrees with the
+    judged one, or left_r lies within the bracket of the trip point). It also prints step_coarse and
+    step_fine, each LSB's step about the first rate's code.
     """
     delay, width, period = TRIAL_CLOCK
     lines = ["detector comparator calibration", detector.common(vdd, tune_code),
              "Vin_p inp 0 1.2", "Vin_n inn 0 1.2",
-             "Iinject x1.avg_b x1.avg_a dc 0",
+             "Isink_a x1.avg_a 0 dc 0", "Isink_b x1.avg_b 0 dc 0",
              f"Vclk clk 0 pulse(0 {vdd:.3f} {delay:.4e} 50p 50p {width:.4e} {period:.4e})",
              f"X1 {detector.BALANCE_PORTS} balance", ".control", "setplot const",
              "let decision = 0", "let dv_now = 0", "let reference = 0", "let at_low = 0", "let at_high = 0"]
@@ -137,13 +143,14 @@ def deck(vdd, tune_code, rate_codes=tuple(RATES)):
                   f"let fail_r{rate_code} = full_tc_r{rate_code} or full_tf_r{rate_code}"]
         lines += _settled(f"left_r{rate_code}")
         lines += _decide("decision", vdd)
-        lines += [f"let agree_r{rate_code} = decision eq (left_r{rate_code} gt trip_r{rate_code})"]
+        lines += [f"let agree_r{rate_code} = (decision eq (left_r{rate_code} gt trip_r{rate_code})) or "
+                  f"(abs(left_r{rate_code} - trip_r{rate_code}) lt bracket_r{rate_code})"]
         if rate_code == first:
             lines += _lsb_steps(rate_code, vdd)
     names = []
     for rate_code in rate_codes:
-        names += [f"{kind}_r{rate_code}" for kind in ("raw", "left", "trip", "turns", "agree", "sign", "coarse",
-                                                      "fine", "fail")]
+        names += [f"{kind}_r{rate_code}" for kind in ("raw", "left", "trip", "bracket", "turns", "agree", "sign",
+                                                      "coarse", "fine", "fail")]
     names += ["step_coarse", "step_fine"]
     lines += [f"print {name}" for name in names] + [".endc", ".end"]
     return "\n".join(lines) + "\n", names
