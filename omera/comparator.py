@@ -2,9 +2,10 @@
 
 The search is detector_cal's: the sign from the decision at zero trim, then the coarse bits from the MSB and
 the fine bits after them, each kept while the decision stays on the side it had at zero. The comparator has
-no noise here and a trial starts from the operating point at its code, so its decision is fixed by
-avg_a - avg_b against the comparator's own trip point. We find that trip point once a rate from transient
-decisions and judge the trials' operating points against it, which costs a fifth of a transient a trial.
+no noise here, so one decision a trial serves. A trial starts from the operating point at its code, so the
+trim has settled, and it runs one short clock pulse whatever the rate, because a single evaluation from a
+settled state does not depend on the clock period. The comparator's trip point is then found at the code
+the search left, and the residual is the distance to it.
 """
 
 import math
@@ -17,8 +18,8 @@ STEP = 100e-12
 TRIAL_CLOCK = (0.5e-9, 1.5e-9, 4e-9)
 TRIAL_READ = 2.4e-9
 LOAD_GUESS = 3e5
-TRIP_WINDOW = 0.12e-6
-TRIP_STEPS = 11
+TRIP_WINDOW = 0.16e-6
+TRIP_STEPS = 12
 COARSE_BITS = 6
 FINE_BITS = 8
 
@@ -47,41 +48,33 @@ def _decide(name, vdd):
 
 
 def _trip(rate_code, vdd):
-    """Lines that find the comparator's trip point into trip_r<rate>, as avg_a - avg_b, and its bracket.
+    """Lines that find the comparator's trip point at the found code into trip_r<rate>, as avg_a - avg_b.
 
-    The current is sunk from the node that the trim will sink from, the one the decision at zero trim
-    names, so the averaging nodes' common mode at the trip is the one at the found code. Two operating
-    points put the current where avg_a - avg_b is near zero, and decisions then bisect it over TRIP_WINDOW
-    either side.
+    A current pushed from avg_b into avg_a moves avg_a - avg_b without moving the common mode. Two operating
+    points put it where avg_a - avg_b is near zero, and decisions then bisect it over TRIP_WINDOW either
+    side. The bracket's width goes into bracket_r<rate>.
     """
-    lines = _decide("decision", vdd)
-    lines += ["let side_high = decision", "alter isink_a dc = 0", "alter isink_b dc = 0"] + _settled("dv_zero")
-    lines += [f"let guess = abs(dv_zero) / {LOAD_GUESS:.3e}", "let centre = guess"]
-    lines += ["if side_high", "  alter isink_a dc = $&guess", "else", "  alter isink_b dc = $&guess", "end"]
+    lines = ["alter iinject dc = 0"] + _settled("dv_zero")
+    lines += [f"let guess = {1 / LOAD_GUESS:.4e} * (0 - dv_zero)", "alter iinject dc = $&guess"]
     lines += _settled("dv_guess")
-    lines += ["let load = abs(dv_guess - dv_zero) / guess",
-              "if load gt 0", "  let centre = guess + dv_guess / load * (2 * side_high - 1)",
-              "end",
+    lines += ["let centre = guess", "let load = (dv_guess - dv_zero) / guess",
+              "if load gt 0", "  let centre = guess - dv_guess / load", "end",
               f"let low = centre - {TRIP_WINDOW:.3e}", f"let high = centre + {TRIP_WINDOW:.3e}",
-              "let inject = low"]
-    sink = ["if side_high", "  alter isink_a dc = $&inject", "else", "  alter isink_b dc = $&inject", "end"]
-    lines += sink + _decide("at_low", vdd)
-    lines += ["let trip_low = dv_now", "let inject = high"] + sink + _decide("at_high", vdd)
+              "alter iinject dc = $&low"]
+    lines += _decide("at_low", vdd)
+    lines += ["let trip_low = dv_now", "alter iinject dc = $&high"]
+    lines += _decide("at_high", vdd)
     lines += ["let trip_high = dv_now", f"let turns_r{rate_code} = at_low ne at_high", "let count = 0",
               f"while (count lt {TRIP_STEPS}) and turns_r{rate_code}",
-              "  let inject = (low + high) / 2"]
-    lines += ["  " + line for line in sink + _decide("decision", vdd)]
-    lines += ["  if decision eq at_low", "    let low = inject", "    let trip_low = dv_now",
-              "  else", "    let high = inject", "    let trip_high = dv_now", "  end",
-              "  let count = count + 1", "end", "alter isink_a dc = 0", "alter isink_b dc = 0",
+              "  let middle = (low + high) / 2",
+              "  alter iinject dc = $&middle"]
+    lines += ["  " + line for line in _decide("decision", vdd)]
+    lines += ["  if decision eq at_low", "    let low = middle", "    let trip_low = dv_now",
+              "  else", "    let high = middle", "    let trip_high = dv_now", "  end",
+              "  let count = count + 1", "end", "alter iinject dc = 0",
               f"let trip_r{rate_code} = (trip_low + trip_high) / 2",
               f"let bracket_r{rate_code} = abs(trip_high - trip_low)"]
     return lines
-
-
-def _judge(rate_code):
-    """Lines that turn avg_a - avg_b at the operating point into the comparator's decision at this rate."""
-    return _settled("dv_now") + [f"let decision = dv_now gt trip_r{rate_code}"]
 
 
 def _approximate(prefix, bits, rate_code, vdd):
@@ -90,7 +83,7 @@ def _approximate(prefix, bits, rate_code, vdd):
     lines = [f"let {code} = 0"]
     for bit in reversed(range(bits)):
         lines.append(f"alter v{prefix}{bit} dc = {vdd:.3f}")
-        lines += _judge(rate_code)
+        lines += _decide("decision", vdd)
         lines += ["if decision eq reference", f"  let {code} = {code} + {2 ** bit}",
                   "else", f"  alter v{prefix}{bit} dc = 0", "end"]
     lines.append(f"let full_{code} = ({code} eq {2 ** bits - 1}) and (decision eq reference)")
@@ -111,18 +104,17 @@ def _lsb_steps(rate_code, vdd):
 def deck(vdd, tune_code, rate_codes=tuple(RATES)):
     """A deck that calibrates the comparator at each rate setting.
 
-    For each rate r it first finds the comparator's trip point (trip_r, as avg_a - avg_b, within bracket_r)
-    from transient decisions, then runs the search on operating points judged against that trip point. It
-    prints raw_r (avg_a - avg_b at zero trim, V), left_r (the same after the search), sign_r, coarse_r and
-    fine_r (the codes found), fail_r (1 when the coarse or the fine search kept every bit and the side still
-    held, as the logic flags it) and agree_r (1 when a transient decision at the found code agrees with the
-    judged one, or left_r lies within the bracket of the trip point). It also prints step_coarse and
-    step_fine, each LSB's step about the first rate's code.
+    For each rate r it prints raw_r (avg_a - avg_b at zero trim, V), sign_r, coarse_r and fine_r (the codes
+    found), fail_r (1 when the coarse or the fine search kept every bit and the side still held, as the
+    logic flags it), left_r (avg_a - avg_b at the found code), trip_r and bracket_r (the comparator's trip
+    point there and the width of its bracket) and agree_r (1 when the decision at the found code lies on
+    the side of the trip point that left_r does, or left_r lies within the bracket). It also prints
+    step_coarse and step_fine, each LSB's step about the first rate's code.
     """
     delay, width, period = TRIAL_CLOCK
     lines = ["detector comparator calibration", detector.common(vdd, tune_code),
              "Vin_p inp 0 1.2", "Vin_n inn 0 1.2",
-             "Isink_a x1.avg_a 0 dc 0", "Isink_b x1.avg_b 0 dc 0",
+             "Iinject x1.avg_b x1.avg_a dc 0",
              f"Vclk clk 0 pulse(0 {vdd:.3f} {delay:.4e} 50p 50p {width:.4e} {period:.4e})",
              f"X1 {detector.BALANCE_PORTS} balance", ".control", "setplot const",
              "let decision = 0", "let dv_now = 0", "let reference = 0", "let at_low = 0", "let at_high = 0"]
@@ -132,8 +124,7 @@ def deck(vdd, tune_code, rate_codes=tuple(RATES)):
         for index, bit in enumerate(bits_of(rate_code, 2)):
             lines.append(f"alter vr{index} dc = {vdd * bit:.3f}")
         lines += [f"alter v{pin} dc = 0" for pin in detector.TRIM_PINS]
-        lines += _trip(rate_code, vdd)
-        lines += _judge(rate_code)
+        lines += _decide("decision", vdd)
         lines += [f"let raw_r{rate_code} = dv_now", "let reference = decision",
                   f"let sign_r{rate_code} = decision" if ONES_SIGN else f"let sign_r{rate_code} = 1 - decision",
                   f"if sign_r{rate_code} gt 0.5", f"  alter vts dc = {vdd:.3f}", "end"]
@@ -141,9 +132,10 @@ def deck(vdd, tune_code, rate_codes=tuple(RATES)):
         lines += _approximate("tf", FINE_BITS, rate_code, vdd)
         lines += [f"let coarse_r{rate_code} = tc_r{rate_code}", f"let fine_r{rate_code} = tf_r{rate_code}",
                   f"let fail_r{rate_code} = full_tc_r{rate_code} or full_tf_r{rate_code}"]
-        lines += _settled(f"left_r{rate_code}")
         lines += _decide("decision", vdd)
-        lines += [f"let agree_r{rate_code} = (decision eq (left_r{rate_code} gt trip_r{rate_code})) or "
+        lines += [f"let left_r{rate_code} = dv_now", "let final = decision"]
+        lines += _trip(rate_code, vdd)
+        lines += [f"let agree_r{rate_code} = (final eq (left_r{rate_code} gt trip_r{rate_code})) or "
                   f"(abs(left_r{rate_code} - trip_r{rate_code}) lt bracket_r{rate_code})"]
         if rate_code == first:
             lines += _lsb_steps(rate_code, vdd)
