@@ -14,10 +14,14 @@ from linkmodel.spectrum import RATES
 from omera import detector, spice
 from omera.lanedeck import bits_of
 
-STEP = 100e-12
-TRIAL_CLOCK = (0.5e-9, 1.5e-9, 4e-9)
-TRIAL_READ = 2.4e-9
+# At 100 ps the trip point moved 0.6 mV with the step and 0.2 mV with the clock timing; at 20 ps it
+# held with both, so every trial runs at 20 ps.
+STEP = 20e-12
+TRIAL_CLOCK = (0.2e-9, 1.2e-9, 4e-9)
+TRIAL_READ = 1.3e-9
 LOAD_GUESS = 3e5
+NEAR_WINDOW = 2e-9
+NEAR_STEPS = 6
 TRIP_WINDOW = 0.16e-6
 TRIP_STEPS = 12
 COARSE_BITS = 6
@@ -50,22 +54,27 @@ def _decide(name, vdd):
 def _trip(rate_code, vdd):
     """Lines that find the comparator's trip point at the found code into trip_r<rate>, as avg_a - avg_b.
 
-    A current pushed from avg_b into avg_a moves avg_a - avg_b without moving the common mode. Two operating
-    points put it where avg_a - avg_b is near zero, and decisions then bisect it over TRIP_WINDOW either
-    side. The bracket's width goes into bracket_r<rate>.
+    A current pushed from avg_b into avg_a moves avg_a - avg_b without moving the common mode. The search
+    leaves avg_a - avg_b within a fine step or so of the trip point, so decisions bisect the current over
+    NEAR_WINDOW about zero first. Where they do not turn there, as after a failed search, two operating
+    points put the current where avg_a - avg_b is near zero and the bisection runs over TRIP_WINDOW about
+    it. The bracket's width goes into bracket_r<rate>.
     """
-    lines = ["alter iinject dc = 0"] + _settled("dv_zero")
-    lines += [f"let guess = {1 / LOAD_GUESS:.4e} * (0 - dv_zero)", "alter iinject dc = $&guess"]
-    lines += _settled("dv_guess")
-    lines += ["let centre = guess", "let load = (dv_guess - dv_zero) / guess",
-              "if load gt 0", "  let centre = guess - dv_guess / load", "end",
-              f"let low = centre - {TRIP_WINDOW:.3e}", f"let high = centre + {TRIP_WINDOW:.3e}",
-              "alter iinject dc = $&low"]
-    lines += _decide("at_low", vdd)
-    lines += ["let trip_low = dv_now", "alter iinject dc = $&high"]
-    lines += _decide("at_high", vdd)
-    lines += ["let trip_high = dv_now", f"let turns_r{rate_code} = at_low ne at_high", "let count = 0",
-              f"while (count lt {TRIP_STEPS}) and turns_r{rate_code}",
+    turns = f"turns_r{rate_code}"
+    ends = [f"alter iinject dc = $&low"] + _decide("at_low", vdd) + ["let trip_low = dv_now",
+            "alter iinject dc = $&high"] + _decide("at_high", vdd) + ["let trip_high = dv_now",
+            f"let {turns} = at_low ne at_high"]
+    lines = [f"let low = {-NEAR_WINDOW:.3e}", f"let high = {NEAR_WINDOW:.3e}"] + ends
+    lines += [f"let steps = {NEAR_STEPS}", f"if {turns} eq 0", "  alter iinject dc = 0"]
+    wide = _settled("dv_zero")
+    wide += [f"let guess = {1 / LOAD_GUESS:.4e} * (0 - dv_zero)", "alter iinject dc = $&guess"]
+    wide += _settled("dv_guess")
+    wide += ["let centre = guess", "let load = (dv_guess - dv_zero) / guess",
+             "if load gt 0", "  let centre = guess - dv_guess / load", "end",
+             f"let low = centre - {TRIP_WINDOW:.3e}", f"let high = centre + {TRIP_WINDOW:.3e}"]
+    wide += ends + [f"let steps = {TRIP_STEPS}"]
+    lines += ["  " + line for line in wide] + ["end"]
+    lines += ["let count = 0", f"while (count lt steps) and {turns}",
               "  let middle = (low + high) / 2",
               "  alter iinject dc = $&middle"]
     lines += ["  " + line for line in _decide("decision", vdd)]
