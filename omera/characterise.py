@@ -104,7 +104,8 @@ def _ctle_bench(vdd, rate_code, tune_code):
         "Vclk clk 0 0",
         "Xslice_even sp sn clk 0 0 0 0 0 qe qe_b vdd 0 slicer",
         "Xslice_odd sp sn clk 0 0 0 0 0 qo qo_b vdd 0 slicer",
-        "Xbal sp sn r0 r1 g0 g1 g2 g3 g4 0 clk 0 0 0 0 0 bal_out tune_out nb_det vdd 0 balance",
+        f"Xbal sp sn r0 r1 g0 g1 g2 g3 g4 0 clk {' '.join(['0'] * len(detector.TRIM_PINS))} bal_out tune_out nb_det "
+        "vdd 0 balance",
     ]) + "\n"
 
 

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from omera import lanesim, measure
+from omera.lanedeck import LANE_PORTS, ROOT, static_pins
 from omera.lanesim import EyeParts, SegmentResult
 from omera.prbs import prbs7
 from omera.tx import nrz_points
@@ -293,3 +294,19 @@ def test_settling_refuses_garbled_or_short_waves(time, wave):
 def test_settled_after_refuses_nothing():
     with pytest.raises(ValueError):
         lanesim.settled_after([], 1e-3)
+
+
+def test_the_lane_ports_match_the_lane_subcircuit():
+    text = (ROOT / "spice" / "rx_lane.spice").read_text().replace("\n+", " ")
+    header = next(line for line in text.splitlines() if line.startswith(".subckt rx_lane "))
+    assert len(header.split()[2:]) == len(LANE_PORTS.split())
+    assert "td_s tdc0 tdc1 tdc2 tdc3 tdc4 tdc5 tdf0 tdf1 tdf2 tdf3 tdf4 tdf5 tdf6 tdf7" in header
+
+
+def test_static_pins_drive_the_detector_trim_as_trim_det():
+    lines = static_pins(1.8, 0, 0, 15, trims={"td": (1 << 14) | (33 << 8) | 2}).splitlines()
+    high = {line.split()[1] for line in lines if line.endswith(" 1.800")}
+    assert {"td_s", "tdc0", "tdc5", "tdf1"} <= high
+    assert not {"tdc1", "tdf0", "tdf7"} & high
+    with pytest.raises(ValueError):
+        static_pins(1.8, 0, 0, 15, trims={"td": 1 << 15})
