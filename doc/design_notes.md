@@ -1007,3 +1007,85 @@ mismatch is modelled per unit. What it found decides the next cut of the detecto
   5. The trim units take about 2,800 um2, and the detector draws about 8 uW more (17 uW at worst). After a
   swap the averaging needs 1.56 to 1.90 us to settle within 0.1 mV, about 15 us over the nine windows of a
   search that already fills most of its time, so the windows or the averaging must change with it.
+
+## balance, a coarse and fine comparator trim
+
+The comparator's trim is now two current DACs behind one sign switch, and the logic finds their codes in
+one successive approximation at calibration. The sign pin picks the averaging node the trim sinks from,
+and the two magnitudes add.
+
+| pins | weight | unit | step at avg_a - avg_b (typical) |
+| --- | --- | --- | --- |
+| ts | sign: 0 sinks from avg_a (fewer ones), 1 from avg_b | | |
+| tc5..tc0 | coarse, binary | 100 nA | 30 mV |
+| tf7..tf0 | fine, binary | 0.63 nA | 0.2 mV |
+
+The logic drives them as trim_det[14:0] = {ts, tc5..tc0, tf7..tf0}, and the lane names the nets td_s,
+tdc0..tdc5 and tdf0..tdf7.
+
+Both DACs take their current from the weight copies' gate gr1, as the old trim did, so a code stands for
+the same share of the squarers' pedestal at every corner. Four copy units feed a diode of 40 coarse units
+(nfet_01v8, w = 1 um, l = 16 um), long enough for about 1 % a unit. One more coarse unit feeds, through a
+pfet mirror, a diode of 160 fine units (w = 1 um, l = 8 um, in weak inversion), so the fine step is a
+count of units below the coarse one and 255 fine steps span about 1.7 coarse units. A coarse step that
+comes out large by mismatch therefore still lands inside the fine range. Every unit conducts at every code,
+and its bit steers it onto the trim line or away, so a code change moves no unit's gate.
+
+We chose the trim over a chopper. A chopper would still need one trim code per chop state, because
+LPF1's own output offset squared flips with chop, and its settling after each swap (1.6 to 1.9 us) does
+not fit the 100 us training time. The search is the logic's: all trims at zero, the sign from the decision
+there, then tc5 to tc0 and tf7 to tf0, each kept while the decision stays on its starting side. The fail
+flag is raised when either DAC keeps every bit and the side still holds.
+
+Every device of the detector drawn as k units now carries mult = k beside m = k, because the kit divides a
+device's mismatch by sqrt(mult) and m alone modelled a k-unit device as one unit.
+
+### Results
+
+Runs C1 are `signoff sim` of detector_offset with 10 samples at each corner (on b87148a) and of balance at
+tt (on 4f15a8a). Runs C2 are scratch DC and transient runs of the detector alone with no mismatch, on the
+same netlist. The residual is avg_a - avg_b at the found code less the comparator's trip point there,
+and the codes are at each rate's least slope at tt.
+
+| runs C1, 10 samples | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| offset at zero trim, mV, any rate | -476 to +371 | SSRAW | FFRAW |
+| coarse codes | 0 to 19 | SSC | FFC |
+| fine codes | 5 to 154 | SSF | FFF |
+| fail flags | 0 | SSFAIL | FFFAIL |
+| worst residual, mV | 0.23 | SSMV | FFMV |
+| worst residual, codes | 0.21 | SSCODES | FFCODES |
+| coarse step, mV | 28.6 to 33.8 | SSCS | FFCS |
+| fine step, mV | 0.18 to 0.23 | SSFS | FFFS |
+| bench CPU a sample, s | 48 to 59 | SSCPU | FFCPU |
+
+With mult the offset at zero trim at 2 Gb/s and tt is -397 to +364 mV (sigma 258 mV), where runs K read
+-805 to +839 mV (sigma 508 mV) on the same seeds. The balance bench, which has no mismatch, reads as before:
+f1 and f2 within 0.12 and 0.92 % after tuning at gm code 15, and 1.000 and 0.000 of the decisions asking
+for more at boost codes 0 and 31 (avg_a - avg_b of +22.2 and -28.1 mV).
+
+The trim needs time to settle after each step, mostly for the averaging nodes' own 90 ns time constant.
+In runs C2 a coarse MSB step (about 0.8 V at the nodes) settles within 0.1 mV in 0.82, 1.04 and 1.26 us at
+ff_cold, tt and ss_hot, and a fine MSB step (about 25 mV) in 0.39, 0.48 and 0.49 us. A trial should
+therefore wait 1.3 us after a coarse change and 0.5 us after a fine one, about 15 us for the whole search
+with 0.15 us of counting a trial. The trim draws 10.6 uA from the supply at code 0 (19 uW at tt): 4.1 uA in
+its reference, 0.1 uA in the fine feed and 6.4 uA of coarse units steered into vdd, which falls as coarse
+bits take their current from the averaging node instead. The old trim drew 0.2 uA. The units take about
+5,000 um2 of gate area, two thirds of it fine units and their diode.
+
+### Failures on the way
+
+- **The fine units first dumped their current into vdd.** Their drains then swung 0.35 V at every fine
+  step, and the charge through their gate-drain overlap moved the fine gate line by 0.3 mV, which it took
+  microseconds to recover, with 128 units' gm at 0.1 uA behind 10 pF. A fine MSB step settled within 0.1 mV
+  in 2.0 us at tt. Fix: the fine units dump into cm_avg, which sits within a few mV of the trim line, and
+  the same step settles in 0.48 us. The coarse units still dump into vdd, because their 6.4 uA would move
+  cm_avg with the code.
+- **The bench's decisions depended on the time step.** At a 100 ps step the comparator's trip point moved
+  0.6 mV against a 20 ps step, and 0.2 mV with the clock's timing, so decisions within a fine step of the
+  trip were not repeatable. An earlier version also judged the search's operating points against a trip
+  point found at zero trim with an ideal current, which missed the trim's own effect on the comparator and
+  disagreed with the transient decision at the found code in 3 of 10 tt samples. Fix: every trial is a
+  transient decision at 20 ps from the operating point at its code, on one short clock pulse whatever the
+  rate (in one tt sample the trip point read the same with the 0.625 Gb/s clock), and the trip point is
+  bisected at the found code. That costs about 50 s of CPU a sample, of which 23 s are the gm tuning that precedes it.
