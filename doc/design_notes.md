@@ -1043,21 +1043,31 @@ device's mismatch by sqrt(mult) and m alone modelled a k-unit device as one unit
 ### Results
 
 Runs C1 are `signoff sim` of detector_offset with 10 samples at each corner (on b87148a) and of balance at
-tt (on 4f15a8a). Runs C2 are scratch DC and transient runs of the detector alone with no mismatch, on the
-same netlist. The residual is avg_a - avg_b at the found code less the comparator's trip point there,
-and the codes are at each rate's least slope at tt.
+tt (on 4f15a8a). Runs C2 are scratch runs of the detector alone on the same netlist: DC runs on the same
+mismatch seeds, with the coarse code found by operating points, and transient runs without mismatch. The
+residual is avg_a - avg_b at the found code less the comparator's trip point there, worst over the four
+rates, and the codes are at each rate's least slope at tt. The steps in runs C1 are one LSB about the
+found code.
 
 | runs C1, 10 samples | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
-| offset at zero trim, mV, any rate | -476 to +371 | SSRAW | FFRAW |
-| coarse codes | 0 to 19 | SSC | FFC |
-| fine codes | 5 to 154 | SSF | FFF |
-| fail flags | 0 | SSFAIL | FFFAIL |
-| worst residual, mV | 0.23 | SSMV | FFMV |
-| worst residual, codes | 0.21 | SSCODES | FFCODES |
-| coarse step, mV | 28.6 to 33.8 | SSCS | FFCS |
-| fine step, mV | 0.18 to 0.23 | SSFS | FFFS |
-| bench CPU a sample, s | 48 to 59 | SSCPU | FFCPU |
+| offset at zero trim, mV, any rate | -476 to +371 | -286 to +256 | -553 to +442 |
+| coarse codes | 0 to 19 | 0 to 15 | 0 to 22 |
+| fine codes | 5 to 154 | 5 to 203 | 2 to 157 |
+| fail flags | 0 | 0 | 0 |
+| worst residual, mV | 0.23 | 0.30 | 0.51 |
+| worst residual, codes | 0.21 | 0.17 | 0.23 |
+| coarse step, mV | 28.6 to 33.8 | 23.8 to 28.5 | 27.4 to 34.2 |
+| fine step, mV | 0.18 to 0.23 | 0.13 to 0.19 | 0.17 to 0.24 |
+| bench CPU a sample, s | 48 to 59 | 50 to 61 | 68 to 86 |
+| runs C2, fine step over 255 codes, mV | 0.19 to 0.23 | 0.14 to 0.19 | 0.17 to 0.23 |
+| runs C2, 255 fine steps in coarse units | 1.63 to 1.78 | 1.62 to 1.85 | 1.62 to 1.90 |
+| runs C2, fine step at 127 to 128, LSB | 0.36 to 1.75 | 0.01 to 0.98 | 0.22 to 2.08 |
+
+The fine DAC's matching sets the worst residual. Its unit is in weak inversion at 8 um2, and the step
+from 127 to 128 reaches 2.08 LSB in one ff_cold seed, where that sample's search left 0.51 mV. Twice the
+fine units' area would narrow the spread of that step by about 30 %. At ss_hot the worst residual, 0.30 mV,
+is three quarters of a code at the least slope there (0.4 mV at 0.625 Gb/s).
 
 With mult the offset at zero trim at 2 Gb/s and tt is -397 to +364 mV (sigma 258 mV), where runs K read
 -805 to +839 mV (sigma 508 mV) on the same seeds. The balance bench, which has no mismatch, reads as before:
