@@ -1072,7 +1072,9 @@ is three quarters of a code at the least slope there (0.4 mV at 0.625 Gb/s).
 With mult the offset at zero trim at 2 Gb/s and tt is -397 to +364 mV (sigma 258 mV), where runs K read
 -805 to +839 mV (sigma 508 mV) on the same seeds. The balance bench, which has no mismatch, reads as before:
 f1 and f2 within 0.12 and 0.92 % after tuning at gm code 15, and 1.000 and 0.000 of the decisions asking
-for more at boost codes 0 and 31 (avg_a - avg_b of +22.2 and -28.1 mV).
+for more at boost codes 0 and 31 (avg_a - avg_b of +22.2 and -28.1 mV). Its characterisation of the detector
+reads 30.57 mV a coarse unit and 0.209 mV a fine unit without mismatch, the same within 0.01 % for either
+sign.
 
 The trim needs time to settle after each step, mostly for the averaging nodes' own 90 ns time constant.
 In runs C2 a coarse MSB step (about 0.8 V at the nodes) settles within 0.1 mV in 0.82, 1.04 and 1.26 us at
