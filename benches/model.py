@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from linkmodel import adaptation, balance, ber, closedloop, params, spectrum  # noqa: E402
+from detector_offset import SLOPES, least_slopes  # noqa: E402
+from linkmodel import adaptation, balance, ber, closedloop, detector, params, spectrum  # noqa: E402
 from linkmodel.link import eye_centre, response  # noqa: E402
 from omera import spice  # noqa: E402
 from omera.prbs import prbs7  # noqa: E402
@@ -26,7 +27,7 @@ LIMIT_US = 100.0
 WORKERS = int(os.environ.get("OMERA_WORKERS", "3"))
 
 # Raw offsets of the detector at zero input, the largest of each sign at 2 Gb/s over the detector_offset
-# bench's ten mismatch samples at tt. The calibration in the loop takes out what its trim reaches.
+# bench's ten mismatch samples at tt. The logic's calibration trims them out before the loop adapts.
 COMPARATOR_OFFSETS_V = (0.8387, -0.8054)
 OFFSET_CASES = ((0, "ch14db"), (3, "ch14db"))
 
@@ -38,6 +39,11 @@ def detector_for_map(table, rate_code):
     return spectrum.Detector(f1=figures["f1"][rate_code], f2=figures["f2"][rate_code],
                              highpass=figures["highpass_hz"], weight=1.0, g1=figures["g1"][rate_code],
                              g2=figures["g2"][rate_code], k1=figures["k1"][rate_code], k2=figures["k2"][rate_code])
+
+
+def shown_trim(code):
+    """A detector trim as sign:coarse:fine."""
+    return ":".join(str(field) for field in detector.trim_fields(code))
 
 
 def main():
@@ -60,7 +66,8 @@ def main():
           "k1 " + ", ".join(f"{value:.1f}" for value in figures["k1"]) + " V/V^2, k2 "
           + ", ".join(f"{value:.1f}" for value in figures["k2"]) + " V/V^2, averaging "
           f"{1e6 / (2 * math.pi * figures['averaging_hz'][0]):.3f} us, offset {figures['offset_v'][0] * 1e3:.3f} mV, "
-          f"trim {figures['trim_step_v'] * 1e3:.2f} mV a code")
+          f"trim {figures['trim_coarse_v'] * 1e3:.2f} mV a coarse and {figures['trim_fine_v'] * 1e3:.3f} mV a "
+          "fine unit")
     print("slicer threshold by trim code: " + ", ".join(
         f"{code}: {value * 1e3:.2f} mV" for code, value in sorted(table.slicer_thresholds.items())))
     for rate_code in params.RATE_CODES:
@@ -128,20 +135,28 @@ def main():
             shares.append(share)
         print(f"{params.BIT_RATES[rate_code] / 1e9:9.3f} {channel:>7} {index:4d} {optimal:7d} {result['boost']:7d} "
               f"{100 * share:9.1f} {shown:>9} {result['flags']:#06x} {result['gm_trim']:2d} "
-              f"{result['trim_even']}/{result['trim_odd']}/{result['trim_det']} {result['state']} "
+              f"{result['trim_even']}/{result['trim_odd']}/{shown_trim(result['trim_det'])} {result['state']} "
               f"{result['locked']} {trace}")
         if rate_code == 0 and channel == "ch14db" and index == 0:
             trained = result
-    print("with the comparator's offset: offset_mv rate_gbps channel optimal trained share_pct flags trim_det state")
+    # The residual is D at zero input with the trim found, offset and trim as the model applies them.
+    slopes = least_slopes()
+    print(f"with the comparator's offset (least slopes from {SLOPES.name}, typical parameters): offset_mv "
+          "rate_gbps channel trim_det residual_mv residual_codes trained without optimal share_pct flags state")
     offset_shares = []
     offset_near = 0
     for (offset, optimal, case, rate_code, channel), result in offset_results:
+        reference = next(found for item, found in results if item[:3] == (rate_code, channel, 0))["boost"]
         share = adaptation.eye_share(mapped[(rate_code, channel)]["heights"], result["boost"])
         offset_shares.append(share)
-        offset_near += abs(result["boost"] - optimal) <= 1
-        print(f"{offset * 1e3:+9.1f} {params.BIT_RATES[rate_code] / 1e9:9.3f} {channel:>7} {optimal:7d} "
-              f"{result['boost']:7d} {100 * share:9.1f} {result['flags']:#06x} {result['trim_det']:8d} "
-              f"{result['state']}")
+        offset_near += adaptation.near_reference(result, reference)
+        comparator = detector.from_params(closedloop.adjusted(table, assumed={"comparator_offset_v": offset}),
+                                          rate_code, table.tune_code)
+        residual = comparator.residual(result["trim_det"])
+        print(f"{offset * 1e3:+9.1f} {params.BIT_RATES[rate_code] / 1e9:9.3f} {channel:>7} "
+              f"{shown_trim(result['trim_det']):>9} {residual * 1e3:+11.3f} {residual / slopes[rate_code]:+14.2f} "
+              f"{result['boost']:7d} {reference:7d} {optimal:7d} {100 * share:9.1f} {result['flags']:#06x} "
+              f"{result['state']:5d}")
     rows = adaptation.figures([{"rate_code": item[0], "channel": item[1], "optimal": item[3], "result": result}
                                for item, result in results], LIMIT_US, RUN_US, RAIL_CHANNEL)
 

@@ -74,6 +74,7 @@ def eye_share(heights, code):
 FLAG_NAMES = ("tune_fail", "cal_fail_even", "cal_fail_odd", "cal_fail_detector", "rail", "tune_timeout",
               "cal_timeout", "adapt_timeout", "recal_timeout", "lock_timeout")
 CAL_FAIL_SLICERS = (1 << 1) | (1 << 2)
+CAL_FAIL_DETECTOR = 1 << 3
 RECAL_STATE = 5
 RUN_STATE = 6
 PARK_STATE = 7
@@ -147,6 +148,13 @@ def rate_change_checks(result, optimal, rate_code):
 def cal_fail_flagged(result):
     """1 when both slicers' calibration fail flags are up at the end of the case."""
     return int(result["flags"] & CAL_FAIL_SLICERS == CAL_FAIL_SLICERS)
+
+
+def near_reference(result, reference):
+    """A case trained within one code of `reference` (the same case's code without the offset) with no
+    calibration fail and no rail flag."""
+    raised = result["flags"] & (CAL_FAIL_SLICERS | CAL_FAIL_DETECTOR | RAIL_FLAG)
+    return abs(result["boost"] - reference) <= 1 and not raised
 
 
 def cal_fail_checks(result):

@@ -7,6 +7,11 @@ import numpy as np
 
 STATES = ("highpass", "lpf1", "lpf2", "average1", "average2")
 
+# trim_det is {sign, coarse[5:0], fine[7:0]}
+COARSE_BITS = 6
+FINE_BITS = 8
+TRIM_CODES = 1 << (1 + COARSE_BITS + FINE_BITS)
+
 
 @dataclass(frozen=True)
 class DetectorModel:
@@ -20,8 +25,8 @@ class DetectorModel:
     square2: tuple        # the same for LPF2's squarer, counted positive
     averaging: float      # Hz, bandwidth of the averaging
     offset: float         # V at the comparator with no input and zero trim
-    trim_plus: float      # V at trim magnitude 15 with bit 4 set
-    trim_minus: float     # V at trim magnitude 15 with bit 4 clear
+    trim_coarse: float    # V of avg_a - avg_b a coarse unit, positive
+    trim_fine: float      # V a fine unit, positive
 
     def squarer(self, values, stage):
         """The squarer's output for filter outputs `values`, interpolated in v^2 and extended along the
@@ -34,11 +39,31 @@ class DetectorModel:
         return np.interp(np.asarray(values) ** 2, squares, table)
 
     def trim(self, trim_code):
-        """The comparator trim's contribution to D (V) for a 5-bit sign-magnitude code."""
-        if not 0 <= int(trim_code) < 32:
-            raise ValueError(f"trim code {trim_code} is not a 5-bit code")
-        magnitude = int(trim_code) & 15
-        return magnitude / 15 * (self.trim_plus if int(trim_code) & 16 else self.trim_minus)
+        """The comparator trim's contribution to D (V): sign 0 lowers D, so it lowers the ones."""
+        sign, coarse, fine = trim_fields(trim_code)
+        shift = coarse * self.trim_coarse + fine * self.trim_fine
+        return shift if sign else -shift
+
+    def residual(self, trim_code):
+        """D at zero input with the trim applied, V: what the calibration leaves at the comparator."""
+        return self.offset + self.trim(trim_code)
+
+
+def trim_fields(trim_code):
+    """(sign, coarse, fine) of a 15-bit trim_det code."""
+    code = int(trim_code)
+    if code != trim_code or not 0 <= code < TRIM_CODES:
+        raise ValueError(f"trim code {trim_code} is not a 15-bit code")
+    fine = code & ((1 << FINE_BITS) - 1)
+    coarse = (code >> FINE_BITS) & ((1 << COARSE_BITS) - 1)
+    return code >> (COARSE_BITS + FINE_BITS), coarse, fine
+
+
+def trim_code(sign, coarse, fine):
+    """The 15-bit trim_det code of its three fields."""
+    if sign not in (0, 1) or not 0 <= coarse < 1 << COARSE_BITS or not 0 <= fine < 1 << FINE_BITS:
+        raise ValueError(f"no trim code has sign {sign}, coarse {coarse} and fine {fine}")
+    return sign << (COARSE_BITS + FINE_BITS) | coarse << FINE_BITS | fine
 
 
 def from_params(params, rate_code, gm_code):
@@ -55,7 +80,7 @@ def from_params(params, rate_code, gm_code):
         levels=tuple(table["square_levels"]), square1=tuple(table["square1"][rate_code]),
         square2=tuple(table["square2"][rate_code]), averaging=table["averaging_hz"][rate_code],
         offset=table["offset_v"][rate_code] + params.assumed["comparator_offset_v"],
-        trim_plus=table["trim_plus_v"], trim_minus=table["trim_minus_v"])
+        trim_coarse=table["trim_coarse_v"], trim_fine=table["trim_fine_v"])
 
 
 def _lowpass(values, cutoff, step, last, spectra=None):

@@ -27,6 +27,11 @@ ASSUMED = {
 }
 
 
+# the comparator trim's shift of avg_a - avg_b a coarse and a fine unit
+DETECTOR_TRIMS = ("trim_coarse_v", "trim_fine_v")
+FIVE_BIT_TRIMS = ("trim_step_v", "trim_plus_v", "trim_minus_v")
+
+
 class ParameterError(ValueError):
     pass
 
@@ -73,7 +78,7 @@ class Params:
     ctle_offset: dict             # rate code -> {code: V, CTLE isolated}
     replica_times: list           # 16 crossing times, None where tune_out stays low
     tune_code: int
-    detector: dict                # per-rate lists f1 f2 g1 g2 k1 k2 averaging_hz offset_v; highpass_hz, trim_step_v
+    detector: dict                # per-rate lists f1 f2 g1 g2 k1 k2 averaging_hz offset_v; highpass_hz, trims
     slicer_thresholds: dict       # 5-bit trim code -> V
     sampling_delay: float = None
     clock_path_delay: float = None
@@ -178,10 +183,17 @@ def check(params):
         values = params.detector.get(key)
         if values is None or len(values) != len(RATE_CODES) or not all(math.isfinite(v) for v in values):
             raise ParameterError(f"detector {key} must hold one finite value per rate")
-    for key in ("highpass_hz", "trim_step_v", "trim_plus_v", "trim_minus_v"):
-        value = params.detector.get(key)
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ParameterError(f"detector {key} is missing or not a number")
+    value = params.detector.get("highpass_hz")
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError("detector highpass_hz is missing or not a number")
+    for key in DETECTOR_TRIMS:
+        if key not in params.detector:
+            old = [name for name in FIVE_BIT_TRIMS if name in params.detector]
+            held = f" (found the five-bit trim's {', '.join(old)} instead)" if old else ""
+            raise ParameterError(f"detector {key} is missing{held}")
+        value = params.detector[key]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ParameterError(f"detector {key} must be a positive number of V a unit, not {value!r}")
     levels = params.detector.get("square_levels")
     if not isinstance(levels, list) or len(levels) < 2 or np.any(np.diff(levels) <= 0):
         raise ParameterError("detector square_levels must be two increasing levels or more")
@@ -279,7 +291,10 @@ def from_dict(data, where="parameters"):
         if isinstance(error, ParameterError):
             raise
         raise ParameterError(f"{where}: garbled figure ({error})") from None
-    return Params(**values)
+    try:
+        return Params(**values)
+    except ParameterError as error:
+        raise ParameterError(f"{where}: {error}") from None
 
 
 def from_blocks(folder, corner, timing=False, workers=2, rate_codes=RATE_CODES):

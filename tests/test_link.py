@@ -23,7 +23,7 @@ def synthetic(**assumed):
                   "k1": [20.0] * 4, "k2": [25.0] * 4, "square_levels": [0.1, 0.2],
                   "square1": [[0.2, 0.8]] * 4, "square2": [[0.25, 1.0]] * 4,
                   "averaging_hz": [500e3] * 4, "offset_v": [0.0] * 4, "highpass_hz": 2e6,
-                  "trim_step_v": 0.002, "trim_plus_v": 0.03, "trim_minus_v": -0.03},
+                  "trim_coarse_v": 0.032, "trim_fine_v": 0.00025},
         slicer_thresholds={15: -0.057, 0: 0.003, 31: 0.063}, assumed=figures)
 
 
@@ -140,7 +140,7 @@ def test_periods_decided_together_as_one_at_a_time():
 
 def model(**changes):
     values = dict(highpass=2e6, f1=50e6, f2=640e6, g1=0.6, g2=0.2, levels=(0.1, 0.2), square1=(0.2, 0.8),
-                  square2=(0.25, 1.0), averaging=500e3, offset=0.0, trim_plus=0.03, trim_minus=-0.03)
+                  square2=(0.25, 1.0), averaging=500e3, offset=0.0, trim_coarse=0.032, trim_fine=0.00025)
     values.update(changes)
     return detector.DetectorModel(**values)
 
@@ -176,14 +176,39 @@ def test_low_tone_asks_for_more_and_high_tone_for_less():
     assert settle(chain, 600e6, 0.3) < 0
 
 
-def test_detector_trim_and_offset():
-    chain = model(offset=0.001)
-    assert chain.trim(16 + 15) == pytest.approx(0.03)
-    assert chain.trim(15) == pytest.approx(-0.03)
-    assert chain.trim(5) == pytest.approx(-0.01)
-    assert settle(chain, 20e6, 0.0) == pytest.approx(0.001)
+def test_detector_trim_shift_by_sign_coarse_and_fine():
+    # 32 mV a coarse unit and 0.25 mV a fine one, and sign 0 lowers D
+    chain = model()
+    assert chain.trim(0) == 0.0
+    assert chain.trim(detector.trim_code(1, 1, 0)) == pytest.approx(0.032)
+    assert chain.trim(detector.trim_code(0, 1, 0)) == pytest.approx(-0.032)
+    assert chain.trim(detector.trim_code(1, 0, 1)) == pytest.approx(0.00025)
+    assert chain.trim(detector.trim_code(0, 0, 1)) == pytest.approx(-0.00025)
+
+    # sign in bit 14, coarse in bits 13:8, fine in bits 7:0
+    assert chain.trim(0b1_000101_00000011) == pytest.approx(5 * 0.032 + 3 * 0.00025)
+    assert chain.trim(0b0_000011_00000101) == pytest.approx(-(3 * 0.032 + 5 * 0.00025))
+    assert chain.trim(0b0_111111_11111111) == pytest.approx(-(63 * 0.032 + 255 * 0.00025))
+    assert detector.trim_fields(0b1_000101_00000011) == (1, 5, 3)
+
+
+def test_detector_offset_and_its_residual():
+    chain = model(offset=0.1)
+    assert settle(chain, 20e6, 0.0) == pytest.approx(0.1)
+    assert chain.residual(detector.trim_code(0, 3, 16)) == pytest.approx(0.1 - 0.096 - 0.004)
+    assert chain.residual(detector.trim_code(1, 3, 16)) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("code", [-1, 1 << 15, 2.5])
+def test_a_trim_code_outside_fifteen_bits_fails(code):
+    with pytest.raises(ValueError, match="15-bit"):
+        model().trim(code)
+
+
+@pytest.mark.parametrize("fields", [(2, 0, 0), (0, 64, 0), (1, 0, 256), (0, -1, 3)])
+def test_trim_fields_outside_their_widths_fail(fields):
     with pytest.raises(ValueError):
-        chain.trim(40)
+        detector.trim_code(*fields)
 
 
 def test_squarer_follows_its_curve_in_v_squared():

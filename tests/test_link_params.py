@@ -92,3 +92,29 @@ def test_rates_must_agree_across_the_tables(change, message):
     change(data)
     with pytest.raises(params.ParameterError, match=message):
         params.from_dict(data)
+
+
+def test_the_detector_trims_load_from_a_file():
+    table = params.load(CASES / "params_coarse_fine.json")
+    assert table.rates() == [3]
+    assert table.detector["trim_coarse_v"] == pytest.approx(0.032)
+    assert table.detector["trim_fine_v"] == pytest.approx(0.00025)
+
+
+def test_a_file_with_the_five_bit_trim_names_the_missing_key():
+    with pytest.raises(params.ParameterError, match="params_five_bit_trim.json: detector trim_coarse_v is missing"):
+        params.load(CASES / "params_five_bit_trim.json")
+
+
+@pytest.mark.parametrize("key", params.DETECTOR_TRIMS)
+@pytest.mark.parametrize("value, message", [(None, "{key} is missing"), (0.0, "{key} must be a positive"),
+                                            (-0.032, "{key} must be a positive"), (float("nan"), "{key}"),
+                                            ("32 mV", "garbled")])
+def test_a_detector_trim_must_be_a_positive_number(key, value, message):
+    data = json.loads(params.to_json(synthetic()))
+    if value is None:
+        del data["detector"][key]
+    else:
+        data["detector"][key] = value
+    with pytest.raises(params.ParameterError, match=message.format(key=key)):
+        params.from_dict(data)
