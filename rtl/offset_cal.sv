@@ -1,26 +1,22 @@
-// Offset calibration of the even slicer, the odd slicer and the detector comparator, with the CTLE isolated.
+// Offset calibration of the even and odd slicers, with the CTLE isolated.
 // Each trim starts at zero, where the majority of ones over a window sets its sign, and its magnitude bits are
 // then tried from the MSB, each kept while the majority stays on the side it had at zero. A trial waits
 // SETTLE_WORDS for the new trims to reach the word before it counts. A trim that keeps every bit ends at
 // magnitude 15 still on the same side, which raises its fail bit.
 module offset_cal #(
-    // the value of t4 that lowers the ones of each target
-    parameter logic EVEN_ONES_SIGN     = 1'b1,
-    parameter logic ODD_ONES_SIGN      = 1'b1,
-    parameter logic DETECTOR_ONES_SIGN = 1'b0
+    // the value of t4 that lowers the ones of each slicer
+    parameter logic EVEN_ONES_SIGN = 1'b1,
+    parameter logic ODD_ONES_SIGN  = 1'b1
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
-    input  logic        with_detector,
     input  logic [1:0]  rate,
     input  logic [15:0] word,
-    input  logic        decision,
     output logic [4:0]  trim_even,
     output logic [4:0]  trim_odd,
-    output logic [4:0]  trim_detector,
     output logic        done,
-    output logic [2:0]  fail
+    output logic [1:0]  fail
 );
 
     localparam logic [7:0] SETTLE_WORDS = 8'd8;
@@ -30,23 +26,21 @@ module offset_cal #(
     localparam logic [1:0] COUNT  = 2'd2;
     localparam logic [1:0] JUDGE  = 2'd3;
 
-    localparam logic [2:0] ONES_SIGN = {DETECTOR_ONES_SIGN, ODD_ONES_SIGN, EVEN_ONES_SIGN};
+    localparam logic [1:0] ONES_SIGN = {ODD_ONES_SIGN, EVEN_ONES_SIGN};
 
     logic [1:0]  state;
     logic [7:0]  timer;
     logic [7:0]  window;
     logic        sign_step;
     logic [3:0]  mask;
-    logic        detector_on;
     logic [11:0] ones_even;
     logic [11:0] ones_odd;
-    logic [11:0] ones_detector;
 
-    // targets in the order even, odd, detector
-    logic [2:0]  sign;
-    logic [2:0]  reference;
-    logic [11:0] magnitude;
-    logic [2:0]  mostly_ones;
+    // slicers in the order even, odd
+    logic [1:0]  sign;
+    logic [1:0]  reference;
+    logic [7:0]  magnitude;
+    logic [1:0]  mostly_ones;
 
     // about 1.5 us a trial at every rate, five trials in about 8 us
     always_comb
@@ -66,70 +60,61 @@ module offset_cal #(
             odd_bits[k]  = word[2 * k + 1];
         end
 
-    // a slicer gives eight samples a word and the detector one
+    // eight samples a word for each slicer
     assign mostly_ones[0] = ones_even > ({1'b0, window, 3'd0} >> 1);
     assign mostly_ones[1] = ones_odd > ({1'b0, window, 3'd0} >> 1);
-    assign mostly_ones[2] = {ones_detector[10:0], 1'b0} > {4'd0, window};
 
     // trims on the pins: zero during the sign trial, then the kept bits and the bit under trial
-    logic [11:0] shown;
+    logic [7:0] shown;
 
-    assign shown = state == IDLE ? magnitude : sign_step ? 12'd0 : magnitude | {3{mask}};
+    assign shown = state == IDLE ? magnitude : sign_step ? 8'd0 : magnitude | {2{mask}};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            trim_even     <= 5'd0;
-            trim_odd      <= 5'd0;
-            trim_detector <= 5'd0;
+            trim_even <= 5'd0;
+            trim_odd  <= 5'd0;
         end else begin
             trim_even <= {sign[0], shown[3:0]};
             trim_odd  <= {sign[1], shown[7:4]};
-            if (detector_on)
-                trim_detector <= {sign[2], shown[11:8]};
         end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state         <= IDLE;
-            timer         <= 8'd0;
-            sign_step     <= 1'b0;
-            mask          <= 4'd0;
-            detector_on   <= 1'b0;
-            ones_even     <= 12'd0;
-            ones_odd      <= 12'd0;
-            ones_detector <= 12'd0;
-            sign          <= 3'd0;
-            reference     <= 3'd0;
-            magnitude     <= 12'd0;
-            done          <= 1'b0;
-            fail          <= 3'd0;
+            state     <= IDLE;
+            timer     <= 8'd0;
+            sign_step <= 1'b0;
+            mask      <= 4'd0;
+            ones_even <= 12'd0;
+            ones_odd  <= 12'd0;
+            sign      <= 2'd0;
+            reference <= 2'd0;
+            magnitude <= 8'd0;
+            done      <= 1'b0;
+            fail      <= 2'd0;
         end else if (start) begin
-            state       <= SETTLE;
-            timer       <= 8'd0;
-            sign_step   <= 1'b1;
-            mask        <= 4'd0;
-            detector_on <= with_detector;
-            sign        <= 3'd0;
-            magnitude   <= 12'd0;
-            done        <= 1'b0;
-            fail        <= 3'd0;
+            state     <= SETTLE;
+            timer     <= 8'd0;
+            sign_step <= 1'b1;
+            mask      <= 4'd0;
+            sign      <= 2'd0;
+            magnitude <= 8'd0;
+            done      <= 1'b0;
+            fail      <= 2'd0;
         end else begin
             case (state)
                 SETTLE:
                     if (timer == SETTLE_WORDS - 8'd1) begin
-                        timer         <= 8'd0;
-                        ones_even     <= 12'd0;
-                        ones_odd      <= 12'd0;
-                        ones_detector <= 12'd0;
-                        state         <= COUNT;
+                        timer     <= 8'd0;
+                        ones_even <= 12'd0;
+                        ones_odd  <= 12'd0;
+                        state     <= COUNT;
                     end else begin
                         timer <= timer + 8'd1;
                     end
 
                 COUNT: begin
-                    ones_even     <= ones_even + {8'd0, 4'($countones(even_bits))};
-                    ones_odd      <= ones_odd + {8'd0, 4'($countones(odd_bits))};
-                    ones_detector <= ones_detector + {11'd0, decision};
+                    ones_even <= ones_even + {8'd0, 4'($countones(even_bits))};
+                    ones_odd  <= ones_odd + {8'd0, 4'($countones(odd_bits))};
                     if (timer == window - 8'd1)
                         state <= JUDGE;
                     else
@@ -146,7 +131,7 @@ module offset_cal #(
                         mask      <= 4'b1000;
                         state     <= SETTLE;
                     end else begin
-                        for (int t = 0; t < 3; t++)
+                        for (int t = 0; t < 2; t++)
                             if (mostly_ones[t] == reference[t])
                                 magnitude[4 * t +: 4] <= magnitude[4 * t +: 4] | mask;
                         mask <= mask >> 1;
@@ -163,9 +148,8 @@ module offset_cal #(
             // a trim that kept every bit is stuck at its rail
             if (state == JUDGE && !sign_step && mask == 4'b0001) begin
                 done <= 1'b1;
-                for (int t = 0; t < 3; t++)
-                    fail[t] <= (t < 2 || detector_on)
-                               && (magnitude[4 * t +: 4] | mask) == 4'hf && mostly_ones[t] == reference[t];
+                for (int t = 0; t < 2; t++)
+                    fail[t] <= (magnitude[4 * t +: 4] | mask) == 4'hf && mostly_ones[t] == reference[t];
             end
         end
 

@@ -1,5 +1,5 @@
-// OMERA lane control logic: the 1:2, PRBS checker, detector tuning, offset calibration, boost loop,
-// sequencer and register port. clk_word is clk_div divided by two in a register here.
+// OMERA lane control logic: the 1:2, PRBS checker, detector tuning, offset calibration of the slicers and
+// the detector comparator, boost loop, sequencer and register port. clk_word is clk_div divided by two in a register here.
 module omera_ctrl (
     input  logic        clk_div,
     input  logic        rst_n,
@@ -20,7 +20,7 @@ module omera_ctrl (
     output logic [4:0]  gm_trim,
     output logic [4:0]  trim_even,
     output logic [4:0]  trim_odd,
-    output logic [4:0]  trim_det,
+    output logic [14:0] trim_det,
     output logic [15:0] word,
     output logic [2:0]  state,
     output logic        busy,
@@ -76,7 +76,7 @@ module omera_ctrl (
     logic [4:0]  force_gm;
     logic [4:0]  force_even;
     logic [4:0]  force_odd;
-    logic [4:0]  force_detector;
+    logic [14:0] force_detector;
     logic [9:0]  flags;
     logic [15:0] errors;
 
@@ -103,6 +103,8 @@ module omera_ctrl (
     logic       cal_detector;
     logic       cal_done;
     logic [2:0] cal_fail;
+    logic       slicers_done;
+    logic       detector_done;
     logic       loop_start;
     logic       loop_run;
     logic       loop_done;
@@ -141,11 +143,11 @@ module omera_ctrl (
     );
 
     // searches
-    logic [4:0] tuned_gm;
-    logic [4:0] cal_even;
-    logic [4:0] cal_odd;
-    logic [4:0] cal_det;
-    logic [4:0] loop_trial;
+    logic [4:0]  tuned_gm;
+    logic [4:0]  cal_even;
+    logic [4:0]  cal_odd;
+    logic [14:0] cal_det;
+    logic [4:0]  loop_trial;
 
     tune tuning (
         .clk_div(clk_div), .rst_n(rst_div_n), .word_phase(word_phase), .enable(tune_enable),
@@ -153,10 +155,18 @@ module omera_ctrl (
     );
 
     offset_cal calibration (
-        .clk(clk_word), .rst_n(rst_word_n), .start(cal_start), .with_detector(cal_detector),
-        .rate(rate_set), .word(word_sampled), .decision(decision),
-        .trim_even(cal_even), .trim_odd(cal_odd), .trim_detector(cal_det), .done(cal_done), .fail(cal_fail)
+        .clk(clk_word), .rst_n(rst_word_n), .start(cal_start), .rate(rate_set), .word(word_sampled),
+        .trim_even(cal_even), .trim_odd(cal_odd), .done(slicers_done), .fail(cal_fail[1:0])
     );
+
+    // The detector is searched beside the slicers only in calibrate. Re-calibration at the trained code
+    // starts the slicers alone, and the detector's done, still high from calibrate, lets it finish.
+    detector_cal detector_calibration (
+        .clk(clk_word), .rst_n(rst_word_n), .start(cal_start && cal_detector), .rate(rate_set),
+        .decision(decision), .trim(cal_det), .done(detector_done), .fail(cal_fail[2])
+    );
+
+    assign cal_done = slicers_done && detector_done;
 
     // The loop's settled code is not needed here: the trial code on the pins equals it once the loop holds.
     /* verilator lint_off PINCONNECTEMPTY */
@@ -179,7 +189,7 @@ module omera_ctrl (
             gm_trim   <= 5'd16;
             trim_even <= 5'd0;
             trim_odd  <= 5'd0;
-            trim_det  <= 5'd0;
+            trim_det  <= 15'd0;
         end else begin
             busy      <= seq_busy;
             bias_en   <= seq_bias_en;

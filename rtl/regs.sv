@@ -4,10 +4,7 @@ module regs (
     input  logic        rst_n,
     input  logic        reg_write,
     input  logic [4:0]  reg_addr,
-    // no register uses bits 14 to 5 of a write
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [15:0] reg_wdata,
-    /* verilator lint_on UNUSEDSIGNAL */
     output logic [15:0] reg_rdata,
 
     output logic [1:0]  rate,
@@ -23,7 +20,7 @@ module regs (
     output logic [4:0]  force_gm,
     output logic [4:0]  force_even,
     output logic [4:0]  force_odd,
-    output logic [4:0]  force_detector,
+    output logic [14:0] force_detector,
 
     input  logic [2:0]  state,
     input  logic        busy,
@@ -34,7 +31,7 @@ module regs (
     input  logic [4:0]  gm_trim,
     input  logic [4:0]  trim_even,
     input  logic [4:0]  trim_odd,
-    input  logic [4:0]  trim_detector,
+    input  logic [14:0] trim_detector,
     input  logic [15:0] read_window
 );
 
@@ -66,7 +63,7 @@ module regs (
             force_gm       <= 5'd0;
             force_even     <= 5'd0;
             force_odd      <= 5'd0;
-            force_detector <= 5'd0;
+            force_detector <= 15'd0;
         end else begin
             rate_write   <= reg_write && reg_addr == RATE;
             restart      <= reg_write && reg_addr == CONTROL && reg_wdata[0];
@@ -80,7 +77,7 @@ module regs (
                     GM_TRIM:       {force_enable[1], force_gm} <= {reg_wdata[15], reg_wdata[4:0]};
                     TRIM_EVEN:     {force_enable[2], force_even} <= {reg_wdata[15], reg_wdata[4:0]};
                     TRIM_ODD:      {force_enable[3], force_odd} <= {reg_wdata[15], reg_wdata[4:0]};
-                    TRIM_DETECTOR: {force_enable[4], force_detector} <= {reg_wdata[15], reg_wdata[4:0]};
+                    TRIM_DETECTOR: {force_enable[4], force_detector} <= reg_wdata;
                     WINDOW_SCALE:  scale <= reg_wdata[3:0];
                     default: ;
                 endcase
@@ -103,7 +100,7 @@ module regs (
                 GM_TRIM:       reg_rdata <= {force_enable[1], 10'd0, gm_trim};
                 TRIM_EVEN:     reg_rdata <= {force_enable[2], 10'd0, trim_even};
                 TRIM_ODD:      reg_rdata <= {force_enable[3], 10'd0, trim_odd};
-                TRIM_DETECTOR: reg_rdata <= {force_enable[4], 10'd0, trim_detector};
+                TRIM_DETECTOR: reg_rdata <= {force_enable[4], trim_detector};
                 WINDOW_SCALE:  reg_rdata <= {12'd0, scale};
                 default:       reg_rdata <= 16'd0;
             endcase

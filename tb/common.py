@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BUILD = ROOT / "build" / "tb"
 
-TOP_MODULES = ["sync2", "reset_sync", "deser", "prbs_check", "tune", "offset_cal", "boost_loop",
+TOP_MODULES = ["sync2", "reset_sync", "deser", "prbs_check", "tune", "offset_cal", "detector_cal", "boost_loop",
                "sequencer", "regs", "omera_ctrl"]
 
 

@@ -23,7 +23,7 @@ module reset_tb;
     logic [4:0]  gm_trim;
     logic [4:0]  trim_even;
     logic [4:0]  trim_odd;
-    logic [4:0]  trim_det;
+    logic [14:0] trim_det;
     logic [15:0] word;
     logic [2:0]  state;
     logic        busy;

@@ -71,19 +71,21 @@ async def writes_and_pulses(dut):
 @cocotb.test()
 async def forced_codes(dut):
     await start(dut)
+    # the detector trim is {sign, coarse, fine} in bits 14:0, the others five bits
     fields = [(BOOST, "force_boost", 0x1f, 0), (GM_TRIM, "force_gm", 0x1f, 1), (TRIM_EVEN, "force_even", 0x1f, 2),
-              (TRIM_ODD, "force_odd", 0x1f, 3), (TRIM_DETECTOR, "force_detector", 0x1f, 4)]
+              (TRIM_ODD, "force_odd", 0x1f, 3), (TRIM_DETECTOR, "force_detector", 0x7fff, 4)]
     pins = {BOOST: "boost", GM_TRIM: "gm_trim", TRIM_EVEN: "trim_even", TRIM_ODD: "trim_odd",
             TRIM_DETECTOR: "trim_detector"}
     for address, name, mask, enable_bit in fields:
-        await write(dut, address, 0x8000 | 0x7ff5)
-        assert common.value(getattr(dut, name)) == 0x15 & mask
+        await write(dut, address, 0x8000 | 0x5a35)
+        assert common.value(getattr(dut, name)) == 0x5a35 & mask
         assert (common.value(dut.force_enable) >> enable_bit) & 1 == 1
-        getattr(dut, pins[address]).value = 0x0a & mask
-        assert await read(dut, address) == 0x8000 | (0x0a & mask)
-        await write(dut, address, 0x0003)
+        getattr(dut, pins[address]).value = 0x254a & mask
+        assert await read(dut, address) == 0x8000 | (0x254a & mask)
+        await write(dut, address, 0x7ff3)
         assert (common.value(dut.force_enable) >> enable_bit) & 1 == 0
-        assert await read(dut, address) == 0x0a & mask
+        assert common.value(getattr(dut, name)) == 0x7ff3 & mask
+        assert await read(dut, address) == 0x254a & mask
 
 
 @cocotb.test()
