@@ -77,3 +77,13 @@ def test_eye_share_against_the_best_code():
 def test_eye_share_refuses_bad_input(heights, code):
     with pytest.raises(ValueError):
         adaptation.eye_share(heights, code)
+
+
+@pytest.mark.parametrize("boost, flags, near", [
+    (13, 0, True), (15, 0, True), (12, 0, False), (16, 0, False),
+    (14, adaptation.CAL_FAIL_DETECTOR, False), (14, 1 << 1, False), (14, adaptation.RAIL_FLAG, False),
+    (14, 1 << 9, True),
+])
+def test_an_offset_case_is_near_within_one_code_of_the_run_without_it(boost, flags, near):
+    # the offset-free run trained 14; the eye optimum plays no part
+    assert adaptation.near_reference({"boost": boost, "flags": flags}, 14) is near

@@ -3,7 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from linkmodel import closedloop, params, train
+from linkmodel import adaptation, closedloop, detector, params, train
 from omera.prbs import prbs7
 from test_link import UI, flat, smooth, synthetic
 
@@ -47,6 +47,36 @@ def test_the_clock_phase_takes_out_the_clock_path_and_the_sampling_delay(trained
     period = 2 * 1.6e-9
     assert codes.clock_phase == pytest.approx((codes.instant - 140e-12) % period)
     assert 0 <= codes.clock_phase < period
+
+
+# offsets between codes, unequal in size, with the code that leaves less than a fine unit on the same side
+# (32 mV a coarse and 0.25 mV a fine unit)
+CALIBRATIONS = {0.4123: (0, 12, 113), -0.6171: (1, 19, 36)}
+
+
+@pytest.fixture(scope="module")
+def calibrated(tmp_path_factory):
+    """The logic from reset into adapt at 2 Gb/s with each offset at the comparator and no comparator noise."""
+    folder = tmp_path_factory.mktemp("calibrate")
+    build = closedloop.build(folder / "rtl")
+    results = {}
+    for offset in CALIBRATIONS:
+        path = folder / f"params_{offset:+.4f}.json"
+        params.save(synthetic(comparator_offset_v=offset), path)
+        case = {"params": str(path), "rate_code": 0, "channel": "ch4db", "prbs_seed": 1, "noise_seed": 100,
+                "instant": UI / 2, "run_us": 40.0, "until_state": closedloop.ADAPT_STATE, "hold_us": 0.5}
+        results[offset] = closedloop.run_case(case, build, folder / f"{offset:+.4f}")
+    return results
+
+
+@pytest.mark.parametrize("offset", CALIBRATIONS)
+def test_the_detector_calibration_lands_within_a_fine_unit_of_the_offset(calibrated, offset):
+    result = calibrated[offset]
+    assert detector.trim_fields(result["trim_det"]) == CALIBRATIONS[offset]
+    comparator = detector.from_params(synthetic(comparator_offset_v=offset), 0, 12)
+    residual = comparator.residual(result["trim_det"])
+    assert abs(residual) < 0.00025 and residual * offset >= 0
+    assert not result["flags"] & adaptation.CAL_FAIL_DETECTOR
 
 
 def test_training_needs_the_timing_figures(tmp_path):
