@@ -1,5 +1,6 @@
 """The link model's parameters at one corner, as measured on the blocks, with load and save."""
 
+import functools
 import json
 import math
 from dataclasses import dataclass, field, fields
@@ -94,8 +95,7 @@ class Params:
         if channel_name not in channel.CHANNELS:
             raise ParameterError(f"no channel {channel_name!r}")
         from omera import characterise
-        line = channel.Stripline()
-        length = channel.length_for_loss(line, channel.CHANNELS[channel_name])
+        line, length = _line_for(channel_name)
         frequency = pad_grid()
         impedance = characterise.on_grid(frequency, self.ctle_frequency, self.input_impedance)
         return frequency, characterise.pads_transfer(line, length, frequency, impedance)
@@ -141,6 +141,13 @@ class Params:
         if here is None:
             raise ParameterError(f"the replica never crosses at gm code {gm_code}, so its gm is unknown")
         return self.replica_times[self.tune_code] / here
+
+
+@functools.lru_cache(maxsize=None)
+def _line_for(channel_name):
+    """The stripline and its length for the named channel, found once: the bisection is the costly part."""
+    line = channel.Stripline()
+    return line, channel.length_for_loss(line, channel.CHANNELS[channel_name])
 
 
 def signed_trim(trim_code):
