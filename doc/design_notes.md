@@ -1007,3 +1007,56 @@ mismatch is modelled per unit. What it found decides the next cut of the detecto
   5. The trim units take about 2,800 um2, and the detector draws about 8 uW more (17 uW at worst). After a
   swap the averaging needs 1.56 to 1.90 us to settle within 0.1 mV, about 15 us over the nine windows of a
   search that already fills most of its time, so the windows or the averaging must change with it.
+
+## link model, the detector's coarse and fine trim
+
+The model applies the detector comparator's trim as a shift of D, the level avg_a - avg_b at which the
+comparator decides. trim_det is 15 bits, {sign, coarse[5:0], fine[7:0]}, and the shift is
+-(coarse x trim_coarse_v + fine x trim_fine_v) with the sign bit at 0 and the same amount positive with it at 1,
+so sign 0 lowers the ones. Each decision is taken on the levels, the offset at zero input (offset_v of the
+rate plus the assumed comparator_offset_v), this shift and the comparator's noise, as before. For example,
+code 0:23:151 (sign 0, coarse 23, fine 151) with 35 mV and 0.22 mV a unit takes 838.2 mV off D.
+
+We assume the following:
+
+- The shift a unit is the same at every rate, gm code and trim code, so the model holds one figure for each
+  DAC, the mean of its two signs as the characterisation measures it. The model has no DAC nonlinearity and
+  no step between the coarse and fine ranges.
+- The shift reaches the comparator at once. The real DACs settle through the averaging, and the search's
+  settle time (about 0.4 us) is meant to cover that, so the model cannot show a settle that is too short.
+- The parameter file holds trim_coarse_v and trim_fine_v, in V a unit and positive. A file that has the
+  five-bit trim's trim_step_v, trim_plus_v and trim_minus_v instead fails to load and names trim_coarse_v,
+  so a parameter file from before the change must be generated again with `make params`.
+
+The model bench runs 2.0 and 0.625 Gb/s over 14 dB with the largest raw offset of each sign (+838.7 and
+-805.4 mV). For each case it prints the trim code found, the residual D at zero input with that code, in mV
+and in boost codes at the rate's least slope (tests/cases/detector_slopes_tt.json), and the trained code
+beside that of the same case without the offset. adapt_with_offset counts the cases that train within one
+code of the offset-free run and raise neither a calibration fail nor the rail flag. The eye optimum plays no
+part, because at 0.625 Gb/s the offset-free loop already trains 9 against an optimum of 13.
+
+A closed-loop test calibrates the comparator at 2 Gb/s with no comparator noise, 32 mV a coarse and 0.25 mV a
+fine unit, and offsets of +412.3 and -617.1 mV. It must find exactly 0:12:113 and 1:19:36, which leave less
+than one fine unit on the offset's own side.
+
+Runs T0 are the model bench at tt on 1b9ad9f with the five-bit trim. Runs T1 are the same bench on 5bd30ff,
+in a copy whose characterisation wrote stand-in figures of 35 mV and 0.22 mV a unit, since the circuit's
+own figures did not yet exist. Both ran on two cores with two closed-loop workers (`OMERA_WORKERS=2`).
+
+| Run | Offset (mV) | Rate (Gb/s) | trim_det | Residual (mV) | Residual (codes) | Trained | Without offset | Flags |
+|---|---|---|---|---|---|---|---|---|
+| T0 | +838.7 | 2.0 | sign 0, magnitude 15 | | | 31 | 14 | rail, cal_fail_detector |
+| T0 | +838.7 | 0.625 | sign 0, magnitude 15 | | | 31 | 9 | rail, cal_fail_detector |
+| T0 | -805.4 | 2.0 | sign 1, magnitude 15 | | | 0 | 14 | cal_fail_detector |
+| T0 | -805.4 | 0.625 | sign 1, magnitude 15 | | | 0 | 9 | cal_fail_detector |
+| T1 | +838.7 | 2.0 | 0:23:151 | +0.478 | +0.21 | 14 | 14 | none |
+| T1 | +838.7 | 0.625 | 0:23:152 | +0.258 | +0.23 | 9 | 9 | none |
+| T1 | -805.4 | 2.0 | 1:23:1 | -0.182 | -0.08 | 14 | 14 | none |
+| T1 | -805.4 | 0.625 | 1:23:1 | -0.182 | -0.16 | 9 | 9 | none |
+
+In runs T1 all four cases count, against none in runs T0. The comparator's noise of 1 mV rms over the
+majority of 19 decisions (2 Gb/s) or 5 (0.625 Gb/s) leaves up to about two fine units. That is a quarter of a
+code at the least slope. The offset-free runs also moved, because the detector's trim is now found in fine
+units rather than left at zero. In runs T1, 9 of the 12 cases settle, against 10 in runs T0, and the worst
+trained eye is 97.6 % of the best, against 98.3 %. The bench took 233 s of CPU in both runs (128 s of it the
+characterisation), and 241 s in a third run like T1 with the default three workers.
