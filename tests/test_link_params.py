@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from linkmodel import params
+from linkmodel import detector, params
 from test_link import synthetic
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -99,6 +99,11 @@ def test_the_detector_trims_load_from_a_file():
     assert table.rates() == [3]
     assert table.detector["trim_coarse_v"] == pytest.approx(0.032)
     assert table.detector["trim_fine_v"] == pytest.approx(0.00025)
+
+    # -12 mV at rate code 3, raised by 2 coarse and 3 fine units
+    comparator = detector.from_params(table, 3, table.tune_code)
+    assert comparator.trim(detector.trim_code(1, 2, 3)) == pytest.approx(0.06475)
+    assert comparator.residual(detector.trim_code(1, 0, 48)) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_a_file_with_the_five_bit_trim_names_the_missing_key():
