@@ -90,6 +90,7 @@ def main():
 
     # closed-loop runs, every case from every seed
     build = closedloop.build(folder / "rtl")
+    lengths = {channel: params.channel_length(channel) for channel in CHANNELS + (RAIL_CHANNEL,)}
     runs = []
     for (rate_code, channel), (frequency, transfers) in cases.items():
         ui = 1 / params.BIT_RATES[rate_code]
@@ -97,7 +98,8 @@ def main():
         instant, _ = eye_centre(frequency, transfers[optimal], ui, prbs7(127))
         for index, seed in enumerate(SEEDS):
             case = {"params": str(folder / "params.json"), "rate_code": rate_code, "channel": channel,
-                    "prbs_seed": seed, "noise_seed": 100 + index, "instant": instant, "run_us": RUN_US}
+                    "prbs_seed": seed, "noise_seed": 100 + index, "instant": instant, "run_us": RUN_US,
+                    "channel_lengths": lengths}
             runs.append((rate_code, channel, index, optimal, case))
 
     def one(item):

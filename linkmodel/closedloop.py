@@ -227,7 +227,8 @@ async def closed_loop(dut):
     """The case file (OMERA_CASE) names the parameter file, rate, channel, PRBS31 seed, noise seed, sampling
     instant and run length; the bits on the line are PRBS31 from that seed.
 
-    Optional keys: `assumed` replaces figures of the parameter set's assumed table and `weight` scales the
+    Optional keys: `channel_lengths` gives the stripline length of channels by name, found by the caller
+    once for all its runs; `assumed` replaces figures of the parameter set's assumed table and `weight` scales the
     detector's c (see adjusted); `until_state` ends the run `hold_us` after the sequencer first reaches that
     state once the host is done, `run_us` staying the longest run; `rate_change` (rate_code, switch_us,
     instant, and optionally prbs_seed and before_us) writes a new rate once the lane runs, switches the
@@ -235,6 +236,7 @@ async def closed_loop(dut):
     as they change.
     """
     case = json.loads(Path(os.environ["OMERA_CASE"]).read_text())
+    parameters.CHANNEL_LENGTHS.update(case.get("channel_lengths", {}))
     params = adjusted(parameters.load(case["params"]), case.get("assumed"), case.get("weight", 1.0))
     rate_code = int(case["rate_code"])
     change = case.get("rate_change")

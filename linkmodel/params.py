@@ -1,6 +1,5 @@
 """The link model's parameters at one corner, as measured on the blocks, with load and save."""
 
-import functools
 import json
 import math
 from dataclasses import dataclass, field, fields
@@ -95,7 +94,7 @@ class Params:
         if channel_name not in channel.CHANNELS:
             raise ParameterError(f"no channel {channel_name!r}")
         from omera import characterise
-        line, length = _line_for(channel_name)
+        line, length = channel.Stripline(), channel_length(channel_name)
         frequency = pad_grid()
         impedance = characterise.on_grid(frequency, self.ctle_frequency, self.input_impedance)
         return frequency, characterise.pads_transfer(line, length, frequency, impedance)
@@ -143,11 +142,14 @@ class Params:
         return self.replica_times[self.tune_code] / here
 
 
-@functools.lru_cache(maxsize=None)
-def _line_for(channel_name):
-    """The stripline and its length for the named channel, found once: the bisection is the costly part."""
-    line = channel.Stripline()
-    return line, channel.length_for_loss(line, channel.CHANNELS[channel_name])
+# stripline length of each channel, m, kept because the bisection costs 0.15 s
+CHANNEL_LENGTHS = {}
+
+
+def channel_length(channel_name):
+    if channel_name not in CHANNEL_LENGTHS:
+        CHANNEL_LENGTHS[channel_name] = channel.length_for_loss(channel.Stripline(), channel.CHANNELS[channel_name])
+    return CHANNEL_LENGTHS[channel_name]
 
 
 def signed_trim(trim_code):

@@ -123,3 +123,17 @@ def test_a_detector_trim_must_be_a_positive_number(key, value, message):
         data["detector"][key] = value
     with pytest.raises(params.ParameterError, match=message.format(key=key)):
         params.from_dict(data)
+
+
+def test_a_channel_length_is_found_once_and_can_be_given(monkeypatch):
+    from omera import channel
+    monkeypatch.setattr(params, "CHANNEL_LENGTHS", {})
+    length = params.channel_length("ch14db")
+    assert length == channel.length_for_loss(channel.Stripline(), channel.CHANNELS["ch14db"])
+    assert params.CHANNEL_LENGTHS == {"ch14db": length}
+
+    # a length given for a channel is the one its pads use
+    table = synthetic()
+    frequency, through = table.pads("ch14db")
+    params.CHANNEL_LENGTHS["ch14db"] = 2 * length
+    assert np.abs(table.pads("ch14db")[1][100]) < np.abs(through[100])
