@@ -1039,9 +1039,21 @@ A closed-loop test calibrates the comparator at 2 Gb/s with no comparator noise,
 fine unit, and offsets of +412.3 and -617.1 mV. It must find exactly 0:12:113 and 1:19:36, which leave less
 than one fine unit on the offset's own side.
 
-Runs T0 are the model bench at tt on 1b9ad9f with the five-bit trim. Runs T1 are the same bench on 5bd30ff,
-in a copy whose characterisation wrote stand-in figures of 35 mV and 0.22 mV a unit, since the circuit's
-own figures did not yet exist. Both ran on two cores with two closed-loop workers (`OMERA_WORKERS=2`).
+We name the runs as follows. Each bench run is `signoff sim` of the model bench at tt on two cores with two
+closed-loop workers (`OMERA_WORKERS=2`).
+
+| Run | Code | What ran |
+|---|---|---|
+| T0 | 1b9ad9f | the model bench with the five-bit trim |
+| T1 | 5bd30ff | the model bench in a copy whose characterisation wrote stand-in figures of 35 mV and 0.22 mV a unit, before the circuit's existed |
+| T2 | 3595936 | scripts/adapt.py --corner tt --save, in a copy (not committed) |
+| T3 | 3595936 | the model bench |
+| T4 | dfc0ec1 | the model bench |
+
+T2, T3 and T4 ran in copies in which the CTLE deck's detector load (omera/characterise.py) ties all 15 trim
+pins low, since its instance still had the five trim pins of the old port list and ngspice refused it.
+Their characterisation gives 30.57 mV a coarse and 0.2093 mV a fine unit at tt, with the two signs within
+0.01 % of each other. With the parameter file of T2, the tests of the link model and the weights pass.
 
 | Run | Offset (mV) | Rate (Gb/s) | trim_det | Residual (mV) | Residual (codes) | Trained | Without offset | Flags |
 |---|---|---|---|---|---|---|---|---|
@@ -1049,14 +1061,28 @@ own figures did not yet exist. Both ran on two cores with two closed-loop worker
 | T0 | +838.7 | 0.625 | sign 0, magnitude 15 | | | 31 | 9 | rail, cal_fail_detector |
 | T0 | -805.4 | 2.0 | sign 1, magnitude 15 | | | 0 | 14 | cal_fail_detector |
 | T0 | -805.4 | 0.625 | sign 1, magnitude 15 | | | 0 | 9 | cal_fail_detector |
-| T1 | +838.7 | 2.0 | 0:23:151 | +0.478 | +0.21 | 14 | 14 | none |
-| T1 | +838.7 | 0.625 | 0:23:152 | +0.258 | +0.23 | 9 | 9 | none |
-| T1 | -805.4 | 2.0 | 1:23:1 | -0.182 | -0.08 | 14 | 14 | none |
-| T1 | -805.4 | 0.625 | 1:23:1 | -0.182 | -0.16 | 9 | 9 | none |
+| T4 | +838.7 | 2.0 | 0:27:62 | +0.263 | +0.12 | 14 | 14 | none |
+| T4 | +838.7 | 0.625 | 0:27:62 | +0.263 | +0.24 | 9 | 9 | none |
+| T4 | -805.4 | 2.0 | 1:26:49 | -0.264 | -0.12 | 14 | 14 | none |
+| T4 | -805.4 | 0.625 | 1:26:51 | +0.154 | +0.14 | 9 | 9 | none |
 
-In runs T1 all four cases count, against none in runs T0. The comparator's noise of 1 mV rms over the
-majority of 19 decisions (2 Gb/s) or 5 (0.625 Gb/s) leaves up to about two fine units. That is a quarter of a
-code at the least slope. The offset-free runs also moved, because the detector's trim is now found in fine
-units rather than left at zero. In runs T1, 9 of the 12 cases settle, against 10 in runs T0, and the worst
-trained eye is 97.6 % of the best, against 98.3 %. The bench took 233 s of CPU in both runs (128 s of it the
-characterisation), and 241 s in a third run like T1 with the default three workers.
+adapt_with_offset is 4 in runs T1, T3 and T4, against 0 in runs T0. The comparator's noise of 1 mV rms over
+a majority of 19 decisions (2 Gb/s) or 5 (0.625 Gb/s) leaves up to about two fine units, a quarter of a code
+at the least slope, and at 0.625 Gb/s the residual can end on the other side of zero. T3 and T4 print the
+same rows throughout. Their offset-free runs give the figures of T0 (10 cases settled, the worst trained eye
+98.3 % of the best), with the traces about 0.5 us later at 2 Gb/s because calibrate now lasts longer. The
+stand-in figures of T1 gave 9 cases and 97.6 %.
+
+| Run | CPU (s) | Characterisation (s) | The rest (s) |
+|---|---|---|---|
+| T0 | 233 | 128 | 105 |
+| T1 | 233 | 128 | 105 |
+| T3 | 276 | 154 | 122 |
+| T4 | 255 | 148 | 107 |
+
+The characterisation grew by about 20 s with the new detector netlist. The rest is within the machine's
+spread, which was 2.4 to 3.5 s for one and the same closed-loop case from minute to minute. Run back to back
+twice, the 52 closed-loop cases of T0 on its code and those of T3 on 3595936 took 102.0 and 91.8 s against
+103.1 and 93.2 s, so the longer calibration costs about 1 %. In exchange the bench finds each channel's
+stripline length once and hands it to the runs, which saves the 0.15 s bisection in the bench for 12 of its
+16 cases and in each of the 52 runs, about 9 s in all, without changing a printed figure (T3 and T4).
