@@ -9,17 +9,20 @@ from cocotb_tools.runner import get_results, get_runner
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
+TB = ROOT / "tb"
 BUILD = ROOT / "build" / "tb"
 
 TOP_MODULES = ["sync2", "reset_sync", "deser", "prbs_check", "tune", "offset_cal", "detector_cal", "boost_loop",
                "sequencer", "regs", "omera_ctrl"]
 
 
-def run(toplevel, test_module, modules, expected_tests, parameters=None, build_name=None):
-    """Build `modules` with `toplevel` on top, run every cocotb test in `test_module`, fail on any miss."""
+def run(toplevel, test_module, modules, expected_tests, parameters=None, build_name=None, benches=()):
+    """Build `modules` and the tb/ `benches` with `toplevel` on top, run every cocotb test in `test_module`,
+    fail on any miss."""
     build_dir = BUILD / (build_name or test_module)
     runner = get_runner("icarus")
-    runner.build(sources=[RTL / f"{name}.sv" for name in modules], includes=[RTL], hdl_toplevel=toplevel,
+    sources = [RTL / f"{name}.sv" for name in modules] + [TB / f"{name}.sv" for name in benches]
+    runner.build(sources=sources, includes=[RTL], hdl_toplevel=toplevel,
                  build_dir=build_dir, always=True, timescale=("1ns", "1ps"), parameters=parameters or {})
     path = os.pathsep.join([str(Path(__file__).parent), str(ROOT), os.environ.get("PYTHONPATH", "")])
     results = runner.test(hdl_toplevel=toplevel, test_module=test_module, build_dir=build_dir,

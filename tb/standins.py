@@ -102,29 +102,53 @@ class Slicer:
 
     def best_trim(self, ones_sign=1):
         """The trim that the search must find: the largest magnitude that keeps the side it had at zero."""
-        return expected_trim(self.offset_mv, self.step_mv, ones_sign=ones_sign, polarity=1)
+        return expected_trim(self.offset_mv, self.step_mv, ones_sign=ones_sign)
 
 
 class Comparator:
-    """The detector comparator with its CTLE isolated; t4 = 0 sinks current from the c.P1 side (fewer ones)."""
+    """The detector comparator with its CTLE isolated, on the trim {sign, coarse[5:0], fine[7:0]}.
 
-    def __init__(self, offset_mv, step_mv=1.5, noise_mv=1.0):
+    Sign 0 sinks current from the c.P1 side (fewer ones). Noise 0 gives a decision that only the trim sets.
+    """
+
+    def __init__(self, offset_mv, coarse_mv=14.0, fine_mv=0.1, noise_mv=0.005):
         self.offset_mv = offset_mv
-        self.step_mv = step_mv
+        self.coarse_mv = coarse_mv
+        self.fine_mv = fine_mv
         self.noise_mv = noise_mv
 
+    def trim_mv(self, trim):
+        size = ((trim >> 8) & 63) * self.coarse_mv + (trim & 255) * self.fine_mv
+        return size if trim >> 14 else -size
+
+    def level_mv(self, trim):
+        return self.offset_mv + self.trim_mv(trim)
+
     def ones_fraction(self, trim):
-        return normal_cdf((self.offset_mv + sign_magnitude(trim) * self.step_mv) / self.noise_mv)
+        if self.noise_mv == 0:
+            return float(self.level_mv(trim) > 0)
+        return normal_cdf(self.level_mv(trim) / self.noise_mv)
 
     def best_trim(self):
-        return expected_trim(-self.offset_mv, self.step_mv, ones_sign=0, polarity=-1)
+        return expected_detector_trim(lambda trim: self.level_mv(trim) > 0)
 
 
-def expected_trim(threshold_mv, step_mv, ones_sign, polarity):
-    """Trim of a noiseless search whose ones rise as `threshold_mv` falls; `polarity` is +1 when t4 = 1 raises it."""
+def expected_detector_trim(mostly_ones, ones_sign=0):
+    """(trim, fail) of a noiseless coarse and fine search; `mostly_ones(trim)` is the comparator's majority."""
+    reference = mostly_ones(0)
+    sign = ones_sign if reference else 1 - ones_sign
+    kept = 0
+    for bit in reversed(range(14)):
+        if mostly_ones(sign << 14 | kept | 1 << bit) == reference:
+            kept |= 1 << bit
+    return sign << 14 | kept, kept >> 8 == 63 or kept & 255 == 255
+
+
+def expected_trim(threshold_mv, step_mv, ones_sign):
+    """Trim of a noiseless slicer search whose ones rise as `threshold_mv` falls; t4 = 1 raises the threshold."""
     mostly_ones = threshold_mv < 0
     sign = ones_sign if mostly_ones else 1 - ones_sign
-    direction = polarity * (1 if sign else -1)
+    direction = 1 if sign else -1
     magnitude = 0
     for bit in (8, 4, 2, 1):
         trial = threshold_mv + direction * (magnitude | bit) * step_mv

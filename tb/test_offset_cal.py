@@ -5,19 +5,18 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 import common
-from standins import Comparator, Slicer
+from standins import Slicer
 
 WORD_PERIODS_NS = {0: 8.0, 1: 10.666, 2: 16.0, 3: 25.6}
 
 
 class Lane:
-    """Slicers and detector comparator with the CTLE isolated, answering the trims on the pins."""
+    """Both slicers with the CTLE isolated, answering the trims on the pins."""
 
-    def __init__(self, dut, even, odd, detector, seed):
+    def __init__(self, dut, even, odd, seed):
         self.dut = dut
         self.even = even
         self.odd = odd
-        self.detector = detector
         self.generator = random.Random(seed)
 
     async def drive(self):
@@ -31,83 +30,71 @@ class Lane:
                 word |= (draw() < even) << (2 * bit)
                 word |= (draw() < odd) << (2 * bit + 1)
             dut.word.value = word
-            dut.decision.value = int(draw() < self.detector.ones_fraction(int(dut.trim_detector.value)))
 
 
 async def start(dut, rate):
     Clock(dut.clk, WORD_PERIODS_NS[rate], unit="ns").start()
     dut.rst_n.value = 0
     dut.start.value = 0
-    dut.with_detector.value = 1
     dut.rate.value = rate
     dut.word.value = 0
-    dut.decision.value = 0
     await common.falling(dut.clk, 2)
     dut.rst_n.value = 1
 
 
-async def calibrate(dut, with_detector):
+async def calibrate(dut):
     await FallingEdge(dut.clk)
-    dut.with_detector.value = with_detector
     dut.start.value = 1
     began = cocotb.utils.get_sim_time("ns")
     await FallingEdge(dut.clk)
     dut.start.value = 0
     await RisingEdge(dut.done)
     await ReadOnly()
-    trims = tuple(common.value(pin) for pin in (dut.trim_even, dut.trim_odd, dut.trim_detector))
-    return trims, common.value(dut.fail), cocotb.utils.get_sim_time("ns") - began
+    return common.value(dut.fail), cocotb.utils.get_sim_time("ns") - began
 
 
-async def known_answer(dut, rate, even, odd, detector, seed):
-    lane = Lane(dut, even, odd, detector, seed)
-    cocotb.start_soon(lane.drive())
-    trims, fail, taken = await calibrate(dut, 1)
+async def known_answer(dut, rate, even, odd, seed):
+    lane = Lane(dut, even, odd, seed)
+    task = cocotb.start_soon(lane.drive())
+    fail, taken = await calibrate(dut)
     await RisingEdge(dut.clk)
     await ReadOnly()
-    settled = tuple(common.value(pin) for pin in (dut.trim_even, dut.trim_odd, dut.trim_detector))
-    wanted = (even.best_trim(), odd.best_trim(), detector.best_trim())
+    settled = (common.value(dut.trim_even), common.value(dut.trim_odd))
+    wanted = (even.best_trim(), odd.best_trim())
     dut._log.info("rate %d: trims %s fail %s in %.2f us, expected %s", rate, [f"{trim:05b}" for trim in settled],
-                  f"{fail:03b}", taken / 1e3, wanted)
+                  f"{fail:02b}", taken / 1e3, wanted)
     assert settled == tuple(trim for trim, _ in wanted)
     assert fail == sum(int(stuck) << index for index, (_, stuck) in enumerate(wanted))
     assert 7.5 < taken / 1e3 < 9.5, "calibration takes about 8 us"
+    task.cancel()
     return settled
 
 
 @cocotb.test()
 async def trims_at_2g0(dut):
     await start(dut, 0)
-    await known_answer(dut, 0, Slicer(-7.0), Slicer(5.0), Comparator(3.7), seed=1)
+    await known_answer(dut, 0, Slicer(-7.0), Slicer(5.0), seed=1)
 
 
 @cocotb.test()
 async def trims_at_0g625(dut):
     await start(dut, 3)
-    await known_answer(dut, 3, Slicer(2.2), Slicer(-12.6), Comparator(-2.55), seed=2)
+    await known_answer(dut, 3, Slicer(2.2), Slicer(-12.6), seed=2)
 
 
 @cocotb.test()
 async def offsets_beyond_the_range_fail(dut):
     await start(dut, 1)
-    await known_answer(dut, 1, Slicer(-30.0), Slicer(1.1), Comparator(40.0), seed=3)
+    await known_answer(dut, 1, Slicer(-30.0), Slicer(1.1), seed=3)
+    await known_answer(dut, 1, Slicer(2.6), Slicer(25.0), seed=6)
 
 
 @cocotb.test()
-async def recalibration_keeps_the_detector(dut):
+async def recalibration_finds_the_new_offsets(dut):
+    # the slicers move with the trained code, and the second search starts again from zero
     await start(dut, 2)
-    first = await known_answer(dut, 2, Slicer(4.1), Slicer(-3.4), Comparator(-2.55), seed=4)
-
-    # slicers move with the trained code; the comparator is left as found even though its offset moved too
-    lane = Lane(dut, Slicer(-8.2), Slicer(0.7), Comparator(60.0), seed=5)
-    cocotb.start_soon(lane.drive())
-    trims, fail, _ = await calibrate(dut, 0)
-    await RisingEdge(dut.clk)
-    await ReadOnly()
-    assert common.value(dut.trim_detector) == first[2]
-    assert common.value(dut.trim_even) == Slicer(-8.2).best_trim()[0]
-    assert common.value(dut.trim_odd) == Slicer(0.7).best_trim()[0]
-    assert fail == 0
+    await known_answer(dut, 2, Slicer(4.1), Slicer(-3.4), seed=4)
+    await known_answer(dut, 2, Slicer(-8.2), Slicer(0.7), seed=5)
 
 
 def test_offset_cal():

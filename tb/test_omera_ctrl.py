@@ -11,8 +11,8 @@ from omera.prbs import prbs
 from standins import CLK_DIV_NS, Comparator, Detector, Replica, Slicer, expected_tune
 
 RESET, SETTLE, TUNE, CAL, ADAPT, RECAL, RUN, PARK = range(8)
-RATE, CONTROL, STATUS, FLAGS, ERRORS, BOOST = range(6)
-CAL_FAIL_EVEN, RAIL = 1 << 1, 1 << 4
+RATE, CONTROL, STATUS, FLAGS, ERRORS, BOOST, TRIM_DETECTOR = 0, 1, 2, 3, 4, 5, 9
+CAL_FAIL_EVEN, CAL_FAIL_DETECTOR, RAIL = 1 << 1, 1 << 3, 1 << 4
 RESTART, PRBS31 = 1, 1 << 2
 
 # balance code of the stand-in detector and right gm code of its replica at each rate
@@ -30,9 +30,11 @@ class Lane:
     # one clk_div source for the whole run: a test's clock outlives the test unless it is stopped
     running_clock = None
 
-    def __init__(self, dut, rate, seed, even_mv=(-7.0, -10.1), odd_mv=(5.0, 2.2), detector_mv=3.7):
+    def __init__(self, dut, rate, seed, even_mv=(-7.0, -10.1), odd_mv=(5.0, 2.2), detector_mv=123.45):
         self.dut = dut
         self.generator = random.Random(seed)
+        # the loop's noise has a generator of its own, so that calibration's draws do not move it
+        self.loop_generator = random.Random(1000 + seed)
         self.replica = Replica(RIGHT_GM[rate])
         self.even_mv, self.odd_mv = even_mv, odd_mv
         self.comparator = Comparator(detector_mv)
@@ -75,7 +77,7 @@ class Lane:
                 if state == CAL:
                     dut.bal_out.value = int(draw() < self.comparator.ones_fraction(pins["trim_det"]))
             elif state == ADAPT:
-                detector = Detector(BALANCE[self.rate], 2 * CLK_DIV_NS[self.rate] * 1e-9, self.generator)
+                detector = Detector(BALANCE[self.rate], 2 * CLK_DIV_NS[self.rate] * 1e-9, self.loop_generator)
                 last = None
                 while pins["state"] == ADAPT:
                     await FallingEdge(dut.clk_word)
@@ -152,9 +154,11 @@ async def trained(dut, lane, began_us):
     await FallingEdge(dut.clk_word)
     boost = common.value(dut.boost)
     settled_us = lane.boost_changes[-1][0] - began_us
-    dut._log.info("rate %d: boost %d (balance %.1f) settled %.1f us after reset or restart, g %d, trims %s",
-                  rate, boost, BALANCE[rate], settled_us, common.value(dut.gm_trim),
-                  [f"{common.value(pin):05b}" for pin in (dut.trim_even, dut.trim_odd, dut.trim_det)])
+    detector = common.value(dut.trim_det)
+    dut._log.info("rate %d: boost %d (balance %.1f) settled %.1f us after reset or restart, g %d, trims %s %s, "
+                  "detector %d/%d/%d", rate, boost, BALANCE[rate], settled_us, common.value(dut.gm_trim),
+                  f"{common.value(dut.trim_even):05b}", f"{common.value(dut.trim_odd):05b}", detector >> 14,
+                  detector >> 8 & 63, detector & 255)
     assert abs(boost - BALANCE[rate]) <= 1.0
     assert settled_us <= 100.0, "the boost code must hold within one step by 100 us"
     assert common.value(dut.gm_trim) == expected_tune(lane.replica, rate)[0]
@@ -162,7 +166,7 @@ async def trained(dut, lane, began_us):
     even, odd = lane.slicers(boost)
     assert common.value(dut.trim_even) == even.best_trim()[0]
     assert common.value(dut.trim_odd) == odd.best_trim()[0]
-    assert common.value(dut.trim_det) == lane.comparator.best_trim()[0]
+    assert detector == lane.comparator.best_trim()[0]
     assert (common.value(dut.state), common.value(dut.busy), common.value(dut.locked)) == (RUN, 0, 1)
     assert common.value(dut.cal) == 0
     assert await read(dut, FLAGS) == 0
@@ -209,12 +213,15 @@ async def bring_up_0g625(dut):
 
 @cocotb.test()
 async def calibration_beyond_range_fails(dut):
-    # 40 mV is beyond the 22.5 mV that magnitude 15 reaches
-    await bring_up(dut, 3, even_mv=(-40.0, -40.0))
+    # 40 mV is beyond the 22.5 mV that magnitude 15 reaches, and 1 V beyond 63 coarse steps of 14 mV
+    await bring_up(dut, 3, even_mv=(-40.0, -40.0), detector_mv=-1000.0)
     flags = await read(dut, FLAGS)
-    dut._log.info(f"flags {flags:010b}, even trim {common.value(dut.trim_even):05b}")
-    assert flags & CAL_FAIL_EVEN
+    dut._log.info(f"flags {flags:010b}, even trim {common.value(dut.trim_even):05b}, "
+                  f"detector trim {common.value(dut.trim_det):015b}")
+    assert flags == CAL_FAIL_EVEN | CAL_FAIL_DETECTOR
     assert common.value(dut.trim_even) == 0b11111
+    assert common.value(dut.trim_det) == 0x7fff
+    assert await read(dut, TRIM_DETECTOR) == 0x7fff
 
 
 async def change_rate(dut, lane, rate, parked_us):
