@@ -1,5 +1,6 @@
-// OMERA lane control logic: the 1:2, PRBS checker, detector tuning, offset calibration of the slicers and
-// the detector comparator, boost loop, sequencer and register port. clk_word is clk_div divided by two in a register here.
+// OMERA lane control logic: the 1:2, PRBS checker, detector tuning, offset calibration of the slicers and of
+// the detector comparator, boost loop, sequencer and register port. clk_word is clk_div divided by two in a
+// register here.
 module omera_ctrl (
     input  logic        clk_div,
     input  logic        rst_n,
