@@ -24,7 +24,9 @@ The reset column gives what a read returns just after reset, which for STATUS is
 | | | [15] | rw | | Force the even slicer trim. |
 | 0x08 | TRIM_ODD | [4:0] | rw | 0x0000 | Odd slicer trim on to4..to0, forced by bit 15. |
 | | | [15] | rw | | Force the odd slicer trim. |
-| 0x09 | TRIM_DETECTOR | [4:0] | rw | 0x0000 | Detector comparator trim on td4..td0, forced by bit 15. |
+| 0x09 | TRIM_DETECTOR | [7:0] | rw | 0x0000 | Detector comparator fine trim on tf7..tf0. Bit 15 forces bits 14:0 together. |
+| | | [13:8] | rw | | Coarse trim on tc5..tc0. |
+| | | [14] | rw | | Sign on ts: 0 lowers the comparator's ones and 1 raises them. |
 | | | [15] | rw | | Force the detector trim. |
 | 0x0a | WINDOW_SCALE | [3:0] | rw | 0x0004 | Boost loop windows in quarters of the generated ones (4 = as generated, 0 acts as 1). |
 | 0x10 | WINDOW0 | [15:0] | r | 0x0022 | Boost loop window of search step 0 (8 codes) at the current rate, scaled, in clk_word cycles. |
@@ -50,7 +52,7 @@ are those at 2.0 Gb/s.
 | 2 | tune | 1 | tuning done, or 2 us |
 | 3 | calibrate | 1 | both slicers and the detector comparator done, or 10 us |
 | 4 | adapt | 0 | the boost loop holding, or 96 us (longer in proportion when WINDOW_SCALE is above 4) |
-| 5 | re-calibrate | 1 | both slicers done at the trained code, or 10 us |
+| 5 | re-calibrate | 1 | both slicers done at the trained code, or 10 us, with the detector trim kept |
 | 6 | run | 0 | a rate write or restart |
 | 7 | park | 1 | restart |
 
@@ -59,6 +61,11 @@ written once the new clock runs and goes from any state to tune. Reset and settl
 have no time-out of their own. In run the checker has 10 us to lock before its flag is raised, and the lane
 stays in run either way.
 
+Calibrate starts the slicers' search and the detector comparator's search together and leaves when both are
+done. The detector's search sets the sign at zero trim, then tries the coarse bits and the fine bits from the
+MSB, 15 trials in all. Re-calibrate runs the slicers' search only, so the detector trim found in calibrate
+stays on the pins until the next calibrate.
+
 ## Flags
 
 | Bit | Flag | Raised when |
@@ -66,7 +73,7 @@ stays in run either way.
 | 0 | tune_fail | the gm search ended at 31 still crossing late or at 0 still crossing early |
 | 1 | cal_fail_even | the even slicer trim ended at magnitude 15 still on the side it started |
 | 2 | cal_fail_odd | the same for the odd slicer |
-| 3 | cal_fail_detector | the same for the detector comparator |
+| 3 | cal_fail_detector | the detector comparator's coarse trim ended at 63, or its fine trim at 255, still on the side it started |
 | 4 | rail | the boost code sat at 31 and the check still asked for more |
 | 5 | tune_timeout | tuning took longer than 2 us |
 | 6 | cal_timeout | calibration took longer than 10 us |
