@@ -1007,3 +1007,51 @@ mismatch is modelled per unit. What it found decides the next cut of the detecto
   5. The trim units take about 2,800 um2, and the detector draws about 8 uW more (17 uW at worst). After a
   swap the averaging needs 1.56 to 1.90 us to settle within 0.1 mV, about 15 us over the nine windows of a
   search that already fills most of its time, so the windows or the averaging must change with it.
+
+## control logic, the detector's coarse and fine calibration
+
+The detector comparator's trim is a sign, six coarse bits and eight fine bits on ts, tc5..tc0 and tf7..tf0
+(`trim_det` = {sign, coarse, fine}). The search has a module of its own, detector_cal, while offset_cal keeps
+the two slicers. Both start together in calibrate, and calibrate ends when both are done. Re-calibrate starts
+the slicers alone and leaves the detector's trim as calibrate found it. The rule is the slicers' rule. With
+every trim at zero, the majority of the decisions sets the sign, and then the coarse bits and the fine bits are
+tried from the MSB, each kept while the majority stays on the side it had at zero. That makes 15 trials. The
+fail flag is raised when the coarse part kept all six bits or the fine part all eight, still on the starting
+side. We raise it at the coarse rail even where the fine trim then reaches the rest of the offset, so that the
+flag shows any offset beyond the coarse range whatever span the fine trim has.
+
+A trial lets the comparator settle after the pins change and then counts the synchronised decisions, one a
+clk_word. The settle is counted from the pins, so the pin register and the two-flop synchroniser add two
+clocks to each trial beyond the settle and the count (the last count shares its clock with the judgement).
+The counts are odd, so a majority never ties. The settle and count sit in one table of localparams at the top
+of rtl/detector_cal.sv:
+
+| Rate (Gb/s) | clk_word (ns) | Settle (cycles, ns) | Count (cycles, ns) | Trial (cycles) | Search (us) | Longest settle inside 10 us |
+|---|---|---|---|---|---|---|
+| 2.0 | 8 | 50, 400 | 19, 152 | 71 | 8.52 | 62 cycles, 496 ns |
+| 1.5 | 10.67 | 38, 405 | 15, 160 | 55 | 8.80 | 45 cycles, 480 ns |
+| 1.0 | 16 | 25, 400 | 9, 144 | 36 | 8.64 | 30 cycles, 480 ns |
+| 0.625 | 25.6 | 16, 410 | 5, 128 | 23 | 8.83 | 18 cycles, 461 ns |
+
+The trial and search figures are what tb/test_detector_cal.py measured in Icarus on 091cf45. Its stand-in
+comparator gives the right answer only for the first and last decision of the counted window and for just
+enough decisions between them to make a bare majority, and the wrong one everywhere else, so a window off by
+one clock at any rate changes the codes found. The last column is worked out from the sequencer's time-out
+(1250, 938, 625 and 391 clk_word cycles): the longest settle for which the 15 trials still end inside it. A longer settle from the transistor bench needs a longer time-out too.
+The slicers' search takes 8.04, 8.16, 8.41 and 8.84 us at the four rates (tb/test_offset_cal.py on the same
+commit), so the detector's search sets calibrate's length at every rate but 0.625 Gb/s.
+
+The flow bench on 091cf45 (run L1, `signoff sim` on one thread, 609 s of CPU) against runs F on 41e2e95:
+
+| Figure | 41e2e95 (runs F) | 091cf45 (run L1) |
+|---|---|---|
+| Setup slack, slow / fast (ns) | 0.23 / 2.71 | 0.22 / 2.70 |
+| Hold slack, slow / fast (ns) | 0.34 / 0.15 | 0.35 / 0.16 |
+| Route / antenna violations | 0 / 0 | 0 / 0 |
+| Cells | 3,596 | 3,805 |
+| Cell area (um^2) | 34,109 | 36,711 |
+| Power, slow / fast (mW) | 2.35 / 3.45 | 2.32 / 3.42 |
+
+The worst setup path at the slow corner is still in the clk_div group, and clk_word's own worst is 0.43 ns, so
+the search's comparisons need no register of their own. The first route was clean after its seventh pass, and
+the second, which followed the repair of five antenna violations, after its fourth.
