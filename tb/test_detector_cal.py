@@ -5,7 +5,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 import common
-from standins import Comparator, expected_detector_trim
+from standins import Comparator
 
 WORD_PERIODS_NS = {0: 8.0, 1: 10.666, 2: 16.0, 3: 25.6}
 TEN_US = {0: 1250, 1: 938, 2: 625, 3: 391}
