@@ -16,33 +16,59 @@ module detector_cal #(
     output logic        fail
 );
 
-    // Settle and count of a trial in clk_word cycles (8, 10.67, 16 and 25.6 ns at rates 0 to 3). The settle
-    // runs from the pins changing to the comparator's first counted decision. The counts are odd, so a
-    // majority has no tie.
-    localparam logic [7:0] SETTLE_2G0   = 8'd50;  // 400 ns
-    localparam logic [7:0] COUNT_2G0    = 8'd19;  // 152 ns
-    localparam logic [7:0] SETTLE_1G5   = 8'd38;  // 405 ns
-    localparam logic [7:0] COUNT_1G5    = 8'd15;  // 160 ns
-    localparam logic [7:0] SETTLE_1G0   = 8'd25;  // 400 ns
-    localparam logic [7:0] COUNT_1G0    = 8'd9;   // 144 ns
-    localparam logic [7:0] SETTLE_0G625 = 8'd16;  // 410 ns
-    localparam logic [7:0] COUNT_0G625  = 8'd5;   // 128 ns
+    // Each trial lets the comparator settle after the pins change and then counts its decisions, one a
+    // clk_word (8, 10.67, 16 and 25.6 ns at rates 0 to 3). A trim step settles slowly on the detector's
+    // averaging nodes, so the settle follows the largest step a trial can make. The sign trial, where the
+    // trims may jump from any code to zero, and the coarse MSBs wait longest. The settle runs from the pins
+    // changing to the first counted decision and is the time below rounded up to whole cycles. The counts
+    // are odd, so a majority has no tie.
+    logic [3:0]  trial;
+    logic [31:0] settle_row;
+    logic [7:0]  settle_2g0;
+    logic [7:0]  settle_1g5;
+    logic [7:0]  settle_1g0;
+    logic [7:0]  settle_0g625;
+
+    // settle cycles at rates 0 to 3
+    always_comb
+        case (trial)
+            4'd0, 4'd1, 4'd2: settle_row = {8'd125, 8'd94, 8'd63, 8'd40};  // 1.0 us: sign, tc5, tc4
+            4'd3:             settle_row = {8'd113, 8'd85, 8'd57, 8'd36};  // 0.9 us: tc3
+            4'd4:             settle_row = {8'd100, 8'd75, 8'd50, 8'd32};  // 0.8 us: tc2
+            4'd5:             settle_row = {8'd88,  8'd66, 8'd44, 8'd28};  // 0.7 us: tc1
+            4'd6:             settle_row = {8'd75,  8'd57, 8'd38, 8'd24};  // 0.6 us: tc0
+            4'd7, 4'd8:       settle_row = {8'd63,  8'd47, 8'd32, 8'd20};  // 0.5 us: tf7, tf6
+            4'd9:             settle_row = {8'd50,  8'd38, 8'd25, 8'd16};  // 0.4 us: tf5
+            4'd10:            settle_row = {8'd44,  8'd33, 8'd22, 8'd14};  // 0.35 us: tf4
+            4'd11:            settle_row = {8'd38,  8'd29, 8'd19, 8'd12};  // 0.3 us: tf3
+            4'd12:            settle_row = {8'd32,  8'd24, 8'd16, 8'd10};  // 0.25 us: tf2
+            default:          settle_row = {8'd25,  8'd19, 8'd13, 8'd8};   // 0.2 us: tf1, tf0
+        endcase
+
+    assign {settle_2g0, settle_1g5, settle_1g0, settle_0g625} = settle_row;
+
+    // count cycles, about 0.15 us
+    localparam logic [7:0] COUNT_2G0   = 8'd19;
+    localparam logic [7:0] COUNT_1G5   = 8'd15;
+    localparam logic [7:0] COUNT_1G0   = 8'd9;
+    localparam logic [7:0] COUNT_0G625 = 8'd5;
 
     logic [7:0] settle;
     logic [7:0] count;
 
     always_comb
         case (rate)
-            2'd0:    {settle, count} = {SETTLE_2G0, COUNT_2G0};
-            2'd1:    {settle, count} = {SETTLE_1G5, COUNT_1G5};
-            2'd2:    {settle, count} = {SETTLE_1G0, COUNT_1G0};
-            default: {settle, count} = {SETTLE_0G625, COUNT_0G625};
+            2'd0:    {settle, count} = {settle_2g0, COUNT_2G0};
+            2'd1:    {settle, count} = {settle_1g5, COUNT_1G5};
+            2'd2:    {settle, count} = {settle_1g0, COUNT_1G0};
+            default: {settle, count} = {settle_0g625, COUNT_0G625};
         endcase
 
     // The pins follow trim one clock later in omera_ctrl and the synchroniser adds two more, so a decision
     // reaches us three clocks after the comparator made it. Counting starts at settle + 2 on the timer, and
-    // the last count shares its clock with the judgement. The bounds are registered and follow the rate a
-    // clock late, which is harmless because the rate is held during a search.
+    // the last count shares its clock with the judgement. The bounds are registered, so they take up a new
+    // trial one clock after its timer starts from zero. That is harmless because the first count is at
+    // least ten clocks in, and the rate is held during a search.
     logic [8:0] first_count;
     logic [8:0] last_count;
     logic [7:0] half;
@@ -86,6 +112,7 @@ module detector_cal #(
         if (!rst_n) begin
             running    <= 1'b0;
             sign_trial <= 1'b0;
+            trial      <= 4'd0;
             timer      <= 9'd0;
             ones       <= 8'd0;
             reference  <= 1'b0;
@@ -97,6 +124,7 @@ module detector_cal #(
         end else if (start) begin
             running    <= 1'b1;
             sign_trial <= 1'b1;
+            trial      <= 4'd0;
             timer      <= 9'd0;
             ones       <= 8'd0;
             sign       <= 1'b0;
@@ -107,6 +135,7 @@ module detector_cal #(
         end else if (judging) begin
             timer <= 9'd0;
             ones  <= 8'd0;
+            trial <= trial + 4'd1;
             if (sign_trial) begin
                 // mostly ones at zero trim: the sign that lowers the ones
                 reference  <= mostly_ones;

@@ -51,6 +51,7 @@ module sequencer (
     logic [15:0] timer;
     logic [15:0] two_us;
     logic [15:0] ten_us;
+    logic [15:0] thirteen_us;
     logic [15:0] adapt_quarter;
     logic [15:0] adapt_limit;
     logic [15:0] limit;
@@ -61,21 +62,25 @@ module sequencer (
             2'd0: begin
                 two_us        = 16'd250;
                 ten_us        = 16'd1250;
+                thirteen_us   = 16'd1625;
                 adapt_quarter = 16'd3000;
             end
             2'd1: begin
                 two_us        = 16'd188;
                 ten_us        = 16'd938;
+                thirteen_us   = 16'd1219;
                 adapt_quarter = 16'd2250;
             end
             2'd2: begin
                 two_us        = 16'd125;
                 ten_us        = 16'd625;
+                thirteen_us   = 16'd813;
                 adapt_quarter = 16'd1500;
             end
             default: begin
                 two_us        = 16'd79;
                 ten_us        = 16'd391;
+                thirteen_us   = 16'd508;
                 adapt_quarter = 16'd938;
             end
         endcase
@@ -86,6 +91,7 @@ module sequencer (
     always_comb
         case (state)
             SETTLE, TUNE: limit = two_us;
+            CAL:          limit = thirteen_us;
             ADAPT:        limit = adapt_limit;
             default:      limit = ten_us;
         endcase

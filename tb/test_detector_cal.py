@@ -8,19 +8,30 @@ import common
 from standins import Comparator
 
 WORD_PERIODS_NS = {0: 8.0, 1: 10.666, 2: 16.0, 3: 25.6}
-TEN_US = {0: 1250, 1: 938, 2: 625, 3: 391}
+RATE_MBPS = {0: 2000, 1: 1500, 2: 1000, 3: 625}
+THIRTEEN_US = {0: 1625, 1: 1219, 2: 813, 3: 508}
 
-# a trial's settle and count in clk_word cycles, and its length with the pin register and synchroniser
-SETTLE = {0: 50, 1: 38, 2: 25, 3: 16}
+# settle of each trial in ns (sign, tc5..tc0, tf7..tf0) and count in clk_word cycles
+SETTLE_NS = [1000, 1000, 1000, 900, 800, 700, 600, 500, 500, 400, 350, 300, 250, 200, 200]
 COUNT = {0: 19, 1: 15, 2: 9, 3: 5}
-TRIALS = 15
+TRIALS = len(SETTLE_NS)
 
 # the stand-in's steps in mV
 COARSE, FINE = 14.0, 0.1
 
 
-def trial_cycles(rate):
-    return SETTLE[rate] + COUNT[rate] + 2
+def settle_cycles(rate, trial):
+    # rounded up, with 16 bits to a clk_word
+    return -(-SETTLE_NS[trial] * RATE_MBPS[rate] // 16000)
+
+
+def trial_cycles(rate, trial):
+    """A trial's length with the pin register and synchroniser."""
+    return settle_cycles(rate, trial) + COUNT[rate] + 2
+
+
+def search_cycles(rate, trials=TRIALS):
+    return sum(trial_cycles(rate, trial) for trial in range(trials))
 
 
 def code(sign, coarse, fine):
@@ -35,7 +46,7 @@ class Lane:
     """The comparator answering the pins, and the host's start pulse.
 
     A decision's age is the number of clk_word edges from the pins' last write to the edge that samples it,
-    so a trial counts the ages from its settle on. With `window` set, only the first and last counted
+    so a trial counts the ages from its own settle on. The writes since start number the trials. With `window` set, only the first and last counted
     decisions and just enough between them to make a bare majority give the comparator's answer, and every
     other decision gives the opposite one, so a window that is off by a single cycle changes the result.
     """
@@ -59,7 +70,8 @@ class Lane:
         if not self.window:
             return answer
         rate = common.value(self.dut.rate)
-        inside = age - SETTLE[rate]
+        trial = min(len(self.writes), TRIALS) - 1
+        inside = age - settle_cycles(rate, trial)
         count = COUNT[rate]
         if 0 <= inside < count and (inside < count // 2 or inside == count - 1):
             return answer
@@ -145,7 +157,7 @@ async def known_answer(dut, lane, wanted, wanted_fail):
     assert (trim, fail) == (wanted, wanted_fail)
     if lane.comparator is not None:
         assert lane.comparator.best_trim() == (wanted, bool(wanted_fail)), "the stand-in's own search disagrees"
-    assert taken == TRIALS * trial_cycles(rate)
+    assert taken == search_cycles(rate)
     return lane
 
 
@@ -202,13 +214,15 @@ async def settle_and_count_at_each_rate(dut):
         wanted, _ = comparator.best_trim()
         lane = await known_answer(dut, Lane(dut, comparator, seed=rate, window=True), wanted, 0)
 
-        # the start's write and each trial's, a whole trial apart
-        length = trial_cycles(rate)
+        # the start's write and each trial's, each a whole trial after the one before
+        lengths = [trial_cycles(rate, trial) for trial in range(TRIALS - 1)]
         steps = [later - earlier for earlier, later in zip(lane.writes, lane.writes[1:TRIALS])]
-        assert steps == [length] * (TRIALS - 1), f"rate {rate}: pins written {steps} cycles apart"
-        assert TRIALS * length < TEN_US[rate], "the search must end inside the sequencer's time-out"
-        dut._log.info("rate %d: %d cycles a trial, %.2f us in all", rate, length,
-                      TRIALS * length * WORD_PERIODS_NS[rate] / 1e3)
+        assert steps == lengths, f"rate {rate}: pins written {steps} cycles apart, expected {lengths}"
+        search = search_cycles(rate)
+        assert search < THIRTEEN_US[rate], "the search must end inside the sequencer's time-out"
+        dut._log.info("rate %d: trials of %s cycles, %d cycles or %.2f us in all", rate,
+                      [trial_cycles(rate, trial) for trial in range(TRIALS)], search,
+                      search * WORD_PERIODS_NS[rate] / 1e3)
 
 
 @cocotb.test()
@@ -217,7 +231,7 @@ async def start_again_in_the_middle(dut):
     first = Lane(dut, Comparator(offset(9, 40.5)))
     first.begin()
     first.requested = True
-    await common.falling(dut.clk, 6 * trial_cycles(0))
+    await common.falling(dut.clk, search_cycles(0, 6))
     assert common.value(dut.done) == 0
     first.end()
     await known_answer(dut, Lane(dut, Comparator(-offset(30, 2.5))), code(1, 30, 2), 0)
