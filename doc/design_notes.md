@@ -1153,7 +1153,8 @@ We assume the following:
   DAC, the mean of its two signs as the characterisation measures it. The model has no DAC nonlinearity and
   no step between the coarse and fine ranges.
 - The shift reaches the comparator at once. The real DACs settle through the averaging, and the search's
-  settle time (about 0.4 us) is meant to cover that, so the model cannot show a settle that is too short.
+  settle of 1.0 us in its first trials down to 0.2 us in its last is meant to cover that, so the model
+  cannot show a settle that is too short.
 - The parameter file holds trim_coarse_v and trim_fine_v, in V a unit and positive. A file that has the
   five-bit trim's trim_step_v, trim_plus_v and trim_minus_v instead fails to load and names trim_coarse_v,
   so a parameter file from before the change must be generated again with `make params`.
@@ -1176,14 +1177,16 @@ closed-loop workers (`OMERA_WORKERS=2`).
 |---|---|---|
 | T0 | 1b9ad9f | the model bench with the five-bit trim |
 | T1 | 5bd30ff | the model bench in a copy whose characterisation wrote stand-in figures of 35 mV and 0.22 mV a unit, before the circuit's existed |
-| T2 | 3595936 | scripts/adapt.py --corner tt --save, in a copy (not committed) |
-| T3 | 3595936 | the model bench |
-| T4 | dfc0ec1 | the model bench |
+| T2 | 3595936 | scripts/adapt.py --corner tt --save, in a copy |
+| T3 | 3595936 | the model bench, in the same copy |
+| T4 | dfc0ec1 | the model bench, in a copy patched as for T2 |
+| T5 | de9cde6 | the model bench, with the search's settle of 1.0 down to 0.2 us |
+| T6 | de9cde6 | scripts/adapt.py --corner tt --save (`make params`), its file not committed |
 
-T2, T3 and T4 ran in copies in which the CTLE deck's detector load (omera/characterise.py) ties all 15 trim
-pins low, since its instance still had the five trim pins of the old port list and ngspice refused it.
-Their characterisation gives 30.57 mV a coarse and 0.2093 mV a fine unit at tt, with the two signs within
-0.01 % of each other. With the parameter file of T2, the tests of the link model and the weights pass.
+In the copies of T2 to T4, the CTLE deck's detector load ties all 15 trim pins low, because its instance at
+3595936 still had the old five. The characterisation gives 30.57 mV a coarse and 0.2093 mV a fine unit at
+tt, the two signs within 0.01 % of each other, in T2 to T6 alike. With the parameter file of T2 or T6 the
+tests of the link model and the weights pass.
 
 | Run | Offset (mV) | Rate (Gb/s) | trim_det | Residual (mV) | Residual (codes) | Trained | Without offset | Flags |
 |---|---|---|---|---|---|---|---|---|
@@ -1195,13 +1198,21 @@ Their characterisation gives 30.57 mV a coarse and 0.2093 mV a fine unit at tt, 
 | T4 | +838.7 | 0.625 | 0:27:62 | +0.263 | +0.24 | 9 | 9 | none |
 | T4 | -805.4 | 2.0 | 1:26:49 | -0.264 | -0.12 | 14 | 14 | none |
 | T4 | -805.4 | 0.625 | 1:26:51 | +0.154 | +0.14 | 9 | 9 | none |
+| T5 | +838.7 | 2.0 | 0:27:59 | +0.891 | +0.39 | 14 | 14 | none |
+| T5 | +838.7 | 0.625 | 0:27:64 | -0.155 | -0.14 | 9 | 9 | none |
+| T5 | -805.4 | 2.0 | 1:26:52 | +0.364 | +0.16 | 14 | 14 | none |
+| T5 | -805.4 | 0.625 | 1:26:47 | -0.683 | -0.61 | 8 | 9 | none |
 
-adapt_with_offset is 4 in runs T1, T3 and T4, against 0 in runs T0. The comparator's noise of 1 mV rms over
-a majority of 19 decisions (2 Gb/s) or 5 (0.625 Gb/s) leaves up to about two fine units, a quarter of a code
-at the least slope, and at 0.625 Gb/s the residual can end on the other side of zero. T3 and T4 print the
-same rows throughout. Their offset-free runs give the figures of T0 (10 cases settled, the worst trained eye
-98.3 % of the best), with the traces about 0.5 us later at 2 Gb/s because calibrate now lasts longer. The
-stand-in figures of T1 gave 9 cases and 97.6 %.
+adapt_with_offset is 4 in runs T1, T3, T4 and T5, against 0 in runs T0. The comparator's noise of 1 mV rms
+over a majority of 19 decisions (2 Gb/s) or 5 (0.625 Gb/s) leaves up to about three fine units, and the
+residual can end on either side of zero. At 0.625 Gb/s in T5 that is 0.61 of a code at the least slope, and
+that case trains one code below its offset-free run.
+
+The offset-free runs move with the logic's timing. T3 and T4 print the same rows throughout and give the
+figures of T0 (10 of 12 cases settled, the worst trained eye 98.3 % of the best), with the traces about
+0.5 us later at 2 Gb/s because calibrate lasts longer. In T5 calibrate ends about 3.5 us later than in T0,
+and 9 cases settle with the worst eye at 95.6 % (1.0 Gb/s over 14 dB, seed 0, code 8 against an optimum of
+11). The stand-in figures of T1 gave 9 cases and 97.6 %.
 
 | Run | CPU (s) | Characterisation (s) | The rest (s) |
 |---|---|---|---|
@@ -1209,10 +1220,11 @@ stand-in figures of T1 gave 9 cases and 97.6 %.
 | T1 | 233 | 128 | 105 |
 | T3 | 276 | 154 | 122 |
 | T4 | 255 | 148 | 107 |
+| T5 | 274 | 172 | 102 |
 
-The characterisation grew by about 20 s with the new detector netlist. The rest is within the machine's
-spread, which was 2.4 to 3.5 s for one and the same closed-loop case from minute to minute. Run back to back
-twice, the 52 closed-loop cases of T0 on its code and those of T3 on 3595936 took 102.0 and 91.8 s against
-103.1 and 93.2 s, so the longer calibration costs about 1 %. In exchange the bench finds each channel's
-stripline length once and hands it to the runs, which saves the 0.15 s bisection in the bench for 12 of its
-16 cases and in each of the 52 runs, about 9 s in all, without changing a printed figure (T3 and T4).
+The characterisation grew with the new detector netlist. The rest is within the machine's spread, which was
+2.4 to 3.5 s for one and the same closed-loop case from minute to minute. Run back to back twice, the 52
+closed-loop cases of T0 on its code and those of T3 on 3595936 took 102.0 and 91.8 s against 103.1 and
+93.2 s, so the longer calibration costs about 1 %. In exchange the bench finds each channel's stripline
+length once and hands it to the runs, which saves the 0.15 s bisection in the bench for 12 of its 16 cases
+and in each of the 52 runs, about 9 s in all, without changing a printed figure (T3 and T4).
