@@ -1204,13 +1204,13 @@ tests of the link model and the weights pass.
 | T5 | -805.4 | 0.625 | 1:26:47 | -0.683 | -0.61 | 8 | 9 | none |
 
 adapt_with_offset is 4 in runs T1, T3, T4 and T5, against 0 in runs T0. The comparator's noise of 1 mV rms
-over a majority of 19 decisions (2 Gb/s) or 5 (0.625 Gb/s) leaves up to about three fine units, and the
-residual can end on either side of zero. At 0.625 Gb/s in T5 that is 0.61 of a code at the least slope, and
+over a majority of 19 decisions (2 Gb/s) or 5 (0.625 Gb/s) leaves up to about four fine units (0.9 mV), and
+the residual can end on either side of zero. At 0.625 Gb/s in T5 that is 0.61 of a code at the least slope, and
 that case trains one code below its offset-free run.
 
 The offset-free runs move with the logic's timing. T3 and T4 print the same rows throughout and give the
 figures of T0 (10 of 12 cases settled, the worst trained eye 98.3 % of the best), with the traces about
-0.5 us later at 2 Gb/s because calibrate lasts longer. In T5 calibrate ends about 3.5 us later than in T0,
+0.5 us later at 2 Gb/s because calibrate lasts longer. In T5 adapt starts 2.8 to 3.2 us later than in T0,
 and 9 cases settle with the worst eye at 95.6 % (1.0 Gb/s over 14 dB, seed 0, code 8 against an optimum of
 11). The stand-in figures of T1 gave 9 cases and 97.6 %.
 
