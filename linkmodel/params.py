@@ -27,6 +27,11 @@ ASSUMED = {
 }
 
 
+# the comparator trim's shift of avg_a - avg_b a coarse and a fine unit
+DETECTOR_TRIMS = ("trim_coarse_v", "trim_fine_v")
+FIVE_BIT_TRIMS = ("trim_step_v", "trim_plus_v", "trim_minus_v")
+
+
 class ParameterError(ValueError):
     pass
 
@@ -73,7 +78,7 @@ class Params:
     ctle_offset: dict             # rate code -> {code: V, CTLE isolated}
     replica_times: list           # 16 crossing times, None where tune_out stays low
     tune_code: int
-    detector: dict                # per-rate lists f1 f2 g1 g2 k1 k2 averaging_hz offset_v; highpass_hz, trim_step_v
+    detector: dict                # per-rate lists f1 f2 g1 g2 k1 k2 averaging_hz offset_v; highpass_hz, trims
     slicer_thresholds: dict       # 5-bit trim code -> V
     sampling_delay: float = None
     clock_path_delay: float = None
@@ -89,8 +94,7 @@ class Params:
         if channel_name not in channel.CHANNELS:
             raise ParameterError(f"no channel {channel_name!r}")
         from omera import characterise
-        line = channel.Stripline()
-        length = channel.length_for_loss(line, channel.CHANNELS[channel_name])
+        line, length = channel.Stripline(), channel_length(channel_name)
         frequency = pad_grid()
         impedance = characterise.on_grid(frequency, self.ctle_frequency, self.input_impedance)
         return frequency, characterise.pads_transfer(line, length, frequency, impedance)
@@ -138,6 +142,16 @@ class Params:
         return self.replica_times[self.tune_code] / here
 
 
+# stripline length of each channel, m, kept because the bisection costs 0.15 s
+CHANNEL_LENGTHS = {}
+
+
+def channel_length(channel_name):
+    if channel_name not in CHANNEL_LENGTHS:
+        CHANNEL_LENGTHS[channel_name] = channel.length_for_loss(channel.Stripline(), channel.CHANNELS[channel_name])
+    return CHANNEL_LENGTHS[channel_name]
+
+
 def signed_trim(trim_code):
     """Sign-magnitude 5-bit trim as a signed integer: bit 4 set gives +magnitude (raises a slicer threshold)."""
     if not 0 <= int(trim_code) < 32:
@@ -178,10 +192,17 @@ def check(params):
         values = params.detector.get(key)
         if values is None or len(values) != len(RATE_CODES) or not all(math.isfinite(v) for v in values):
             raise ParameterError(f"detector {key} must hold one finite value per rate")
-    for key in ("highpass_hz", "trim_step_v", "trim_plus_v", "trim_minus_v"):
-        value = params.detector.get(key)
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ParameterError(f"detector {key} is missing or not a number")
+    value = params.detector.get("highpass_hz")
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError("detector highpass_hz is missing or not a number")
+    for key in DETECTOR_TRIMS:
+        if key not in params.detector:
+            old = [name for name in FIVE_BIT_TRIMS if name in params.detector]
+            held = f" (found the five-bit trim's {', '.join(old)} instead)" if old else ""
+            raise ParameterError(f"detector {key} is missing{held}")
+        value = params.detector[key]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ParameterError(f"detector {key} must be a positive number of V a unit, not {value!r}")
     levels = params.detector.get("square_levels")
     if not isinstance(levels, list) or len(levels) < 2 or np.any(np.diff(levels) <= 0):
         raise ParameterError("detector square_levels must be two increasing levels or more")
@@ -279,7 +300,10 @@ def from_dict(data, where="parameters"):
         if isinstance(error, ParameterError):
             raise
         raise ParameterError(f"{where}: garbled figure ({error})") from None
-    return Params(**values)
+    try:
+        return Params(**values)
+    except ParameterError as error:
+        raise ParameterError(f"{where}: {error}") from None
 
 
 def from_blocks(folder, corner, timing=False, workers=2, rate_codes=RATE_CODES):

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from linkmodel import params
+from linkmodel import detector, params
 from test_link import synthetic
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -92,3 +92,48 @@ def test_rates_must_agree_across_the_tables(change, message):
     change(data)
     with pytest.raises(params.ParameterError, match=message):
         params.from_dict(data)
+
+
+def test_the_detector_trims_load_from_a_file():
+    table = params.load(CASES / "params_coarse_fine.json")
+    assert table.rates() == [3]
+    assert table.detector["trim_coarse_v"] == pytest.approx(0.032)
+    assert table.detector["trim_fine_v"] == pytest.approx(0.00025)
+
+    # -12 mV at rate code 3, raised by 2 coarse and 3 fine units
+    comparator = detector.from_params(table, 3, table.tune_code)
+    assert comparator.trim(detector.trim_code(1, 2, 3)) == pytest.approx(0.06475)
+    assert comparator.residual(detector.trim_code(1, 0, 48)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_a_file_with_the_five_bit_trim_names_the_missing_key():
+    with pytest.raises(params.ParameterError, match="params_five_bit_trim.json: detector trim_coarse_v is missing"):
+        params.load(CASES / "params_five_bit_trim.json")
+
+
+@pytest.mark.parametrize("key", params.DETECTOR_TRIMS)
+@pytest.mark.parametrize("value, message", [(None, "{key} is missing"), (0.0, "{key} must be a positive"),
+                                            (-0.032, "{key} must be a positive"), (float("nan"), "{key}"),
+                                            ("32 mV", "garbled")])
+def test_a_detector_trim_must_be_a_positive_number(key, value, message):
+    data = json.loads(params.to_json(synthetic()))
+    if value is None:
+        del data["detector"][key]
+    else:
+        data["detector"][key] = value
+    with pytest.raises(params.ParameterError, match=message.format(key=key)):
+        params.from_dict(data)
+
+
+def test_a_channel_length_is_found_once_and_can_be_given(monkeypatch):
+    from omera import channel
+    monkeypatch.setattr(params, "CHANNEL_LENGTHS", {})
+    length = params.channel_length("ch14db")
+    assert length == channel.length_for_loss(channel.Stripline(), channel.CHANNELS["ch14db"])
+    assert params.CHANNEL_LENGTHS == {"ch14db": length}
+
+    # a length given for a channel is the one its pads use
+    table = synthetic()
+    frequency, through = table.pads("ch14db")
+    params.CHANNEL_LENGTHS["ch14db"] = 2 * length
+    assert np.abs(table.pads("ch14db")[1][100]) < np.abs(through[100])

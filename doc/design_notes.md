@@ -1101,3 +1101,142 @@ bits take their current from the averaging node instead. The old trim drew 0.2 u
   transient decision at 20 ps from the operating point at its code, on one short clock pulse whatever the
   rate (in one tt sample the trip point read the same with the 0.625 Gb/s clock), and the trip point is
   bisected at the found code. That costs about 50 s of CPU a sample, of which 23 s are the gm tuning that precedes it.
+
+## control logic, the detector's coarse and fine calibration
+
+The detector comparator's trim is a sign, six coarse bits and eight fine bits on ts, tc5..tc0 and tf7..tf0
+(`trim_det` = {sign, coarse, fine}). The search has a module of its own, detector_cal, while offset_cal keeps
+the two slicers. Both start together in calibrate, and calibrate ends when both are done. Re-calibrate starts
+the slicers alone and leaves the detector's trim as calibrate found it. The rule is the slicers' rule. With
+every trim at zero, the majority of the decisions sets the sign, and then the coarse bits and the fine bits are
+tried from the MSB, each kept while the majority stays on the side it had at zero. That makes 15 trials. The
+fail flag is raised when the coarse part kept all six bits or the fine part all eight, still on the starting
+side. We raise it at the coarse rail even where the fine trim then reaches the rest of the offset, so that the
+flag shows any offset beyond the coarse range whatever span the fine trim has.
+
+A trial lets the comparator settle after the pins change and then counts the synchronised decisions, one a
+clk_word. The settle is counted from the pins, so the pin register and the two-flop synchroniser add two
+clocks to each trial beyond the settle and the count (the last count shares its clock with the judgement).
+The counts are odd, so a majority never ties. The settle and count sit in one table of localparams at the top
+of rtl/detector_cal.sv:
+
+| Rate (Gb/s) | clk_word (ns) | Settle (cycles, ns) | Count (cycles, ns) | Trial (cycles) | Search (us) | Longest settle inside 10 us |
+|---|---|---|---|---|---|---|
+| 2.0 | 8 | 50, 400 | 19, 152 | 71 | 8.52 | 62 cycles, 496 ns |
+| 1.5 | 10.67 | 38, 405 | 15, 160 | 55 | 8.80 | 45 cycles, 480 ns |
+| 1.0 | 16 | 25, 400 | 9, 144 | 36 | 8.64 | 30 cycles, 480 ns |
+| 0.625 | 25.6 | 16, 410 | 5, 128 | 23 | 8.83 | 18 cycles, 461 ns |
+
+The trial and search figures are what tb/test_detector_cal.py measured in Icarus on 091cf45. Its stand-in
+comparator gives the right answer only for the first and last decision of the counted window and for just
+enough decisions between them to make a bare majority, and the wrong one everywhere else, so a window off by
+one clock at any rate changes the codes found. The last column is worked out from the sequencer's time-out
+(1250, 938, 625 and 391 clk_word cycles): the longest settle for which the 15 trials still end inside it. A longer settle from the transistor bench needs a longer time-out too.
+The slicers' search takes 8.04, 8.16, 8.41 and 8.84 us at the four rates (tb/test_offset_cal.py on the same
+commit), so the detector's search sets calibrate's length at every rate but 0.625 Gb/s.
+
+The flow bench on 091cf45 (run L1, `signoff sim` on one thread, 609 s of CPU) against runs F on 41e2e95:
+
+| Figure | 41e2e95 (runs F) | 091cf45 (run L1) |
+|---|---|---|
+| Setup slack, slow / fast (ns) | 0.23 / 2.71 | 0.22 / 2.70 |
+| Hold slack, slow / fast (ns) | 0.34 / 0.15 | 0.35 / 0.16 |
+| Route / antenna violations | 0 / 0 | 0 / 0 |
+| Cells | 3,596 | 3,805 |
+| Cell area (um^2) | 34,109 | 36,711 |
+| Power, slow / fast (mW) | 2.35 / 3.45 | 2.32 / 3.42 |
+
+The worst setup path at the slow corner is still in the clk_div group, and clk_word's own worst is 0.43 ns, so
+the search's comparisons need no register of their own. The first route was clean after its seventh pass, and
+the second, which followed the repair of five antenna violations, after its fourth.
+
+## link model, the detector's coarse and fine trim
+
+The model applies the detector comparator's trim as a shift of D, the level avg_a - avg_b at which the
+comparator decides. trim_det is 15 bits, {sign, coarse[5:0], fine[7:0]}, and the shift is
+-(coarse x trim_coarse_v + fine x trim_fine_v) with the sign bit at 0 and the same amount positive with it at 1,
+so sign 0 lowers the ones. Each decision is taken on the levels, the offset at zero input (offset_v of the
+rate plus the assumed comparator_offset_v), this shift and the comparator's noise, as before. For example,
+code 0:23:151 (sign 0, coarse 23, fine 151) with 35 mV and 0.22 mV a unit takes 838.2 mV off D.
+
+We assume the following:
+
+- The shift a unit is the same at every rate, gm code and trim code, so the model holds one figure for each
+  DAC, the mean of its two signs as the characterisation measures it. The model has no DAC nonlinearity and
+  no step between the coarse and fine ranges.
+- The shift reaches the comparator at once. The real DACs settle through the averaging, and the search's
+  settle of 1.0 us in its first trials down to 0.2 us in its last is meant to cover that, so the model
+  cannot show a settle that is too short.
+- The parameter file holds trim_coarse_v and trim_fine_v, in V a unit and positive. A file that has the
+  five-bit trim's trim_step_v, trim_plus_v and trim_minus_v instead fails to load and names trim_coarse_v,
+  so a parameter file from before the change must be generated again with `make params`.
+
+The model bench runs 2.0 and 0.625 Gb/s over 14 dB with the largest raw offset of each sign (+838.7 and
+-805.4 mV). For each case it prints the trim code found, the residual D at zero input with that code, in mV
+and in boost codes at the rate's least slope (tests/cases/detector_slopes_tt.json), and the trained code
+beside that of the same case without the offset. adapt_with_offset counts the cases that train within one
+code of the offset-free run and raise neither a calibration fail nor the rail flag. The eye optimum plays no
+part, because at 0.625 Gb/s the offset-free loop already trains 9 against an optimum of 13.
+
+A closed-loop test calibrates the comparator at 2 Gb/s with no comparator noise, 32 mV a coarse and 0.25 mV a
+fine unit, and offsets of +412.3 and -617.1 mV. It must find exactly 0:12:113 and 1:19:36, which leave less
+than one fine unit on the offset's own side.
+
+We name the runs as follows. Each bench run is `signoff sim` of the model bench at tt on two cores with two
+closed-loop workers (`OMERA_WORKERS=2`).
+
+| Run | Code | What ran |
+|---|---|---|
+| T0 | 1b9ad9f | the model bench with the five-bit trim |
+| T1 | 5bd30ff | the model bench in a copy whose characterisation wrote stand-in figures of 35 mV and 0.22 mV a unit, before the circuit's existed |
+| T2 | 3595936 | scripts/adapt.py --corner tt --save, in a copy |
+| T3 | 3595936 | the model bench, in the same copy |
+| T4 | dfc0ec1 | the model bench, in a copy patched as for T2 |
+| T5 | de9cde6 | the model bench, with the search's settle of 1.0 down to 0.2 us |
+| T6 | de9cde6 | scripts/adapt.py --corner tt --save (`make params`), its file not committed |
+
+In the copies of T2 to T4, the CTLE deck's detector load ties all 15 trim pins low, because its instance at
+3595936 still had the old five. The characterisation gives 30.57 mV a coarse and 0.2093 mV a fine unit at
+tt, the two signs within 0.01 % of each other, in T2 to T6 alike. With the parameter file of T2 or T6 the
+tests of the link model and the weights pass.
+
+| Run | Offset (mV) | Rate (Gb/s) | trim_det | Residual (mV) | Residual (codes) | Trained | Without offset | Flags |
+|---|---|---|---|---|---|---|---|---|
+| T0 | +838.7 | 2.0 | sign 0, magnitude 15 | | | 31 | 14 | rail, cal_fail_detector |
+| T0 | +838.7 | 0.625 | sign 0, magnitude 15 | | | 31 | 9 | rail, cal_fail_detector |
+| T0 | -805.4 | 2.0 | sign 1, magnitude 15 | | | 0 | 14 | cal_fail_detector |
+| T0 | -805.4 | 0.625 | sign 1, magnitude 15 | | | 0 | 9 | cal_fail_detector |
+| T4 | +838.7 | 2.0 | 0:27:62 | +0.263 | +0.12 | 14 | 14 | none |
+| T4 | +838.7 | 0.625 | 0:27:62 | +0.263 | +0.24 | 9 | 9 | none |
+| T4 | -805.4 | 2.0 | 1:26:49 | -0.264 | -0.12 | 14 | 14 | none |
+| T4 | -805.4 | 0.625 | 1:26:51 | +0.154 | +0.14 | 9 | 9 | none |
+| T5 | +838.7 | 2.0 | 0:27:59 | +0.891 | +0.39 | 14 | 14 | none |
+| T5 | +838.7 | 0.625 | 0:27:64 | -0.155 | -0.14 | 9 | 9 | none |
+| T5 | -805.4 | 2.0 | 1:26:52 | +0.364 | +0.16 | 14 | 14 | none |
+| T5 | -805.4 | 0.625 | 1:26:47 | -0.683 | -0.61 | 8 | 9 | none |
+
+adapt_with_offset is 4 in runs T1, T3, T4 and T5, against 0 in runs T0. The comparator's noise of 1 mV rms
+over a majority of 19 decisions (2 Gb/s) or 5 (0.625 Gb/s) leaves up to about four fine units (0.9 mV), and
+the residual can end on either side of zero. At 0.625 Gb/s in T5 that is 0.61 of a code at the least slope, and
+that case trains one code below its offset-free run.
+
+The offset-free runs move with the logic's timing. T3 and T4 print the same rows throughout and give the
+figures of T0 (10 of 12 cases settled, the worst trained eye 98.3 % of the best), with the traces about
+0.5 us later at 2 Gb/s because calibrate lasts longer. In T5 adapt starts 2.8 to 3.2 us later than in T0,
+and 9 cases settle with the worst eye at 95.6 % (1.0 Gb/s over 14 dB, seed 0, code 8 against an optimum of
+11). The stand-in figures of T1 gave 9 cases and 97.6 %.
+
+| Run | CPU (s) | Characterisation (s) | The rest (s) |
+|---|---|---|---|
+| T0 | 233 | 128 | 105 |
+| T1 | 233 | 128 | 105 |
+| T3 | 276 | 154 | 122 |
+| T4 | 255 | 148 | 107 |
+| T5 | 274 | 172 | 102 |
+
+The characterisation grew with the new detector netlist. The rest is within the machine's spread, which was
+2.4 to 3.5 s for one and the same closed-loop case from minute to minute. Run back to back twice, the 52
+closed-loop cases of T0 on its code and those of T3 on 3595936 took 102.0 and 91.8 s against 103.1 and
+93.2 s, so the longer calibration costs about 1 %. In exchange the bench finds each channel's stripline
+length once and hands it to the runs, which saves the 0.15 s bisection in the bench for 12 of its 16 cases
+and in each of the 52 runs, about 9 s in all, without changing a printed figure (T3 and T4).
