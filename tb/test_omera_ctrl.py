@@ -4,6 +4,7 @@ import re
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
+from cocotb.handle import Force, Release
 from cocotb.triggers import Edge, FallingEdge, ReadOnly, Timer
 
 import common
@@ -12,7 +13,7 @@ from standins import CLK_DIV_NS, Comparator, Detector, Replica, Slicer, expected
 
 RESET, SETTLE, TUNE, CAL, ADAPT, RECAL, RUN, PARK = range(8)
 RATE, CONTROL, STATUS, FLAGS, ERRORS, BOOST, TRIM_DETECTOR = 0, 1, 2, 3, 4, 5, 9
-CAL_FAIL_EVEN, CAL_FAIL_DETECTOR, RAIL = 1 << 1, 1 << 3, 1 << 4
+CAL_FAIL_EVEN, CAL_FAIL_DETECTOR, RAIL, CAL_TIMEOUT = 1 << 1, 1 << 3, 1 << 4, 1 << 6
 RESTART, PRBS31 = 1, 1 << 2
 
 # balance code of the stand-in detector and right gm code of its replica at each rate
@@ -224,6 +225,42 @@ async def calibration_beyond_range_fails(dut):
     assert await read(dut, TRIM_DETECTOR) == 0x7fff
 
 
+async def release_done(dut, after_us):
+    await Timer(after_us, "us")
+    dut.cal_done.value = Release()
+
+
+@cocotb.test()
+@cocotb.parametrize(rate=[0, 3], done_us=[12.9, 13.1])
+async def calibrate_time_out(dut, rate, done_us):
+    # Both searches end near 11.5 us, so calibrate's done is held low until done_us after calibrate began.
+    await start(dut, rate)
+    dut.cal_done.value = Force(0)
+    if rate:
+        await write(dut, RATE, rate)
+        await write(dut, CONTROL, RESTART | PRBS31)
+    while common.value(dut.state) != CAL:
+        await Edge(dut.state)
+    began_ns = cocotb.utils.get_sim_time("ns")
+    release = cocotb.start_soon(release_done(dut, done_us))
+    await Edge(dut.state)
+    calibrate_us = (cocotb.utils.get_sim_time("ns") - began_ns) / 1e3
+    flags = await read(dut, FLAGS)
+    dut._log.info(f"rate {rate}: done after {done_us} us, calibrate left after {calibrate_us:.3f} us, "
+                  f"flags {flags:010b}")
+    assert common.value(dut.state) == ADAPT
+    word_ns = 2 * CLK_DIV_NS[rate]
+    if done_us < 13.0:
+        assert flags == 0
+        assert done_us <= calibrate_us < 13.0
+    else:
+        assert flags == CAL_TIMEOUT
+        assert abs(calibrate_us - 13.0) < word_ns / 1e3
+
+    # a force outlives the test
+    await release
+
+
 async def change_rate(dut, lane, rate, parked_us):
     """A rate write, the old clock for `parked_us`, the new clock, then restart and training."""
     trained_boost = common.value(dut.boost)
@@ -255,4 +292,4 @@ async def rate_change_parks_until_restart(dut):
 
 
 def test_omera_ctrl():
-    common.run("omera_ctrl", "test_omera_ctrl", common.TOP_MODULES, expected_tests=6)
+    common.run("omera_ctrl", "test_omera_ctrl", common.TOP_MODULES, expected_tests=10)

@@ -8,6 +8,8 @@ RESET, SETTLE, TUNE, CAL, ADAPT, RECAL, RUN, PARK = range(8)
 NAMES = ["reset", "settle", "tune", "cal", "adapt", "recal", "run", "park"]
 TWO_US = {0: 250, 1: 188, 2: 125, 3: 79}
 TEN_US = {0: 1250, 1: 938, 2: 625, 3: 391}
+THIRTEEN_US = {0: 1625, 1: 1219, 2: 813, 3: 508}
+RATE_MBPS = {0: 2000, 1: 1500, 2: 1000, 3: 625}
 ADAPT_LIMIT = {0: 12000, 1: 9000, 2: 6000, 3: 3752}
 
 # flag bits
@@ -112,6 +114,11 @@ def cycles_in(blocks, name):
     return [round(length / 8) for state, length in blocks.durations() if state == name]
 
 
+def word_cycles(rate, us):
+    """Whole clk_word cycles in `us` at a rate, with 16 bits to a clk_word."""
+    return int(us * RATE_MBPS[rate] / 16)
+
+
 @cocotb.test()
 async def bring_up_in_order(dut):
     blocks = Blocks()
@@ -132,7 +139,7 @@ async def every_time_out(dut):
     await common.falling(dut.clk, TEN_US[3] + 5)
     assert cycles_in(blocks, "settle") == [TWO_US[3]]
     assert cycles_in(blocks, "tune") == [TWO_US[3]]
-    assert cycles_in(blocks, "cal") == [TEN_US[3]]
+    assert cycles_in(blocks, "cal") == [THIRTEEN_US[3]]
     assert cycles_in(blocks, "adapt") == [2 * ADAPT_LIMIT[3]]
     assert cycles_in(blocks, "recal") == [TEN_US[3]]
     flags = common.value(dut.flags)
@@ -194,5 +201,33 @@ async def restart_in_the_middle_of_tuning(dut):
     await wait_for_state(dut, RUN, 2000)
 
 
+@cocotb.test()
+@cocotb.parametrize(
+    (("calibrate_us", "recalibrate_us", "raised"),
+     [(12.9, 9.9, "none"), (13.1, 9.9, "cal_timeout"), (12.9, 10.1, "recal_timeout")]),
+    rate=[0, 1, 2, 3])
+async def calibrate_time_outs(dut, calibrate_us, recalibrate_us, raised, rate):
+    # calibrate has 13 us for both searches and re-calibrate 10 us for the slicers alone
+    raised = {"none": 0, "cal_timeout": 1 << CAL_TIMEOUT, "recal_timeout": 1 << RECAL_TIMEOUT}[raised]
+    calibrate, recalibrate = word_cycles(rate, calibrate_us), word_cycles(rate, recalibrate_us)
+    blocks = Blocks(cal=calibrate, recal=recalibrate)
+    await start(dut, rate, blocks)
+    await wait_for_state(dut, RUN, 6000)
+    await FallingEdge(dut.clk)
+    flags = common.value(dut.flags)
+    cal_cycles, recal_cycles = cycles_in(blocks, "cal")[0], cycles_in(blocks, "recal")[0]
+    dut._log.info("rate %d: calibrate %d of %d cycles, re-calibrate %d of %d, flags %s", rate, cal_cycles,
+                  THIRTEEN_US[rate], recal_cycles, TEN_US[rate], f"{flags:010b}")
+    assert flags == raised, f"flags {flags:010b}"
+    if raised & 1 << CAL_TIMEOUT:
+        assert cal_cycles == THIRTEEN_US[rate]
+    else:
+        assert calibrate <= cal_cycles <= calibrate + 2 < THIRTEEN_US[rate]
+    if raised & 1 << RECAL_TIMEOUT:
+        assert recal_cycles == TEN_US[rate]
+    else:
+        assert recalibrate <= recal_cycles <= recalibrate + 2 < TEN_US[rate]
+
+
 def test_sequencer():
-    common.run("sequencer", "test_sequencer", ["sequencer"], expected_tests=5)
+    common.run("sequencer", "test_sequencer", ["sequencer"], expected_tests=17)
