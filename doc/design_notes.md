@@ -1021,25 +1021,60 @@ side. We raise it at the coarse rail even where the fine trim then reaches the r
 flag shows any offset beyond the coarse range whatever span the fine trim has.
 
 A trial lets the comparator settle after the pins change and then counts the synchronised decisions, one a
-clk_word. The settle is counted from the pins, so the pin register and the two-flop synchroniser add two
-clocks to each trial beyond the settle and the count (the last count shares its clock with the judgement).
-The counts are odd, so a majority never ties. The settle and count sit in one table of localparams at the top
-of rtl/detector_cal.sv:
+clk_word. A trim step settles slowly on the detector's averaging nodes. In the detector's transistor runs a
+coarse MSB step (about 0.8 V at avg_a - avg_b) came within 0.1 mV after 0.82, 1.04 and 1.26 us at ff_cold,
+tt and ss_hot, and a fine MSB step (about 25 mV) after 0.39, 0.48 and 0.49 us, with a time constant of about
+0.14 us at ss_hot. The former uniform settle of 0.4 us left tens of millivolts after the large coarse steps, so a
+coarse trial near a boundary can be judged wrongly. The fine trim only adds to the coarse one, so such an
+error leaves either an overshoot it cannot take back or a residual beyond its range. The settle therefore
+follows the largest step a trial can make. It is longest for the sign trial, where the trims may jump from
+any code to zero at a restart, and for the coarse MSBs, and shortest for the fine LSBs:
 
-| Rate (Gb/s) | clk_word (ns) | Settle (cycles, ns) | Count (cycles, ns) | Trial (cycles) | Search (us) | Longest settle inside 10 us |
-|---|---|---|---|---|---|---|
-| 2.0 | 8 | 50, 400 | 19, 152 | 71 | 8.52 | 62 cycles, 496 ns |
-| 1.5 | 10.67 | 38, 405 | 15, 160 | 55 | 8.80 | 45 cycles, 480 ns |
-| 1.0 | 16 | 25, 400 | 9, 144 | 36 | 8.64 | 30 cycles, 480 ns |
-| 0.625 | 25.6 | 16, 410 | 5, 128 | 23 | 8.83 | 18 cycles, 461 ns |
+| Trial | Settle (us) | 2.0 Gb/s | 1.5 Gb/s | 1.0 Gb/s | 0.625 Gb/s |
+|---|---|---|---|---|---|
+| sign, tc5, tc4 | 1.0 | 125 | 94 | 63 | 40 |
+| tc3 | 0.9 | 113 | 85 | 57 | 36 |
+| tc2 | 0.8 | 100 | 75 | 50 | 32 |
+| tc1 | 0.7 | 88 | 66 | 44 | 28 |
+| tc0 | 0.6 | 75 | 57 | 38 | 24 |
+| tf7, tf6 | 0.5 | 63 | 47 | 32 | 20 |
+| tf5 | 0.4 | 50 | 38 | 25 | 16 |
+| tf4 | 0.35 | 44 | 33 | 22 | 14 |
+| tf3 | 0.3 | 38 | 29 | 19 | 12 |
+| tf2 | 0.25 | 32 | 24 | 16 | 10 |
+| tf1, tf0 | 0.2 | 25 | 19 | 13 | 8 |
 
-The trial and search figures are what tb/test_detector_cal.py measured in Icarus on 091cf45. Its stand-in
-comparator gives the right answer only for the first and last decision of the counted window and for just
-enough decisions between them to make a bare majority, and the wrong one everywhere else, so a window off by
-one clock at any rate changes the codes found. The last column is worked out from the sequencer's time-out
-(1250, 938, 625 and 391 clk_word cycles): the longest settle for which the 15 trials still end inside it. A longer settle from the transistor bench needs a longer time-out too.
-The slicers' search takes 8.04, 8.16, 8.41 and 8.84 us at the four rates (tb/test_offset_cal.py on the same
-commit), so the detector's search sets calibrate's length at every rate but 0.625 Gb/s.
+The rate columns are clk_word cycles, the settle rounded up (a clk_word carries 16 bits, so 1.0 us is 125
+cycles at 2.0 Gb/s). The table sits once in rtl/detector_cal.sv as a case on the trial index, and the settle
+of the trial in progress goes through the registered bounds of its counting window, which take up a new
+trial one clock after its timer starts. The settle is counted from the pins, so the pin register and the
+two-flop synchroniser add two clocks to each trial beyond the settle and the count (the last count shares its
+clock with the judgement). The count stays at about 0.15 us, in odd numbers so that a majority never ties:
+
+| Rate (Gb/s) | clk_word (ns) | Count (cycles, ns) | Trials (cycles) | Search (cycles, us) | Calibrate time-out (cycles) |
+|---|---|---|---|---|---|
+| 2.0 | 8 | 19, 152 | 146 down to 46 | 1,406, 11.25 | 1,625 |
+| 1.5 | 10.67 | 15, 160 | 111 down to 36 | 1,076, 11.48 | 1,219 |
+| 1.0 | 16 | 9, 144 | 74 down to 24 | 715, 11.44 | 813 |
+| 0.625 | 25.6 | 5, 128 | 47 down to 15 | 453, 11.60 | 508 |
+
+The trial and search figures are what tb/test_detector_cal.py measured in Icarus on caa3ea9, the RTL of run L2
+below. Its stand-in comparator gives the right answer only for the first and last decision of
+each trial's counted window and for just enough decisions between them to make a bare majority, and the
+wrong one everywhere else. A window off by one clock at any rate therefore changes the codes found, and the
+test also checks the spacing of the pin writes against the table, trial by trial. Edited copies of the RTL showed that it
+fails with the first count a clock early or late, with one settle entry a cycle long, with the settle and count
+swapped at 1.0 Gb/s, and with the trial index held.
+
+The search now takes about 11.5 us at every rate against the slicers' 8.0 to 8.8 us (tb/test_offset_cal.py on
+091cf45), so calibrate's time-out in the sequencer is 13 us (the cycle counts above, rounded up like the 2 us and
+10 us ones). Re-calibrate runs the slicers alone and keeps 10 us. tb/test_sequencer.py ends calibrate at
+12.9 us with no flag and at 13.1 us with cal_timeout after exactly 13 us, at every rate, and a re-calibrate
+of 10.1 us still raises recal_timeout. tb/test_omera_ctrl.py holds calibrate's done low in the whole logic
+at 2.0 and 0.625 Gb/s until 12.9 or 13.1 us with the same result. The longer calibrate moves the end of
+training by about 2.7 us. In tb/test_omera_ctrl.py on caa3ea9 the boost code held within one step 96.0 to
+97.7 us after reset or restart at the four rates, against 93.0 to 95.0 us on 3ef2f5d, so 2.3 us remain
+inside the 100 us limit in the worst case.
 
 The flow bench on 091cf45 (run L1, `signoff sim` on one thread, 609 s of CPU) against runs F on 41e2e95:
 

@@ -50,7 +50,7 @@ are those at 2.0 Gb/s.
 | 0 | reset | 1 | the first clk_word after reset is released |
 | 1 | settle | 1 | 2 us, with the bias enabled |
 | 2 | tune | 1 | tuning done, or 2 us |
-| 3 | calibrate | 1 | both slicers and the detector comparator done, or 10 us |
+| 3 | calibrate | 1 | both slicers and the detector comparator done, or 13 us |
 | 4 | adapt | 0 | the boost loop holding, or 96 us (longer in proportion when WINDOW_SCALE is above 4) |
 | 5 | re-calibrate | 1 | both slicers done at the trained code, or 10 us, with the detector trim kept |
 | 6 | run | 0 | a rate write or restart |
@@ -64,7 +64,8 @@ stays in run either way.
 Calibrate starts the slicers' search and the detector comparator's search together and leaves when both are
 done. The detector's search sets the sign at zero trim, then tries the coarse bits and the fine bits from the
 MSB, 15 trials in all. Re-calibrate runs the slicers' search only, so the detector trim found in calibrate
-stays on the pins until the next calibrate.
+stays on the pins until the next calibrate. The detector's search is the longer one, with a settle for each
+trial of up to 1 us, so calibrate is allowed 13 us while re-calibrate keeps 10 us.
 
 ## Flags
 
@@ -76,7 +77,7 @@ stays on the pins until the next calibrate.
 | 3 | cal_fail_detector | the detector comparator's coarse trim ended at 63, or its fine trim at 255, still on the side it started |
 | 4 | rail | the boost code sat at 31 and the check still asked for more |
 | 5 | tune_timeout | tuning took longer than 2 us |
-| 6 | cal_timeout | calibration took longer than 10 us |
+| 6 | cal_timeout | calibration took longer than 13 us |
 | 7 | adapt_timeout | the boost loop did not hold within its time-out |
 | 8 | recal_timeout | re-calibration took longer than 10 us |
 | 9 | lock_timeout | the PRBS checker did not lock within 10 us of entering run |
