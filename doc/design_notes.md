@@ -1022,13 +1022,13 @@ flag shows any offset beyond the coarse range whatever span the fine trim has.
 
 A trial lets the comparator settle after the pins change and then counts the synchronised decisions, one a
 clk_word. A trim step settles slowly on the detector's averaging nodes. In the detector's transistor runs a
-coarse MSB step (about 0.8 V at avg_a - avg_b) came within 0.1 mV after 0.82, 1.04 and 1.26 us at ff_cold,
-tt and ss_hot, and a fine MSB step (about 25 mV) after 0.39, 0.48 and 0.49 us, with a time constant of about
-0.14 us at ss_hot. The former uniform settle of 0.4 us left tens of millivolts after the large coarse steps, so a
-coarse trial near a boundary can be judged wrongly. The fine trim only adds to the coarse one, so such an
+coarse MSB step (about 0.8 V at avg_a - avg_b) came within 0.1 mV after 0.82, 1.04 and 1.26 us at ff_cold, tt
+and ss_hot, and a fine MSB step (about 25 mV) after 0.39, 0.48 and 0.49 us, with a time constant of about 0.14
+us at ss_hot. The former uniform settle of 0.4 us left tens of millivolts after the large coarse steps, so a
+coarse trial near a boundary can be judged wrongly. The fine trim shares the coarse trim's sign, so such an
 error leaves either an overshoot it cannot take back or a residual beyond its range. The settle therefore
-follows the largest step a trial can make. It is longest for the sign trial, where the trims may jump from
-any code to zero at a restart, and for the coarse MSBs, and shortest for the fine LSBs:
+follows the largest step a trial can make. It is longest for the sign trial, where the trims may jump from any
+code to zero at a restart, and for the coarse MSBs, and shortest for the fine LSBs:
 
 | Trial | Settle (us) | 2.0 Gb/s | 1.5 Gb/s | 1.0 Gb/s | 0.625 Gb/s |
 |---|---|---|---|---|---|
@@ -1046,10 +1046,10 @@ any code to zero at a restart, and for the coarse MSBs, and shortest for the fin
 
 The rate columns are clk_word cycles, the settle rounded up (a clk_word carries 16 bits, so 1.0 us is 125
 cycles at 2.0 Gb/s). The table sits once in rtl/detector_cal.sv as a case on the trial index, and the settle
-of the trial in progress goes through the registered bounds of its counting window, which take up a new
-trial one clock after its timer starts. The settle is counted from the pins, so the pin register and the
-two-flop synchroniser add two clocks to each trial beyond the settle and the count (the last count shares its
-clock with the judgement). The count stays at about 0.15 us, in odd numbers so that a majority never ties:
+of the trial in progress goes through the registered bounds of its counting window, which take up a new trial
+one clock after its timer starts. The settle is counted from the pins, so the pin register and the two-flop
+synchroniser add two clocks to each trial beyond the settle and the count (the last count shares its clock
+with the judgement). The count stays at about 0.15 us, in odd numbers so that a majority never ties:
 
 | Rate (Gb/s) | clk_word (ns) | Count (cycles, ns) | Trials (cycles) | Search (cycles, us) | Calibrate time-out (cycles) |
 |---|---|---|---|---|---|
@@ -1059,22 +1059,22 @@ clock with the judgement). The count stays at about 0.15 us, in odd numbers so t
 | 0.625 | 25.6 | 5, 128 | 47 down to 15 | 453, 11.60 | 508 |
 
 The trial and search figures are what tb/test_detector_cal.py measured in Icarus on caa3ea9, the RTL of run L2
-below. Its stand-in comparator gives the right answer only for the first and last decision of
-each trial's counted window and for just enough decisions between them to make a bare majority, and the
-wrong one everywhere else. A window off by one clock at any rate therefore changes the codes found, and the
-test also checks the spacing of the pin writes against the table, trial by trial. Edited copies of the RTL showed that it
-fails with the first count a clock early or late, with one settle entry a cycle long, with the settle and count
-swapped at 1.0 Gb/s, and with the trial index held.
+below. Its stand-in comparator gives the right answer only for the first and last decision of each trial's
+counted window and for just enough decisions between them to make a bare majority, and the wrong one
+everywhere else. A window off by one clock at any rate therefore changes the codes found, and the test also
+checks the spacing of the pin writes against the table, trial by trial. Edited copies of the RTL showed that
+it fails with the first count a clock early or late, with one settle entry a cycle long, with the settle and
+count swapped at 1.0 Gb/s, and with the trial index held.
 
 The search now takes about 11.5 us at every rate against the slicers' 8.0 to 8.8 us (tb/test_offset_cal.py on
-091cf45), so calibrate's time-out in the sequencer is 13 us (the cycle counts above, rounded up like the 2 us and
-10 us ones). Re-calibrate runs the slicers alone and keeps 10 us. tb/test_sequencer.py ends calibrate at
-12.9 us with no flag and at 13.1 us with cal_timeout after exactly 13 us, at every rate, and a re-calibrate
-of 10.1 us still raises recal_timeout. tb/test_omera_ctrl.py holds calibrate's done low in the whole logic
-at 2.0 and 0.625 Gb/s until 12.9 or 13.1 us with the same result. The longer calibrate moves the end of
-training by about 2.7 us. In tb/test_omera_ctrl.py on caa3ea9 the boost code held within one step 96.0 to
-97.7 us after reset or restart at the four rates, against 93.0 to 95.0 us on 3ef2f5d, so 2.3 us remain
-inside the 100 us limit in the worst case.
+091cf45), so calibrate's time-out in the sequencer is 13 us (the cycle counts above, rounded up like the 2 us
+and 10 us ones). Re-calibrate runs the slicers alone and keeps 10 us. tb/test_sequencer.py ends calibrate at
+12.9 us with no flag and at 13.1 us with cal_timeout after exactly 13 us, at every rate, and a re-calibrate of
+10.1 us still raises recal_timeout. tb/test_omera_ctrl.py holds calibrate's done low in the whole logic at 2.0
+and 0.625 Gb/s until 12.9 or 13.1 us with the same result. The longer calibrate moves the end of training by
+about 2.7 us. In tb/test_omera_ctrl.py on caa3ea9 the boost code held within one step 96.0 to 97.7 us after
+reset or restart at the four rates, against 93.0 to 95.0 us on 3ef2f5d, so 2.3 us remain inside the 100 us
+limit in the worst case.
 
 The flow bench on 091cf45 (run L1, `signoff sim` on one thread, 609 s of CPU) against runs F on 41e2e95:
 
