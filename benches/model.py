@@ -147,11 +147,13 @@ def main():
           "rate_gbps channel trim_det residual_mv residual_codes trained without optimal share_pct flags state")
     offset_shares = []
     offset_near = 0
+    offset_as_without = 0
     for (offset, optimal, case, rate_code, channel), result in offset_results:
         reference = next(found for item, found in results if item[:3] == (rate_code, channel, 0))["boost"]
         share = adaptation.eye_share(mapped[(rate_code, channel)]["heights"], result["boost"])
         offset_shares.append(share)
-        offset_near += adaptation.near_reference(result, reference)
+        offset_near += abs(result["boost"] - optimal) <= 1
+        offset_as_without += adaptation.near_reference(result, reference)
         comparator = detector.from_params(closedloop.adjusted(table, assumed={"comparator_offset_v": offset}),
                                           rate_code, table.tune_code)
         residual = comparator.residual(result["trim_det"])
@@ -191,6 +193,7 @@ def main():
     print(f"ber_log10 = {error_rate:.2f}")
     print(f"wrong_way_steps = {wrong_way}")
     print(f"offset_cases_near = {offset_near}")
+    print(f"offset_cases_as_without = {offset_as_without}")
     print(f"offset_share_min_pct = {100 * min(offset_shares):.1f}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 

@@ -19,8 +19,8 @@ and sets the codes that the transistor lane then runs with.
  bench ck0/90/180/270 -- clkbuf -- slicer and capture clocks;  clkdiv: /4 of ck270 -- ld_e, ld_o, clk_div
  bias (constant gm, start-up) -- every analog block
 
- control logic (rtl/, clk_word): deser 1:2 -> prbs_check; tune -> g[3:0]; offset_cal -> slicer and
- detector trims; boost_loop -> b[4:0]; sequencer; regs (doc/registers.md)
+ control logic (rtl/, clk_word): deser 1:2 -> prbs_check; tune -> g[4:0]; offset_cal -> slicer
+ trims; detector_cal -> detector trim; boost_loop -> b[4:0]; sequencer; regs (doc/registers.md)
 ```
 
 ## Results
@@ -46,6 +46,9 @@ from the plain sinc^2 spectrum and the squarers at twice their first tail curren
 on c58900c, the detector's five-bit gm trim, with 10 mismatch samples a corner for the tuning rows. Runs K are
 `signoff sim` of the detector_offset bench with 10 mismatch samples a corner, of the model bench at tt and of
 cal_mismatch at ss_hot, on the four-bit trim (b2cffcf and b435cbd, which give the same figures).
+Runs C1 are `signoff sim` of detector_offset with 10 mismatch samples a corner on b87148a, the detector's
+coarse and fine comparator trim. Runs T5 are `signoff sim` of the model bench at tt on de9cde6, the same trim
+with the logic's detector_cal.
 
 | Row (limit) | tt | ss_hot | ff_cold | From | Bench, run |
 |---|---|---|---|---|---|
@@ -81,8 +84,9 @@ cal_mismatch at ss_hot, on the four-bit trim (b2cffcf and b435cbd, which give th
 | Detector gm code's margin to the nearer rail, least of 10 samples, codes (at least 2) | 9 | 2 | 2 | schematic | detector_residual, T |
 | Samples whose tuning would raise tune_fail, of 10 (0) | 0 | 0 | 0 | schematic | detector_residual, T |
 | Detector gm code, mean - 3 sigma and mean + 3 sigma over 10 samples (within 1 to 30) | 3.4, 23.0 | 13.6, 31.4 † | -3.1 †, 13.3 | schematic | detector_residual, T |
-| Detector offset left by its calibration, worst of 10 samples, codes at the least slope (at most 1) | 696 † (I), 739 (K) | 519 ‡ | 833 ‡ | schematic | detector_offset, I and K |
-| Closed-loop cases with the largest measured detector offsets within one code of the optimum, of 4 (4) | 0 † | 0 † | 0 † | model | model, I |
+| Detector offset left by its coarse and fine calibration, worst of 10 samples, codes at the least slope (at most 1) | 0.21 | 0.17 ‡ | 0.23 ‡ | schematic | detector_offset, C1 |
+| Closed-loop cases with the largest measured detector offsets within one code of the optimum, of 4 (4) | 2 † | | | model | model, T5 |
+| The same cases within one code of the case trained with no offset, no flag, of 4 (4) | 4 | | | model | model, T5 |
 | Adaptation settling, worst of 12 cases, us (at most 100) | never (110) † | never (110) † | never (110) † | model | model, H |
 | Cases settled within one step of eye-optimal, of 12 (12) | 10 † | 10 † | 8 † | model | model, H |
 | 24 dB rails with its flag (1) | 0 † | 0 † | 0 † | model | model, H |
