@@ -1076,17 +1076,24 @@ about 2.7 us. In tb/test_omera_ctrl.py on caa3ea9 the boost code held within one
 reset or restart at the four rates, against 93.0 to 95.0 us on 3ef2f5d, so 2.3 us remain inside the 100 us
 limit in the worst case.
 
-The flow bench on 091cf45 (run L1, `signoff sim` on one thread, 609 s of CPU) against runs F on 41e2e95:
+The flow bench on 091cf45 (run L1, `signoff sim` on one thread, 609 s of CPU) against runs F on 41e2e95,
+and on caa3ea9 with the settle for each trial and the 13 us time-out (run L2, the same way, 689 s of CPU):
 
-| Figure | 41e2e95 (runs F) | 091cf45 (run L1) |
-|---|---|---|
-| Setup slack, slow / fast (ns) | 0.23 / 2.71 | 0.22 / 2.70 |
-| Hold slack, slow / fast (ns) | 0.34 / 0.15 | 0.35 / 0.16 |
-| Route / antenna violations | 0 / 0 | 0 / 0 |
-| Cells | 3,596 | 3,805 |
-| Cell area (um^2) | 34,109 | 36,711 |
-| Power, slow / fast (mW) | 2.35 / 3.45 | 2.32 / 3.42 |
+| Figure | 41e2e95 (runs F) | 091cf45 (run L1) | caa3ea9 (run L2) |
+|---|---|---|---|
+| Setup slack, slow / fast (ns) | 0.23 / 2.71 | 0.22 / 2.70 | 0.12 / 2.71 |
+| Hold slack, slow / fast (ns) | 0.34 / 0.15 | 0.35 / 0.16 | 0.31 / 0.14 |
+| Route / antenna violations | 0 / 0 | 0 / 0 | 0 / 0 |
+| Cells | 3,596 | 3,805 | 4,142 |
+| Cell area (um^2) | 34,109 | 36,711 | 38,972 |
+| Power, slow / fast (mW) | 2.35 / 3.45 | 2.32 / 3.42 | 2.39 / 3.50 |
 
-The worst setup path at the slow corner is still in the clk_div group, and clk_word's own worst is 0.43 ns, so
-the search's comparisons need no register of their own. The first route was clean after its seventh pass, and
-the second, which followed the repair of five antenna violations, after its fourth.
+In run L1 the worst setup path at the slow corner was in the clk_div group, and clk_word's own worst was 0.43
+ns, so the search's comparisons need no register of their own. In run L2 the worst is again in clk_div, from
+tuning's crossing register to its under count (0.12 ns, in logic this change does not touch), and clk_word's
+worst is the checker's error count at 0.71 ns. The settle table adds about 170 gates and 13 registers to
+detector_cal in a plain Yosys synthesis, because the trial index and the bounds now change from trial to
+trial, and ORFS's synthesis of the whole logic grew from 31,670 to 33,849 um^2. In run L1 the first route was
+clean after its seventh pass, and the second, which followed the repair of five antenna violations, after its
+fourth. In run L2 the first was clean after its fifth pass and the second, after two antenna repairs, after
+its fourth.
