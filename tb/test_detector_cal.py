@@ -46,9 +46,10 @@ class Lane:
     """The comparator answering the pins, and the host's start pulse.
 
     A decision's age is the number of clk_word edges from the pins' last write to the edge that samples it,
-    so a trial counts the ages from its own settle on. The writes since start number the trials. With `window` set, only the first and last counted
-    decisions and just enough between them to make a bare majority give the comparator's answer, and every
-    other decision gives the opposite one, so a window that is off by a single cycle changes the result.
+    so a trial counts the ages from its own settle on, and the writes since start number the trials. With
+    `window` set, only the first and last counted decisions and just enough between them to make a bare
+    majority give the comparator's answer, and every other decision gives the opposite one, so a window that
+    is off by a single cycle changes the result.
     """
 
     running_clock = None
