@@ -1217,8 +1217,11 @@ The model bench runs 2.0 and 0.625 Gb/s over 14 dB with the largest raw offset o
 -805.4 mV). For each case it prints the trim code found, the residual D at zero input with that code, in mV
 and in boost codes at the rate's least slope (tests/cases/detector_slopes_tt.json), and the trained code
 beside that of the same case without the offset. adapt_with_offset counts the cases that train within one
-code of the offset-free run and raise neither a calibration fail nor the rail flag. The eye optimum plays no
-part, because at 0.625 Gb/s the offset-free loop already trains 9 against an optimum of 13.
+code of the eye optimum, as it did before the trim changed. Beside it the bench prints offset_cases_as_without,
+the cases that train within one code of the offset-free run and raise neither a calibration fail nor the rail
+flag, which separates what the offset does from what the loop does without it. At 0.625 Gb/s over 14 dB the
+offset-free loop already trains 9 against an optimum of 13 at tt (DR3), so adapt_with_offset stays at 2 of 4
+there whatever the comparator does.
 
 A closed-loop test calibrates the comparator at 2 Gb/s with no comparator noise, 32 mV a coarse and 0.25 mV a
 fine unit, and offsets of +412.3 and -617.1 mV. It must find exactly 0:12:113 and 1:19:36, which leave less
@@ -1257,7 +1260,7 @@ tests of the link model and the weights pass.
 | T5 | -805.4 | 2.0 | 1:26:52 | +0.364 | +0.16 | 14 | 14 | none |
 | T5 | -805.4 | 0.625 | 1:26:47 | -0.683 | -0.61 | 8 | 9 | none |
 
-adapt_with_offset is 4 in runs T1, T3, T4 and T5, against 0 in runs T0. The comparator's noise of 1 mV rms
+offset_cases_as_without is 4 in runs T1, T3, T4 and T5 (it was named adapt_with_offset in those runs), against 0 in runs T0. The comparator's noise of 1 mV rms
 over a majority of 19 decisions (2 Gb/s) or 5 (0.625 Gb/s) leaves up to about four fine units (0.9 mV), and
 the residual can end on either side of zero. At 0.625 Gb/s in T5 that is 0.61 of a code at the least slope, and
 that case trains one code below its offset-free run.
@@ -1282,3 +1285,12 @@ closed-loop cases of T0 on its code and those of T3 on 3595936 took 102.0 and 91
 93.2 s, so the longer calibration costs about 1 %. In exchange the bench finds each channel's stripline
 length once and hands it to the runs, which saves the 0.15 s bisection in the bench for 12 of its 16 cases
 and in each of the 52 runs, about 9 s in all, without changing a printed figure (T3 and T4).
+
+Runs M1 and M2 are `signoff sim` of the model bench at ss_hot and ff_cold on d0f893c and 2079541 (the same
+model and circuits), with the parameter file from `make params` at tt committed. The calibration leaves 0.13
+to 0.49 mV at ss_hot and 0.03 to 0.31 mV at ff_cold, with no flag. adapt_with_offset is 2 of 4 at both
+corners, missing at 0.625 Gb/s, where the optimum is 11 at ss_hot and 8 at ff_cold and the loop trains 9 and
+10 with or without the offset (11 without it at ff_cold). offset_cases_as_without is 3 at ss_hot, where the
++838.7 mV case at 2 Gb/s trains 14 against 12 without the offset and 13 at the optimum, with 0.49 mV left at
+the comparator. That is 0.21 of a code at the typical least slope, so most of the two codes is the loop's own
+scatter over windows of 2.1 to 2.5 sigma (DR2), and 4 at ff_cold.
