@@ -1085,6 +1085,34 @@ its reference, 0.1 uA in the fine feed and 6.4 uA of coarse units steered into v
 bits take their current from the averaging node instead. The old trim drew 0.2 uA. The units take about
 5,000 um2 of gate area, two thirds of it fine units and their diode.
 
+Runs C3 check the search at the logic's own timing. They are scratch runs on 979f3e5 in which the trim pins
+step through the codes of the static search in one transient of the detector, with detector_cal's settle
+and count cycles and the comparator clocked at clk_div throughout. There are 16 of them: tt and ss_hot,
+without mismatch and on the seeds 1 to 3 of runs C1, at 2 and 0.625 Gb/s, with a 50 ps step. We read the
+decisions in every count window and avg_a - avg_b at the clock edge of each counted decision.
+
+| runs C3, 16 runs | tt | ss_hot |
+| --- | --- | --- |
+| change of avg_a - avg_b over a count window, mV | 0.07 at most | 0.07 at most |
+| shift at the clock edge, zero trim, mV | 0.13 to 1.55 | 0.19 to 0.86 |
+| shift at the clock edge, fine trials, mV | 0.39 to 2.28 | 0.30 to 1.17 |
+| trials deciding against the static search, a run | 1 to 3 | 1 to 3 |
+| their static distance to the trip point, mV | 0.02 to 0.73 | 0.02 to 0.70 |
+| left with the transient's decisions, against the single-shot trip, mV | -2.33 to +1.39 | -1.02 to +0.98 |
+| the same against the clocked trip, mV | -0.18 to +0.16 | -0.14 to +0.12 |
+
+The trim settles within the logic's waits, and no coarse trial changed its decision. The clocked
+comparator, however, moves avg_a - avg_b at its own clock edge away from the operating point, always
+lowering the node that carries the trim line (avg_a at ts = 0, avg_b at ts = 1). The shift holds steady
+while the clock runs. With the found code held from its operating point it read within 0.09 mV of the
+search's last trial (1.17 against 1.18 mV at tt, seed 1, 2 Gb/s), so a longer settle will not remove it.
+Every run had one to three trials that decided against the static search, each one where the static
+avg_a - avg_b lay within 0.73 mV of the trip point on the side that the shift crosses. With the
+transient's decisions (continued by operating points against the run's own shift) the search ends within
+0.18 mV of the point where the clocked comparator turns, but up to 2.3 mV from the single-shot trip point
+that the bench judges against. The comparator runs on clk_div in the boost loop too, so the clocked trip
+point is the likely reference, and the bench's residual does not include this shift.
+
 ### Failures on the way
 
 - **The fine units first dumped their current into vdd.** Their drains then swung 0.35 V at every fine
