@@ -1106,6 +1106,7 @@ comparator, however, moves avg_a - avg_b at its own clock edge away from the ope
 lowering the node that carries the trim line (avg_a at ts = 0, avg_b at ts = 1). The shift holds steady
 while the clock runs. With the found code held from its operating point it read within 0.09 mV of the
 search's last trial (1.17 against 1.18 mV at tt, seed 1, 2 Gb/s), so a longer settle will not remove it.
+At a 19 ps step it read within 0.004 mV of the 50 ps runs (ss_hot, no mismatch, 0.625 Gb/s).
 Every run had one to three trials that decided against the static search, each one where the static
 avg_a - avg_b lay within 0.73 mV of the trip point on the side that the shift crosses. With the
 transient's decisions (continued by operating points against the run's own shift) the search ends within
