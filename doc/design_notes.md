@@ -1078,9 +1078,11 @@ sign.
 
 The trim needs time to settle after each step, mostly for the averaging nodes' own 90 ns time constant.
 In runs C2 a coarse MSB step (about 0.8 V at the nodes) settles within 0.1 mV in 0.82, 1.04 and 1.26 us at
-ff_cold, tt and ss_hot, and a fine MSB step (about 25 mV) in 0.39, 0.48 and 0.49 us. A trial should
-therefore wait 1.3 us after a coarse change and 0.5 us after a fine one, about 15 us for the whole search
-with 0.15 us of counting a trial. The trim draws 10.6 uA from the supply at code 0 (19 uW at tt): 4.1 uA in
+ff_cold, tt and ss_hot, and a fine MSB step (about 25 mV) in 0.39, 0.48 and 0.49 us. Full
+settling at every trial would take about 15 us for the whole search. The logic instead waits 1.0 us in the
+sign trial and the first coarse trials, down to 0.2 us in the last fine ones, because a coarse decision
+needs only the side of a boundary, and the search takes about 11.5 us against a 13 us time-out (runs C3
+below show that this is enough). The trim draws 10.6 uA from the supply at code 0 (19 uW at tt): 4.1 uA in
 its reference, 0.1 uA in the fine feed and 6.4 uA of coarse units steered into vdd, which falls as coarse
 bits take their current from the averaging node instead. The old trim drew 0.2 uA. The units take about
 5,000 um2 of gate area, two thirds of it fine units and their diode.
