@@ -155,7 +155,7 @@ def model_levels(folder, vdd, tune_code, codes):
         highpass=gains["highpass_hz"], f1=gains["f1"][0], f2=gains["f2"][0], g1=gains["g1"][0],
         g2=gains["g2"][0], levels=tuple(gains["square_levels"]), square1=tuple(gains["square1"][0]),
         square2=tuple(gains["square2"][0]), averaging=gains["averaging_hz"][0], offset=gains["offset_v"][0],
-        trim_plus=0.0, trim_minus=0.0)
+        trim_coarse=gains["trim_coarse_v"], trim_fine=gains["trim_fine_v"])
 
     frequency = pad_grid()
     line = channel.Stripline()
