@@ -48,7 +48,8 @@ on c58900c, the detector's five-bit gm trim, with 10 mismatch samples a corner f
 cal_mismatch at ss_hot, on the four-bit trim (b2cffcf and b435cbd, which give the same figures).
 Runs C1 are `signoff sim` of detector_offset with 10 mismatch samples a corner on b87148a, the detector's
 coarse and fine comparator trim. Runs T5 are `signoff sim` of the model bench at tt on de9cde6, the same trim
-with the logic's detector_cal. Runs M1 and M2 are the same at ss_hot and ff_cold on d0f893c and 2079541, whose model and circuits are the same.
+with the logic's detector_cal. Runs N are the two-core `.ci/run` of 2079541 on a clean clone (taskset, empty HOME), which failed in the
+balance bench's model part alone, for the detector's rows it made. Runs M1 and M2 are the model bench at ss_hot and ff_cold on d0f893c and 2079541, whose model and circuits are the same.
 
 | Row (limit) | tt | ss_hot | ff_cold | From | Bench, run |
 |---|---|---|---|---|---|
@@ -80,11 +81,11 @@ with the logic's detector_cal. Runs M1 and M2 are the same at ss_hot and ff_cold
 | Detector worst f2 error after tuning, % (at most 5) | 0.92 | 2.70 | 1.61 | schematic | balance, T |
 | Fraction of 40 detector decisions asking for more at code 0 (at least 0.5) | 1.00 |  |  | extracted CTLE | balance, E |
 | Fraction of 40 detector decisions asking for more at code 31 (at most 0.5) | 0.00 |  |  | extracted CTLE | balance, E |
-| DR4 residual balance error, worst of 10 samples, steps (at most 0.33) | 2.18 † | | | schematic | detector_residual, T |
-| Detector gm code's margin to the nearer rail, least of 10 samples, codes (at least 2) | 9 | 2 | 2 | schematic | detector_residual, T |
-| Samples whose tuning would raise tune_fail, of 10 (0) | 0 | 0 | 0 | schematic | detector_residual, T |
-| Detector gm code, mean - 3 sigma and mean + 3 sigma over 10 samples (within 1 to 30) | 3.4, 23.0 | 13.6, 31.4 † | -3.1 †, 13.3 | schematic | detector_residual, T |
-| Detector offset left by its coarse and fine calibration, worst of 10 samples, codes at the least slope (at most 1) | 0.21 | 0.17 ‡ | 0.23 ‡ | schematic | detector_offset, C1 |
+| DR4 residual balance error, worst of 10 samples, steps (at most 0.33) | 2.47 † | | | schematic | detector_residual, N |
+| Detector gm code's margin to the nearer rail, least of 10 samples, codes (at least 2) | 9 | 5 | 2 | schematic | detector_residual, N |
+| Samples whose tuning would raise tune_fail, of 10 (0) | 0 | 0 | 0 | schematic | detector_residual, N |
+| Detector gm code, mean - 3 sigma and mean + 3 sigma over 10 samples (within 1 to 30) | 4.4, 23.0 | 14.9, 30.1 † | -1.5 †, 12.7 | schematic | detector_residual, N |
+| Detector offset left by its coarse and fine calibration, worst of 10 samples, codes at the least slope (at most 1) | 0.21 (N, C1) | 0.17 ‡ | 0.23 ‡ | schematic | detector_offset, N and C1 |
 | Closed-loop cases with the largest measured detector offsets within one code of the optimum, of 4 (4) | 2 † | 2 † | 2 † | model | model, T5, M1 and M2 |
 | The same cases within one code of the case trained with no offset, no flag, of 4 (no limit) | 4 | 3 | 4 | model | model, T5, M1 and M2 |
 | Adaptation settling, worst of 12 cases, us (at most 100) | never (110) † | never (110) † | never (110) † | model | model, H |
