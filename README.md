@@ -279,6 +279,14 @@ cores with an empty HOME. It ended rc 0 in 2,368 s wall and 159.0 CPU-minutes, w
 signoff/omera.toml SIGNOFF OPEN (43 of 52 spec items, every failure on the pending list, faults 3 of 3 caught) and
 signoff/ctle.toml SIGNOFF PASS.
 
+Runs P are the clean-clone `.ci/run` of 215fac2, the detector's coarse and fine comparator trim, on two cores
+(`taskset` to two cores, empty HOME). It ended rc 0 in 4,785 s wall (80 minutes) and 155.8 CPU-minutes, with
+544 tests passed, signoff/omera.toml SIGNOFF OPEN (44 of 52 spec items, every failure on the pending list,
+faults 3 of 3 caught) and signoff/ctle.toml SIGNOFF PASS. Its costliest benches were the lane 33.2, balance
+18.9, model 14.8, detector_residual 13.8, flow 13.6 and the model under the weight fault 13.6 CPU-minutes.
+Runs N, the same on 2079541, took 4,809 s and 156.8 CPU-minutes and failed in the balance bench's model part
+alone, whose detector still took the four-bit trim's arguments.
+
 ## Running it
 
 The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45, Icarus Verilog, Verilator,
