@@ -1325,3 +1325,9 @@ corners, missing at 0.625 Gb/s, where the optimum is 11 at ss_hot and 8 at ff_co
 +838.7 mV case at 2 Gb/s trains 14 against 12 without the offset and 13 at the optimum, with 0.49 mV left at
 the comparator. That is 0.21 of a code at the typical least slope, so most of the two codes is the loop's own
 scatter over windows of 2.1 to 2.5 sigma (DR2), and 4 at ff_cold.
+
+- **The balance bench stopped in its model part after its decisions (runs N, the two-core CI of 2079541).**
+  It built the model's detector with the four-bit trim's arguments (trim_plus, trim_minus), which the model no
+  longer takes, and no test builds that part of the bench. Fix in 215fac2: it passes the characterisation's
+  trim_coarse_v and trim_fine_v, and the bench at tt then read f1 0.12 %, f2 0.92 % and 1.000 and 0.000 of
+  the decisions asking for more at codes 0 and 31 (schematic, `signoff sim` of balance at tt on 215fac2).
