@@ -16,6 +16,7 @@ from linkmodel.params import pad_grid  # noqa: E402
 from omera import channel, characterise, lanesim, measure, prbs, spice, tx  # noqa: E402
 from omera import detector  # noqa: E402
 from omera.detector import BALANCE_PORTS, TUNE_WINDOW, common, filters, search  # noqa: E402
+from omera.workers import workers  # noqa: E402
 
 F1 = 50e6
 F2 = {0: 640e6, 1: 480e6, 2: 320e6, 3: 200e6}
@@ -195,9 +196,9 @@ def main():
         print(f"cpu_s = {spice.cpu_seconds():.0f}")
         return
 
-    # the two codes run side by side, one ngspice thread each
+    # the two codes side by side where the cores allow, one ngspice thread each
     start = spice.cpu_seconds()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=min(2, workers())) as pool:
         runs = {boost: pool.submit(balance_fraction, spice.workdir(f"boost{boost}"), vdd, code, boost)
                 for boost in (0, 31)}
         measured = {boost: run.result() for boost, run in runs.items()}

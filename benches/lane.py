@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from linkmodel import closedloop, params, train  # noqa: E402
 from omera import lanesim, measure, spice, tx  # noqa: E402
+from omera.workers import workers  # noqa: E402
 from omera.lanedeck import OUTPUTS, RATE_CODE, lane_instance, static_pins  # noqa: E402
 
 RATE = float(os.environ.get("OMERA_RATE", "2.0"))
@@ -35,7 +36,6 @@ SETTLE_BITS = 40
 SETTLE_TOLERANCE = 3e-3
 LEAD = PERIOD             # transmitter at the pattern's mean before the first bit
 RESET_RELEASE = 8e-9
-JOBS = int(os.environ.get("OMERA_LANE_JOBS", SEGMENTS))
 
 # KLU in place of Sparse 1.3, which spent a third of the transient factoring and solving. Bypass skips
 # re-evaluating devices whose terminals have not moved: 13 % less CPU, the slicer input within 4 mV.
@@ -130,13 +130,13 @@ def segment_deck(segment, vdd, setting, rate_code, clock_sources_delay):
 
 
 def run_segments(folder, decks):
-    """Every segment's deck in its own folder, JOBS at a time, one ngspice thread each."""
+    """Every segment's deck in its own folder, as many at a time as the bench has workers, one ngspice thread each."""
     def run(item):
         index, deck = item
         spice.run(deck, folder / f"segment{index}", "lane")
         return spice.read_wrdata(folder / f"segment{index}" / "lane.txt", len(VECTORS))
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(decks), workers())) as pool:
         return list(pool.map(run, enumerate(decks)))
 
 

@@ -18,11 +18,10 @@ from linkmodel import adaptation, balance, closedloop, params  # noqa: E402
 from linkmodel.link import eye_centre  # noqa: E402
 from linkmodel.train import prbs_seed  # noqa: E402
 from omera import spice  # noqa: E402
+from omera.workers import workers  # noqa: E402
 from omera.prbs import prbs7, prbs31  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
-WORKERS = 4
-SEARCH_WORKERS = 2
 
 DESIGN_CHANNEL = "ch14db"
 BRING_UP_US = 140.0
@@ -208,7 +207,8 @@ def sequences():
     offset = CAL_FAIL_REACH * trim_reach(table)
     cases["cal_fail"] = dict(base_case(path, optimal, CAL_FAIL_RATE, DESIGN_CHANNEL, 3, BRING_UP_US),
                              until_state=adaptation.RUN_STATE, hold_us=HOLD_US, assumed={"slicer_offset_v": offset})
-    results, errors = run_cases(cases, build, folder, WORKERS)
+    count = workers()
+    results, errors = run_cases(cases, build, folder, count)
     cpu, wall = spice.cpu_seconds() - start_cpu, time.time() - start_wall
 
     checks = []
@@ -248,7 +248,7 @@ def sequences():
 
     failed = [f"{name}.{check.name}" for name, check in checks if not check.passed]
     print("failed checks: " + (", ".join(failed) if failed else "none"))
-    print(f"{len(results) + len(errors)} closed-loop runs on {WORKERS} workers: {cpu:.0f} s of CPU, {wall:.0f} s wall")
+    print(f"{len(results) + len(errors)} closed-loop runs on {count} workers: {cpu:.0f} s of CPU, {wall:.0f} s wall")
     summary = {"params": str(path), "results": results, "errors": errors, "failed": failed,
                "optimal": {f"{key[0]}_{key[1]}": value[0] for key, value in optimal.items()}}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1))
@@ -275,7 +275,8 @@ def search(target):
                                                          BALANCE_US),
                                                weight=weight, until_state=adaptation.RECAL_STATE, hold_us=0.0)
              for seed in range(1, BALANCE_SEEDS + 1)}
-    results, errors = run_cases(cases, build, folder, SEARCH_WORKERS)
+    count = workers()
+    results, errors = run_cases(cases, build, folder, count)
     cpu, wall = spice.cpu_seconds() - start_cpu, time.time() - start_wall
 
     print(f"boost search over seeds (DR8) at {gbps(BALANCE_RATE)} Gb/s over {DESIGN_CHANNEL}, the detector's "
@@ -295,7 +296,7 @@ def search(target):
             seed = index + 1
             print(f"  miss: seed {seed} (PRBS31 start {prbs_seed(100 + seed):#010x}), code {runs[index]['boost']}, "
                   f"trace {trace_text(runs[index])}")
-    print(f"{len(results) + len(errors)} closed-loop runs on {SEARCH_WORKERS} workers: {cpu:.0f} s of CPU, "
+    print(f"{len(results) + len(errors)} closed-loop runs on {count} workers: {cpu:.0f} s of CPU, "
           f"{wall:.0f} s wall")
     summary = {"params": str(path), "target": target, "weight": weight, "results": results, "errors": errors}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1))

@@ -3,7 +3,6 @@
 
 import json
 import math
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,6 +16,7 @@ from linkmodel import adaptation, balance, ber, closedloop, detector, params, sp
 from linkmodel.link import eye_centre, response  # noqa: E402
 from omera import spice  # noqa: E402
 from omera.prbs import prbs7  # noqa: E402
+from omera.workers import workers  # noqa: E402
 
 CHANNELS = ("ch4db", "ch9db", "ch14db")
 RAIL_CHANNEL = "ch24db"
@@ -24,7 +24,6 @@ RAIL_CHANNEL = "ch24db"
 SEEDS = ((1 << 31) - 1, 0x2545F491, 0x5D0C3A17)
 RUN_US = 110.0
 LIMIT_US = 100.0
-WORKERS = int(os.environ.get("OMERA_WORKERS", "3"))
 
 # Raw offsets of the detector at zero input, the largest of each sign at 2 Gb/s over the detector_offset
 # bench's ten mismatch samples at tt. The logic's calibration trims them out before the loop adapts.
@@ -121,7 +120,7 @@ def main():
         name = f"offset_{offset * 1e3:+.0f}mv_r{rate_code}_{channel}"
         return entry, closedloop.run_case(case, build, folder / "runs" / name)
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
         results = list(pool.map(one, runs))
         offset_results = list(pool.map(with_offset, offset_runs))
 

@@ -306,18 +306,21 @@ def from_dict(data, where="parameters"):
         raise ParameterError(f"{where}: {error}") from None
 
 
-def from_blocks(folder, corner, timing=False, workers=2, rate_codes=RATE_CODES):
+def from_blocks(folder, corner, timing=False, workers=None, rate_codes=RATE_CODES):
     """Characterise the blocks at the corner that signoff gives (omera.spice.corner()) into a Params.
 
     With `timing` the clock path delay and the slicer's sampling delay are measured too (the lane needs
     them for its clock phase; the model's own figures do not). The CTLE is swept at `rate_codes` only, in
-    two halves side by side where there are several. At most `workers` ngspice runs at a time.
+    two halves side by side where there are several. At most `workers` ngspice runs at a time, by default
+    the bench's own (omera.workers).
     """
     from concurrent.futures import ThreadPoolExecutor
 
     from omera import characterise
+    from omera.workers import workers as bench_workers
 
     folder = Path(folder)
+    workers = bench_workers() if workers is None else workers
     vdd = corner["vdd"]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         rate_codes = list(rate_codes)
