@@ -29,9 +29,11 @@ lint:
 	iverilog -g2012 -Wall -I rtl -o build/lint.vvp $(RTL)
 	yosys -q -p "read_verilog -sv -I rtl $(RTL); synth -top omera_ctrl" -l build/lint_yosys.log
 
-# one run folder a channel, so that the 4, 14 and 24 dB lanes stand side by side
+# one run folder for each channel, rate and corner, so that a sweep can run side by side
+LANE_OUT = build/lane/$(CHANNEL)/$(RATE)/$(CORNER)
+
 lane: setup
-	OMERA_RATE=$(RATE) OMERA_CHANNEL=$(CHANNEL) $(SIM) lane --corner $(CORNER) --out build/lane/$(CHANNEL)
+	OMERA_RATE=$(RATE) OMERA_CHANNEL=$(CHANNEL) $(SIM) lane --corner $(CORNER) --out $(LANE_OUT)
 
 model: setup
 	$(SIM) model --corner $(CORNER)
@@ -98,7 +100,7 @@ weights: setup
 	done
 	$(PYTHON) scripts/weights.py $(foreach corner,$(MAP_CORNERS),build/weights/$(corner).json)
 
-LANE_RUN ?= build/lane/$(CHANNEL)/spec/lane/$(CORNER)
+LANE_RUN ?= $(LANE_OUT)/spec/lane/$(CORNER)
 
 plots: setup
 	$(PYTHON) scripts/plot_channel.py

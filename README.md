@@ -296,7 +296,7 @@ SIGNOFF OPEN means that all that failed is on the pending list.
 
 ```
 make setup && make test                      # the tests of the measurement, model and logic code
-make lane CORNER=tt CHANNEL=ch24db           # the transistor lane at one corner, into build/lane/CHANNEL
+make lane CORNER=tt CHANNEL=ch24db           # the transistor lane at one corner, into build/lane/CHANNEL/RATE/CORNER
 make adapt RATE=2.0 CHANNEL=ch14db           # the logic trained on the model, with its trace
 ```
 
