@@ -16,16 +16,21 @@ TUNE_CODE = 16
 
 def main():
     corner = spice.corner()
-    gains = characterise.detector_gains(spice.workdir("detector"), corner["vdd"], TUNE_CODE)
-    rows = weight.drawn(gains)
+    vdd = corner["vdd"]
+    folder = spice.workdir()
+    ratios = weight.copy_units(folder / "copies", vdd, TUNE_CODE)
+    gains = characterise.detector_gains(folder / "detector", vdd, TUNE_CODE)
+    rows = weight.drawn(ratios, gains)
 
-    print(f"balance weight at {corner['name']}, gm code {TUNE_CODE}: N / D as k1 / k2 against the unit counts, "
-          f"c with the measured g1 / g2 against G1 = {weight.DESIGN_GAIN_RATIO:g} G2")
+    print(f"balance weight at {corner['name']}, gm code {TUNE_CODE}: N / D of the copy units and through the "
+          f"squarers (k1 / k2), c with the measured g1 / g2, against the unit counts with G1 = "
+          f"{weight.DESIGN_GAIN_RATIO:g} G2")
     for rate, row in rows.items():
         print(f"rate {rate}: N / D {row['ratio']:.4f} against {row['design_ratio']:.4f} ({row['error_pct']:+.2f} %), "
-              f"c {row['c']:.3f} against {row['design_c']:.3f}")
+              f"through the squarers {row['squared_ratio']:.4f}, c {row['c']:.3f} against {row['design_c']:.3f}")
     for rate, row in rows.items():
         print(f"weight_r{rate} = {row['ratio']:.4f}")
+        print(f"squared_weight_r{rate} = {row['squared_ratio']:.4f}")
         print(f"c_r{rate} = {row['c']:.3f}")
     rate, error = weight.worst(rows)
     print(f"worst at rate code {rate}: {error:+.2f} %")
