@@ -26,11 +26,11 @@ BIT_RATE = 2e9
 CHANNEL = "ch14db"
 DECISION_CLOCK = 250e6
 IDLE = 20e-9
-# The decisions read the same from 0.2 us on. The level at code 0 reaches its mean by 0.3 us, and the
-# mean at code 31 from 0.35 us reads 11 % below the one from 0.5 us.
-SETTLE = 0.35e-6
-# Decisions 4 ns apart read one 0.2 us average, so 40 of them span most of an averaging time.
-DECISIONS = 40
+# The decisions read the same from 0.15 us on, and the level at code 0 reaches its mean by 0.3 us. At
+# code 31 the level keeps falling, from -22 mV at 0.3 us to -31 mV at 0.5 us, which moves no decision.
+SETTLE = 0.3e-6
+# Ten decisions 4 ns apart give the fraction to 0.1, against rows at 0.5.
+DECISIONS = 10
 # The all-ones start of PRBS31 runs long for its first ten thousand bits, where 1000-bit windows
 # read c near 4, so the sent bits start 98304 bits in. A window of 0.64 us read 8.07 against the ideal
 # 7.63 (logged with each run), since so short a stretch of PRBS31 is itself only a sample of the spectrum.
