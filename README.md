@@ -196,8 +196,13 @@ level one PRBS7 period later from bit 44, so the settling bits are not cut furth
 
 `.ci/run` prints, at its end, its own wall time and CPU minutes (user and system time of every process it
 started), each configuration's wall time and CPU minutes, and a table of CPU by bench and corner
-(scripts/ci_cpu.py). It runs at most four simulations at a time, since a lane deck ran 1.3 times as slowly
-with eight runs beside it as with three. Where the CPU went, measured at tt one bench at a time with
+(scripts/ci_cpu.py). Beside them it prints the CPU seconds of a fixed loop (scripts/cpu_reference.py) timed
+at its start and at its end. The loop took 1.42 to 2.88 s on one core of this machine over the two hours of
+the runs in the design notes (CI within two cores, second cut), so a run whose loop reads high ran on a slow
+host rather than doing more work. signoff runs at most four jobs, since a lane deck ran 1.3 times as slowly
+with eight runs beside it as with three, and each bench gets the cores left over as its own workers:
+two jobs of one worker on two cores, four of two on eight. The drawn CTLE's configuration runs after
+signoff/omera.toml on every core. Where the CPU went, measured at tt one bench at a time with
 `signoff sim signoff/omera.toml BENCH --corner tt` on the commits named, on the eight-core machine shared
 with other runs (so the figures compare run against run, not with an idle machine):
 
@@ -286,6 +291,15 @@ faults 3 of 3 caught) and signoff/ctle.toml SIGNOFF PASS. Its costliest benches 
 18.9, model 14.8, detector_residual 13.8, flow 13.6 and the model under the weight fault 13.6 CPU-minutes.
 Runs N, the same on 2079541, took 4,809 s and 156.8 CPU-minutes and failed in the balance bench's model part
 alone, whose detector still took the four-bit trim's arguments.
+
+Since runs P the balance decision reads ten decisions after 0.3 us in place of forty after 0.35 us, with
+the same decisions and levels within the spread of the longer window, in about a quarter less CPU. The
+weight fault now reruns the new balance weight bench (about 20 CPU s a corner) in place of the model bench.
+That bench shows the copy units' N / D up to 4.1 % above the unit counts at ss_hot, because every copy
+group's switch is simulated as a single device, so its row and the fault are on the pending list until the
+balance cell is fixed. Together these are expected to bring a two-core run to about 140 CPU-minutes, or
+about 150 with the detector's mismatch runs at three corners. The design notes (CI within two cores,
+second cut) give the runs. No whole run of `.ci/run` has measured it yet.
 
 ## Running it
 

@@ -1331,3 +1331,125 @@ scatter over windows of 2.1 to 2.5 sigma (DR2), and 4 at ff_cold.
   longer takes, and no test builds that part of the bench. Fix in 215fac2: it passes the characterisation's
   trim_coarse_v and trim_fine_v, and the bench at tt then read f1 0.12 %, f2 0.92 % and 1.000 and 0.000 of
   the decisions asking for more at codes 0 and 31 (schematic, `signoff sim` of balance at tt on 215fac2).
+
+## CI within two cores, second cut
+
+Runs named Q below are `signoff sim signoff/omera.toml BENCH --corner CORNER` with `OMERA_WORKERS=1`, one
+at a time on one core of the eight-core machine while other runs shared it. Each was timed with the
+reference loop (scripts/cpu_reference.py) just before and just after it. CPU is the user and system time of
+the whole `signoff sim` as /usr/bin/time reports it. The balance bench simulates the extracted CTLE and
+schematics of the other cells, and the balance weight bench simulates the bias and balance schematics.
+
+| Run | Bench and corner | Tree | CPU s | Loop before and after, s |
+|---|---|---|---|---|
+| QB0 | balance, tt | e2294ec (the decision as on 5a2e830) | 1,005 | 1.48, 1.72 |
+| QB1 | balance, tt | f8b5de5 (ten decisions after 0.3 us) | 807 | 1.42, 1.44 |
+| QB2 | balance, tt | 724a5f9 (as QB0), an hour after QB0 | 1,297 | 1.42, 1.49 |
+| QB3 | balance, tt | f8b5de5 (as QB1), after QB2 | 930 | 1.62, 1.53 |
+| QM1 | model, tt | f8b5de5 | 295 | 1.55, 1.43 |
+| QW1 to QW3 | balance weight, tt, ss_hot, ff_cold | 0fedc71 (k1 / k2 alone) | 17, 15, 22 | 2.11 to 2.86 |
+| QW4 | balance weight, ss_hot | 0fedc71 with the copy gates forced apart, each pair at its own level | 15 | 1.48, 1.86 |
+| QW5 to QW7 | balance weight, ss_hot, tt, ff_cold | 0fedc71 with the copy deck of 724a5f9 | 18, 20, 27 | 1.70 to 2.88 |
+| QW8 to QW10 | balance weight, tt, ss_hot, ff_cold | 724a5f9 | 20, 21, 24 | 1.46 to 2.42 |
+| QF1 to QF3 | balance weight, tt, ss_hot, ff_cold | a copy of 724a5f9 with tests/faults/balance_weight_unit.patch applied | 22, 17, 25 | 1.48 to 1.87 |
+| QS1 to QS3 | balance weight, tt, ss_hot, ff_cold | a copy of 724a5f9 with `m=1` on the copy switch (study only) | 19, 20, 26 | 1.47 to 1.54 |
+
+QF4 was `signoff run signoff/omera.toml --only faults -j 1` on 724a5f9. It ran the DR8 and termination
+faults and then began the whole specification without a fault (lane first), so it was stopped after 13
+minutes and gave no figure.
+
+- **More simulations ran than there were cores.** On two cores signoff ran two jobs beside the CTLE
+  configuration's one, and the benches' own pools came on top of that (two balance decisions, three model
+  workers, four logic workers, two characterisation workers in the lane and the model). Fix: every bench
+  takes its worker count from omera.workers, which reads `OMERA_WORKERS` and falls back to the cores that
+  the process may use. `.ci/run` reads its cores with nproc, which honours taskset, and sets the jobs and
+  the workers so that their product stays within the cores:
+
+  | Cores | signoff jobs | Workers a bench | Simulations at once, at most |
+  |---|---|---|---|
+  | 2 | 2 | 1 | 2 |
+  | 4 | 4 | 1 | 4 |
+  | 6 | 4 | 1 | 4 |
+  | 8 | 4 | 2 | 8 |
+
+  The CTLE configuration now runs after signoff/omera.toml on every core. It took 204 and 205 s on one core
+  in the earlier two-core runs, so after omera.toml it adds about two minutes of wall time, while beside it
+  with its core counted it would hold one of the two jobs for the whole run. Sign-off starts its runs in the
+  order of the rows, the locked file's first, so the three lanes (10 to 12 CPU-minutes each) start first,
+  the flow follows the model's rows, and the project's rows open with the balance decision at tt. The
+  faults come last, and the longest of them is now the DR8 search at balance code 16 (about 6
+  CPU-minutes), so both on two cores and on eight the run ends on short work. The order is unchanged.
+- **The same work costs this host from one to two times its CPU.** The reference loop (30 million rounds of
+  integer arithmetic in Python) took 1.42 to 2.88 s over the Q runs, and QB0 and QB2 ran the same bench at
+  the same commit in 1,005 and 1,297 CPU s with the loop at about 1.5 s in both. The loop therefore tells a
+  slow hour from heavier work only roughly. `.ci/run` prints it at its start and at its end beside its
+  wall time and CPU minutes.
+- **The balance decision read more than its figures need.** From QB0's own traces, of which a shorter run
+  is a prefix (the 30 ps step binds, so the time points run at about 36,000 a microsecond throughout):
+
+  | Settle, us | Decisions | Asks for more, code 0 and 31 | avg_a - avg_b, code 0 and 31, mV | Simulated, us a code |
+  |---|---|---|---|---|
+  | 0.35 | 40 | 1.000, 0.000 | +22.24, -28.06 | 0.514 |
+  | 0.30 | 10 | 1.000, 0.000 | +24.83, -22.97 | 0.344 |
+  | 0.25 | 10 | 1.000, 0.000 | +21.45, -19.95 | 0.294 |
+  | 0.20 | 10 | 1.000, 0.000 | +13.56, -16.85 | 0.244 |
+  | 0.15 | 10 | 1.000, 0.000 | +8.63, -12.80 | 0.194 |
+
+  Every window decides the same way. The level at code 0 rises until 0.3 us and then moves with the data
+  between +17 and +27 mV, and the level at code 31 keeps falling, from -22 mV at 0.3 us to -31 mV at
+  0.5 us. Fix: ten decisions after 0.3 us, where both levels stand at more than three quarters of their
+  later means. QB1 reads 1.000 and 0.000 with levels of +24.83 and -22.97 mV, exactly the prefix of
+  QB0, and the model on the same instants +21.98 and -32.92 mV (QB0 +16.74 and -37.62). QB3 read the same
+  figures. The time step was left at 30 ps, since 50 and 80 ps took longer in the first cut. The decision
+  runs took 768 and 879 CPU s in QB1 and QB3 against 964 and 1,255 in QB0 and QB2, and the whole bench 807
+  and 930 against 1,005 and 1,297, so the cut saves about a quarter of the bench at tt (about 280 CPU s on
+  the means of the two pairs) where the simulated time fell by a third.
+- **The weight fault reran the model bench at every corner**, 291 CPU s of bench at tt (QM1) and
+  13.6 CPU-minutes over the three corners in runs P. Fix: a new command bench, balance_weight, measures
+  each rate's drawn weight N / D on the detector cell, and the fault aims at its row, detector_weight. The
+  bench holds all four copy gates (gs1, gr1, gs2, gr2) at gs1's level at rest, so that every copy unit has
+  the same bias, then moves gs1 and gr1 apart by 0.5 mV and reads avg_a - avg_b, and does the same with gs2
+  and gr2. The ratio of the two slopes is N / D. It also prints k1 / k2 from characterise.detector_gains
+  (N / D through the two squarers) and c with the measured g1 / g2, at gm code 16. The row allows 1.25 %,
+  half a boost step at the least slope a step of DR2 (2.54 % at 0.625 Gb/s), and a single copy unit
+  more or less is 4.2 to 14 %. A bench run costs 20 to 24 CPU s a corner (QW8 to QW10), so the fault
+  now costs about a minute of CPU in place of 13.6.
+
+  The product misses the row. N / D reads +0.86, +1.16, +0.73 and +1.28 % at the four rates at tt,
+  +2.74, +2.90, +2.11 and +4.09 % at ss_hot and +0.46 to +0.80 % at ff_cold (QW8 to QW10). With every gate
+  forced the squarers drop out, so the error lies in the copies themselves. An operating point of the cell
+  at ss_hot with `@m...[m]` printed for each device shows why: in every balance_copy group the copy pfet
+  has m = N (7, 6, 12 or 4) but its switch has m = 1. ngspice 45 passed the instance's m to the copy pfet
+  and not to the switch, and with an m of its own on the switch line it multiplies that one too (m=1
+  gives N, m={mult} gives N squared). A group's switch drop therefore grows with its units, 0.13 V
+  for the 4-unit group against 0.29 V for a 12-unit one at ss_hot, and takes Vds from the larger groups'
+  copies. With `m=1` written on the switch line, which the instance's m then multiplies to N, the same
+  bench reads 0.01, 0.00 and 0.01 % at tt, ss_hot and ff_cold (QS1 to QS3), and c at ss_hot falls from
+  7.576 to 7.364 at 2 Gb/s. The fix belongs to the balance cell, and it moves the detector's c by up to
+  4 % at ss_hot, so the model's rows and the parameter file need a rerun with it. Until then
+  detector_weight and the fault that has no passing row to turn are on the pending list. The planted bug
+  reads +74.8, +66.3 and +75.9 % at tt, ss_hot and ff_cold (QF1 to QF3), so it fails the row at every
+  corner. Its 16-unit group has one switch too, which is why it reads below the 77 % that 23/16 against
+  13/16 would give.
+- **Two lanes at different rates or corners could not run side by side.** `make lane` kept one run folder
+  a channel, and a second run over the same channel stopped with "another run is using build/lane/ch14db".
+  Fix: the folder is build/lane/CHANNEL/RATE/CORNER, and the plots read the run of the same settings
+  (LANE_RUN). tests/test_lane_folders.py checks the commands that make would run, and no lane was simulated.
+
+Expected CPU by bench for a whole `.ci/run` after this cut, from runs P (two cores, 215fac2, 155.8
+CPU-minutes) and the Q runs at tt. None of it is measured by a whole run yet.
+
+| Bench | Runs P, CPU-minutes | Expected, CPU-minutes | Change |
+|---|---|---|---|
+| lane | 33.2 | 33.2 | |
+| balance | 18.9 | 14.5 | the bench at tt about a quarter shorter (QB0 and QB2 against QB1 and QB3) |
+| model | 14.8 | 14.8 | |
+| detector_residual and detector_offset | 22.7 | about 33 | one bench of 10 samples at three corners, about 65 CPU s a sample, from another branch |
+| flow | 13.6 | 13.6 | |
+| model under the weight fault | 13.6 | | replaced |
+| balance_weight, three corners, and under the weight fault | | 2.2 | new |
+| the rest | 39.0 | 39.0 | |
+| all | 155.8 | about 150 | |
+
+Without the merged detector bench the total would be about 140 CPU-minutes, which on two cores is about
+70 minutes of wall time plus the tail.
