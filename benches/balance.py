@@ -16,6 +16,7 @@ from linkmodel.params import pad_grid  # noqa: E402
 from omera import channel, characterise, lanesim, measure, prbs, spice, tx  # noqa: E402
 from omera import detector  # noqa: E402
 from omera.detector import BALANCE_PORTS, TUNE_WINDOW, common, filters, search  # noqa: E402
+from omera.workers import workers  # noqa: E402
 
 F1 = 50e6
 F2 = {0: 640e6, 1: 480e6, 2: 320e6, 3: 200e6}
@@ -25,11 +26,11 @@ BIT_RATE = 2e9
 CHANNEL = "ch14db"
 DECISION_CLOCK = 250e6
 IDLE = 20e-9
-# The decisions read the same from 0.2 us on. The level at code 0 reaches its mean by 0.3 us, and the
-# mean at code 31 from 0.35 us reads 11 % below the one from 0.5 us.
-SETTLE = 0.35e-6
-# Decisions 4 ns apart read one 0.2 us average, so 40 of them span most of an averaging time.
-DECISIONS = 40
+# The decisions read the same from 0.15 us on, and the level at code 0 reaches its mean by 0.3 us. At
+# code 31 the level keeps falling, from -22 mV at 0.3 us to -31 mV at 0.5 us, which moves no decision.
+SETTLE = 0.3e-6
+# Ten decisions 4 ns apart give the fraction to 0.1, against rows at 0.5.
+DECISIONS = 10
 # The all-ones start of PRBS31 runs long for its first ten thousand bits, where 1000-bit windows
 # read c near 4, so the sent bits start 98304 bits in. A window of 0.64 us read 8.07 against the ideal
 # 7.63 (logged with each run), since so short a stretch of PRBS31 is itself only a sample of the spectrum.
@@ -195,9 +196,9 @@ def main():
         print(f"cpu_s = {spice.cpu_seconds():.0f}")
         return
 
-    # the two codes run side by side, one ngspice thread each
+    # the two codes side by side where the cores allow, one ngspice thread each
     start = spice.cpu_seconds()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=min(2, workers())) as pool:
         runs = {boost: pool.submit(balance_fraction, spice.workdir(f"boost{boost}"), vdd, code, boost)
                 for boost in (0, 31)}
         measured = {boost: run.result() for boost, run in runs.items()}
