@@ -39,7 +39,7 @@ Xt src na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=20 m=20 ad=0.29 as=0.29 p
 * one unit of the weight c
 .subckt balance_copy g sw out vdd mult=1
 Xm mid g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 mult={mult} ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 uA, an eighth of its diode
-Xs out sw mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult={mult} ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, on when sw is low
+Xs out sw mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult={mult} m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch, on when sw is low; m=1 so that the instance m multiplies it with the copy
 .ends balance_copy
 
 .subckt balance_inv a y vdd vss

@@ -1698,6 +1698,10 @@ minutes and gave no figure.
   reads +74.8, +66.3 and +75.9 % at tt, ss_hot and ff_cold (QF1 to QF3), so it fails the row at every
   corner. Its 16-unit group has one switch too, which is why it reads below the 77 % that 23/16 against
   13/16 would give.
+  The balance cell now writes `m=1` on the switch line. Run QW11, the weight bench at ss_hot on the fixed
+  cell (`signoff sim`, 21 CPU s), reads N / D of 0.8125, 0.5833, 0.4375 and 0.2917 (13/16, 7/12, 7/16 and
+  7/24 to four places) and c of 7.364, 5.287, 3.965 and 2.644, so detector_weight is met there and both
+  pending lines came off.
 - **Two lanes at different rates or corners could not run side by side.** `make lane` kept one run folder
   a channel, and a second run over the same channel stopped with "another run is using build/lane/ch14db".
   Fix: the folder is build/lane/CHANNEL/RATE/CORNER, and the plots read the run of the same settings
