@@ -96,7 +96,7 @@ Chpn hpn vss 3f   $ est. wire
 * LPF1, f1 = 50 MHz
 Xi1_p o1n hpp si1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 40 uA, 0.2 V overdrive, twice the gm to make up for the divider
 Xi1_n o1p hpn si1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as i1_p
-Xi1_t si1 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 80 uA
+Xi1_t si1 nb vss vss sky130_fd_pr__nfet_01v8 w=7.4 l=4 mult=4 m=4 ad=2.146 as=2.146 pd=15.38 ps=15.38   $ 74 uA, long and wide so LPF1's gain matches LPF2's within 0.3 %; W trimmed for l=4 against the l=0.5 diode
 Xl1_p o1p m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 50 uA at 0.75 V, L=1 for a small parallel conductance
 Xl1_n o1n m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ same as l1_p
 Xrm1_p o1p m1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm common-mode sense, 1 % of the load gm
@@ -112,7 +112,7 @@ Co1n o1n vss 5f   $ est. wire
 * holds when the cap corner moves the edges.
 Xi2_p o2n hpp si2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same pair as LPF1's
 Xi2_n o2p hpn si2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as i2_p
-Xi2_t si2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 80 uA
+Xi2_t si2 nb vss vss sky130_fd_pr__nfet_01v8 w=7.4 l=4 mult=4 m=4 ad=2.146 as=2.146 pd=15.38 ps=15.38   $ same as i1_t
 Xl2_p o2p m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ 70 uA at 0.7 V, L=0.5 to keep the 640 MHz node light
 Xl2_n o2n m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ same as l2_p
 Xrm2_p o2p m2 vss sky130_fd_pr__res_high_po w=0.35 l=106   $ 100 kohm, short for its small parasitic
