@@ -21,6 +21,35 @@ Xt_u2 src tu2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=8 m=8 ad=0.29 as=0.29
 Xt_u3 src tu3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ segment 3, sixteen units for the doubled step
 .ends balance_array
 
+* the filters' array
+* The replica's array with each tail unit built as two parallel stacks of two units, which keeps the
+* unit's W/L at four times its area. The tail units set the ratio of the LPF1 and LPF2 gm, and a plain
+* w=2 l=4 unit drew 18 to 40 % more than the replica's over the corners, the stack 5 to 8 % less.
+.subckt balance_lpf_array dp dn gp gn na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss
+Xpair_p dp gp src vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ as balance_array's pair
+Xpair_n dn gn src vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ same as pair_p
+Xt_base_a src na s_base vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=20 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 units of 0.8 uA, the gm at code 0, upper half
+Xt_base_b s_base na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=20 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lower half
+Xt_l0_a src tl0 s_l0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one unit, the step below code 16, upper half
+Xt_l0_b s_l0 tl0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lower half
+Xt_l1_a src tl1 s_l1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two units, upper half
+Xt_l1_b s_l1 tl1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lower half
+Xt_l2_a src tl2 s_l2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ four units, upper half
+Xt_l2_b s_l2 tl2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lower half
+Xt_x0_a src tx0 s_x0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ doubles l0 from code 16 up, upper half
+Xt_x0_b s_x0 tx0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lower half
+Xt_x1_a src tx1 s_x1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ doubles l1, upper half
+Xt_x1_b s_x1 tx1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lower half
+Xt_x2_a src tx2 s_x2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ doubles l2, upper half
+Xt_x2_b s_x2 tx2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lower half
+Xt_u1_a src tu1 s_u1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ segment 1, eight units, upper half
+Xt_u1_b s_u1 tu1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lower half
+Xt_u2_a src tu2 s_u2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ segment 2, eight units, upper half
+Xt_u2_b s_u2 tu2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lower half
+Xt_u3_a src tu3 s_u3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ segment 3, sixteen units for the doubled step, upper half
+Xt_u3_b s_u3 tu3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lower half
+.ends balance_lpf_array
+
 * squarer quad
 * The pair on the filter outputs and the pair on its centre tap share one tail, so their
 * currents differ by k v^2 / 4 whatever the common mode and the tail do. The devices run at about
@@ -101,8 +130,8 @@ Xl1_p o1p m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58
 Xl1_n o1n m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ same as l1_p
 Xrm1_p o1p m1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm common-mode sense, 1 % of the load gm
 Xrm1_n o1n m1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rm1_p
-Xa1 o1p o1n o1p o1n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_array
-Xc1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=5 l=26.5   $ 275 fF, f1 = 50 MHz at the tt code
+Xa1 o1p o1n o1p o1n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_lpf_array
+Xc1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=5 l=25.1   $ 260 fF, f1 = 50 MHz at the tt code
 Co1p o1p vss 5f   $ est. wire
 Co1n o1n vss 5f   $ est. wire
 
@@ -117,20 +146,20 @@ Xl2_p o2p m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=2
 Xl2_n o2n m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ same as l2_p
 Xrm2_p o2p m2 vss sky130_fd_pr__res_high_po w=0.35 l=106   $ 100 kohm, short for its small parasitic
 Xrm2_n o2n m2 vss sky130_fd_pr__res_high_po w=0.35 l=106   $ same as rm2_p
-Xa2a o2p o2n o2p o2n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_array
-Xa2b o2p o2n o2p o2n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_array
-Xa2c o2p o2n o2p o2n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_array
-Xc2 o2p o2n sky130_fd_pr__cap_mim_m3_1 w=5 l=4   $ 43 fF, 640 MHz with the arrays' single pairs
-Xc2a_p o2p c2a_p sky130_fd_pr__cap_mim_m3_1 w=5 l=4.39   $ 47 fF, 480 MHz
-Xc2a_n o2n c2a_n sky130_fd_pr__cap_mim_m3_1 w=5 l=4.39   $ same as c2a_p
+Xa2a o2p o2n o2p o2n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_lpf_array
+Xa2b o2p o2n o2p o2n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_lpf_array
+Xa2c o2p o2n o2p o2n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_lpf_array
+Xc2 o2p o2n sky130_fd_pr__cap_mim_m3_1 w=5 l=3.66   $ 39 fF, 640 MHz with the arrays' single pairs
+Xc2a_p o2p c2a_p sky130_fd_pr__cap_mim_m3_1 w=5 l=4.17   $ 45 fF, 480 MHz
+Xc2a_n o2n c2a_n sky130_fd_pr__cap_mim_m3_1 w=5 l=4.17   $ same as c2a_p
 Xs2a_p c2a_p en_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 500 ohm, zero above 7 GHz
 Xs2a_n c2a_n en_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as s2a_p
-Xc2b_p o2p c2b_p sky130_fd_pr__cap_mim_m3_1 w=5 l=8.93   $ 94 fF, 320 MHz
-Xc2b_n o2n c2b_n sky130_fd_pr__cap_mim_m3_1 w=5 l=8.93   $ same as c2b_p
+Xc2b_p o2p c2b_p sky130_fd_pr__cap_mim_m3_1 w=5 l=8.48   $ 89 fF, 320 MHz
+Xc2b_n o2n c2b_n sky130_fd_pr__cap_mim_m3_1 w=5 l=8.48   $ same as c2b_p
 Xs2b_p c2b_p r1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 330 ohm
 Xs2b_n c2b_n r1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ same as s2b_p
-Xc2c_p o2p c2c_p sky130_fd_pr__cap_mim_m3_1 w=5 l=16.38   $ 170 fF, 200 MHz
-Xc2c_n o2n c2c_n sky130_fd_pr__cap_mim_m3_1 w=5 l=16.38   $ same as c2c_p
+Xc2c_p o2p c2c_p sky130_fd_pr__cap_mim_m3_1 w=5 l=15.56   $ 161 fF, 200 MHz
+Xc2c_n o2n c2c_n sky130_fd_pr__cap_mim_m3_1 w=5 l=15.56   $ same as c2c_p
 Xs2c_p c2c_p en_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 250 ohm
 Xs2c_n c2c_n en_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as s2c_p
 Co2p o2p vss 5f   $ est. wire
