@@ -111,8 +111,8 @@ Xvb_dec vb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 460 fF
 * larger. Each input sees about 17 fF.
 Xhp_cp inp hpp sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ 20 fF
 Xhp_cn inn hpn sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   $ same as hp_cp
-Xhp_sp hpp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 74 fF, with the node's own 40 fF
-Xhp_sn hpn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ same as hp_sp
+Xhp_sp hpp vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1   $ 9 fF, with the node's own 110 fF, most of it the input pairs' gates
+Xhp_sn hpn vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1   $ same as hp_sp
 Xhp_rp hpp hp_rp sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7   $ 92 fF, added at r1 = 1
 Xhp_rn hpn hp_rn sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7   $ same as hp_rp
 Xhp_swp hp_rp r1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 kohm, far below the MIM at 300 MHz
@@ -123,15 +123,15 @@ Chpp hpp vss 3f   $ est. wire
 Chpn hpn vss 3f   $ est. wire
 
 * LPF1, f1 = 50 MHz
-Xi1_p o1n hpp si1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 40 uA, 0.2 V overdrive, twice the gm to make up for the divider
-Xi1_n o1p hpn si1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as i1_p
+Xi1_p o1n hpp si1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 40 uA, 0.2 V overdrive, twice the gm to make up for the divider; four times the area for the offset that LPF1's array takes as a current imbalance
+Xi1_n o1p hpn si1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as i1_p
 Xi1_t si1 nb vss vss sky130_fd_pr__nfet_01v8 w=7.4 l=4 mult=4 m=4 ad=2.146 as=2.146 pd=15.38 ps=15.38   $ 74 uA, long and wide so LPF1's gain matches LPF2's within 0.3 %; W trimmed for l=4 against the l=0.5 diode
 Xl1_p o1p m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 50 uA at 0.75 V, L=1 for a small parallel conductance
 Xl1_n o1n m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ same as l1_p
 Xrm1_p o1p m1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm common-mode sense, 1 % of the load gm
 Xrm1_n o1n m1 vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rm1_p
 Xa1 o1p o1n o1p o1n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_lpf_array
-Xc1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=5 l=25.1   $ 260 fF, f1 = 50 MHz at the tt code
+Xc1 o1p o1n sky130_fd_pr__cap_mim_m3_1 w=5 l=25.0   $ 259 fF, f1 = 50 MHz at the tt code
 Co1p o1p vss 5f   $ est. wire
 Co1n o1n vss 5f   $ est. wire
 
@@ -139,8 +139,8 @@ Co1n o1n vss 5f   $ est. wire
 * Three arrays against LPF1's one, with the same input pair, so LPF1 has three times LPF2's gain
 * and both squarers see similar swings. Every MIM here is 5 um wide like c1, so their ratio
 * holds when the cap corner moves the edges.
-Xi2_p o2n hpp si2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same pair as LPF1's
-Xi2_n o2p hpn si2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as i2_p
+Xi2_p o2n hpp si2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same pair as LPF1's
+Xi2_n o2p hpn si2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as i2_p
 Xi2_t si2 nb vss vss sky130_fd_pr__nfet_01v8 w=7.4 l=4 mult=4 m=4 ad=2.146 as=2.146 pd=15.38 ps=15.38   $ same as i1_t
 Xl2_p o2p m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ 70 uA at 0.7 V, L=0.5 to keep the 640 MHz node light
 Xl2_n o2n m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ same as l2_p
@@ -149,7 +149,7 @@ Xrm2_n o2n m2 vss sky130_fd_pr__res_high_po w=0.35 l=106   $ same as rm2_p
 Xa2a o2p o2n o2p o2n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_lpf_array
 Xa2b o2p o2n o2p o2n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_lpf_array
 Xa2c o2p o2n o2p o2n na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_lpf_array
-Xc2 o2p o2n sky130_fd_pr__cap_mim_m3_1 w=5 l=3.66   $ 39 fF, 640 MHz with the arrays' single pairs
+Xc2 o2p o2n sky130_fd_pr__cap_mim_m3_1 w=5 l=3.78   $ 40 fF, 640 MHz with the arrays' single pairs, set low at tt so ss_hot and ff_cold sit 3 % either side
 Xc2a_p o2p c2a_p sky130_fd_pr__cap_mim_m3_1 w=5 l=4.17   $ 45 fF, 480 MHz
 Xc2a_n o2n c2a_n sky130_fd_pr__cap_mim_m3_1 w=5 l=4.17   $ same as c2a_p
 Xs2a_p c2a_p en_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 500 ohm, zero above 7 GHz
