@@ -1331,3 +1331,201 @@ scatter over windows of 2.1 to 2.5 sigma (DR2), and 4 at ff_cold.
   longer takes, and no test builds that part of the bench. Fix in 215fac2: it passes the characterisation's
   trim_coarse_v and trim_fine_v, and the bench at tt then read f1 0.12 %, f2 0.92 % and 1.000 and 0.000 of
   the decisions asking for more at codes 0 and 31 (schematic, `signoff sim` of balance at tt on 215fac2).
+
+## balance, the filters' scatter under mismatch
+
+The detector_residual bench splits each rate's balance error into the part that a common scale of both
+cutoffs explains (`trim`, the replica's scatter) and what is left, the filters' own part. The own part comes
+from the differential gain G1/G2 and the differential cutoff f2/f1 between LPF1 and LPF2. We measured how
+much of it each group of devices sets, then made three attempts on it. The third is in the cell. It brings
+the worst residual at tt from 2.47 to 1.01 steps, but the row (0.33) stays out of reach until the replica's
+part is removed (R19).
+
+### Runs
+
+Every run is schematic and on one ngspice thread. Runs X are `signoff sim signoff/omera.toml detector_residual
+--corner C --samples 10 -j 1`. Runs B are `signoff sim signoff/omera.toml balance --corner C --schematic -j 1`,
+with the CTLE schematic because the layout was not built in this worktree, and at tt they were stopped once
+the tuning part had printed. The CPU figures are the bench's own `cpu_s` summed over the samples.
+
+| Run | Commit | Corner | What ran | CPU (s) |
+|---|---|---|---|---|
+| X0 | 5a2e830 | tt | the filters as they were | 340 |
+| X0s, X0f | 5a2e830 | ss_hot, ff_cold | the same, in a scratch copy | 392, 421 |
+| XG | 5a2e830 | tt | eight runs in a scratch copy, each with one group's mismatch off (below) | 258 to 317 each |
+| X1 | ccf70a9 | tt | attempt 1 | 284 |
+| XH | ccf70a9 | tt | four group runs on attempt 1 | 259 to 284 each |
+| X2 | caf4a79 | tt | attempt 2 | 344 |
+| XJ | caf4a79 | tt | attempt 2 with its array tails' mismatch off | 337 |
+| X3, X3s, X3f | 54bad5c | tt, ss_hot, ff_cold | attempt 3 | 303, 346, 454 |
+| XK | 54bad5c | tt | five group runs on attempt 3 | 317 to 429 each |
+| B0 | 5a2e830 | tt, ss_hot, ff_cold | tuning part | about 30 each |
+| B1, B2 | ccf70a9, caf4a79 | tt | tuning part | about 30 each |
+| B3 | 54bad5c | tt, ss_hot, ff_cold | tuning part | about 30 each |
+| B3d | 54bad5c | tt | the whole bench, decisions at codes 0 and 31 included | 869 |
+
+X0 ran with signoff's default worker count, the others on one core. A group's mismatch was switched off by
+raising the kit's `mult` on its devices to 1e9 while `m` stayed, so the kit still draws the same random
+numbers in the same order and every other device keeps its sample. A copy with the new parameters left at
+1 gave X0's first two samples to the last printed digit. A first MIM run set the wrong parameter (`mf`,
+which the kit's combined models ignore), changed nothing and is not used. Short ngspice decks without mismatch
+(runs Z, each a few seconds) gave the currents, the imbalance injection and the nominal AC figures below.
+
+### Sensitivity
+
+A straight-line fit of the bench's parts over runs X0, X1 and X3 (30 samples) gives the steps per 1 % of
+each ratio, with less than 0.01 steps rms left about the fit:
+
+| Rate code | Steps per 1 % of G1/G2 | Steps per 1 % of f2/f1 |
+|---|---|---|
+| 0 (2.0 Gb/s) | +0.29 | -0.09 |
+| 1 (1.5 Gb/s) | +0.28 | -0.10 |
+| 2 (1.0 Gb/s) | +0.33 | -0.12 |
+| 3 (0.625 Gb/s) | +0.50 | -0.20 |
+
+Rate code 3 is the worst in every run. The differential cutoff costs far less than the 0.5 to 1.2 steps a
+per cent of the design review's RV3, and the gain ratio is what counts. An error in the arrays' gm ratio moves both
+ratios the same way, so its two parts partly cancel (0.30 steps a per cent at rate code 3).
+
+### Where the scatter comes from
+
+On the filters as they were (runs XG against X0), switching one group's mismatch off removed this much of
+the own part, as the rms over the 10 samples of the per-sample difference:
+
+| Group | Own part at rate code 3, steps rms | G1/G2, % rms | f2/f1 at rate code 3, % rms |
+|---|---|---|---|
+| input tails i1_t, i2_t | 0.76 | 1.50 | 0.04 |
+| input pairs i1, i2 | 0.29 | 1.00 | 1.06 |
+| arrays' tail units | 0.16 | 0.52 | 0.52 |
+| loads l1, l2 | 0.14 | 0.51 | 0.54 |
+| arrays' pairs | 0.09 | 0.32 | 0.37 |
+| MIM capacitors | 0.01 | 0.00 | 0.06 |
+| common-mode resistors | 0.005 | 0.02 | 0.02 |
+| all of these but the MIMs | 0.75 | 1.70 | 1.34 |
+
+With all of them but the MIMs off, the own part at rate code 3 fell from 0.80 to 0.06 steps sigma,
+G1/G2 from 1.83 to 0.12 % and f2/f1 from 1.4 to 0.12 %. The groups overlap, so their squares add to more than the whole.
+
+- **The input tails set the gain ratio.** Each tail is four units of the bias line's diode, and G1/G2 goes
+  with the square root of the ratio of the two tails' currents. Their mismatch reaches nothing else, and
+  their drains sit on common-mode nodes, so their area costs no bandwidth.
+- **The input pairs' offset reaches LPF1's array as a current imbalance.** The array is a diode-connected
+  pair at 10 uA a side, and a differential DC current forces its halves apart, which lowers its gm by about
+  the square of the imbalance over the side current. LPF1's gain then rises and f1 falls together. A DC
+  current injected between o1p and o1n (runs Z, tt, code 15) raised G1/G2 by 0.6, 2.5 and 11 % at 1, 2 and
+  4 uA and lowered f1 by the same amounts, while 4 uA into LPF2, whose arrays carry three times the
+  current, moved G1/G2 by 1.1 %. In runs XH the samples where the input pairs mattered most moved that way, by up to 2.3 % in G1/G2. The load pfets
+  add to the same imbalance. The effect is worst at ff_cold, where the tuned code is lowest and the arrays
+  run at the least current.
+- **The MIM ratio does not matter.** The kit's MIM mismatch is 0.47 % for 1 um2, 0.1 % for c2's 20 um2.
+
+What the row needs follows from the table above. A part that is alone in the budget must stay within
+about 0.17 steps sigma at rate code 3 so that the worst of 10 samples stays near 0.33, which is G1/G2
+within 0.35 % or f2/f1 within 0.85 %, one sigma, at every corner. The replica's part alone was 0.60 steps
+sigma and up to 0.98 steps in run X0, so the row cannot be met by the filters. The two parts have to share
+the budget, at about 0.12 steps sigma each.
+
+What each group's area can do is set by the node it sits on. The tails and the arrays' tail units hang on
+common-mode nodes and can grow freely. The arrays' pairs are diode-connected on the output, so their
+gates load it. LPF2's 640 MHz node has 40 fF of MIM across it (80 fF a side), and each array pair adds about 5 fF to each
+side by hand, so four times the area of the three pairs would add about 45 fF a side and leave f2 set
+mostly by device capacitance. It
+would also break the replica's like-device relation with the filters' pairs (R19). The input pairs' gates
+are the attenuator's shunt, which needs about 118 fF a side against the 20 fF series capacitor for a
+coupling of 0.146.
+
+### Attempt 1: the input tails (ccf70a9)
+
+The tails went from four units of w = 2, l = 0.5 to four of w = 7.4, l = 4, 30 times the area. At l = 4
+the tail's W/L had to fall, because a w = 8, l = 2 tail with the diode's W/L drew 146 uA against 74 (runs Z,
+tt, drain at 0.3 V). The chosen tail draws 73.5 uA at tt like the old one, and 68.0 and 80.2 uA at ss_hot
+and ff_cold against 74.0 and 74.9. That changes both filters' gain alike and leaves their ratio alone. No
+cutoff moved (B1: f1 50.06 MHz, f2 645.2, 482.5, 320.9 and 199.7 MHz, against B0's 50.06 and 645.9, 482.2,
+320.9 and 199.7). The gates add 229 um2 and about 2 pF to the detector's nb line, which puts its pole near 17 MHz by hand
+(the bias diode's gm at 20 uA).
+
+### Attempt 2: the arrays' tail units (caf4a79)
+
+The filters' arrays got a subcircuit of their own, balance_lpf_array, where each tail unit is two parallel
+stacks of two replica units (four times the area at the unit's W/L). The replica keeps balance_array. A
+plain w = 2, l = 4 unit drew 1.18 to 1.40 times the replica unit's current over the corners, and two
+w = 1, l = 4 units 1.00 to 1.27 times, while the stack draws 0.92 to 0.95 times (runs Z at the three
+corners' nominal codes). The lower current cut f1 by 4.8 % and f2 by 5 %, so every filter capacitor was
+re-centred (c1 from l = 26.5 to 25.1 um, c2 from 4 to 3.66, c2a from 4.39 to 4.17, c2b from 8.93 to 8.48,
+c2c from 16.38 to 15.56). B2 read f1 50.05 MHz and f2 645.3, 482.9, 321.2 and 200.0 MHz at tt.
+
+The added devices shift the kit's random draws for every device after them, so the 10 samples of X2 are not
+those of X1 and the two runs' spreads differ by sampling alone. On its own draws (XJ against X2) the stacked
+tails left 0.07 steps rms of the own part, against 0.16 for the single units in XH against X1.
+
+### Attempt 3: the input pairs (54bad5c)
+
+Both filters' input pairs went from w = 2, l = 0.5 to w = 4, l = 1 (two fingers each, four times the area),
+identical so that G1/G2 still tracks over the corners. Their gates added about 63 fF to each attenuator
+node, which took the coupling from 0.146 to 0.100. To keep it, the attenuator's shunt MIMs shrank from 74 to
+9 fF (w = l = 6 to 2.1 um), and the gates now make most of the shunt. The filter capacitors were re-centred
+again (c1 at l = 25.0, c2 at 3.78). c2 is set so that f2 at rate code 0 reads 638 MHz at tt, which puts
+ss_hot and ff_cold about 3 % either side. The pairs' larger drains made that spread wider than before.
+
+The gates' capacitance follows the transistor corner where the MIM follows the cap corner. The coupling now
+reads 0.163, 0.145 and 0.127 at ss_hot, tt and ff_cold, against 0.153, 0.146 and 0.139 before (runs Z at
+the nominal codes). With LPF1's gain that puts 15 % more signal on the squarers at ss_hot than before and
+the same at ff_cold, where the squarers' range is tightest.
+
+### Results
+
+| Run | Worst residual, steps | Own part at rate code 3, steps (sigma) | Trim part at rate code 3, steps | G1/G2 sigma, % | f2/f1 sigma at rate code 3, % |
+|---|---|---|---|---|---|
+| X0 | 0.06 to 2.47 | -1.32 to +1.49 (0.80) | up to 0.98 | 1.83 | 1.38 |
+| X1 | 0.16 to 1.27 | -0.43 to +0.89 (0.38) | up to 0.97 | 1.30 | 1.37 |
+| X2 | 0.07 to 1.07 | -0.45 to +0.84 (0.43) | up to 1.08 | 1.70 | 1.96 |
+| X3 | 0.12 to 1.01 | -0.15 to +0.30 (0.17) | up to 1.07 | 0.68 | 0.88 |
+| X0s | 0.27 to 2.07 | -0.76 to +1.26 (0.56) | up to 0.81 | 1.17 | 0.54 |
+| X3s | 0.33 to 1.58 | +0.33 to +0.57 (0.08) | up to 1.19 | 0.32 | 0.49 |
+| X0f | 0.18 to 2.66 | -1.22 to +1.84 (1.05) | up to 0.96 | 3.08 | 3.50 |
+| X3f | 0.42 to 1.50 | -0.85 to +0.65 (0.49) | up to 1.31 | 1.91 | 2.20 |
+
+The residual per rate code, as the worst of the 10 samples, in steps:
+
+| Run | Rate code 0 | 1 | 2 | 3 |
+|---|---|---|---|---|
+| X0 | 1.36 | 1.35 | 1.61 | 2.47 |
+| X1 | 0.83 | 0.77 | 0.90 | 1.27 |
+| X2 | 0.70 | 0.65 | 0.75 | 1.07 |
+| X3 | 0.49 | 0.54 | 0.67 | 1.01 |
+| X3s | 0.49 | 0.60 | 0.95 | 1.58 |
+| X3f | 0.86 | 0.73 | 0.91 | 1.50 |
+
+In X3 the filters' own part is at most 0.30 steps at tt, and what is left over the row is the replica's
+part. At ss_hot the own part sits at +0.33 to +0.57 steps at rate code 3 with little scatter. That is the
+corner's nominal f2 error (f2 3.99 % high at rate code 0 in B3), which is +0.30 on the old filters too
+(mean of X0s). At ff_cold the own part is still 0.49 steps sigma, because there the arrays carry the least
+current and the imbalance above grows with its square.
+
+On attempt 3 the groups share what is left (runs XK against X3, steps rms at rate code 3): input pairs
+0.14, arrays' pairs 0.13, input tails 0.10, loads 0.10, arrays' tail units 0.08. Halving the own part
+again would take four times the area in every group, and two of them cannot have it: the arrays' pairs for
+LPF2's node and the replica, and the input pairs because their gates now make nearly all of the
+attenuator's shunt, so more gate area needs a larger series capacitor and more load on the CTLE's output.
+
+After tuning at each corner (runs B3), f1 and f2 stay within their 5 % rows:
+
+| Corner | Code | f1 error, % | f2 error, worst rate, % | Before (B0): code, f1, f2, % |
+|---|---|---|---|---|
+| tt | 15 | 0.02 | 0.87 | 15, 0.12, 0.92 |
+| ss_hot | 23 | 0.52 | 3.99 | 23, 0.59, 2.57 |
+| ff_cold | 6 | 0.07 | 3.59 | 6, 0.35, 1.61 |
+
+The whole balance bench at tt (run B3d) still asks for more in 40 of 40 decisions at code 0 and in none at
+code 31, with avg_a - avg_b at +25.5 and -26.7 mV. Its two decision runs went side by side on two cores.
+
+The tuned code keeps at least two codes to either rail at every corner (runs X3: 9 to 15 at tt, 6 to 12 at
+ss_hot, 2 to 8 at ff_cold, with no tune_fail), as on the old filters (X0, X0s, X0f: 9, 5 and 2).
+
+The cell's drawn gate area grew from 6,738 to 8,335 um2 (attempt 1 +229, attempt 2 +1,344, attempt 3 +24)
+and its MIM area fell from 2,308 to 2,221 um2. The supply current of the bias and detector at their nominal
+codes, with no clock, was 606, 648 and 621 uA at tt, ss_hot and ff_cold before and 602, 631 and 628 uA with
+attempt 3 (runs Z).
+
+We kept attempt 3. It lowers the worst residual at each corner (2.47 to 1.01 steps at tt, 2.07 to 1.58 at
+ss_hot, 2.66 to 1.50 at ff_cold) and leaves the filters' own part within the row at tt. Attempts 1 and 2 are in the history as commits ccf70a9 and caf4a79.
