@@ -350,7 +350,8 @@ async def closed_loop(dut):
         offset = index - block["start"]
         run_levels = block["levels"][offset:offset + size]
         even, odd = slicers.words(block, index, size, pins["trim_even"], pins["trim_odd"])
-        balance = run_levels + slicers.trim(block["model"], pins["trim_det"]) > 0
+        average1 = block["states"]["average1"][offset:offset + size]
+        balance = run_levels + block["model"].trim(pins["trim_det"], average1) > 0
         codes = even | odd << 4 | balance.astype(int) << 8
         bits = (codes[:, np.newaxis] >> np.arange(WORD_BITS)) & 1
         queue.value = int.from_bytes(np.packbits(bits.astype(np.uint8), bitorder="little").tobytes(), "little")
@@ -419,13 +420,11 @@ async def closed_loop(dut):
 
 
 class _Slicers:
-    """The slicers' words over the link's current block, decided again only when the block or a trim changes,
-    and the detector trim's share of D."""
+    """The slicers' words over the link's current block, decided again only when the block or a trim changes."""
 
     def __init__(self, thresholds):
         self.thresholds = thresholds
         self.block = self.trims = None
-        self.model = self.trim_code = None
 
     def words(self, block, index, size, trim_even, trim_odd):
         """The even and odd words of `size` periods from `index`, as arrays."""
@@ -435,12 +434,6 @@ class _Slicers:
             self.even, self.odd = np.array(even), np.array(odd)
         offset = index - block["start"]
         return self.even[offset:offset + size], self.odd[offset:offset + size]
-
-    def trim(self, model, trim_code):
-        if model is not self.model or trim_code != self.trim_code:
-            self.model, self.trim_code = model, trim_code
-            self.trim_level = model.trim(trim_code)
-        return self.trim_level
 
 
 async def _trace(signal, trace, now):

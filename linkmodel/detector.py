@@ -27,6 +27,7 @@ class DetectorModel:
     offset: float         # V at the comparator with no input and zero trim
     trim_coarse: float    # V of avg_a - avg_b a coarse unit, positive
     trim_fine: float      # V a fine unit, positive
+    trim_share: float = 0.0   # the trim's relative change a V of LPF1's squarer output at the comparator
 
     def squarer(self, values, stage):
         """The squarer's output for filter outputs `values`, interpolated in v^2 and extended along the
@@ -38,11 +39,17 @@ class DetectorModel:
         table = np.concatenate(([0.0], table, [table[-1] + slope * 3 * squares[-2]]))
         return np.interp(np.asarray(values) ** 2, squares, table)
 
-    def trim(self, trim_code):
-        """The comparator trim's contribution to D (V): sign 0 lowers D, so it lowers the ones."""
+    def trim(self, trim_code, average1=0.0):
+        """The comparator trim's contribution to D (V): sign 0 lowers D, so it lowers the ones.
+
+        The DACs copy the squarers' pedestal, so the signal scales them a little: `average1` is LPF1's averaged
+        squarer output (V, as `run` leaves it), and the result has its shape.
+        """
         sign, coarse, fine = trim_fields(trim_code)
         shift = coarse * self.trim_coarse + fine * self.trim_fine
-        return shift if sign else -shift
+        shift = shift * (1 + self.trim_share * np.asarray(average1, dtype=float))
+        shift = shift if sign else -shift
+        return float(shift) if shift.ndim == 0 else shift
 
     def residual(self, trim_code):
         """D at zero input with the trim applied, V: what the calibration leaves at the comparator."""
@@ -80,7 +87,8 @@ def from_params(params, rate_code, gm_code):
         levels=tuple(table["square_levels"]), square1=tuple(table["square1"][rate_code]),
         square2=tuple(table["square2"][rate_code]), averaging=table["averaging_hz"][rate_code],
         offset=table["offset_v"][rate_code] + params.assumed["comparator_offset_v"],
-        trim_coarse=table["trim_coarse_v"], trim_fine=table["trim_fine_v"])
+        trim_coarse=table["trim_coarse_v"], trim_fine=table["trim_fine_v"],
+        trim_share=table["trim_share"][rate_code])
 
 
 def _lowpass(values, cutoff, step, last, spectra=None):
@@ -156,17 +164,23 @@ def run(model, waveform, step, state, ends):
     noise) at each of them and the filters' state after each of them, as a dict of arrays keyed by STATES.
     The state before the block is a dict of the five filters' last outputs.
     """
-    slow = _lowpass(waveform, model.highpass, step, state["highpass"])
-    passed = waveform - slow
-    spectra = {}
-    first = model.g1 * _lowpass(passed, model.f1, step, state["lpf1"] / model.g1, spectra)
-    second = model.g2 * _lowpass(passed, model.f2, step, state["lpf2"] / model.g2, spectra)
+    slow, first, second = filter_outputs(model, waveform, step, state)
     average1 = _lowpass(model.squarer(first, 1), model.averaging, step, state["average1"])
     average2 = _lowpass(model.squarer(second, 2), model.averaging, step, state["average2"])
     level = average1[ends] - average2[ends] + model.offset
     after = {"highpass": slow[ends], "lpf1": first[ends], "lpf2": second[ends],
              "average1": average1[ends], "average2": average2[ends]}
     return level, after
+
+
+def filter_outputs(model, waveform, step, state):
+    """The input high-pass's low part and the two filters' outputs (V) for `waveform`, from `state`."""
+    slow = _lowpass(waveform, model.highpass, step, state["highpass"])
+    passed = waveform - slow
+    spectra = {}
+    first = model.g1 * _lowpass(passed, model.f1, step, state["lpf1"] / model.g1, spectra)
+    second = model.g2 * _lowpass(passed, model.f2, step, state["lpf2"] / model.g2, spectra)
+    return slow, first, second
 
 
 def rest_state(level=0.0):

@@ -29,6 +29,8 @@ ASSUMED = {
 
 # the comparator trim's shift of avg_a - avg_b a coarse and a fine unit
 DETECTOR_TRIMS = ("trim_coarse_v", "trim_fine_v")
+# and its relative change a V of LPF1's squarer output, per rate
+TRIM_SHARE = "trim_share"
 FIVE_BIT_TRIMS = ("trim_step_v", "trim_plus_v", "trim_minus_v")
 
 
@@ -78,7 +80,8 @@ class Params:
     ctle_offset: dict             # rate code -> {code: V, CTLE isolated}
     replica_times: list           # 16 crossing times, None where tune_out stays low
     tune_code: int
-    detector: dict                # per-rate lists f1 f2 g1 g2 k1 k2 averaging_hz offset_v; highpass_hz, trims
+    detector: dict                # per-rate lists f1 f2 g1 g2 k1 k2 averaging_hz offset_v trim_share;
+                                  # highpass_hz, trims
     slicer_thresholds: dict       # 5-bit trim code -> V
     sampling_delay: float = None
     clock_path_delay: float = None
@@ -203,6 +206,13 @@ def check(params):
         value = params.detector[key]
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ParameterError(f"detector {key} must be a positive number of V a unit, not {value!r}")
+    if TRIM_SHARE not in params.detector:
+        raise ParameterError(f"detector {TRIM_SHARE} is missing: the file predates the trim's dependence on the "
+                             "signal, so generate it again (make params)")
+    values = params.detector[TRIM_SHARE]
+    if (not isinstance(values, list) or len(values) != len(RATE_CODES)
+            or not all(isinstance(value, float) and math.isfinite(value) for value in values)):
+        raise ParameterError(f"detector {TRIM_SHARE} must hold one finite value per rate, not {values!r}")
     levels = params.detector.get("square_levels")
     if not isinstance(levels, list) or len(levels) < 2 or np.any(np.diff(levels) <= 0):
         raise ParameterError("detector square_levels must be two increasing levels or more")

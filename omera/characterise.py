@@ -270,6 +270,41 @@ def replica_times(folder, vdd, codes=range(detector.GM_CODES)):
 SQUARER_LEVELS = (0.02, 0.04, 0.07, 0.1, 0.14, 0.2, 0.3)
 # Two coarse units keep avg_a - avg_b within about 70 mV, where the load is still linear
 TRIM_POINTS = (("coarse_plus", 1, 2, 0), ("coarse_minus", 0, 2, 0), ("fine_plus", 1, 0, 255), ("fine_minus", 0, 0, 255))
+# the level of SQUARER_LEVELS at which the trim is read under signal, near the balance levels
+SHARE_LEVEL = 1
+
+
+def _trim_lines(vdd, name):
+    """Lines that set the trim pins to the TRIM_POINTS entry `name`, or to zero for None."""
+    code = 0
+    if name is not None:
+        _, sign, coarse, fine = next(point for point in TRIM_POINTS if point[0] == name)
+        code = (sign << 14) | (coarse << 8) | fine
+    return [f"alter v{pin} dc = {vdd * level:.3f}" for pin, level in detector.trim_levels(code).items()]
+
+
+def _trim_under(vdd, label):
+    """Lines that read avg_a - avg_b with two coarse units of either sign into trim_<label>_plus and _minus."""
+    lines = []
+    for side in ("plus", "minus"):
+        lines += _trim_lines(vdd, f"coarse_{side}")
+        lines += ["op", "let shift = v(x1.avg_a) - v(x1.avg_b)", f"echo \"trim_{label}_{side} = $&shift\""]
+    return lines + _trim_lines(vdd, None)
+
+
+def trim_share(zero, signal, squarer):
+    """The trim's relative change a V of LPF1's squarer output: the half difference of its two signs under
+    the signal against that at zero input, over the squarer's shift (V)."""
+    values = {"zero": zero, "signal": signal}
+    for name, pair in values.items():
+        if len(pair) != 2 or not all(np.isfinite(pair)):
+            raise ValueError(f"the trim at {name} needs two finite readings, not {pair!r}")
+    if not (np.isfinite(squarer) and squarer > 0):
+        raise ValueError(f"the squarer's shift must be a positive number, not {squarer!r}")
+    at_zero = (zero[0] - zero[1]) / 2
+    if not at_zero > 0:
+        raise ValueError(f"the trim moves avg_a - avg_b the wrong way at zero input ({at_zero!r} V)")
+    return float(((signal[0] - signal[1]) / 2 / at_zero - 1) / squarer)
 
 
 def detector_gains(folder, vdd, tune_code, rate_codes=range(4), levels=SQUARER_LEVELS):
@@ -284,8 +319,10 @@ def detector_gains(folder, vdd, tune_code, rate_codes=range(4), levels=SQUARER_L
     Returns a dict of per-rate lists: f1, f2, g1, g2 (gain from the input pins to each filter's output below
     its cutoff, the high-pass in its passband), square1 and square2 (the shift at each of `square_levels`,
     the second counted positive although it lowers avg_a - avg_b), k1 and k2 (their small-signal V per V^2),
-    averaging_hz and offset_v (avg_a - avg_b at zero input); and highpass_hz, trim_coarse_v and trim_fine_v
-    (the shift a unit of each trim, positive, the mean of its two signs).
+    averaging_hz and offset_v (avg_a - avg_b at zero input), trim_share (the trim's relative change a V of
+    LPF1's squarer shift, from two coarse units read at zero input and with the level SHARE_LEVEL across LPF1
+    and LPF2's level that balances it); and highpass_hz, trim_coarse_v and trim_fine_v (the shift a unit of each
+    trim, positive, the mean of its two signs).
     """
     rate_codes = list(rate_codes)
     base = detector.common(vdd, tune_code)
@@ -310,14 +347,17 @@ def detector_gains(folder, vdd, tune_code, rate_codes=range(4), levels=SQUARER_L
                  f"let drop1 = ratio1 / low1_r{rate_code}", f"let drop2 = ratio2 / low2_r{rate_code}",
                  f"meas ac f1_r{rate_code} when drop1=0.70711 fall=1",
                  f"meas ac f2_r{rate_code} when drop2=0.70711 fall=1",
-                 "op", f"let zero = v(x1.avg_a) - v(x1.avg_b)",
+                 "op", f"let zero = v(x1.avg_a) - v(x1.avg_b)", "set zero_text = \"$&zero\"",
                  f"echo \"zero_r{rate_code} = $&zero\""]
+        deck += _trim_under(vdd, f"zero_r{rate_code}")
         for stage in (1, 2):
             deck += ["alter rforce{0} = 1e-3".format(stage)]
             for number, level in enumerate(levels):
                 deck += [f"alter vforce{stage} dc = {level}", "op",
                          "let shift = v(x1.avg_a) - v(x1.avg_b)",
                          f"echo \"shift{stage}_r{rate_code}_{number} = $&shift\""]
+                if number == SHARE_LEVEL:
+                    deck += [f"set level{stage}_text = \"$&shift\""]
             deck += [f"alter vforce{stage} dc = {levels[len(levels) // 2]}", f"alter vforce{stage} ac = 1",
                      "ac dec 50 1e4 1e9", "let path = mag(v(x1.avg_a) - v(x1.avg_b))",
                      f"meas ac path{stage}_r{rate_code} find path at=1e4",
@@ -325,6 +365,15 @@ def detector_gains(folder, vdd, tune_code, rate_codes=range(4), levels=SQUARER_L
                      f"meas ac avg{stage}_r{rate_code} when drop=0.70711 fall=1",
                      f"alter vforce{stage} ac = 0", f"alter vforce{stage} dc = 0",
                      f"alter rforce{stage} = 1e12"]
+        # The trim under signal is read with both filters driven so that their squarers nearly cancel, as at a
+        # balance, because the load's curvature far from it would read as a change of the trim.
+        share_level = levels[SHARE_LEVEL]
+        deck += [f"let lpf2_level = {share_level} * sqrt((($level1_text) - ($zero_text)) / (($zero_text) - ($level2_text)))",
+                 "alter rforce1 = 1e-3", "alter rforce2 = 1e-3",
+                 f"alter vforce1 dc = {share_level}", "alter vforce2 dc = $&lpf2_level",
+                 "op", "let shift = v(x1.avg_a) - v(x1.avg_b)", f"echo \"balanced_r{rate_code} = $&shift\""]
+        deck += _trim_under(vdd, f"signal_r{rate_code}")
+        deck += ["alter vforce1 dc = 0", "alter vforce2 dc = 0", "alter rforce1 = 1e12", "alter rforce2 = 1e12"]
     deck += [f"alter vr{index} dc = 0" for index in range(2)]
     for name, sign, coarse, fine in TRIM_POINTS:
         trim = detector.trim_levels((sign << 14) | (coarse << 8) | fine)
@@ -336,10 +385,13 @@ def detector_gains(folder, vdd, tune_code, rate_codes=range(4), levels=SQUARER_L
     names += [f"shift{stage}_r{rate}_{number}" for rate in rate_codes for stage in (1, 2)
               for number in range(len(levels))]
     trims = [f"trim_{name}" for name, *_ in TRIM_POINTS]
+    trims += [f"trim_{label}_r{rate}_{side}" for rate in rate_codes for label in ("zero", "signal")
+              for side in ("plus", "minus")]
+    trims += [f"balanced_r{rate}" for rate in rate_codes]
     values = spice.run("\n".join(deck) + "\n", folder, "detector_gains", expect=names + trims)
 
     result = {key: [] for key in ("f1", "f2", "g1", "g2", "k1", "k2", "square1", "square2", "averaging_hz",
-                                  "offset_v")}
+                                  "offset_v", "trim_share")}
     highpass = values[f"hp_r{rate_codes[0]}"]
     for rate in rate_codes:
         zero = values[f"zero_r{rate}"]
@@ -355,6 +407,13 @@ def detector_gains(folder, vdd, tune_code, rate_codes=range(4), levels=SQUARER_L
             result[f"g{stage}"].append(values[f"low{stage}_r{rate}"] * values[f"pass_r{rate}"])
         result["averaging_hz"].append(0.5 * (values[f"avg1_r{rate}"] + values[f"avg2_r{rate}"]))
         result["offset_v"].append(zero)
+        at_zero, under = ([values[f"trim_{label}_r{rate}_{side}"] for side in ("plus", "minus")]
+                          for label in ("zero", "signal"))
+        result["trim_share"].append(trim_share(at_zero, under, result["square1"][-1][SHARE_LEVEL]))
+    print(f"detector trim with {levels[SHARE_LEVEL] * 1e3:.0f} mV across LPF1 and LPF2 at the level that balances "
+          "it, by rate: " + ", ".join(
+              f"{100 * share * square[SHARE_LEVEL]:+.4f} % (avg_a - avg_b {values[f'balanced_r{rate}'] * 1e3:+.1f} mV)"
+              for rate, share, square in zip(rate_codes, result["trim_share"], result["square1"])))
     result["highpass_hz"] = highpass
     result["square_levels"] = [float(level) for level in levels]
     reference = values[f"zero_r{rate_codes[0]}"]

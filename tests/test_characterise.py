@@ -56,6 +56,11 @@ def detector_values(zero=1e-4):
         for number, level in enumerate(levels):
             values[f"shift1_r{rate}_{number}"] = zero + 20 * level ** 2
             values[f"shift2_r{rate}_{number}"] = zero - 25 * level ** 2
+        # two coarse units read 68 mV either way at zero input and lose (rate + 1) 0.5 % under the signal
+        under = 0.068 * (1 - 0.005 * (rate + 1))
+        values.update({f"trim_zero_r{rate}_plus": zero + 0.067, f"trim_zero_r{rate}_minus": zero - 0.069,
+                       f"trim_signal_r{rate}_plus": 0.0003 + under, f"trim_signal_r{rate}_minus": 0.0003 - under,
+                       f"balanced_r{rate}": 0.0003})
     return values
 
 
@@ -73,6 +78,36 @@ def test_detector_gains_from_the_printed_figures(monkeypatch, tmp_path):
     assert gains["trim_coarse_v"] == pytest.approx(0.034)
     assert gains["trim_fine_v"] == pytest.approx(0.00021)
     assert "trim_step_v" not in gains and "trim_plus_v" not in gains
+
+
+def test_detector_gains_take_the_trim_share_per_rate(monkeypatch, tmp_path):
+    # 0.5 % at rate 0 and 2 % at rate 3 against LPF1's squarer at 40 mV, 20 x 0.04^2 = 32 mV
+    monkeypatch.setattr(spice, "run", fake_run(detector_values()))
+    gains = characterise.detector_gains(tmp_path, 1.8, 6)
+    assert gains["trim_share"] == pytest.approx([-0.005 * (rate + 1) / 0.032 for rate in range(4)])
+
+
+def test_the_trim_share_is_the_relative_change_over_the_squarer():
+    assert characterise.trim_share((0.07, -0.05), (0.0588, -0.0588), 0.05) == pytest.approx(-0.02 / 0.05)
+    assert characterise.trim_share((0.06, -0.06), (0.0618, -0.0618), 0.05) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("zero, signal, squarer", [((0.06,), (0.06, -0.06), 0.05),
+                                                   ((0.06, float("nan")), (0.06, -0.06), 0.05),
+                                                   ((0.06, -0.06), (0.06, -0.06), 0.0),
+                                                   ((0.06, -0.06), (0.06, -0.06), float("nan")),
+                                                   ((-0.06, 0.06), (0.06, -0.06), 0.05)])
+def test_a_trim_share_from_garbled_readings_fails(zero, signal, squarer):
+    with pytest.raises(ValueError):
+        characterise.trim_share(zero, signal, squarer)
+
+
+def test_detector_gains_fail_on_a_missing_trim_reading_under_signal(monkeypatch, tmp_path):
+    values = detector_values()
+    del values["trim_signal_r2_minus"]
+    monkeypatch.setattr(spice, "run", fake_run(values))
+    with pytest.raises(spice.SimulationError, match="trim_signal_r2_minus"):
+        characterise.detector_gains(tmp_path, 1.8, 6)
 
 
 def test_detector_gains_print_the_trim_asymmetry(monkeypatch, tmp_path, capsys):

@@ -23,7 +23,7 @@ def synthetic(**assumed):
                   "k1": [20.0] * 4, "k2": [25.0] * 4, "square_levels": [0.1, 0.2],
                   "square1": [[0.2, 0.8]] * 4, "square2": [[0.25, 1.0]] * 4,
                   "averaging_hz": [500e3] * 4, "offset_v": [0.0] * 4, "highpass_hz": 2e6,
-                  "trim_coarse_v": 0.032, "trim_fine_v": 0.00025},
+                  "trim_coarse_v": 0.032, "trim_fine_v": 0.00025, "trim_share": [-0.1, -0.2, -0.3, -0.4]},
         slicer_thresholds={15: -0.057, 0: 0.003, 31: 0.063}, assumed=figures)
 
 
@@ -190,6 +190,24 @@ def test_detector_trim_shift_by_sign_coarse_and_fine():
     assert chain.trim(0b0_000011_00000101) == pytest.approx(-(3 * 0.032 + 5 * 0.00025))
     assert chain.trim(0b0_111111_11111111) == pytest.approx(-(63 * 0.032 + 255 * 0.00025))
     assert detector.trim_fields(0b1_000101_00000011) == (1, 5, 3)
+
+
+def test_the_trim_shrinks_with_lpf1s_squarer_output():
+    # 2 % a V of LPF1's squarer: at 50 mV the 3.2 mV trim loses 1 %, either sign, and a trace keeps its shape
+    chain = model(trim_share=-0.2)
+    code = detector.trim_code(1, 12, 100)
+    assert chain.trim(code) == pytest.approx(12 * 0.032 + 100 * 0.00025)
+    assert chain.trim(code, 0.05) == pytest.approx((12 * 0.032 + 100 * 0.00025) * 0.99)
+    assert chain.trim(detector.trim_code(0, 12, 100), 0.05) == pytest.approx(-(12 * 0.032 + 100 * 0.00025) * 0.99)
+    trace = chain.trim(code, np.array([0.0, 0.05, 0.1]))
+    assert trace == pytest.approx((12 * 0.032 + 100 * 0.00025) * np.array([1.0, 0.99, 0.98]))
+    assert isinstance(chain.trim(code, 0.05), float)
+
+
+def test_the_model_takes_each_rate_trim_share_from_its_parameters():
+    table = synthetic()
+    assert detector.from_params(table, 0, table.tune_code).trim_share == -0.1
+    assert detector.from_params(table, 3, table.tune_code).trim_share == -0.4
 
 
 def test_detector_offset_and_its_residual():

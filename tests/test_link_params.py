@@ -100,9 +100,10 @@ def test_the_detector_trims_load_from_a_file():
     assert table.detector["trim_coarse_v"] == pytest.approx(0.032)
     assert table.detector["trim_fine_v"] == pytest.approx(0.00025)
 
-    # -12 mV at rate code 3, raised by 2 coarse and 3 fine units
+    # -12 mV at rate code 3, raised by 2 coarse and 3 fine units, which lose 0.6 % with 40 mV from LPF1's squarer
     comparator = detector.from_params(table, 3, table.tune_code)
     assert comparator.trim(detector.trim_code(1, 2, 3)) == pytest.approx(0.06475)
+    assert comparator.trim(detector.trim_code(1, 2, 3), 0.04) == pytest.approx(0.06475 * 0.994)
     assert comparator.residual(detector.trim_code(1, 0, 48)) == pytest.approx(0.0, abs=1e-12)
 
 
@@ -122,6 +123,23 @@ def test_a_detector_trim_must_be_a_positive_number(key, value, message):
     else:
         data["detector"][key] = value
     with pytest.raises(params.ParameterError, match=message.format(key=key)):
+        params.from_dict(data)
+
+
+def test_a_file_without_the_trim_share_says_how_to_make_it_again(tmp_path):
+    data = json.loads(params.to_json(synthetic()))
+    del data["detector"]["trim_share"]
+    with pytest.raises(params.ParameterError, match="trim_share is missing.*make params"):
+        params.from_dict(data)
+
+
+@pytest.mark.parametrize("value, message", [(-0.1, "one finite value per rate"), ([-0.1] * 3, "one finite value"),
+                                            ([-0.1, -0.1, float("nan"), -0.1], "one finite value"),
+                                            ([-0.1, "steep", -0.1, -0.1], "garbled")])
+def test_a_trim_share_must_be_a_finite_value_per_rate(value, message):
+    data = json.loads(params.to_json(synthetic()))
+    data["detector"]["trim_share"] = value
+    with pytest.raises(params.ParameterError, match=message):
         params.from_dict(data)
 
 
