@@ -6,7 +6,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIM := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/omera.toml
 
-.PHONY: setup test rtl-test lint lane model logic flow adapt params crossed ctle balance slicer channel sources windows weights plots signoff layout clean
+.PHONY: setup test rtl-test lint lane model logic flow adapt params detector_cases crossed ctle balance slicer channel sources windows weights plots signoff layout clean
 
 setup: $(VENV)/.done
 
@@ -53,6 +53,22 @@ adapt: setup
 # The logic bench's parameter file, characterised through signoff at tt
 params: setup
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) scripts/adapt.py --corner tt --save $(PARAMS_FILE)
+
+# The detector bench's least slopes and balance levels per corner, and the nominal circuit's response to
+# that signal. tt takes the parameters of make params, the other corners a characterisation in build/params.
+DETECTOR_CORNERS := tt ss_hot ff_cold
+detector_cases: setup build/layout/ctle.gds
+	mkdir -p build/params
+	for corner in ss_hot ff_cold; do \
+		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) scripts/adapt.py --corner $$corner --save build/params/$$corner.json || exit 1; \
+	done
+	$(PYTHON) scripts/detector_slopes.py $(PARAMS_FILE) tests/cases/detector_slopes_tt.json
+	for corner in ss_hot ff_cold; do \
+		$(PYTHON) scripts/detector_slopes.py build/params/$$corner.json tests/cases/detector_slopes_$$corner.json || exit 1; \
+	done
+	for corner in $(DETECTOR_CORNERS); do \
+		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) scripts/detector_reference.py --corner $$corner || exit 1; \
+	done
 
 ctle: setup
 	$(SIM) ctle --corner $(CORNER)

@@ -12,10 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from detector_offset import SLOPES, least_slopes  # noqa: E402
 from linkmodel import adaptation, balance, ber, closedloop, detector, params, spectrum  # noqa: E402
 from linkmodel.link import eye_centre, response  # noqa: E402
-from omera import spice  # noqa: E402
+from omera import comparator, spice  # noqa: E402
 from omera.prbs import prbs7  # noqa: E402
 
 CHANNELS = ("ch4db", "ch9db", "ch14db")
@@ -26,8 +25,8 @@ RUN_US = 110.0
 LIMIT_US = 100.0
 WORKERS = int(os.environ.get("OMERA_WORKERS", "3"))
 
-# Raw offsets of the detector at zero input, the largest of each sign at 2 Gb/s over the detector_offset
-# bench's ten mismatch samples at tt. The logic's calibration trims them out before the loop adapts.
+# Raw offsets of the detector at zero input, the largest of each sign at 2 Gb/s over the detector offset
+# bench's ten mismatch samples at tt (runs K). The logic's calibration trims them out before the loop adapts.
 COMPARATOR_OFFSETS_V = (0.8387, -0.8054)
 OFFSET_CASES = ((0, "ch14db"), (3, "ch14db"))
 
@@ -142,8 +141,9 @@ def main():
         if rate_code == 0 and channel == "ch14db" and index == 0:
             trained = result
     # The residual is D at zero input with the trim found, offset and trim as the model applies them.
-    slopes = least_slopes()
-    print(f"with the comparator's offset (least slopes from {SLOPES.name}, typical parameters): offset_mv "
+    slopes_file = comparator.slopes_path(corner["name"])
+    slopes = comparator.least_slopes(slopes_file)
+    print(f"with the comparator's offset (least slopes from {slopes_file.name}): offset_mv "
           "rate_gbps channel trim_det residual_mv residual_codes trained without optimal share_pct flags state")
     offset_shares = []
     offset_near = 0
@@ -154,9 +154,9 @@ def main():
         offset_shares.append(share)
         offset_near += abs(result["boost"] - optimal) <= 1
         offset_as_without += adaptation.near_reference(result, reference)
-        comparator = detector.from_params(closedloop.adjusted(table, assumed={"comparator_offset_v": offset}),
-                                          rate_code, table.tune_code)
-        residual = comparator.residual(result["trim_det"])
+        offset_model = detector.from_params(closedloop.adjusted(table, assumed={"comparator_offset_v": offset}),
+                                            rate_code, table.tune_code)
+        residual = offset_model.residual(result["trim_det"])
         print(f"{offset * 1e3:+9.1f} {params.BIT_RATES[rate_code] / 1e9:9.3f} {channel:>7} "
               f"{shown_trim(result['trim_det']):>9} {residual * 1e3:+11.3f} {residual / slopes[rate_code]:+14.2f} "
               f"{result['boost']:7d} {reference:7d} {optimal:7d} {100 * share:9.1f} {result['flags']:#06x} "

@@ -192,6 +192,26 @@ def detector_levels(params, rate_code, channel, bits, instant, gm_code, settle_p
     return np.array(first), np.array(second)
 
 
+def filter_rms(params, rate_code, channel, bits, instant, gm_code, settle_periods, codes):
+    """The rms of LPF1's and LPF2's differential outputs (V) after `settle_periods`, per code, as an array of
+    shape (codes, 2), on the same noiseless detector as detector_levels."""
+    from linkmodel import detector as detector_model
+    from linkmodel.link import Link
+    from linkmodel.slicer import BITS_PER_PERIOD
+
+    line = Link(params, rate_code, channel, bits, seed=0, instant=instant)
+    if not 0 <= settle_periods < line.periods - 1:
+        raise ValueError(f"settling for {settle_periods} periods leaves nothing of a run of {line.periods}")
+    model = detector_model.from_params(params, rate_code, gm_code)
+    start = settle_periods * BITS_PER_PERIOD * round(line.ui / line.step)
+    result = []
+    for code in codes:
+        wave = line._waveform(line.code_response(code), 0, line.periods * BITS_PER_PERIOD)
+        _, first, second = detector_model.filter_outputs(model, wave, line.step, detector_model.rest_state(wave[0]))
+        result.append([np.sqrt(np.mean(first[start:] ** 2)), np.sqrt(np.mean(second[start:] ** 2))])
+    return np.array(result)
+
+
 def _levels(first, second):
     first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
     if first.ndim != 2 or first.shape != second.shape or first.shape[0] < 2 or first.shape[1] < 1:

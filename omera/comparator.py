@@ -8,11 +8,13 @@ settled state does not depend on the clock period. The comparator's trip point i
 the search left, and the residual is the distance to it.
 """
 
+import json
 import math
+from pathlib import Path
 
 from linkmodel.spectrum import RATES
 from omera import detector, spice
-from omera.lanedeck import bits_of
+from omera.lanedeck import ROOT, bits_of
 
 # At 100 ps the trip point moved 0.6 mV with the step and 0.2 mV with the clock timing; at 20 ps it
 # held with both, so every trial runs at 20 ps.
@@ -29,6 +31,12 @@ FINE_BITS = 8
 
 # ts = 0 lowers avg_a, which lowers the share of ones
 ONES_SIGN = 0
+
+CASES = ROOT / "tests" / "cases"
+# First guesses of each filter's differential output resistance; the secant steps find the real one
+LOAD_GUESS_OHM = (11.6e3, 3.9e3)
+SIZING_TOLERANCE = 2e-5
+SIZING_STEPS = 8
 
 
 def trim_code(sign, coarse, fine):
@@ -195,3 +203,211 @@ def residual_codes(residual_v, slopes_v):
             raise ValueError(f"rate code {rate_code}: the residual is not a number")
         result[rate_code] = residual / slope
     return result
+
+
+# ---- the calibrated comparator under signal ----
+
+def slopes_path(corner):
+    return CASES / f"detector_slopes_{corner}.json"
+
+
+def reference_path(corner):
+    return CASES / f"detector_reference_{corner}.json"
+
+
+def _table(path, key):
+    try:
+        return json.loads(Path(path).read_text())[key]
+    except (OSError, KeyError, ValueError, TypeError) as error:
+        raise ValueError(f"no {key} in {path}: {error}") from error
+
+
+def _positive(value, what):
+    value = float(value)
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{what} must be a positive number, not {value!r}")
+    return value
+
+
+def least_slopes(path):
+    """Least slope a code (V) per rate code from the file that scripts/detector_slopes.py writes."""
+    table = _table(path, "least_slope_v")
+    try:
+        return {int(rate): _positive(slope, f"{path}: the slope of rate {rate}") for rate, slope in table.items()}
+    except (AttributeError, ValueError, TypeError) as error:
+        raise ValueError(f"no least slopes in {path}: {error}") from error
+
+
+def balance_levels(path):
+    """The rms levels (V) across LPF1 and LPF2 at each rate's noiseless balance, from the same file; every
+    rate must have them."""
+    table = _table(path, "balance_rms_v")
+    try:
+        levels = {int(rate): (_positive(entry["lpf1"], f"{path}: LPF1's level at rate {rate}"),
+                              _positive(entry["lpf2"], f"{path}: LPF2's level at rate {rate}"))
+                  for rate, entry in table.items()}
+    except (AttributeError, KeyError, ValueError, TypeError) as error:
+        raise ValueError(f"no balance levels in {path}: {error}") from error
+    if sorted(levels) != sorted(RATES):
+        raise ValueError(f"{path}: balance levels at rate codes {sorted(levels)}, not {sorted(RATES)}")
+    return levels
+
+
+def load_reference(path, levels):
+    """The nominal circuit's response to the balance-level signal (V) per rate, from a file that
+    scripts/detector_reference.py wrote at the same levels."""
+    table = _table(path, "response_v")
+    written = _table(path, "levels_v")
+    try:
+        response = {int(rate): float(value) for rate, value in table.items()}
+        written = {int(rate): tuple(float(level) for level in pair) for rate, pair in written.items()}
+    except (AttributeError, ValueError, TypeError) as error:
+        raise ValueError(f"{path}: garbled reference ({error})") from error
+    for rate, pair in levels.items():
+        if rate not in response or not math.isfinite(response[rate]):
+            raise ValueError(f"{path}: no reference response at rate code {rate}")
+        if rate not in written or any(abs(one - two) > 1e-9 for one, two in zip(written[rate], pair)):
+            raise ValueError(f"{path}: made at other levels than the slopes file's at rate code {rate}; "
+                             "generate it again")
+    return response
+
+
+def _read(names, less=None):
+    """Lines that solve the operating point and keep each (name, expression) in the const plot, less the const
+    vector `less[name]` where given. The values cross plots as text, since an op plot's vectors cannot be
+    assigned to const."""
+    lines = ["op"]
+    for name, expression in names:
+        lines += [f"let probe = {expression}", f"set text_{name} = \"$&probe\""]
+    lines.append("destroy all")
+    for name, _ in names:
+        lines.append(f"let {name} = ($text_{name})" + (f" - {less[name]}" if less and name in less else ""))
+    return lines
+
+
+def _trim_pins(vdd, trim):
+    return [f"alter v{pin} dc = {vdd * level:.3f}" for pin, level in detector.trim_levels(trim).items()]
+
+
+def _sized(polarity, rate_code, targets, vdd, trim):
+    """Lines that size the currents into both filter outputs by secant steps until their differential
+    voltage has moved by `polarity` times the targets, and leave avg_a - avg_b in <polarity>_r<rate>, and
+    in bare_<polarity>_r<rate> with the trim at zero and the same currents."""
+    label = "plus" if polarity > 0 else "minus"
+    lines = []
+    for stage, (target, load) in enumerate(zip(targets, LOAD_GUESS_OHM), start=1):
+        lines += [f"let want{stage} = {polarity * target:.6e}", f"let now{stage} = want{stage} / {load:.4e}",
+                  f"let before{stage} = 0", f"let moved_before{stage} = 0"]
+    lines += ["let count = 0", "let error = 1", f"while (count lt {SIZING_STEPS}) and (error gt {SIZING_TOLERANCE})"]
+    body = [f"alter iload{stage} dc = $&now{stage}" for stage in (1, 2)]
+    body += _read([("moved1", "v(x1.o1p) - v(x1.o1n)"), ("moved2", "v(x1.o2p) - v(x1.o2n)"),
+                   ("level", "v(x1.avg_a) - v(x1.avg_b)")], less={"moved1": "rest1", "moved2": "rest2"})
+    body += ["let error = abs(moved1 / want1 - 1)", "if abs(moved2 / want2 - 1) gt error",
+             "  let error = abs(moved2 / want2 - 1)", "end"]
+    body += [f"if error gt {SIZING_TOLERANCE}"]
+    for stage in (1, 2):
+        body += [f"  let next{stage} = now{stage} + (want{stage} - moved{stage}) * (now{stage} - before{stage}) "
+                 f"/ (moved{stage} - moved_before{stage})",
+                 f"  let before{stage} = now{stage}", f"  let moved_before{stage} = moved{stage}",
+                 f"  let now{stage} = next{stage}"]
+    body += ["end", "let count = count + 1"]
+    lines += ["  " + line for line in body] + ["end"]
+    lines += [f"let {label}_r{rate_code} = level", f"let error_{label}_r{rate_code} = error"]
+    lines += _trim_pins(vdd, 0) + _read([(f"bare_{label}_r{rate_code}", "v(x1.avg_a) - v(x1.avg_b)")])
+    return lines + _trim_pins(vdd, trim) + ["alter iload1 dc = 0", "alter iload2 dc = 0"]
+
+
+def signal_deck(vdd, tune_code, trims, levels):
+    """A deck that holds each rate's trim code and reads avg_a - avg_b at zero input and with a differential
+    DC of either sign across both filters' outputs at that rate's levels.
+
+    A DC of V across a squarer gives the mean of a signal of V rms. Currents pushed into the outputs leave the
+    filters' own offsets in place, as a signal would, and the mean of the two signs takes out their cross term
+    with the offset. For each rate r it prints zero_r, plus_r and minus_r (V), the same with the trim at zero
+    as bare_zero_r, bare_plus_r and bare_minus_r, and error_plus_r and error_minus_r, the relative error of
+    the voltage reached.
+    """
+    rate_codes = list(levels)
+    lines = ["detector comparator under signal", detector.common(vdd, tune_code),
+             "Vin_p inp 0 1.2", "Vin_n inn 0 1.2", "Vclk clk 0 0",
+             "Iload1 x1.o1n x1.o1p dc 0", "Iload2 x1.o2n x1.o2p dc 0",
+             f"X1 {detector.BALANCE_PORTS} balance", ".control", "setplot const"]
+    for rate_code in rate_codes:
+        lines.append(f"* rate {rate_code}")
+        lines += [f"alter vr{index} dc = {vdd * bit:.3f}" for index, bit in enumerate(bits_of(rate_code, 2))]
+        lines += _trim_pins(vdd, 0) + _read([(f"bare_zero_r{rate_code}", "v(x1.avg_a) - v(x1.avg_b)")])
+        lines += _trim_pins(vdd, trims[rate_code])
+        lines += _read([("rest1", "v(x1.o1p) - v(x1.o1n)"), ("rest2", "v(x1.o2p) - v(x1.o2n)"),
+                        (f"zero_r{rate_code}", "v(x1.avg_a) - v(x1.avg_b)")])
+        for polarity in (1, -1):
+            lines += _sized(polarity, rate_code, levels[rate_code], vdd, trims[rate_code])
+    names = [f"{kind}_r{rate}" for rate in rate_codes
+             for kind in ("zero", "plus", "minus", "bare_zero", "bare_plus", "bare_minus", "error_plus",
+                          "error_minus")]
+    lines += [f"print {name}" for name in names] + [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def under_signal(folder, vdd, tune_code, trims, levels):
+    """Run the signal deck. `trims` are the trim_det codes per rate and `levels` the (LPF1, LPF2) rms levels.
+
+    Returns {rate: dict(zero, plus, minus, response, bare_response)}: avg_a - avg_b at zero input and under
+    either sign, the mean of the two signs less zero, and the same with the trim at zero. The difference of
+    the two responses is the trim's own change under the signal.
+    """
+    text, names = signal_deck(vdd, tune_code, trims, levels)
+    values = spice.run(text, folder, "signal", expect=names)
+    result = {}
+    for rate_code in levels:
+        errors = [values[f"error_{side}_r{rate_code}"] for side in ("plus", "minus")]
+        if not all(math.isfinite(error) and error <= SIZING_TOLERANCE for error in errors):
+            raise spice.SimulationError(f"rate code {rate_code}: the filter outputs reached their levels only "
+                                        f"within {max(errors):.2e} after {SIZING_STEPS} steps")
+        zero, plus, minus, bare_zero, bare_plus, bare_minus = (
+            values[f"{kind}_r{rate_code}"] for kind in ("zero", "plus", "minus", "bare_zero", "bare_plus",
+                                                        "bare_minus"))
+        result[rate_code] = {"zero": zero, "plus": plus, "minus": minus, "response": (plus + minus) / 2 - zero,
+                             "bare_response": (bare_plus + bare_minus) / 2 - bare_zero}
+    return result
+
+
+def signal_shift(calibrated, measured, reference, slopes):
+    """The comparator's input at the balance-level signal against the offset-free run, per rate.
+
+    `calibrated` is what `calibrate` returns per rate (trip), `measured` what `under_signal` returns, and
+    `reference` the nominal circuit's response. `whole` is avg_a - avg_b under the signal less the trip point
+    less the reference, so it holds the residual at zero input; `own` is the signal's own part, the response
+    less the reference; `trim` is the trim's change under the signal, the response less that with the trim
+    at zero. Each comes in V and in codes at the rate's least slope.
+    """
+    result = {}
+    for rate_code, values in measured.items():
+        for name, table in (("calibration", calibrated), ("reference", reference), ("slopes", slopes)):
+            if rate_code not in table:
+                raise ValueError(f"no {name} value at rate code {rate_code}")
+        slope = _positive(slopes[rate_code], f"the slope of rate code {rate_code}")
+        numbers = [values["zero"], values["plus"], values["minus"], values["bare_response"],
+                   calibrated[rate_code]["trip"], reference[rate_code]]
+        if not all(isinstance(number, (int, float)) and math.isfinite(number) for number in numbers):
+            raise ValueError(f"rate code {rate_code}: a level under signal is not a number")
+        mean = (values["plus"] + values["minus"]) / 2
+        parts = {"whole": mean - calibrated[rate_code]["trip"] - reference[rate_code],
+                 "own": mean - values["zero"] - reference[rate_code],
+                 "trim": mean - values["zero"] - values["bare_response"]}
+        result[rate_code] = {f"{name}_{unit}": value / scale for name, value in parts.items()
+                             for unit, scale in (("v", 1.0), ("codes", slope))}
+    if not result:
+        raise ValueError("no rate measured under signal")
+    return result
+
+
+def code_shift(shift_codes, filter_steps):
+    """The balance code's shift per rate: the comparator's shift under signal (codes, residual included)
+    plus the filters' error (steps)."""
+    missing = sorted(set(shift_codes) ^ set(filter_steps))
+    if missing:
+        raise ValueError(f"the shift and the filters' error do not cover the same rates ({missing})")
+    for rate_code in shift_codes:
+        if not (math.isfinite(shift_codes[rate_code]) and math.isfinite(filter_steps[rate_code])):
+            raise ValueError(f"rate code {rate_code}: a part of the code shift is not a number")
+    return {rate_code: shift_codes[rate_code] + filter_steps[rate_code] for rate_code in shift_codes}
