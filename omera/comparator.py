@@ -302,15 +302,16 @@ def _sized(polarity, rate_code, targets, vdd, trim):
     body = [f"alter iload{stage} dc = $&now{stage}" for stage in (1, 2)]
     body += _read([("moved1", "v(x1.o1p) - v(x1.o1n)"), ("moved2", "v(x1.o2p) - v(x1.o2n)"),
                    ("level", "v(x1.avg_a) - v(x1.avg_b)")], less={"moved1": "rest1", "moved2": "rest2"})
-    body += ["let error = abs(moved1 / want1 - 1)", "if abs(moved2 / want2 - 1) gt error",
-             "  let error = abs(moved2 / want2 - 1)", "end"]
-    body += [f"if error gt {SIZING_TOLERANCE}"]
+    # Each filter takes its own secant step only while it is off its level, because a converged one reads
+    # the same voltage twice and its step would divide by zero.
     for stage in (1, 2):
-        body += [f"  let next{stage} = now{stage} + (want{stage} - moved{stage}) * (now{stage} - before{stage}) "
+        body += [f"let error{stage} = abs(moved{stage} / want{stage} - 1)",
+                 f"if error{stage} gt {SIZING_TOLERANCE}",
+                 f"  let next{stage} = now{stage} + (want{stage} - moved{stage}) * (now{stage} - before{stage}) "
                  f"/ (moved{stage} - moved_before{stage})",
                  f"  let before{stage} = now{stage}", f"  let moved_before{stage} = moved{stage}",
-                 f"  let now{stage} = next{stage}"]
-    body += ["end", "let count = count + 1"]
+                 f"  let now{stage} = next{stage}", "end"]
+    body += ["let error = error1", "if error2 gt error", "  let error = error2", "end", "let count = count + 1"]
     lines += ["  " + line for line in body] + ["end"]
     lines += [f"let {label}_r{rate_code} = level", f"let error_{label}_r{rate_code} = error"]
     lines += _trim_pins(vdd, 0) + _read([(f"bare_{label}_r{rate_code}", "v(x1.avg_a) - v(x1.avg_b)")])

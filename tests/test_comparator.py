@@ -160,6 +160,16 @@ def test_under_signal_reads_both_signs_at_the_levels_asked(under_signal):
     assert result[3]["bare_response"] == pytest.approx(result[3]["response"], abs=1e-9)
 
 
+def test_a_filter_that_reaches_its_level_first_waits_for_the_other(under_signal):
+    # LPF2's linear load lands in one secant step while LPF1's stiff one takes several
+    result = under_signal({0: (0.04, 0.03)}, {0: 0}, replace=("i = 5e-2 * (v(o2p) - v(o2n)) ** 3\nBsquare1",
+                                                              "i = 0\nBsquare1"))
+    stiff = under_signal({0: (0.04, 0.03)}, {0: 0}, replace=("i = 2e-2 * (v(o1p) - v(o1n)) ** 3",
+                                                             "i = 0.5 * (v(o1p) - v(o1n)) ** 3"))
+    for values in (result[0], stiff[0]):
+        assert values["response"] == pytest.approx(20 * 0.04 ** 2 - 25 * 0.03 ** 2, abs=2e-6)
+
+
 def test_under_signal_fails_when_a_filter_output_cannot_reach_its_level(under_signal):
     # sources hold LPF1's outputs where they are
     with pytest.raises(spice.SimulationError):
