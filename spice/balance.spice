@@ -233,13 +233,16 @@ Cavg_b avg_b vss 10f   $ est. wire
 
 * comparator trim, coarse and fine
 * ts = 0 sinks the trim from avg_a and ts = 1 from avg_b, through one pair of transmission gates for
-* both DACs. The current comes from copy units on gr1, so the trim follows the squarers' pedestal that
-* it corrects. Each unit conducts at every code and its bit steers it onto trs or away, so a code
-* change moves no unit's gate or source.
+* both DACs. The current comes from copy units on gs1 and gr1 in equal numbers, so the trim follows the
+* squarers' pedestal that it corrects. Take it from both: the signal moves current from dr1 to ds1 inside
+* their shared tail, so their sum holds, where gr1 alone lost 0.6 % of every code with 40 mV across LPF1.
+* Each unit conducts at every code and its bit steers it onto trs or away, so a code change moves no
+* unit's gate or source.
 * The fine units dump into cm_avg, which sits within a few mV of trs, so their drains hardly move when
 * a bit changes. Dumped into vdd they swung 0.35 V and kicked the fine gate line, which then took
 * microseconds to recover. The coarse current would shift cm_avg with the code, so it goes to vdd.
-Xtc_src tcd gr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4   $ four copy units, 4 uA
+Xtc_src_s tcd gs1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2   $ two copy units on the signal side, 2 uA
+Xtc_src_r tcd gr1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2   $ two on the reference side, 4 uA in all at any signal
 Xtc_diode tcd tcd vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=40 m=40   $ 40 coarse units, 100 nA each
 Xtc0 tcu0 tcd vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ coarse unit, 0.1 V overdrive, long for 1 % a unit
 Xtc1 tcu1 tcd vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2   $ 2 coarse units
