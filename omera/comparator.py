@@ -37,6 +37,8 @@ CASES = ROOT / "tests" / "cases"
 LOAD_GUESS_OHM = (11.6e3, 3.9e3)
 SIZING_TOLERANCE = 2e-5
 SIZING_STEPS = 8
+# The ideal trim that stands in for the DACs matches avg_a - avg_b at zero input to this, V
+IDEAL_TOLERANCE = 1e-7
 
 
 def trim_code(sign, coarse, fine):
@@ -292,7 +294,7 @@ def _trim_pins(vdd, trim):
 def _sized(polarity, rate_code, targets, vdd, trim):
     """Lines that size the currents into both filter outputs by secant steps until their differential
     voltage has moved by `polarity` times the targets, and leave avg_a - avg_b in <polarity>_r<rate>, and
-    in bare_<polarity>_r<rate> with the trim at zero and the same currents."""
+    in bare_<polarity>_r<rate> with the ideal trim in the DACs' place and the same currents."""
     label = "plus" if polarity > 0 else "minus"
     lines = []
     for stage, (target, load) in enumerate(zip(targets, LOAD_GUESS_OHM), start=1):
@@ -314,8 +316,26 @@ def _sized(polarity, rate_code, targets, vdd, trim):
     body += ["let error = error1", "if error2 gt error", "  let error = error2", "end", "let count = count + 1"]
     lines += ["  " + line for line in body] + ["end"]
     lines += [f"let {label}_r{rate_code} = level", f"let error_{label}_r{rate_code} = error"]
-    lines += _trim_pins(vdd, 0) + _read([(f"bare_{label}_r{rate_code}", "v(x1.avg_a) - v(x1.avg_b)")])
-    return lines + _trim_pins(vdd, trim) + ["alter iload1 dc = 0", "alter iload2 dc = 0"]
+    lines += _trim_pins(vdd, 0) + ["alter iideal dc = $&ideal"]
+    lines += _read([(f"bare_{label}_r{rate_code}", "v(x1.avg_a) - v(x1.avg_b)")])
+    return lines + ["alter iideal dc = 0"] + _trim_pins(vdd, trim) + ["alter iload1 dc = 0", "alter iload2 dc = 0"]
+
+
+def _ideal(rate_code):
+    """Lines that size a current between the averaging nodes, with the DACs at zero, until avg_a - avg_b is
+    zero_r<rate> again, and leave it in `ideal` and the level in bare_zero_r<rate>."""
+    body = ["alter iideal dc = $&ideal"]
+    body += _read([("level", "v(x1.avg_a) - v(x1.avg_b)")], less={"level": f"zero_r{rate_code}"})
+    body += [f"if abs(level) gt {IDEAL_TOLERANCE}",
+             "  let next = ideal - level * (ideal - ideal_before) / (level - level_before)",
+             "  let ideal_before = ideal", "  let level_before = level", "  let ideal = next", "end",
+             "let count = count + 1"]
+    lines = ["alter iideal dc = 0"]
+    lines += _read([("level_before", "v(x1.avg_a) - v(x1.avg_b)")], less={"level_before": f"zero_r{rate_code}"})
+    lines += ["let ideal_before = 0", f"let ideal = 0 - level_before / {LOAD_GUESS:.4e}", "let count = 0",
+              "let level = 1", f"while (count lt {SIZING_STEPS}) and (abs(level) gt {IDEAL_TOLERANCE})"]
+    lines += ["  " + line for line in body] + ["end"]
+    return lines + [f"let bare_zero_r{rate_code} = zero_r{rate_code} + level", "alter iideal dc = 0"]
 
 
 def signal_deck(vdd, tune_code, trims, levels):
@@ -324,22 +344,24 @@ def signal_deck(vdd, tune_code, trims, levels):
 
     A DC of V across a squarer gives the mean of a signal of V rms. Currents pushed into the outputs leave the
     filters' own offsets in place, as a signal would, and the mean of the two signs takes out their cross term
-    with the offset. For each rate r it prints zero_r, plus_r and minus_r (V), the same with the trim at zero
-    as bare_zero_r, bare_plus_r and bare_minus_r, and error_plus_r and error_minus_r, the relative error of
-    the voltage reached.
+    with the offset. For each rate r it prints zero_r, plus_r and minus_r (V), the same as bare_zero_r,
+    bare_plus_r and bare_minus_r with the DACs at zero and an ideal current between the averaging nodes that
+    holds avg_a - avg_b at zero input where the trim had it, and error_plus_r and error_minus_r, the relative
+    error of the voltage reached. The ideal trim keeps the load at the same operating point, so the
+    difference of the two responses is the DACs' own change under the signal.
     """
     rate_codes = list(levels)
     lines = ["detector comparator under signal", detector.common(vdd, tune_code),
              "Vin_p inp 0 1.2", "Vin_n inn 0 1.2", "Vclk clk 0 0",
-             "Iload1 x1.o1n x1.o1p dc 0", "Iload2 x1.o2n x1.o2p dc 0",
+             "Iload1 x1.o1n x1.o1p dc 0", "Iload2 x1.o2n x1.o2p dc 0", "Iideal x1.avg_b x1.avg_a dc 0",
              f"X1 {detector.BALANCE_PORTS} balance", ".control", "setplot const"]
     for rate_code in rate_codes:
         lines.append(f"* rate {rate_code}")
         lines += [f"alter vr{index} dc = {vdd * bit:.3f}" for index, bit in enumerate(bits_of(rate_code, 2))]
-        lines += _trim_pins(vdd, 0) + _read([(f"bare_zero_r{rate_code}", "v(x1.avg_a) - v(x1.avg_b)")])
         lines += _trim_pins(vdd, trims[rate_code])
         lines += _read([("rest1", "v(x1.o1p) - v(x1.o1n)"), ("rest2", "v(x1.o2p) - v(x1.o2n)"),
                         (f"zero_r{rate_code}", "v(x1.avg_a) - v(x1.avg_b)")])
+        lines += _trim_pins(vdd, 0) + _ideal(rate_code) + _trim_pins(vdd, trims[rate_code])
         for polarity in (1, -1):
             lines += _sized(polarity, rate_code, levels[rate_code], vdd, trims[rate_code])
     names = [f"{kind}_r{rate}" for rate in rate_codes
@@ -353,13 +375,16 @@ def under_signal(folder, vdd, tune_code, trims, levels):
     """Run the signal deck. `trims` are the trim_det codes per rate and `levels` the (LPF1, LPF2) rms levels.
 
     Returns {rate: dict(zero, plus, minus, response, bare_response)}: avg_a - avg_b at zero input and under
-    either sign, the mean of the two signs less zero, and the same with the trim at zero. The difference of
+    either sign, the mean of the two signs less zero, and the same with the ideal trim. The difference of
     the two responses is the trim's own change under the signal.
     """
     text, names = signal_deck(vdd, tune_code, trims, levels)
     values = spice.run(text, folder, "signal", expect=names)
     result = {}
     for rate_code in levels:
+        if abs(values[f"bare_zero_r{rate_code}"] - values[f"zero_r{rate_code}"]) > IDEAL_TOLERANCE:
+            raise spice.SimulationError(f"rate code {rate_code}: the ideal trim did not bring avg_a - avg_b back to "
+                                        f"its level at zero input within {SIZING_STEPS} steps")
         errors = [values[f"error_{side}_r{rate_code}"] for side in ("plus", "minus")]
         if not all(math.isfinite(error) and error <= SIZING_TOLERANCE for error in errors):
             raise spice.SimulationError(f"rate code {rate_code}: the filter outputs reached their levels only "

@@ -128,9 +128,9 @@ SIGNAL_PARAMETERS = ".param offset=0.010 coarse=0.004 fine=0.0002 off1=0.005 off
 def under_signal(monkeypatch, tmp_path):
     def run(levels, trims, replace=None):
         text = SIGNAL_STANDIN.read_text()
-        if replace:
-            assert replace[0] in text
-            text = text.replace(*replace)
+        for old, new in [replace] if isinstance(replace, tuple) else replace or []:
+            assert old in text
+            text = text.replace(old, new)
         cells = tmp_path / f"cells_{len(list(tmp_path.iterdir()))}.spice"
         cells.write_text(text)
         monkeypatch.setattr(detector, "common", lambda vdd, tune_code, **options:
@@ -158,6 +158,16 @@ def test_under_signal_reads_both_signs_at_the_levels_asked(under_signal):
     # no trim at rate 3, and LPF2's level above LPF1's: 18 - 40 mV
     assert result[3]["response"] == pytest.approx(20 * 0.03 ** 2 - 25 * 0.04 ** 2, abs=2e-6)
     assert result[3]["bare_response"] == pytest.approx(result[3]["response"], abs=1e-9)
+
+
+def test_the_trim_part_is_read_at_the_trimmed_operating_point(under_signal):
+    # A 200 mV offset trimmed by 50 coarse units, which lose 0.2 a V of LPF1's 32 mV squarer output: +1.28 mV.
+    # A load that bends by a quarter at 200 mV would read the trim at zero code far from that.
+    bent = ("Rb src_b avg_b 100k", "Rb src_b avg_b 100k\nBbend avg_a avg_b i = 2.5e-5 * (v(avg_a) - v(avg_b)) ** 3")
+    result = under_signal({0: (0.04, 0.03)}, {0: comparator.trim_code(0, 50, 0)},
+                          replace=[bent, (".param offset=0.010", ".param offset=0.200")])
+    assert abs(result[0]["zero"]) < 0.002
+    assert result[0]["response"] - result[0]["bare_response"] == pytest.approx(0.00128, rel=0.02)
 
 
 def test_a_filter_that_reaches_its_level_first_waits_for_the_other(under_signal):

@@ -1,6 +1,6 @@
 * Stand-in cells for the tests of the comparator under signal: filter outputs with offsets of their own
 * behind loads that bend, squarers of k1 and k2 V/V^2 into avg_a - avg_b, and a trim that shrinks by share a V
-* of LPF1's squarer output (ts = 1 raises avg_a - avg_b).
+* of LPF1's squarer output (ts = 1 raises avg_a - avg_b), behind 100 kohm a side.
 .param offset=0.010 coarse=0.004 fine=0.0002 off1=0.005 off2=-0.003 k1=20 k2=25 share=-0.2 load1=5k load2=2k
 
 .subckt bias vdd vss en nb_ctle nb_det nb_clk
@@ -27,8 +27,10 @@ Bfine units_f vss v = (v(tf0) + 2 * v(tf1) + 4 * v(tf2) + 8 * v(tf3) + 16 * v(tf
 Bsign sign vss v = v(ts) / v(vdd) > 0.5 ? 1 : -1
 Bshift shift vss v = v(sign) * (v(units_c) * coarse + v(units_f) * fine) * (1 + share * v(sq1))
 Bdiff diff vss v = offset + v(sq1) - v(sq2) + v(shift)
-Ba avg_a vss v = 0.9 + v(diff) / 2
-Bb avg_b vss v = 0.9 - v(diff) / 2
-Bout out vss v = v(diff) > 0 ? v(vdd) : 0
+Ba src_a vss v = 0.9 + v(diff) / 2
+Bb src_b vss v = 0.9 - v(diff) / 2
+Ra src_a avg_a 100k
+Rb src_b avg_b 100k
+Bout out vss v = v(avg_a) - v(avg_b) > 0 ? v(vdd) : 0
 Rtune tune_out vss 1meg
 .ends balance
