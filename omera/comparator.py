@@ -37,8 +37,9 @@ CASES = ROOT / "tests" / "cases"
 LOAD_GUESS_OHM = (11.6e3, 3.9e3)
 SIZING_TOLERANCE = 2e-5
 SIZING_STEPS = 8
-# The ideal trim that stands in for the DACs matches avg_a - avg_b at zero input to this, V
-IDEAL_TOLERANCE = 1e-7
+# The ideal trim that stands in for the DACs matches avg_a - avg_b at zero input to this, V. An operating
+# point resolves avg_a - avg_b to about 0.1 uV, so a tighter bound can read the same level twice.
+IDEAL_TOLERANCE = 1e-6
 
 
 def trim_code(sign, coarse, fine):
@@ -326,7 +327,7 @@ def _ideal(rate_code):
     zero_r<rate> again, and leave it in `ideal` and the level in bare_zero_r<rate>."""
     body = ["alter iideal dc = $&ideal"]
     body += _read([("level", "v(x1.avg_a) - v(x1.avg_b)")], less={"level": f"zero_r{rate_code}"})
-    body += [f"if abs(level) gt {IDEAL_TOLERANCE}",
+    body += [f"if (abs(level) gt {IDEAL_TOLERANCE}) and (level ne level_before)",
              "  let next = ideal - level * (ideal - ideal_before) / (level - level_before)",
              "  let ideal_before = ideal", "  let level_before = level", "  let ideal = next", "end",
              "let count = count + 1"]
