@@ -37,9 +37,10 @@ CASES = ROOT / "tests" / "cases"
 LOAD_GUESS_OHM = (11.6e3, 3.9e3)
 SIZING_TOLERANCE = 2e-5
 SIZING_STEPS = 8
-# The ideal trim that stands in for the DACs matches avg_a - avg_b at zero input to this, V. An operating
-# point resolves avg_a - avg_b to about 0.1 uV, so a tighter bound can read the same level twice.
-IDEAL_TOLERANCE = 1e-6
+# The ideal trim that stands in for the DACs matches avg_a - avg_b at zero input to this, V. With the DACs
+# off the nodes carry the raw offset's current, and an operating point there settled no closer than 3 uV
+# at ff_cold; 10 uV moves the load's operating point by nothing that matters.
+IDEAL_TOLERANCE = 1e-5
 
 
 def trim_code(sign, coarse, fine):
