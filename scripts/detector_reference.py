@@ -57,7 +57,8 @@ def measured(out):
 def through_signoff(corner, out):
     """A development configuration with this script as its one bench, run at the corner without mismatch."""
     inner = ["python3", "scripts/detector_reference.py", "--measure", "--out", str(out)]
-    config = ROOT / "build" / "dev" / "detector_reference.toml"
+    # one configuration a corner, since it names the output file and corners may run side by side
+    config = ROOT / "build" / "dev" / f"detector_reference_{corner}.toml"
     config.parent.mkdir(parents=True, exist_ok=True)
     config.write_text('include = ["signoff/omera.toml"]\n\n[[bench]]\nname = "detector_reference"\n'
                       f"command = {json.dumps(shlex.join(inner))}\ncell = {json.dumps(CELLS)}\nminutes = 20\n")
