@@ -25,10 +25,14 @@ def main():
     slopes = comparator.least_slopes(slopes_file)
     levels = comparator.balance_levels(slopes_file)
     reference = comparator.load_reference(reference_file, levels)
+    cpu = {}
+    start = spice.cpu_seconds()
 
     # gm tuning and the filters (DR4)
     code, crossed, failed = detector.tuning(folder / "tune", vdd)
+    cpu["tuning"] = spice.cpu_seconds() - start
     measured = detector.filters(folder / "filters", vdd, code)
+    cpu["filters"] = spice.cpu_seconds() - start - sum(cpu.values())
     errors = detector.residual(measured)
     print(f"detector at {corner['name']}: gm code {code}, replica crossing {crossed * 1e9:.2f} ns "
           f"against {detector.TUNE_WINDOW * 1e9:.0f} ns")
@@ -41,6 +45,7 @@ def main():
 
     # comparator calibration at zero input (R11)
     calibrated, steps = comparator.calibrate(folder / "comparator", vdd, code)
+    cpu["calibration"] = spice.cpu_seconds() - start - sum(cpu.values())
     left = {rate: values["left"] - values["trip"] for rate, values in calibrated.items()}
     codes = comparator.residual_codes(left, slopes)
     print(f"comparator: LSB steps {steps['coarse'] * 1e3:.2f} mV coarse and {steps['fine'] * 1e3:.4f} mV fine at "
@@ -55,6 +60,7 @@ def main():
     trims = {rate: comparator.trim_code(values["sign"], values["coarse"], values["fine"])
              for rate, values in calibrated.items()}
     signal = comparator.under_signal(folder / "signal", vdd, code, trims, levels)
+    cpu["signal"] = spice.cpu_seconds() - start - sum(cpu.values())
     shift = comparator.signal_shift(calibrated, signal, reference, slopes)
     print(f"under signal: a DC of each level across LPF1 and LPF2, both signs, against the nominal circuit's "
           f"response in {show(reference_file)}")
@@ -124,6 +130,7 @@ def main():
     rate, worst = detector.worst(moved)
     print(f"code shift's worst at rate code {rate}: {worst:+.3f} codes")
     print(f"code_shift = {abs(worst):.3f}")
+    print("CPU s: " + ", ".join(f"{part} {seconds:.1f}" for part, seconds in cpu.items()))
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 
