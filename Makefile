@@ -6,7 +6,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIM := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/omera.toml
 
-.PHONY: setup test rtl-test lint lane model logic flow adapt params crossed ctle balance slicer channel sources windows weights plots signoff layout clean
+.PHONY: setup test rtl-test lint lane model logic flow adapt params crossed ctle balance slicer sign-trial channel sources windows weights plots signoff layout clean
 
 setup: $(VENV)/.done
 
@@ -64,6 +64,11 @@ balance: setup
 slicer: setup
 	$(SIM) slicer --corner $(CORNER)
 	$(SIM) slicer_trim --corner $(CORNER) --samples 20
+
+# the detector's calibration in one transient over a sweep of injected offsets at tt (R20), outside CI;
+# OMERA_SWEEP and OMERA_OFFSETS_MV narrow it
+sign-trial: setup
+	$(SIM) sign_trial --corner tt --out build/sign_trial
 
 # every block's shortest bench at the crossed corners, outside CI
 CROSSED := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/crossed.toml

@@ -35,11 +35,12 @@ def trim_levels(trim):
 
 
 def pins(vdd, tune_code, rate_code=0, tune=0, trim=0, boost=None):
-    """DC sources standing for the logic's register outputs."""
+    """DC sources standing for the logic's register outputs. With trim None the trim pins are left to the deck."""
     levels = {"tune": tune}
     levels.update({f"g{index}": bit for index, bit in enumerate(bits_of(tune_code, GM_BITS))})
     levels.update({f"r{index}": bit for index, bit in enumerate(bits_of(rate_code, 2))})
-    levels.update(trim_levels(trim))
+    if trim is not None:
+        levels.update(trim_levels(trim))
     if boost is not None:
         levels.update({f"b{index}": bit for index, bit in enumerate(bits_of(boost, 5))})
         levels["cal"] = 0

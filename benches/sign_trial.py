@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""The detector comparator's calibration at the logic's own timing over a sweep of injected offsets (R20)."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from omera import clocked_cal, detector, spice  # noqa: E402
+
+# rate code, step and a finer step about zero, in mV, over +-SPAN_MV about the nominal circuit's own zero;
+# the finer step covers the band where a kick that follows ts can turn the sign trial
+SWEEP = "3:0.25:0.0625:0.25,0:0.5:0.125:0.25"
+SPAN_MV = 2.0
+RAMP_MV = 4.0
+RAMP_LEG = 1.5e-6
+WORKERS = 3
+
+
+def offsets(step, fine, fine_span, span=SPAN_MV):
+    """Offsets in mV at `step` over +-span and at `fine` over +-fine_span, each once, in order."""
+    if not (step > 0 and fine > 0 and fine_span >= 0 and span > 0):
+        raise ValueError(f"a sweep of steps {step} and {fine} mV over {span} and {fine_span} mV")
+    values = {round(index * step, 6) for index in range(-round(span / step), round(span / step) + 1)}
+    values |= {round(index * fine, 6) for index in range(-round(fine_span / fine), round(fine_span / fine) + 1)}
+    return sorted(values)
+
+
+def sweep_points():
+    """(rate code, offset in mV) for every point; OMERA_SWEEP and OMERA_OFFSETS_MV narrow it for trials."""
+    points = []
+    for part in os.environ.get("OMERA_SWEEP", SWEEP).split(","):
+        rate, step, fine, fine_span = part.split(":")
+        rate = int(rate)
+        if rate not in clocked_cal.RATES:
+            raise ValueError(f"no rate code {rate}")
+        chosen = offsets(float(step), float(fine), float(fine_span))
+        if os.environ.get("OMERA_OFFSETS_MV"):
+            chosen = [float(value) for value in os.environ["OMERA_OFFSETS_MV"].split()]
+        points += [(rate, offset) for offset in chosen]
+    return points
+
+
+def main():
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    folder = spice.workdir()
+    slopes = clocked_cal.least_slopes()
+    points = sweep_points()
+    rates = sorted({rate for rate, _ in points})
+    workers = int(os.environ.get("OMERA_WORKERS", WORKERS))
+
+    tune_code, crossed = detector.search(folder / "tune", vdd)
+    levels = clocked_cal.conversion(folder / "conversion", vdd, tune_code, rates)
+    libraries = clocked_cal.find_libraries()
+    vvp = clocked_cal.compile_rtl(folder / "rtl")
+    print(f"sign trial at {corner['name']}: gm code {tune_code}, {spice.provenance()}; offsets over "
+          f"+-{SPAN_MV} mV about the injection that zeroes avg_a - avg_b at zero trim; residuals against the "
+          f"clocked trip, in codes at the least slopes of {clocked_cal.SLOPES.name}")
+    for rate in rates:
+        level, gain = levels[rate]
+        print(f"rate {rate}: avg_a - avg_b {level * 1e3:+.3f} mV at zero trim, {gain * 1e-6:.4f} mV/nA injected")
+
+    def zero(rate):
+        level, gain = levels[rate]
+        return -level / gain
+
+    def ramp(rate, start=None):
+        span = RAMP_MV * 1e-3 / levels[rate][1]
+        if start is None:
+            return clocked_cal.search_ramp(rate, span, RAMP_LEG)
+        return clocked_cal.Ramp(start, 0.5e-6, span, RAMP_LEG)
+
+    # the clocked trip at zero trim for either sign, which a kick that follows ts pulls apart
+    def held(job):
+        rate, sign = job
+        trim = sign << 14
+        current = clocked_cal.run_held(folder / f"held_r{rate}_s{sign}", vdd, tune_code, rate, trim, zero(rate),
+                                       ramp(rate, 0.5e-6))
+        return current * levels[rate][1]
+
+    def search(job):
+        rate, offset = job
+        base = zero(rate) + offset * 1e-3 / levels[rate][1]
+        name = f"search_r{rate}_{offset:+.3f}mV".replace(".", "p")
+        result = clocked_cal.run_search(folder / name, vdd, tune_code, rate, base, ramp(rate), vvp, libraries)
+        current = result["trip_current"]
+        result["residual"] = None if current is None else -current * levels[rate][1]
+        return result
+
+    jobs = [(rate, sign) for rate in rates for sign in (0, 1)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        trips = dict(zip(jobs, pool.map(held, jobs)))
+        results = dict(zip(points, pool.map(search, points)))
+
+    for rate in rates:
+        plus, minus = trips[(rate, 0)], trips[(rate, 1)]
+        print(f"rate {rate}: clocked trip at zero trim {plus * 1e3:+.3f} mV with ts = 0 and {minus * 1e3:+.3f} mV "
+              f"with ts = 1, {(plus - minus) / 2 * 1e3:.3f} mV of kick that follows ts")
+        print(f"kick_r{rate}_mv = {(plus - minus) / 2 * 1e3:.3f}")
+        print(f"trip_r{rate}_ts0_mv = {plus * 1e3:.3f}")
+        print(f"trip_r{rate}_ts1_mv = {minus * 1e3:.3f}")
+
+    beyond = f"beyond +-{RAMP_MV:.0f}"
+    print("| rate | injected, mV | code ts:tc:tf | fail | residual, mV | residual, codes |")
+    print("| --- | --- | --- | --- | --- | --- |")
+    for (rate, offset), result in results.items():
+        residual = result["residual"]
+        if residual is None:
+            left = codes = beyond
+        else:
+            left, codes = f"{residual * 1e3:+.3f}", f"{residual / slopes[rate]:+.2f}"
+        print(f"| {rate} | {offset:+.4g} | {result['sign']}:{result['coarse']}:{result['fine']} | {result['fail']} | "
+              f"{left} | {codes} |")
+
+    summary = clocked_cal.summarise(results, slopes)
+    for rate, entry in summary.items():
+        print(f"points_r{rate} = {entry['points']}")
+        print(f"flagged_r{rate} = {entry['flagged']}")
+        print(f"unflagged_misses_r{rate} = {entry['misses']}")
+        print(f"worst_codes_r{rate} = {entry['worst']:.3f}")
+    print(f"unflagged_misses = {sum(entry['misses'] for entry in summary.values())}")
+    print(f"cpu_s = {spice.cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"sign trial failed: {error}", file=sys.stderr)
+        sys.exit(1)
