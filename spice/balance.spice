@@ -308,6 +308,16 @@ Xtsa_n avg_a ts_b trs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 Xtsa_p avg_a ts trs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as tsa_n
 Xtsb_n avg_b ts trs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as tsa_n
 Xtsb_p avg_b ts_b trs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same as tsa_n
+* dummy trim line
+* The node that carries trs has its capacitance added, so the comparator's reset kicks it less, and at the
+* clock edge it read about 0.2 mV low against the other node. That moved the trip with ts, and a raw offset
+* smaller than the shift turned the sign trial. trd copies trs's load and always sits on the other node.
+Xtda_n avg_a ts trd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as tsa_n, on at ts = 1
+Xtda_p avg_a ts_b trd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as tsa_p
+Xtdb_n avg_b ts_b trd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as tsb_n, on at ts = 0
+Xtdb_p avg_b ts trd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as tsb_p
+Xtd_c trd vss vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6   $ the coarse switches' drains on trs, held off, source high as theirs
+Xtd_f trd vss cm_avg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8   $ the fine switches' drains, source at cm_avg as theirs
 
 
 * comparator, out = 1 when c P1 > P2
