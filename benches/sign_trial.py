@@ -30,7 +30,8 @@ def offsets(step, fine, fine_span, span=SPAN_MV):
 
 
 def sweep_points():
-    """(rate code, offset in mV) for every point; OMERA_SWEEP and OMERA_OFFSETS_MV narrow it for trials."""
+    """(rate code, offset in mV) for every point. OMERA_SWEEP and OMERA_OFFSETS_MV narrow it for trials, and
+    OMERA_HELD_ONLY=1 keeps the rates' clocked trips at zero trim alone."""
     points = []
     for part in os.environ.get("OMERA_SWEEP", SWEEP).split(","):
         rate, step, fine, fine_span = part.split(":")
@@ -52,24 +53,28 @@ def main():
     points = sweep_points()
     rates = sorted({rate for rate, _ in points})
     workers = int(os.environ.get("OMERA_WORKERS", WORKERS))
+    held_only = os.environ.get("OMERA_HELD_ONLY") == "1"
 
-    tune_code, crossed = detector.search(folder / "tune", vdd)
-    levels = clocked_cal.conversion(folder / "conversion", vdd, tune_code, rates)
+    tune_code, _ = detector.search(folder / "tune", vdd)
+    zeros, levels = clocked_cal.balanced(folder / "balance", vdd, tune_code, rates)
     libraries = clocked_cal.find_libraries()
     vvp = clocked_cal.compile_rtl(folder / "rtl")
     print(f"sign trial at {corner['name']}: gm code {tune_code}, {spice.provenance()}; offsets over "
           f"+-{SPAN_MV} mV about the injection that zeroes avg_a - avg_b at zero trim; residuals against the "
           f"clocked trip, in codes at the least slopes of {clocked_cal.SLOPES.name}")
     for rate in rates:
-        level, gain = levels[rate]
-        print(f"rate {rate}: avg_a - avg_b {level * 1e3:+.3f} mV at zero trim, {gain * 1e-6:.4f} mV/nA injected")
+        current, gain = zeros[rate]
+        print(f"rate {rate}: avg_a - avg_b {levels[rate] * 1e3:+.3f} mV at zero trim, zeroed by {current * 1e9:+.3f} "
+              f"nA, {gain * 1e-6:.4f} mV/nA there")
 
     def zero(rate):
-        level, gain = levels[rate]
-        return -level / gain
+        return zeros[rate][0]
+
+    def gain(rate):
+        return zeros[rate][1]
 
     def ramp(rate, start=None):
-        span = RAMP_MV * 1e-3 / levels[rate][1]
+        span = RAMP_MV * 1e-3 / gain(rate)
         if start is None:
             return clocked_cal.search_ramp(rate, span, RAMP_LEG)
         return clocked_cal.Ramp(start, 0.5e-6, span, RAMP_LEG)
@@ -80,18 +85,20 @@ def main():
         trim = sign << 14
         current = clocked_cal.run_held(folder / f"held_r{rate}_s{sign}", vdd, tune_code, rate, trim, zero(rate),
                                        ramp(rate, 0.5e-6))
-        return current * levels[rate][1]
+        return current * gain(rate)
 
     def search(job):
         rate, offset = job
-        base = zero(rate) + offset * 1e-3 / levels[rate][1]
+        base = zero(rate) + offset * 1e-3 / gain(rate)
         name = f"search_r{rate}_{offset:+.3f}mV".replace(".", "p")
         result = clocked_cal.run_search(folder / name, vdd, tune_code, rate, base, ramp(rate), vvp, libraries)
         current = result["trip_current"]
-        result["residual"] = None if current is None else -current * levels[rate][1]
+        result["residual"] = None if current is None else -current * gain(rate)
         return result
 
     jobs = [(rate, sign) for rate in rates for sign in (0, 1)]
+    if held_only:
+        points = []
     with ThreadPoolExecutor(max_workers=workers) as pool:
         trips = dict(zip(jobs, pool.map(held, jobs)))
         results = dict(zip(points, pool.map(search, points)))
@@ -103,6 +110,10 @@ def main():
         print(f"kick_r{rate}_mv = {(plus - minus) / 2 * 1e3:.3f}")
         print(f"trip_r{rate}_ts0_mv = {plus * 1e3:.3f}")
         print(f"trip_r{rate}_ts1_mv = {minus * 1e3:.3f}")
+
+    if held_only:
+        print(f"cpu_s = {spice.cpu_seconds():.0f}")
+        return
 
     beyond = f"beyond +-{RAMP_MV:.0f}"
     print("| rate | injected, mV | code ts:tc:tf | fail | residual, mV | residual, codes |")

@@ -43,6 +43,8 @@ TRIM_ORDER = ["ts"] + [f"tc{bit}" for bit in reversed(range(6))] + [f"tf{bit}" f
 PROBE_CURRENT = 10e-9
 LINEAR_TOLERANCE = 0.01
 MISS_CODES = 1 / 3
+BALANCE_TOLERANCE = 5e-6
+BALANCE_ROUNDS = 6
 
 
 def clk_div_period(rate_code):
@@ -317,12 +319,14 @@ def run_held(folder, vdd, tune_code, rate_code, trim, base, ramp):
     return current
 
 
-def conversion(folder, vdd, tune_code, rate_codes):
-    """avg_a - avg_b at zero trim, zero input and no injection, and its slope against the injected current.
+def conversion(folder, vdd, tune_code, rate_codes, base=None):
+    """avg_a - avg_b at zero trim and zero input with `base` (A, per rate, 0 where None) injected, and its
+    slope against the injected current there.
 
-    Operating points with the comparator's clock low at 0 and +-PROBE_CURRENT. Returns {rate: (level V,
-    slope V/A)}. A slope that differs by more than LINEAR_TOLERANCE between the two sides raises.
+    Operating points with the comparator's clock low at the base and +-PROBE_CURRENT about it. Returns {rate:
+    (level V, slope V/A)}. A slope that differs by more than LINEAR_TOLERANCE between the two sides raises.
     """
+    base = base or {}
     lines = ["detector averaging nodes against an injected current"]
     lines += _cell(vdd, tune_code, rate_codes[0], 0)
     lines += ["Vclk clk 0 0", "Iinject x1.avg_b x1.avg_a dc 0", ".control", "setplot const"]
@@ -332,8 +336,9 @@ def conversion(folder, vdd, tune_code, rate_codes):
             lines.append(f"alter vr{index} dc = {vdd * bit:.3f}")
         for label, current in (("zero", 0.0), ("plus", PROBE_CURRENT), ("minus", -PROBE_CURRENT)):
             name = f"{label}_r{rate_code}"
-            lines += [f"alter iinject dc = {current:.4e}", "op", "let probe = v(x1.avg_a) - v(x1.avg_b)",
-                      "set probe_text = \"$&probe\"", "destroy all", f"let {name} = $probe_text"]
+            lines += [f"alter iinject dc = {base.get(rate_code, 0.0) + current:.6e}", "op",
+                      "let probe = v(x1.avg_a) - v(x1.avg_b)", "set probe_text = \"$&probe\"", "destroy all",
+                      f"let {name} = $probe_text"]
             names.append(name)
         lines.append("alter iinject dc = 0")
     lines += [f"print {name}" for name in names] + [".endc", ".end"]
@@ -344,9 +349,27 @@ def conversion(folder, vdd, tune_code, rate_codes):
         upper, lower = (plus - zero) / PROBE_CURRENT, (zero - minus) / PROBE_CURRENT
         if not (upper > 0 and lower > 0) or abs(upper - lower) > LINEAR_TOLERANCE * (upper + lower) / 2:
             raise spice.SimulationError(f"rate code {rate_code}: avg_a - avg_b moves {upper:.4g} and {lower:.4g} "
-                                        "V/A on the two sides of zero injection")
+                                        "V/A on the two sides of the injected current")
         result[rate_code] = (zero, (upper + lower) / 2)
     return result
+
+
+def balanced(folder, vdd, tune_code, rate_codes, tolerance=BALANCE_TOLERANCE, rounds=BALANCE_ROUNDS):
+    """The injected current that brings avg_a - avg_b to zero at zero trim and the slope there, per rate.
+
+    Newton steps on operating points, since a mismatch sample needs hundreds of nA where the nodes are no
+    longer linear. Returns {rate: (current A, slope V/A)} and the first round's levels at no injection.
+    """
+    base = {rate_code: 0.0 for rate_code in rate_codes}
+    first = None
+    for index in range(rounds):
+        levels = conversion(Path(folder) / f"round{index}", vdd, tune_code, rate_codes, base)
+        first = first or {rate_code: level for rate_code, (level, _) in levels.items()}
+        if all(abs(level) < tolerance for level, _ in levels.values()):
+            return {rate_code: (base[rate_code], levels[rate_code][1]) for rate_code in rate_codes}, first
+        base = {rate_code: base[rate_code] - level / slope for rate_code, (level, slope) in levels.items()}
+    raise spice.SimulationError(f"avg_a - avg_b still {max(abs(level) for level, _ in levels.values()) * 1e3:.3f} "
+                                f"mV from zero after {rounds} rounds of injection")
 
 
 def summarise(results, slopes):

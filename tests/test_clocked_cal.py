@@ -214,3 +214,24 @@ def test_a_kick_that_follows_the_sign_leaves_the_search_at_one_zero_zero(standin
 def test_a_trip_beyond_the_ramp_gives_no_residual(standin):
     found = standin(-0.0005, kick=0.001, span=1e-9)
     assert found["residual"] is None
+
+
+def standin_cells(monkeypatch, tmp_path, offset):
+    cells = tmp_path / f"cells_{offset}.spice"
+    cells.write_text(STANDIN.read_text().replace(PARAMETERS, PARAMETERS.replace("offset=0.010", f"offset={offset}")))
+    monkeypatch.setattr(detector, "common", lambda vdd, tune_code, **options: f".include {cells}\n"
+                        "Vdd vdd 0 1.8\nXbias vdd 0 vdd nb_ctle nb_det nb_clk bias\n"
+                        + detector.pins(vdd, tune_code, **options))
+
+
+@needs_cosim
+def test_the_injection_that_zeroes_the_nodes_is_found_by_operating_points(monkeypatch, tmp_path):
+    # 200 kohm between the stand-in's sources: -3 mV needs +15 nA
+    standin_cells(monkeypatch, tmp_path, -0.003)
+    zeros, levels = clocked_cal.balanced(tmp_path / "balance", 1.8, 6, (0, 3))
+    assert levels == {0: pytest.approx(-0.003, abs=1e-6), 3: pytest.approx(-0.003, abs=1e-6)}
+    for current, slope in zeros.values():
+        assert current == pytest.approx(15e-9, rel=1e-3)
+        assert slope == pytest.approx(2e5, rel=1e-3)
+    with pytest.raises(spice.SimulationError):
+        clocked_cal.balanced(tmp_path / "once", 1.8, 6, (0,), rounds=1)

@@ -312,6 +312,7 @@ make adapt RATE=2.0 CHANNEL=ch14db           # the logic trained on the model, w
 | `make windows` | rtl/loop_windows.svh from linkmodel/spectrum.py |
 | `make weights` | the blocks characterised at tt, ss_hot and ff_cold, then the balance weights beside the plain sinc^2 values and the published design's, the noiseless map and the windows (scripts/weights.py) |
 | `make crossed` | every block's shortest bench at the crossed corners (doc/crossed_corners.md) |
+| `make sign-trial` | the detector comparator's calibration in one transient at tt, its search in Icarus, over a sweep of injected offsets (design notes, the sign trial under the comparator's kick) |
 | `make channel`, `make sources`, `make plots` | generated ladders, bench sources and plots |
 | `make signoff` | the whole sign-off; `.ci/run` is what CI runs |
 
