@@ -99,9 +99,14 @@ def main():
     jobs = [(rate, sign) for rate in rates for sign in (0, 1)]
     if held_only:
         points = []
+    # a failed run stops the sweep at once rather than after every queued run
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        trips = dict(zip(jobs, pool.map(held, jobs)))
-        results = dict(zip(points, pool.map(search, points)))
+        try:
+            trips = dict(zip(jobs, pool.map(held, jobs)))
+            results = dict(zip(points, pool.map(search, points)))
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
 
     for rate in rates:
         plus, minus = trips[(rate, 0)], trips[(rate, 1)]

@@ -9,6 +9,8 @@ the clocked comparator itself shows.
 
 import json
 import math
+import re
+import shutil
 import subprocess
 from pathlib import Path
 from typing import NamedTuple
@@ -20,6 +22,9 @@ from omera import detector, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL_TOP = "detector_path"
+RTL_FILE = "detector_path.vvp"
+COSIM_TROUBLE = re.compile(r"unable to open|mismatched xspice/co-simulator|icarus shim failed|time reversal",
+                           re.IGNORECASE)
 RTL_SOURCES = [ROOT / "tb" / "detector_path.sv", ROOT / "rtl" / "detector_cal.sv", ROOT / "rtl" / "sync2.sv"]
 NGSPICE_LIBRARIES = [Path("/usr/local/lib/ngspice"), Path("/usr/lib/ngspice"),
                      Path("/usr/lib/x86_64-linux-gnu/ngspice")]
@@ -201,7 +206,7 @@ def compile_rtl(folder):
     folder.mkdir(parents=True, exist_ok=True)
     commands = folder / "commands.f"
     commands.write_text("+timescale+1ns/1ps\n")
-    output = folder / f"{RTL_TOP}.vvp"
+    output = folder / RTL_FILE
     result = subprocess.run(["iverilog", "-g2012", "-c", str(commands), "-s", RTL_TOP, "-o", str(output)]
                             + [str(source) for source in RTL_SOURCES],
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -246,7 +251,11 @@ def _record(vdd, ramp, extra_saves=()):
 
 
 def search_deck(vdd, tune_code, rate_code, base, ramp, vvp, libraries):
-    """The cell at zero input with `base` pushed from avg_b into avg_a, its pins driven by detector_path."""
+    """The cell at zero input with `base` pushed from avg_b into avg_a, its pins driven by detector_path.
+
+    The deck names the compiled RTL by its file name alone, to be copied into the run folder, because ngspice
+    lower-cases the deck and with it any path to the file.
+    """
     word = 2 * clk_div_period(rate_code)
     edge = CLOCK_DELAY + CLOCK_EDGE / 2
     release = edge + (RESET_WORDS + 0.5) * word
@@ -264,7 +273,7 @@ def search_deck(vdd, tune_code, rate_code, base, ramp, vvp, libraries):
               "fall_delay=1e-12",
               f".model to_pins dac_bridge out_low=0 out_high={vdd:.3f} out_undef=0 t_rise={PIN_EDGE:.2e} "
               f"t_fall={PIN_EDGE:.2e}",
-              f".model search d_cosim simulation=\"{libraries / 'ivlng.so'}\" sim_args=[\"{vvp}\"] "
+              f".model search d_cosim simulation=\"{libraries / 'ivlng.so'}\" sim_args=[\"{Path(vvp).name}\"] "
               f"lib_args=[\"{libraries / 'libvvp.so'}\"] delay={LOGIC_DELAY:.2e}",
               "Alogic [word rst start r1 r0 out] [d_word d_rst d_start d_r1 d_r0 d_bal] to_logic",
               f"Asearch [d_word d_rst d_start d_r1 d_r0 d_bal] [{pins} d_done d_fail] search",
@@ -296,8 +305,14 @@ def run_search(folder, vdd, tune_code, rate_code, base, ramp, vvp, libraries):
     """One search and its trip: {sign, coarse, fine, trim, done, fail, trip_current}, the last None where the
     trip lies beyond the ramp."""
     names = [f"at_{name}" for name in TRIM_ORDER + ["done", "fail"]]
-    text = search_deck(vdd, tune_code, rate_code, base, ramp, vvp, libraries)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(vvp, folder / RTL_FILE)
+    text = search_deck(vdd, tune_code, rate_code, base, ramp, folder / RTL_FILE, libraries)
     values = spice.run(text, folder, "search", expect=names)
+    for line in (folder / "search.log").read_text().splitlines():
+        if COSIM_TROUBLE.search(line):
+            raise spice.SimulationError(f"{folder / 'search.sp'}: {line.strip()}")
     levels = {name: _level(values[f"at_{name}"], vdd, name) for name in TRIM_ORDER + ["done", "fail"]}
     trim = 0
     for name in TRIM_ORDER:

@@ -1,5 +1,6 @@
 import math
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -173,7 +174,7 @@ def standin(monkeypatch, tmp_path):
     libraries = clocked_cal.find_libraries()
     monkeypatch.setattr(clocked_cal, "STEP", 0.5e-9)
 
-    def search(offset, kick=0.0, span=4e-9):
+    def search(offset, kick=0.0, span=4e-9, rtl=None):
         name = f"{offset}_{kick}"
         cells = tmp_path / f"cells_{name}.spice"
         cells.write_text(STANDIN.read_text().replace(PARAMETERS, PARAMETERS.replace("offset=0.010", f"offset={offset}")
@@ -182,7 +183,8 @@ def standin(monkeypatch, tmp_path):
                             "Vdd vdd 0 1.8\nXbias vdd 0 vdd nb_ctle nb_det nb_clk bias\n"
                             + detector.pins(vdd, tune_code, **options))
         ramp = clocked_cal.search_ramp(0, span, 0.5e-6, settle=0.3e-6)
-        found = clocked_cal.run_search(tmp_path / name, 1.8, 6, 0, 0.0, ramp, vvp, libraries)
+        # upper case in the folder, which ngspice would lower-case in a path inside the deck
+        found = clocked_cal.run_search(tmp_path / f"Run_{name}", 1.8, 6, 0, 0.0, ramp, rtl or vvp, libraries)
         # 200 kohm between the nodes' sources
         found["residual"] = None if found["trip_current"] is None else -found["trip_current"] * 2e5
         return found
@@ -235,3 +237,40 @@ def test_the_injection_that_zeroes_the_nodes_is_found_by_operating_points(monkey
         assert slope == pytest.approx(2e5, rel=1e-3)
     with pytest.raises(spice.SimulationError):
         clocked_cal.balanced(tmp_path / "once", 1.8, 6, (0,), rounds=1)
+
+
+@needs_cosim
+def test_rtl_without_the_paths_ports_fails(standin, tmp_path):
+    source = tmp_path / "empty.sv"
+    source.write_text("module empty;\nendmodule\n")
+    empty = tmp_path / "empty.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(empty), str(source)], check=True)
+    with pytest.raises(spice.SimulationError):
+        standin(0.0103, rtl=empty)
+
+
+@pytest.mark.parametrize("message", ["detector_path.vvp: Unable to open input file.",
+                                     "Instance: asearch   Message: Warning: mismatched XSPICE/co-simulator "
+                                     "input counts: 6/0."])
+def test_a_search_whose_logic_never_ran_fails(monkeypatch, tmp_path, message):
+    # ngspice only warns when Icarus cannot load the design, and runs on with the pins at zero
+    def run(deck, folder, name, expect=()):
+        (Path(folder) / f"{name}.log").write_text(f"{message}\n")
+        return {key: 0.0 for key in expect}
+
+    monkeypatch.setattr(clocked_cal.spice, "run", run)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    vvp = tmp_path / "path.vvp"
+    vvp.write_text("")
+    ramp = clocked_cal.search_ramp(0, 4e-9, 0.5e-6)
+    with pytest.raises(spice.SimulationError, match="search.sp"):
+        clocked_cal.run_search(tmp_path / "run", 1.8, 6, 0, 0.0, ramp, vvp, tmp_path)
+
+
+def test_rtl_that_does_not_compile_fails(monkeypatch, tmp_path):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module detector_path (\n")
+    monkeypatch.setattr(clocked_cal, "RTL_SOURCES", [broken])
+    with pytest.raises(spice.SimulationError):
+        clocked_cal.compile_rtl(tmp_path / "rtl")
