@@ -65,10 +65,12 @@ slicer: setup
 	$(SIM) slicer --corner $(CORNER)
 	$(SIM) slicer_trim --corner $(CORNER) --samples 20
 
-# the detector's calibration in one transient over a sweep of injected offsets at tt (R20), outside CI;
-# OMERA_SWEEP and OMERA_OFFSETS_MV narrow it
+# the detector's calibration in one transient over a sweep of injected offsets at tt (R20), outside CI, one
+# rate after the other with three ngspice runs each (about 1.5 and 2 hours); OMERA_SWEEP and OMERA_OFFSETS_MV
+# narrow it
 sign-trial: setup
-	$(SIM) sign_trial --corner tt --out build/sign_trial
+	$(SIM) sign_trial_0g625 --corner tt --out build/sign_trial/0g625
+	$(SIM) sign_trial_2g0 --corner tt --out build/sign_trial/2g0
 
 # every block's shortest bench at the crossed corners, outside CI
 CROSSED := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/crossed.toml

@@ -29,19 +29,24 @@ def offsets(step, fine, fine_span, span=SPAN_MV):
     return sorted(values)
 
 
-def sweep_points():
-    """(rate code, offset in mV) for every point. OMERA_SWEEP and OMERA_OFFSETS_MV narrow it for trials, and
-    OMERA_HELD_ONLY=1 keeps the rates' clocked trips at zero trim alone."""
+def sweep_points(chosen_rates=None):
+    """(rate code, offset in mV) for every point, at `chosen_rates` alone where given. OMERA_SWEEP and
+    OMERA_OFFSETS_MV narrow it for trials, and OMERA_HELD_ONLY=1 keeps the rates' clocked trips at zero trim
+    alone."""
     points = []
     for part in os.environ.get("OMERA_SWEEP", SWEEP).split(","):
         rate, step, fine, fine_span = part.split(":")
         rate = int(rate)
         if rate not in clocked_cal.RATES:
             raise ValueError(f"no rate code {rate}")
+        if chosen_rates and rate not in chosen_rates:
+            continue
         chosen = offsets(float(step), float(fine), float(fine_span))
         if os.environ.get("OMERA_OFFSETS_MV"):
             chosen = [float(value) for value in os.environ["OMERA_OFFSETS_MV"].split()]
         points += [(rate, offset) for offset in chosen]
+    if not points:
+        raise ValueError(f"no sweep at rate codes {chosen_rates}")
     return points
 
 
@@ -50,7 +55,7 @@ def main():
     vdd = corner["vdd"]
     folder = spice.workdir()
     slopes = clocked_cal.least_slopes()
-    points = sweep_points()
+    points = sweep_points({int(rate) for rate in sys.argv[1:]})
     rates = sorted({rate for rate, _ in points})
     workers = int(os.environ.get("OMERA_WORKERS", WORKERS))
     held_only = os.environ.get("OMERA_HELD_ONLY") == "1"

@@ -27,3 +27,11 @@ def test_a_sweep_that_names_no_rate_or_step_fails(monkeypatch, sweep):
     monkeypatch.setenv("OMERA_SWEEP", sweep)
     with pytest.raises(ValueError):
         sign_trial.sweep_points()
+
+
+def test_a_bench_a_rate_keeps_its_own_points(monkeypatch):
+    monkeypatch.delenv("OMERA_SWEEP", raising=False)
+    monkeypatch.delenv("OMERA_OFFSETS_MV", raising=False)
+    assert {rate for rate, _ in sign_trial.sweep_points({0})} == {0}
+    with pytest.raises(ValueError):
+        sign_trial.sweep_points({2})
