@@ -66,7 +66,7 @@ slicer: setup
 	$(SIM) slicer_trim --corner $(CORNER) --samples 20
 
 # the detector's calibration in one transient over a sweep of injected offsets at tt (R20), outside CI, one
-# rate after the other with three ngspice runs each (about 1.5 and 2 hours); OMERA_SWEEP and OMERA_OFFSETS_MV
+# rate after the other with three ngspice runs each (about 2 hours each); OMERA_SWEEP and OMERA_OFFSETS_MV
 # narrow it
 sign-trial: setup
 	$(SIM) sign_trial_0g625 --corner tt --out build/sign_trial/0g625

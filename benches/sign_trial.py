@@ -13,10 +13,11 @@ from omera import clocked_cal, detector, spice  # noqa: E402
 
 # rate code, step and a finer step about zero, in mV, over +-SPAN_MV about the nominal circuit's own zero;
 # the finer step covers the band where a kick that follows ts can turn the sign trial
-SWEEP = "3:0.25:0.0625:0.25,0:0.5:0.125:0.25"
+SWEEP = "3:0.25:0.0625:0.25,0:0.5:0.5:0"
 SPAN_MV = 2.0
-RAMP_MV = 4.0
-RAMP_LEG = 1.5e-6
+RAMP_MV = 3.0
+RAMP_LEG = 1.0e-6
+RAMP_SETTLE = 0.3e-6
 WORKERS = 3
 
 
@@ -81,8 +82,8 @@ def main():
     def ramp(rate, start=None):
         span = RAMP_MV * 1e-3 / gain(rate)
         if start is None:
-            return clocked_cal.search_ramp(rate, span, RAMP_LEG)
-        return clocked_cal.Ramp(start, 0.5e-6, span, RAMP_LEG)
+            return clocked_cal.search_ramp(rate, span, RAMP_LEG, RAMP_SETTLE)
+        return clocked_cal.Ramp(start, RAMP_SETTLE, span, RAMP_LEG)
 
     # the clocked trip at zero trim for either sign, which a kick that follows ts pulls apart
     def held(job):

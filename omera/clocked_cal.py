@@ -2,9 +2,9 @@
 
 The cell runs with the real bias cell and its comparator clocked at clk_div throughout. tb/detector_path.sv
 (detector_cal behind the pin register and the synchroniser) runs in Icarus inside ngspice through d_cosim, on a
-clk_word that rises with every other clk_div edge. After the search has had calibrate's whole time-out, the code
-is held and an extra injected current ramps down and back up through the trip, so the trip point is the one
-the clocked comparator itself shows.
+clk_word that rises with every other clk_div edge. After the search the code is held and an extra injected
+current ramps down and back up through the trip, so the trip point is the one the clocked comparator itself
+shows.
 """
 
 import json
@@ -30,16 +30,19 @@ NGSPICE_LIBRARIES = [Path("/usr/local/lib/ngspice"), Path("/usr/lib/ngspice"),
                      Path("/usr/lib/x86_64-linux-gnu/ngspice")]
 SLOPES = ROOT / "tests" / "cases" / "detector_slopes_tt.json"
 
-# The clocked trip at zero trim read the same at 25, 50 and 100 ps, and 0.07 mV lower at 200 ps.
-STEP = 100e-12
+# At 100 ps the decisions on a slow ramp turned back and forth over 0.7 mV about the trip; at 50 and 25 ps
+# they turned once, at the same points.
+STEP = 50e-12
 CLOCK_EDGE = 50e-12
 CLOCK_DELAY = 0.5e-9
 PIN_EDGE = 100e-12
 LOGIC_DELAY = 100e-12
 READ_LEAD = 0.2e-9
 
-# calibrate's time-out in the sequencer
-TIMEOUT = 13e-6
+# clk_word cycles from the edge that takes start to done, as tb/test_detector_cal.py counts them; a run
+# whose search is longer fails on done at the ramp's start
+SEARCH_CYCLES = {0: 1406, 1: 1076, 2: 715, 3: 453}
+RAMP_WAIT_WORDS = 4
 RESET_WORDS = 4
 START_WORD = 8
 
@@ -235,9 +238,10 @@ def search_start(rate_code):
     return CLOCK_DELAY + CLOCK_EDGE / 2 + START_WORD * 2 * clk_div_period(rate_code)
 
 
-def search_ramp(rate_code, span, leg, settle=0.5e-6):
-    """The ramp that follows a search at this rate, once calibrate's time-out has passed."""
-    return Ramp(search_start(rate_code) + TIMEOUT, settle, span, leg)
+def search_ramp(rate_code, span, leg, settle=0.3e-6):
+    """The ramp that follows a search at this rate, a few clk_word cycles after done."""
+    words = SEARCH_CYCLES[rate_code] + RAMP_WAIT_WORDS
+    return Ramp(search_start(rate_code) + words * 2 * clk_div_period(rate_code), settle, span, leg)
 
 
 def _record(vdd, ramp, extra_saves=()):
@@ -320,7 +324,8 @@ def run_search(folder, vdd, tune_code, rate_code, base, ramp, vvp, libraries):
     result = {"trim": trim, "sign": trim >> 14, "coarse": trim >> 8 & 63, "fine": trim & 255,
               "done": levels["done"], "fail": levels["fail"]}
     if not result["done"]:
-        raise spice.SimulationError(f"{folder}: the search had not ended {TIMEOUT * 1e6:.0f} us after start")
+        raise spice.SimulationError(f"{folder}: the search had not ended {SEARCH_CYCLES[rate_code]} clk_word "
+                                    "cycles after start")
     result["trip_current"] = read_record(Path(folder) / "record.txt", vdd, ramp)
     return result
 

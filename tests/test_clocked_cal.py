@@ -118,10 +118,10 @@ def test_the_search_deck_drives_the_pins_msb_first_on_clocks_in_phase(monkeypatc
     assert "Vclk clk 0 pulse(0 1.800 5.0000e-10 5.00e-11 5.00e-11 6.350000e-09 1.280000e-08)" in text
     assert "Vword word 0 pulse(0 1.800 5.0000e-10 5.00e-11 5.00e-11 1.275000e-08 2.560000e-08)" in text
     assert "Vts" not in text and "Vtf0" not in text
-    # start spans exactly the eighth clk_word edge, and the ramp waits for calibrate's time-out
+    # start spans exactly the eighth clk_word edge, and the ramp waits four cycles after the search's 453
     taken = clocked_cal.search_start(3)
     assert taken == pytest.approx(0.525e-9 + 8 * 25.6e-9)
-    assert ramp.start == pytest.approx(taken + 13e-6)
+    assert ramp.start == pytest.approx(taken + 457 * 25.6e-9)
 
 
 def test_the_least_slopes_come_from_the_committed_file(tmp_path):
