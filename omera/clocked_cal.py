@@ -18,7 +18,7 @@ from typing import NamedTuple
 import numpy as np
 
 from linkmodel.spectrum import RATES
-from omera import detector, measure, spice
+from omera import comparator, detector, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL_TOP = "detector_path"
@@ -60,16 +60,9 @@ def clk_div_period(rate_code):
 
 
 def least_slopes(path=SLOPES):
-    """Least slope a boost code (V at the averaging nodes) per rate code, from scripts/detector_slopes.py's file."""
-    try:
-        table = json.loads(Path(path).read_text())["least_slope_v"]
-        slopes = {int(rate): float(slope) for rate, slope in table.items()}
-    except (OSError, KeyError, ValueError, TypeError, AttributeError) as error:
-        raise ValueError(f"no least slopes in {path}: {error}") from error
-    for rate, slope in slopes.items():
-        if not (math.isfinite(slope) and slope > 0):
-            raise ValueError(f"{path}: the slope of rate code {rate} must be a positive number, not {slope!r}")
-    return slopes
+    """Least slope a boost code (V at the averaging nodes) per rate code, from the tt file of
+    scripts/detector_slopes.py."""
+    return comparator.least_slopes(path)
 
 
 class Ramp(NamedTuple):

@@ -89,7 +89,8 @@ def through_signoff(args):
     if args.rate is not None:
         inner += ["--rate", f"{args.rate:g}", "--channel", args.channel]
     inner += ["--command", args.command]
-    config = ROOT / "build" / "dev" / "adapt.toml"
+    # one configuration a corner, since it names the output and corners may run side by side
+    config = ROOT / "build" / "dev" / f"adapt_{args.corner}.toml"
     config.parent.mkdir(parents=True, exist_ok=True)
     config.write_text('include = ["signoff/omera.toml"]\n\n[[bench]]\nname = "adapt"\n'
                       f"command = {json.dumps(shlex.join(inner))}\ncell = {json.dumps(CELLS)}\nminutes = 40\n")
