@@ -2074,3 +2074,44 @@ scripts/detector_reference.py, with the slopes and levels of 92952c1.
   configuration, which names the output. Fix: one a corner (484e506).
 - **`signoff sim --samples 10` runs its samples side by side by default.** The first U0 start put 30
   samples on the machine at once and was stopped after about five minutes. Every run here uses -j 1.
+
+## balance, the merged detector under mismatch
+
+The trim's reference on gs1 and gr1, the filters' third attempt, the copy switch's `m=1` and the dummy trim
+line (the sign trial below) were first run together on db8131b. `make params` and the detector's per-corner
+slopes, levels and nominal references were regenerated on that netlist (scripts/adapt.py at tt, ss_hot and
+ff_cold side by side, each corner now with a development configuration of its own, then
+scripts/detector_slopes.py and scripts/detector_reference.py). The least slopes rose with the filters' gain
+ratio: 2.35, 2.41, 1.19 and 1.18 mV a code at tt (2.0, 1.5, 1.0 and 0.625 Gb/s), 0.94, 1.00, 0.42 and 0.45
+at ss_hot, and 3.93, 3.32, 1.89 and 2.10 at ff_cold. The nominal circuit's trim code is ts = 1 with zero
+magnitude at every corner and rate, because its own offset is below one fine step.
+
+Runs V1 are `signoff sim signoff/omera.toml detector --corner C --samples 10` on db8131b, one ngspice thread
+a sample (-j 2 at tt, -j 1 at the others), schematic, beside other runs on the eight cores. Magnitudes over
+the 10 samples, by rate 2.0, 1.5, 1.0 and 0.625 Gb/s, codes at the corner's own least slope:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| comparator residual at zero input, mV | 0.16, 0.23, 0.24, 0.14 | 0.19, 0.24, 0.22, 0.18 | 0.15, 0.21, 0.21, 0.15 |
+| the same, codes | 0.07, 0.10, 0.20, 0.12 | 0.20, 0.24, 0.52, 0.40 | 0.04, 0.06, 0.11, 0.07 |
+| shift under signal, whole, codes | 0.38, 0.38, 0.39, 0.53 | 0.26, 0.44, 0.46, 0.38 | 0.41, 0.59, 0.64, 0.73 |
+| the trim's part, codes | 0.01, 0.03, 0.04, 0.04 | 0.01, 0.02, 0.03, 0.04 | 0.02, 0.03, 0.10, 0.05 |
+| DR4 residual, steps | 1.38, 1.44, 1.75, 2.61 | 0.86, 1.17, 1.67, 2.63 | 1.97, 1.82, 2.02, 2.83 |
+| DR4, the common scale (trim) alone | 1.41, 1.37, 1.61, 2.33 | 1.22, 1.19, 1.40, 2.04 | 1.50, 1.45, 1.71, 2.47 |
+| DR4, the gains alone | 0.37, 0.36, 0.42, 0.63 | 0.17, 0.16, 0.19, 0.29 | 0.69, 0.66, 0.78, 1.17 |
+| DR4, the cutoffs alone | 1.30, 1.37, 1.68, 2.49 | 0.85, 1.16, 1.66, 2.62 | 1.59, 1.46, 1.60, 2.21 |
+
+| Figure over the samples | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| gm code | 10 to 18 | 20 to 27 | 3 to 9 |
+| least margin to a rail, codes; tune_fail | 10; 0 | 4; 0 | 3; 0 |
+| mean - 3 sigma to mean + 3 sigma (tune_code_spread) | 7.0 to 21.8 | 16.7 to 29.9 | 0.23 to 12.2 |
+| DR5 code shift, worst of the rates, codes | 0.07 to 2.65 | 0.29 to 2.61 | 0.33 to 2.90 |
+| CPU a sample, s | 91 to 132 | 82 to 114 | 101 to 147 |
+
+comparator_residual holds at every corner (at most 0.52 code at ss_hot and 1.0 Gb/s, where the least slope
+is 0.42 mV a code). Sample 5 is the worst DR4 and DR5 sample at every corner: its replica's trim leaves the
+filters' common scale 2.0 to 2.5 steps off at 0.625 Gb/s, which R19's replica timed twice addresses. Without
+sample 5 the DR4 residual at tt is at most 0.80 steps and the DR5 shift at ss_hot at most 1.32 codes. The CPU
+here is under eight runs at once; runs U1 on one circuit earlier read 55 to 104 s a sample with fewer beside
+them.
