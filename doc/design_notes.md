@@ -2115,3 +2115,76 @@ filters' common scale 2.0 to 2.5 steps off at 0.625 Gb/s, which R19's replica ti
 sample 5 the DR4 residual at tt is at most 0.80 steps and the DR5 shift at ss_hot at most 1.32 codes. The CPU
 here is under eight runs at once; runs U1 on one circuit earlier read 55 to 104 s a sample with fewer beside
 them.
+
+## balance, the sign trial under the comparator's kick
+
+Runs C3 (the coarse and fine trim above) found that the clocked comparator lowers whichever averaging node
+carries the trim line. The trim line leaves through Xtsa and Xtsb onto avg_a at ts = 0 and onto avg_b at
+ts = 1, and that node then carries the switches' and the coarse and fine units' drain capacitance. The
+comparator's reset kicks the lighter node further, so its kick followed ts (design review, R20). Where the
+raw offset is smaller than that kick, the sign trial at ts = 0 reads negative and picks ts = 1, where the
+comparator reads positive. Every later trial then flips, no bit is kept, and the search ends at 1:0:0 with
+no flag.
+
+The fix is a dummy trim line, trd, on the node that the trim line leaves (Xtda and Xtdb, switched by the
+opposite phase of ts). It carries a copy of trs's load: six coarse-sized and eight fine-sized switch drains,
+held off, with their sources where the real ones sit (vdd for the coarse, cm_avg for the fine). Both nodes
+then carry the same load whatever ts is. It adds four 1 um switches and 14 minimum off devices, no current
+and about 1.5 um2 of gate area.
+
+### The bench
+
+benches/sign_trial.py (`make sign-trial`, a bench a rate in signoff/omera.toml, outside CI) runs the
+calibration as the logic runs it. omera/clocked_cal.py builds one transient of the bias and balance cells.
+The comparator is clocked at clk_div, and tb/detector_path.sv (detector_cal behind the pin register and the
+synchroniser) runs in Icarus inside ngspice through d_cosim on a clk_word of every other clk_div edge. The
+pins are driven through dac_bridges with 100 ps edges. An injected current from avg_b into avg_a stands in
+for the raw offset. It is set about the current that zeroes avg_a - avg_b at zero trim, which Newton steps on
+operating points find, so mismatch samples far from linear work too. Four clk_word cycles after done, the
+code is held and an extra current ramps down and back up through the trip. The mean of the two legs' turn
+points is the clocked trip, and the lag of the averaging nodes behind the ramp cancels in it. The residual is
+the found code's distance from that trip, in mV at the averaging nodes and in codes at the least slope of the
+rate. A search that is still running at the ramp, a record with an undecided comparator or a trip beyond the
+ramp fails or counts as a miss, and a failed run stops the sweep. The held mode (OMERA_HELD_ONLY=1) reads the
+clocked trip at zero trim for ts = 0 and ts = 1 alone: half their difference is the kick that follows ts.
+
+The sweep is +-2 mV about the zero, in 0.25 mV steps with 0.0625 mV steps within +-0.25 mV at 0.625 Gb/s
+and in 0.5 mV steps at 2 Gb/s. It passes when no search that ends without a flag lies more than a third of a
+code from the clocked trip: 0.39 mV at 0.625 Gb/s and 0.78 mV at 2 Gb/s at tt (least slopes of db8131b).
+
+### Runs
+
+| Run | Tree | What ran |
+|---|---|---|
+| Y0 | 511700a with the dummy trim line removed (scratch) | held mode, tt, 0.625 and 2 Gb/s |
+| Y1 | 511700a | held mode, tt, 2 Gb/s |
+| Y2 | 511700a | the whole sweep at 0.625 Gb/s, tt, four workers |
+| Y3 | 511700a with the dummy trim line removed (scratch) | the sweep at 0.625 Gb/s at -1, -0.25, -0.125, -0.0625, 0, +0.0625, +0.125, +0.25 and +1 mV, tt, three workers |
+
+511700a is the merged detector with the model files of the trim's reference branch. The cell's netlist is
+the one of db8131b, which regenerated those files only. Every run is schematic, one ngspice thread a search,
+without mismatch.
+
+| Figure at tt | before (Y0) | after (Y1, Y2) |
+|---|---|---|
+| clocked trip at zero trim, ts = 0 and ts = 1, 0.625 Gb/s, mV | +0.149, -0.120 | see below |
+| kick that follows ts, 0.625 Gb/s, mV | 0.134 | see below |
+| clocked trip at zero trim, ts = 0 and ts = 1, 2 Gb/s, mV | +0.156, -0.156 | 0.000, 0.000 |
+| kick that follows ts, 2 Gb/s, mV | 0.156 | 0.000 |
+
+With the dummy line the nominal cell is symmetric, so avg_a - avg_b at zero trim reads 0.000 mV at no
+injection and both clocked trips read 0.000 mV, within the ramp's resolution of about 0.012 mV a decision.
+The nominal cell's kick before the fix, 0.13 to 0.16 mV, is smaller than in the mismatch seeds of runs C3
+(0.13 to 1.55 mV), so at tt without mismatch a search that turns at the sign trial ends at most about 0.3 mV
+from its trip.
+
+### Failures on the way
+
+- **ngspice lower-cased the path of the compiled RTL.** The deck named the .vvp file by its full path, and
+  ngspice lower-cases the deck, so d_cosim could not open it in a folder with capitals. Fix: the compiled
+  RTL is copied into each run folder and named by its file name alone, and a search whose logic never ran
+  (no done at the ramp, or d_cosim's own complaint in the log) fails.
+- **At a 100 ps step the decisions turned back and forth about the trip** over about 0.7 mV on a slow ramp.
+  At 50 and 25 ps they turned once, at the same points, so the bench runs at 50 ps.
+- **Both rates together ran past two hours on three cores.** The sweep is a bench a rate, each within four
+  hours, and OMERA_SWEEP and OMERA_OFFSETS_MV narrow it.
