@@ -2116,6 +2116,14 @@ sample 5 the DR4 residual at tt is at most 0.80 steps and the DR5 shift at ss_ho
 here is under eight runs at once; runs U1 on one circuit earlier read 55 to 104 s a sample with fewer beside
 them.
 
+Runs V2 are the model bench on db8131b at tt, ss_hot and ff_cold (`signoff sim signoff/omera.toml model
+--corner C`, one worker), and runs V3 the logic bench and the three DR8 searches on the same parameters. The
+loop lands within one code of the eye optimum in 9, 8 and 7 of the 12 cases, with the eye at the trained
+code at least 95.6, 95.2 and 92.1 % of the best, and the four cases with the largest raw offsets of each sign
+train the offset-free code at every corner (adapt_with_offset still counts 2 of 4 within one code of the
+optimum, both at 2 Gb/s). The logic bench fails the one check it failed before (bring-up at 0.625 Gb/s over
+14 dB, code 9 against 13), and the DR8 searches settle in every seed.
+
 ## balance, the sign trial under the comparator's kick
 
 Runs C3 (the coarse and fine trim above) found that the clocked comparator lowers whichever averaging node
