@@ -2165,26 +2165,57 @@ code from the clocked trip: 0.39 mV at 0.625 Gb/s and 0.78 mV at 2 Gb/s at tt (l
 | Run | Tree | What ran |
 |---|---|---|
 | Y0 | 511700a with the dummy trim line removed (scratch) | held mode, tt, 0.625 and 2 Gb/s |
-| Y1 | 511700a | held mode, tt, 2 Gb/s |
+| Y1 | 511700a | held mode, tt, 2 Gb/s (0.625 Gb/s is read at the start of Y2) |
 | Y2 | 511700a | the whole sweep at 0.625 Gb/s, tt, four workers |
 | Y3 | 511700a with the dummy trim line removed (scratch) | the sweep at 0.625 Gb/s at -1, -0.25, -0.125, -0.0625, 0, +0.0625, +0.125, +0.25 and +1 mV, tt, three workers |
+| Y4 | 511700a, with and without the dummy trim line | held mode at 0.625 Gb/s, tt, mismatch samples 1 and 2; every run failed (below) |
 
 511700a is the merged detector with the model files of the trim's reference branch. The cell's netlist is
 the one of db8131b, which regenerated those files only. Every run is schematic, one ngspice thread a search,
 without mismatch.
 
-| Figure at tt | before (Y0) | after (Y1, Y2) |
+| Figure at tt | before (Y0, Y3) | after (Y1, Y2) |
 |---|---|---|
-| clocked trip at zero trim, ts = 0 and ts = 1, 0.625 Gb/s, mV | +0.149, -0.120 | see below |
-| kick that follows ts, 0.625 Gb/s, mV | 0.134 | see below |
+| clocked trip at zero trim, ts = 0 and ts = 1, 0.625 Gb/s, mV | +0.149, -0.120 | -0.005, -0.005 |
+| kick that follows ts, 0.625 Gb/s, mV | 0.134 | 0.000 |
 | clocked trip at zero trim, ts = 0 and ts = 1, 2 Gb/s, mV | +0.156, -0.156 | 0.000, 0.000 |
 | kick that follows ts, 2 Gb/s, mV | 0.156 | 0.000 |
+| searches at 0.625 Gb/s, flagged, unflagged misses | 9, 0, 0 | 23, 0, 0 |
+| searches that end on the wrong sign at 1:0:0 | 3 (0, +0.0625 and +0.125 mV) | none |
+| worst residual against the clocked trip, mV and codes at 1.18 mV a code | +0.274, 0.23 | +0.235, 0.20 |
+| CPU of the run, s | 10,238 | 25,267 |
+
+The residual of each search at 0.625 Gb/s against the clocked trip, in mV, with the code it ended on
+(ts:tc:tf):
+
+| Injected, mV | before (Y3) | after (Y2) |
+|---|---|---|
+| -1 | -0.072 (1:0:4) | -0.226 (1:0:4) |
+| -0.25 | -0.110 (1:0:0) | -0.034 (1:0:1) |
+| -0.125 | +0.005 (1:0:0) | -0.149 (1:0:0) |
+| -0.0625 | +0.082 (1:0:0) | -0.072 (1:0:0) |
+| 0 | +0.158 (1:0:0) | +0.005 (0:0:0) |
+| +0.0625 | +0.197 (1:0:0) | +0.082 (0:0:0) |
+| +0.125 | +0.274 (1:0:0) | +0.120 (0:0:0) |
+| +0.25 | +0.120 (0:0:0) | +0.005 (0:0:1) |
+| +1 | +0.082 (0:0:4) | +0.235 (0:0:4) |
+
+The rest of Y2, every 0.25 mV from -2 to +2 mV and every 0.0625 mV within +-0.25 mV, ends on the offset's
+own sign with at most 0.235 mV left, about one fine step (0.193 mV at tt). Before the fix the searches from
+0 to +0.125 mV picked ts = 1 and kept no bit, as R20 describes, and their residual grew with the offset, to
+0.274 mV at +0.125 mV, which is the offset plus the kick. At tt without mismatch that stays within a third
+of a code (0.39 mV), so the nominal sweep shows the fault without a miss. The mismatch seeds of runs C3 had
+larger shifts, but the held mode could not read them here: two mismatch samples before and after the fix
+(`--samples 2`, runs Y4) both failed with no trip within the ramp's +-5.8 nA. The zero that the bench ramps about is that
+of avg_a - avg_b, which leaves out the comparator's own offset (-26 to +29 mV over the mismatch runs of the
+offset under mismatch above), so that offset is the likely cause; it was not checked. A sweep of mismatch
+samples needs the ramp centred on the clocked trip, which the bench does not do yet. The sweep at
+2 Gb/s was not run (about two hours on four cores); the held trips there read the kick alone.
 
 With the dummy line the nominal cell is symmetric, so avg_a - avg_b at zero trim reads 0.000 mV at no
-injection and both clocked trips read 0.000 mV, within the ramp's resolution of about 0.012 mV a decision.
-The nominal cell's kick before the fix, 0.13 to 0.16 mV, is smaller than in the mismatch seeds of runs C3
-(0.13 to 1.55 mV), so at tt without mismatch a search that turns at the sign trial ends at most about 0.3 mV
-from its trip.
+injection and the clocked trips for the two signs read the same, within the ramp's resolution of about
+0.012 mV a decision at 2 Gb/s and 0.04 mV at 0.625 Gb/s. The nominal cell's kick before the fix, 0.13 to
+0.16 mV, is smaller than the shifts in the mismatch seeds of runs C3 (0.13 to 1.55 mV).
 
 ### Failures on the way
 
