@@ -5,7 +5,6 @@ import argparse
 import csv
 import math
 import re
-import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -58,7 +57,8 @@ def load_values(path):
             where = (record["where"] or "").split()
             if not where:
                 raise TableError(f"{path}, line {line}: no corner")
-            values.setdefault(record["row"], {}).setdefault(where[0], []).append(value)
+            # a three-sigma row's where reads "tt, 3sigma of 10 samples"
+            values.setdefault(record["row"], {}).setdefault(where[0].rstrip(","), []).append(value)
             netlists[record["row"]] = record["netlist"]
     if not values:
         raise TableError(f"{path} holds no values")
@@ -99,9 +99,12 @@ def limit_text(row):
 
 def worst(row, values):
     """The figure of one corner as the row judges it, as text."""
-    if len(values) > 1 and row.get("statistic") == "3sigma":
-        mean, sigma = statistics.fmean(values), statistics.stdev(values)
-        return f"{mean - 3 * sigma:.3g} to {mean + 3 * sigma:.3g}"
+    if row.get("statistic") == "3sigma":
+        # sign-off writes the two bounds, mean minus and plus three sigma, as the corner's two values
+        if len(values) != 2:
+            raise TableError(f"{row['name']}: {len(values)} values at a corner where a three-sigma row has its "
+                             "two bounds")
+        return f"{min(values):.3g} to {max(values):.3g}"
     if "min" in row and "max" in row:
         low, high = min(values), max(values)
         return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"

@@ -62,14 +62,20 @@ def test_worst_sample_by_the_rows_sense(tmp_path, first, second):
     config, folder = spec_folder(tmp_path, [
         ("gain", "tt", 25), ("gain", "ss_hot", 21),
         ("offset", "tt sample 1", first), ("offset", "tt sample 2", second), ("offset", "tt sample 3", 2.5),
-        ("code", "tt sample 1", 10), ("code", "tt sample 2", 12), ("code", "tt sample 3", 14)])
+        ("code", '"tt, 3sigma of 3 samples"', second + 5), ("code", '"tt, 3sigma of 3 samples"', first + 5)])
     section = results_table.table(config, folder, "runs Z", "abc1234")
     assert cells(section, "gain at 1 GHz")[1:4] == ["25", "21", ""]
     assert cells(section, "offset after trim")[1] == "4"
     assert cells(section, "offset after trim")[-1] == "met on the schematic"
-    # mean 12, sigma 2
-    assert cells(section, "tuned code")[1] == "6 to 18"
+    # sign-off's two bounds, in either order
+    assert cells(section, "tuned code")[1:4] == ["6 to 9", "", ""]
     assert "runs Z" in section and "abc1234" in section
+
+
+def test_a_three_sigma_row_without_its_two_bounds_fails(tmp_path):
+    config, folder = spec_folder(tmp_path, [("code", '"tt, 3sigma of 3 samples"', 6)])
+    with pytest.raises(results_table.TableError, match="code"):
+        results_table.table(config, folder, "runs Z", "abc")
 
 
 def test_garbled_value_fails(tmp_path):
