@@ -2227,3 +2227,35 @@ injection and the clocked trips for the two signs read the same, within the ramp
   At 50 and 25 ps they turned once, at the same points, so the bench runs at 50 ps.
 - **Both rates together ran past two hours on three cores.** The sweep is a bench a rate, each within four
   hours, and OMERA_SWEEP and OMERA_OFFSETS_MV narrow it.
+
+## CI within two cores, the detector's mismatch runs
+
+Run W is `.ci/run` on a clean clone of 88a380d, on two cores (`taskset -c 0,1`, empty HOME), while the
+sign-trial sweeps (runs Y2 and Y3) used the other six cores for its first hour. It ended green in 6,047 s
+wall and 196.3 CPU-minutes, with the reference loop at 1.859 s at its start and 1.511 s at its end. Run J is
+the same on 57dee86, with nothing else running on the machine: J_RESULT
+
+| Bench | W, CPU-minutes | J, CPU-minutes | runs P (215fac2), CPU-minutes |
+|---|---|---|---|
+J_TABLE
+
+The detector bench replaced detector_residual and detector_offset (13.8 and 8.9 CPU-minutes in runs P). It
+now calibrates the comparator at three corners and applies the signal after it, at about 97 CPU s a sample
+(tuning 35, filters 4, calibration 52, signal 11, sample 1 at tt in run W), so it costs about twice what the
+two took. The lanes, the model and the balance bench ran in W's first hour beside the sweeps, and the lanes
+took 48.3 CPU-minutes there against 33.2 in runs P.
+
+### Failures on the way
+
+- **The comparator's rows were judged at tt alone.** comparator_residual and comparator_signal_shift had
+  samples and no corners, and sign-off then judges a sampled row at the typical corner only, although the
+  detector bench ran the same samples at ss_hot and ff_cold for the tuning rows. Run W printed them at tt
+  alone. Fix (57dee86): both rows name tt, ss_hot and ff_cold, which adds no simulation.
+- **The results table left the tuned code's spread empty.** Sign-off writes a three-sigma row as two values,
+  mean minus and plus three sigma, at a where of "tt, 3sigma of 10 samples", and scripts/results_table.py
+  took "tt," as the corner and computed a spread of its own from what it took as samples. Fix: the corner's
+  comma is dropped and the two bounds are printed as written; a three-sigma row without its two bounds fails.
+  The test now feeds the row as sign-off writes it.
+- **The characterisation of `make params` shared one development configuration between corners.** Run side
+  by side for the three corners, the runs would each have rewritten build/dev/adapt.toml, which names the
+  output. Fix: one configuration a corner, as scripts/detector_reference.py already had.
