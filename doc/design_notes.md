@@ -2233,11 +2233,21 @@ injection and the clocked trips for the two signs read the same, within the ramp
 Run W is `.ci/run` on a clean clone of 88a380d, on two cores (`taskset -c 0,1`, empty HOME), while the
 sign-trial sweeps (runs Y2 and Y3) used the other six cores for its first hour. It ended green in 6,047 s
 wall and 196.3 CPU-minutes, with the reference loop at 1.859 s at its start and 1.511 s at its end. Run J is
-the same on 57dee86, with nothing else running on the machine: J_RESULT
+the same on 57dee86, with nothing else running on the machine: its figures are not in these notes yet.
 
 | Bench | W, CPU-minutes | J, CPU-minutes | runs P (215fac2), CPU-minutes |
 |---|---|---|---|
-J_TABLE
+| lane | 48.3 |  | 33.2 |
+| detector | 48.7 |  | 22.7 (detector_residual 13.8, detector_offset 8.9) |
+| model | 19.5 |  | 14.8 |
+| balance | 14.0 |  | 18.9 |
+| cal_mismatch | 11.5 |  |  |
+| flow | 10.8 |  | 13.6 |
+| slicer_trim | 9.4 |  |  |
+| wordorder | 8.7 |  |  |
+| ctle | 6.3 |  |  |
+| ctle_cal | 5.4 |  |  |
+| all | 194.8 |  | 155.8 |
 
 The detector bench replaced detector_residual and detector_offset (13.8 and 8.9 CPU-minutes in runs P). It
 now calibrates the comparator at three corners and applies the signal after it, at about 97 CPU s a sample
