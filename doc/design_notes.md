@@ -2233,7 +2233,7 @@ injection and the clocked trips for the two signs read the same, within the ramp
 Run W is `.ci/run` on a clean clone of 88a380d, on two cores (`taskset -c 0,1`, empty HOME), while the
 sign-trial sweeps (runs Y2 and Y3) used the other six cores for its first hour. It ended green in 6,047 s
 wall and 196.3 CPU-minutes, with the reference loop at 1.859 s at its start and 1.511 s at its end. Run J is
-the same on 57dee86, with nothing else running on the machine: its figures are not in these notes yet.
+the same on 57dee86, with nothing else running on the machine. It was still running at 94 minutes, in its last detector samples, so it too is over the budget; its figures are not in these notes.
 
 | Bench | W, CPU-minutes | J, CPU-minutes | runs P (215fac2), CPU-minutes |
 |---|---|---|---|
