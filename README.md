@@ -35,7 +35,7 @@ there, and the history of the runs before this table.
 
 <!-- results table: written by scripts/results_table.py; do not edit by hand -->
 
-Every figure below is from run W (two-core clean-clone CI, design notes), the clean-clone `.ci/run` of 88a380d, as its sign-off wrote it. A sampled row gives the worst sample at each corner, and the tuned code's spread gives mean minus and plus three sigma.
+Every figure below is from run J (two-core clean-clone CI, design notes), the clean-clone `.ci/run` of 57dee86, as its sign-off wrote it. A sampled row gives the worst sample at each corner, and the tuned code's spread gives mean minus and plus three sigma.
 
 | Row (limit) | tt | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|
@@ -91,8 +91,8 @@ Every figure below is from run W (two-core clean-clone CI, design notes), the cl
 | R12: codes between the tuned gm code and the nearer end of 0 to 31, every sample of a fixed-seed mismatch run (at least 2 codes) | 10 | 4 | 3 | schematic | met on the schematic |
 | R12: samples where the logic's search would end on a rail and raise tune_fail (at most 0) | 0 | 0 | 0 | schematic | met on the schematic |
 | R12: mean and three sigma of the tuned gm code over the mismatch run, inside 1 to 30 (1 to 30 codes) | 7.02 to 21.8 | 16.7 to 29.9 | 0.233 to 12.2 | schematic | missed on the schematic |
-| R11: the detector's offset at zero input left by its calibration, over a fixed-seed mismatch run, in boost codes at each rate's least slope at the corner, worst of the four rates (at most 1 codes) | 0.202 |  |  | schematic | met on the schematic |
-| R17: avg_a - avg_b against the comparator's trip point, calibrated at zero input and then under each rate's balance-level signal, less the nominal circuit's response, over a fixed-seed mismatch run, in boost codes at each rate's least slope at the corner, worst of the four rates (a third of a code is the review's budget for the detector's error) (at most 0.33 codes) | 0.529 |  |  | schematic | missed on the schematic |
+| R11: the detector's offset at zero input left by its calibration, over a fixed-seed mismatch run, in boost codes at each rate's least slope at the corner, worst of the four rates (at most 1 codes) | 0.202 | 0.515 | 0.112 | schematic | met on the schematic |
+| R17: avg_a - avg_b against the comparator's trip point, calibrated at zero input and then under each rate's balance-level signal, less the nominal circuit's response, over a fixed-seed mismatch run, in boost codes at each rate's least slope at the corner, worst of the four rates (a third of a code is the review's budget for the detector's error) (at most 0.33 codes) | 0.529 | 0.461 | 0.728 | schematic | missed on the schematic |
 | DR5: the balance code's shift against the mismatch-free run, the comparator's shift under signal (residual included) plus the filters' error in steps, over a fixed-seed mismatch run at ss_hot, worst of the four rates; the CTLE's own offset does not pass the detector's 1 MHz input high-pass (at most 1 codes) |  | 2.609 |  | schematic | missed on the schematic |
 | R11: closed-loop runs at 2.0 and 0.625 Gb/s over 14 dB with the detector's largest raw offset of each sign from its mismatch run, that end within one code of the eye optimum (at least 4 cases) | 2 | 2 | 2 | schematic | missed on the schematic |
 | DR5: worst residual threshold at either slicer's input after the trim search in cal mode, CTLE offset included (code 16, 2 Gb/s), held to the specification's 12 mV after trim (at most 12 mV) | 4.5 |  |  | schematic | met on the schematic |

@@ -2233,21 +2233,21 @@ injection and the clocked trips for the two signs read the same, within the ramp
 Run W is `.ci/run` on a clean clone of 88a380d, on two cores (`taskset -c 0,1`, empty HOME), while the
 sign-trial sweeps (runs Y2 and Y3) used the other six cores for its first hour. It ended green in 6,047 s
 wall and 196.3 CPU-minutes, with the reference loop at 1.859 s at its start and 1.511 s at its end. Run J is
-the same on 57dee86, with nothing else running on the machine. It was still running at 94 minutes, in its last detector samples, so it too is over the budget; its figures are not in these notes.
+the same on 57dee86, with nothing else running on the machine: it ended green with SIGNOFF OPEN (every failure on the pending list) in 6,078 s wall (101.3 minutes) and 196.8 CPU-minutes, with the reference loop at 3.074 s at its start and 1.598 s at its end. That is 11.3 minutes over the 90 that the budget allows, so ci_cpu_budget stays on the pending list.
 
 | Bench | W, CPU-minutes | J, CPU-minutes | runs P (215fac2), CPU-minutes |
 |---|---|---|---|
-| lane | 48.3 |  | 33.2 |
-| detector | 48.7 |  | 22.7 (detector_residual 13.8, detector_offset 8.9) |
-| model | 19.5 |  | 14.8 |
-| balance | 14.0 |  | 18.9 |
-| cal_mismatch | 11.5 |  |  |
-| flow | 10.8 |  | 13.6 |
-| slicer_trim | 9.4 |  |  |
-| wordorder | 8.7 |  |  |
-| ctle | 6.3 |  |  |
-| ctle_cal | 5.4 |  |  |
-| all | 194.8 |  | 155.8 |
+| lane | 48.3 | 46.6 | 33.2 |
+| detector | 48.7 | 48.7 | 22.7 (detector_residual 13.8, detector_offset 8.9) |
+| model | 19.5 | 19.2 | 14.8 |
+| balance | 14.0 | 14.8 | 18.9 |
+| cal_mismatch | 11.5 | 13.4 |  |
+| flow | 10.8 | 10.9 | 13.6 |
+| slicer_trim | 9.4 | 9.4 |  |
+| wordorder | 8.7 | 8.3 |  |
+| ctle | 6.3 | 6.4 |  |
+| ctle_cal | 5.4 | 5.3 |  |
+| all | 194.8 | 195.2 | 155.8 |
 
 The detector bench replaced detector_residual and detector_offset (13.8 and 8.9 CPU-minutes in runs P). It
 now calibrates the comparator at three corners and applies the signal after it, at about 97 CPU s a sample
