@@ -2252,8 +2252,8 @@ the same on 57dee86, with nothing else running on the machine: it ended green wi
 The detector bench replaced detector_residual and detector_offset (13.8 and 8.9 CPU-minutes in runs P). It
 now calibrates the comparator at three corners and applies the signal after it, at about 97 CPU s a sample
 (tuning 35, filters 4, calibration 52, signal 11, sample 1 at tt in run W), so it costs about twice what the
-two took. The lanes, the model and the balance bench ran in W's first hour beside the sweeps, and the lanes
-took 48.3 CPU-minutes there against 33.2 in runs P.
+two took. The lanes took 48.3 CPU-minutes in W, beside the sweeps, and 46.6 in J, with nothing beside them,
+against 33.2 in runs P, so the lane itself has grown by about 40 %; why is not yet analysed.
 
 ### Failures on the way
 
