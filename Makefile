@@ -6,7 +6,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIM := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/omera.toml
 
-.PHONY: setup test rtl-test lint lane model logic flow adapt params detector_cases crossed ctle balance slicer sign-trial channel sources windows weights plots signoff layout clean
+.PHONY: setup test rtl-test lint lane model logic flow adapt params detector_cases crossed ctle balance tune slicer sign-trial channel sources windows weights plots signoff layout clean
 
 setup: $(VENV)/.done
 
@@ -79,6 +79,9 @@ ctle: setup
 balance: setup
 	$(SIM) balance --corner $(CORNER)
 
+tune: setup
+	$(SIM) tune --corner $(CORNER)
+
 slicer: setup
 	$(SIM) slicer --corner $(CORNER)
 	$(SIM) slicer_trim --corner $(CORNER) --samples 20
@@ -93,7 +96,7 @@ sign-trial: setup
 # every block's shortest bench at the crossed corners, outside CI
 CROSSED := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/crossed.toml
 CROSSED_CORNERS ?= ss_cold ff_hot ss_rclow ff_rchigh
-CROSSED_BENCHES ?= frontend bias slicer clkpath wordorder ctle ctle_cal balance
+CROSSED_BENCHES ?= frontend bias slicer clkpath wordorder ctle ctle_cal tune
 
 crossed: setup
 	@status=0; \

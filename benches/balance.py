@@ -13,9 +13,8 @@ sys.path.insert(0, str(ROOT))
 from linkmodel import detector as detector_model  # noqa: E402
 from linkmodel.link import symbol_response  # noqa: E402
 from linkmodel.params import pad_grid  # noqa: E402
-from omera import channel, characterise, lanesim, measure, prbs, spice, tx  # noqa: E402
-from omera import detector  # noqa: E402
-from omera.detector import BALANCE_PORTS, TUNE_WINDOW, common, filters, search  # noqa: E402
+from omera import channel, characterise, clocked_cal, lanesim, measure, prbs, spice, tune_cosim, tx  # noqa: E402
+from omera.detector import BALANCE_PORTS, common  # noqa: E402
 from omera.workers import workers  # noqa: E402
 
 F1 = 50e6
@@ -38,25 +37,17 @@ PATTERN_START = 3 * 2**15
 
 
 def tuning(vdd):
+    """The gm code that the logic's own search finds on the cell (benches/tune.py has its filters)."""
     folder = spice.workdir("tuning")
-    code, crossed = search(folder, vdd)
-    print(f"replica crossing {crossed * 1e9:.2f} ns after tune at code {code}, window {TUNE_WINDOW * 1e9:.0f} ns")
-
-    measured = filters(folder, vdd, code)
-    f1 = [measured[rate]["f1"] for rate in range(4)]
-    f2 = [measured[rate]["f2"] for rate in range(4)]
-    if max(f1) - min(f1) > 1e-3 * F1:
-        raise spice.SimulationError("LPF1 moves with the rate setting")
-    f1_error = 100 * abs(f1[0] / F1 - 1)
-    f2_error = max(100 * abs(f2[rate] / F2[rate] - 1) for rate in range(4))
-
+    vvp = clocked_cal.compile_rtl(folder / "rtl", tune_cosim.RTL_TOP, tune_cosim.RTL_SOURCES)
+    result = tune_cosim.run(folder / "search", vdd, 0, vvp, clocked_cal.find_libraries())
+    if result["code"] is None:
+        raise spice.SimulationError("the gm search had not ended at the sequencer's tune time-out")
+    code = result["code"]
+    trials = ", ".join(f"{trial} ({'late' if crossed is None else f'{crossed * 1e9:.1f} ns'})"
+                       for _, trial, crossed, _ in result["trials"])
+    print(f"gm search: trials {trials}; code {code}, fail {result['fail']}")
     print(f"g_code = {code}")
-    print(f"g_margin = {detector.margin(code)}")
-    print(f"f1_mhz = {f1[0] / 1e6:.2f}")
-    for rate in range(4):
-        print(f"f2_r{rate}_mhz = {f2[rate] / 1e6:.1f}")
-    print(f"f1_err_pct = {f1_error:.2f}")
-    print(f"f2_err_pct = {f2_error:.2f}")
     return code
 
 
@@ -192,9 +183,7 @@ def main():
     code = tuning(vdd)
 
     if corner["name"] != "tt":
-        print("the decision on real data runs at tt only; this corner checks the tuning alone")
-        print(f"cpu_s = {spice.cpu_seconds():.0f}")
-        return
+        raise spice.SimulationError("the decision on real data runs at tt alone")
 
     # the two codes side by side where the cores allow, one ngspice thread each
     start = spice.cpu_seconds()

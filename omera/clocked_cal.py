@@ -196,19 +196,21 @@ def find_libraries():
                                 f"{', '.join(str(folder) for folder in NGSPICE_LIBRARIES)}")
 
 
-def compile_rtl(folder):
-    """detector_path and what it instantiates, compiled for Icarus at 1 ns / 1 ps."""
+def compile_rtl(folder, top=RTL_TOP, sources=None):
+    """`top` and its `sources` (detector_path's unless given), compiled for Icarus at 1 ns / 1 ps into
+    `folder`/`top`.vvp."""
+    sources = RTL_SOURCES if sources is None else sources
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     commands = folder / "commands.f"
     commands.write_text("+timescale+1ns/1ps\n")
-    output = folder / RTL_FILE
-    result = subprocess.run(["iverilog", "-g2012", "-c", str(commands), "-s", RTL_TOP, "-o", str(output)]
-                            + [str(source) for source in RTL_SOURCES],
+    output = folder / f"{top}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-c", str(commands), "-s", top, "-o", str(output)]
+                            + [str(source) for source in sources],
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "iverilog.log").write_text(result.stdout)
     if result.returncode != 0 or not output.is_file():
-        raise spice.SimulationError(f"iverilog failed on {RTL_TOP}: {result.stdout.strip()}")
+        raise spice.SimulationError(f"iverilog failed on {top}: {result.stdout.strip()}")
     return output
 
 

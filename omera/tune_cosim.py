@@ -1,0 +1,207 @@
+"""The detector's gm trim search in one transient, with tune.sv's own search driving the cell's pins.
+
+tb/tune_path.sv (tune behind the word divider and the gm pin register) runs in Icarus inside ngspice through
+d_cosim. The cell starts from the operating point at the reset code 16, which the sequencer's 2 us settle
+stands for, and enable rises a few clk_word cycles after reset. Every trial code therefore meets the tail
+lines and na as the previous trial left them.
+"""
+
+import shutil
+from pathlib import Path
+
+import numpy as np
+
+from omera import clocked_cal, detector, measure, spice
+from omera.lanedeck import GM_BITS, bits_of
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL_TOP = "tune_path"
+RTL_SOURCES = [ROOT / "tb" / "tune_path.sv", ROOT / "rtl" / "tune.sv", ROOT / "rtl" / "sync2.sv"]
+RESET_CODE = 16
+
+CLOCK_EDGE = 50e-12
+CLOCK_DELAY = 0.5e-9
+PIN_EDGE = 100e-12
+LOGIC_DELAY = 100e-12
+RESET_WORDS = 4
+ENABLE_WORDS = 8
+# The replica's ramp is smooth over 64 ns and the logic reads it on clk_div edges; a 100 ps step moved no
+# crossing by more than a few ps against 50 ps.
+MAX_STEP = 100e-12
+
+# clk_word cycles of the sequencer's tune time-out per rate code (two_us in rtl/sequencer.sv)
+TIMEOUT_WORDS = {0: 250, 1: 188, 2: 125, 3: 79}
+
+PIN_ORDER = [f"g{bit}" for bit in reversed(range(GM_BITS))]
+SAVED = PIN_ORDER + ["tune", "tune_out", "done", "fail"]
+
+
+def clk_div_period(rate_code):
+    return clocked_cal.clk_div_period(rate_code)
+
+
+def enable_time(rate_code):
+    """The clk_word edge that takes enable."""
+    return CLOCK_DELAY + CLOCK_EDGE / 2 + ENABLE_WORDS * 2 * clk_div_period(rate_code)
+
+
+def timeout(rate_code):
+    """The sequencer's tune time-out in seconds at this rate."""
+    return TIMEOUT_WORDS[rate_code] * 2 * clk_div_period(rate_code)
+
+
+def search_deck(vdd, rate_code, vvp, libraries, stop):
+    """The cell at zero input, its gm pins and tune driven by tune_path, for `stop` seconds."""
+    period = clk_div_period(rate_code)
+    word = 2 * period
+    edge = CLOCK_DELAY + CLOCK_EDGE / 2
+    release = edge + (RESET_WORDS + 0.5) * word
+    rises = enable_time(rate_code) - word / 2
+    pins = " ".join(f"d_{name}" for name in PIN_ORDER)
+    fixed = {f"r{index}": bit for index, bit in enumerate(bits_of(rate_code, 2))}
+    fixed.update(detector.trim_levels(0))
+    lines = ["gm trim search in one transient with tune in Icarus", spice.header().rstrip("\n"),
+             "Vdd vdd 0 {vdd}", "Xbias vdd 0 vdd nb_ctle nb_det nb_clk bias"]
+    lines += [f"V{name} {name} 0 {vdd * level:.3f}" for name, level in fixed.items()]
+    lines += ["Vin_p inp 0 1.2", "Vin_n inn 0 1.2", "Vclk clk 0 0", f"X1 {detector.BALANCE_PORTS} balance",
+              f"Vdiv div 0 pulse(0 {vdd:.3f} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.2e} {CLOCK_EDGE:.2e} "
+              f"{period / 2 - CLOCK_EDGE:.6e} {period:.6e})",
+              # reset falls after time 0, so that the logic sees its edge
+              f"Vrst rst 0 pwl(0 {vdd:.3f} {CLOCK_DELAY / 2:.6e} {vdd:.3f} {CLOCK_DELAY / 2 + CLOCK_EDGE:.6e} 0 "
+              f"{release:.6e} 0 {release + CLOCK_EDGE:.6e} {vdd:.3f})",
+              f"Venable enable 0 pwl(0 0 {rises:.6e} 0 {rises + CLOCK_EDGE:.6e} {vdd:.3f})",
+              f"Vrate1 rate1 0 {vdd * (rate_code >> 1):.3f}", f"Vrate0 rate0 0 {vdd * (rate_code & 1):.3f}",
+              f".model to_logic adc_bridge in_low={vdd / 2:.3f} in_high={vdd / 2:.3f} rise_delay=1e-12 "
+              "fall_delay=1e-12",
+              f".model to_pins dac_bridge out_low=0 out_high={vdd:.3f} out_undef=0 t_rise={PIN_EDGE:.2e} "
+              f"t_fall={PIN_EDGE:.2e}",
+              f".model search d_cosim simulation=\"{libraries / 'ivlng.so'}\" sim_args=[\"{Path(vvp).name}\"] "
+              f"lib_args=[\"{libraries / 'libvvp.so'}\"] delay={LOGIC_DELAY:.2e}",
+              "Alogic [div rst enable rate1 rate0 tune_out] [d_div d_rst d_enable d_rate1 d_rate0 d_tune_out] "
+              "to_logic",
+              f"Asearch [d_div d_rst d_enable d_rate1 d_rate0 d_tune_out] [{pins} d_tune d_done d_fail] search",
+              # The bridges give 0 at the operating point, before the logic has run, so g4 is also held high
+              # until reset has given the register its code 16, and the cell starts there.
+              f"Apins [{pins} d_tune d_done d_fail] [g4_logic {' '.join(PIN_ORDER[1:])} tune done fail] to_pins",
+              f"Vg4_hold g4_hold 0 pwl(0 {vdd:.3f} {release:.6e} {vdd:.3f} {release + CLOCK_EDGE:.6e} 0)",
+              "Bg4 g4 0 V = max(v(g4_logic), v(g4_hold))",
+              ".control",
+              f"save {' '.join(SAVED)} x1.na",
+              # the run ends a few clk_div periods after done, or at the time-out
+              f"stop when v(done) > {0.9 * vdd:.3f}",
+              f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+              "wrdata record.txt " + " ".join(f"v({name})" for name in SAVED + ["x1.na"]),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _code(levels, vdd):
+    code = 0
+    for level in levels:
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise ValueError(f"a gm pin reads {level:.3g} V, neither low nor high")
+        code = code << 1 | int(level > vdd / 2)
+    return code
+
+
+def trials(time, waves, vdd):
+    """Each trial as (time tune rose, code on the pins then, crossing after tune in s or None, na then).
+
+    `waves` maps the names of SAVED and na to their records. A tune pulse whose pins are undecided, or a
+    tune_out that is already high when tune rises, raises ValueError.
+    """
+    time = measure._vector(time, "time")
+    rises = measure.crossings(time, waves["tune"], vdd / 2, rising=True)
+    falls = measure.crossings(time, waves["tune"], vdd / 2, rising=False)
+    crossings = measure.crossings(time, waves["tune_out"], vdd / 2, rising=True)
+    found = []
+    for rise in rises:
+        if np.interp(rise, time, waves["tune_out"]) > vdd / 2:
+            raise ValueError(f"tune_out is high when tune rises at {rise:.6g} s")
+        code = _code([np.interp(rise, time, waves[name]) for name in PIN_ORDER], vdd)
+        fall = falls[falls > rise]
+        end = fall[0] if fall.size else time[-1]
+        crossed = crossings[(crossings > rise) & (crossings <= end)]
+        found.append((float(rise), code, float(crossed[0] - rise) if crossed.size else None,
+                      float(np.interp(rise, time, waves["x1.na"]))))
+    return found
+
+
+def outcome(time, waves, vdd, start):
+    """(code, fail, time from `start` to done) at the end of the record; done still low gives None for both
+    code and fail and for the time."""
+    done = measure.crossings(time, waves["done"], vdd / 2, rising=True)
+    if done.size == 0:
+        return None, None, None
+    final = {name: waves[name][-1] for name in PIN_ORDER + ["fail"]}
+    return (_code([final[name] for name in PIN_ORDER], vdd), int(final["fail"] > vdd / 2),
+            float(done[0] - start))
+
+
+def run(folder, vdd, rate_code, vvp, libraries):
+    """The logic's search on the cell: {code, fail, time, trials, stop}, code and fail None where done had
+    not risen by the sequencer's time-out."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(vvp, folder / Path(vvp).name)
+    start = enable_time(rate_code)
+    stop = start + timeout(rate_code)
+    spice.run(search_deck(vdd, rate_code, folder / Path(vvp).name, libraries, stop), folder, "search")
+    for line in (folder / "search.log").read_text().splitlines():
+        if clocked_cal.COSIM_TROUBLE.search(line):
+            raise spice.SimulationError(f"{folder / 'search.sp'}: {line.strip()}")
+    names = SAVED + ["x1.na"]
+    time, columns = spice.read_wrdata(folder / "record.txt", len(names))
+    waves = dict(zip(names, columns))
+    try:
+        before = np.flatnonzero(time < start)
+        if before.size == 0:
+            raise ValueError("no record before enable")
+        for index in before:
+            held = _code([waves[name][index] for name in PIN_ORDER], vdd)
+            if held != RESET_CODE:
+                raise ValueError(f"the pins read code {held} at {time[index]:.4g} s, before enable, not the reset "
+                                 f"code {RESET_CODE}")
+        found = trials(time, waves, vdd)
+        code, fail, taken = outcome(time, waves, vdd, start)
+    except ValueError as error:
+        raise spice.SimulationError(f"{folder / 'record.txt'}: {error}") from error
+    return {"code": code, "fail": fail, "time": taken, "trials": found, "stop": stop - start}
+
+
+STEP_AT = 20e-9
+RACE = 200e-9
+
+
+def step_deck(vdd, from_code, to_code, delay):
+    """The cell at `from_code`, its gm pins stepped to `to_code` at STEP_AT and tune raised `delay` later."""
+    rise = STEP_AT + delay
+    lines = ["replica timed after a gm code step", spice.header().rstrip("\n"),
+             "Vdd vdd 0 {vdd}", "Xbias vdd 0 vdd nb_ctle nb_det nb_clk bias"]
+    fixed = {f"r{index}": 0 for index in range(2)}
+    fixed.update(detector.trim_levels(0))
+    lines += [f"V{name} {name} 0 {vdd * level:.3f}" for name, level in fixed.items()]
+    for index, (old, new) in enumerate(zip(bits_of(from_code, GM_BITS), bits_of(to_code, GM_BITS))):
+        lines.append(f"Vg{index} g{index} 0 pwl(0 {vdd * old:.3f} {STEP_AT:.4e} {vdd * old:.3f} "
+                     f"{STEP_AT + PIN_EDGE:.4e} {vdd * new:.3f})")
+    lines += [f"Vtune tune 0 pwl(0 0 {rise:.6e} 0 {rise + PIN_EDGE:.6e} {vdd:.3f})",
+              "Vin_p inp 0 1.2", "Vin_n inn 0 1.2", "Vclk clk 0 0", f"X1 {detector.BALANCE_PORTS} balance",
+              ".control", "save tune tune_out x1.na",
+              f"tran {MAX_STEP:.3e} {rise + RACE:.6e} 0 {MAX_STEP:.3e}",
+              "wrdata record.txt v(tune) v(tune_out) v(x1.na)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def timed_after_step(folder, vdd, from_code, to_code, delay):
+    """(crossing after tune in s or None, na when tune rises) with tune raised `delay` after the step."""
+    name = f"step{from_code}to{to_code}_{delay * 1e9:.0f}ns"
+    spice.run(step_deck(vdd, from_code, to_code, delay), Path(folder) / name, "step")
+    time, (tune, tune_out, na) = spice.read_wrdata(Path(folder) / name / "record.txt", 3)
+    rise = measure.crossings(time, tune, vdd / 2, rising=True)
+    if rise.size != 1:
+        raise spice.SimulationError(f"{folder}/{name}: tune rises {rise.size} times")
+    if np.interp(rise[0], time, tune_out) > vdd / 2:
+        raise spice.SimulationError(f"{folder}/{name}: tune_out is high when tune rises")
+    crossed = measure.crossings(time, tune_out, vdd / 2, rising=True)
+    crossed = crossed[crossed > rise[0]]
+    return (float(crossed[0] - rise[0]) if crossed.size else None), float(np.interp(rise[0], time, na))

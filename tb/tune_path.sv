@@ -1,0 +1,38 @@
+// tune behind the word divider and the gm pin register that omera_ctrl puts around it
+module tune_path (
+    input  logic       clk_div,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic [1:0] rate,
+    input  logic       tune_out,
+    output logic [4:0] gm_trim,
+    output logic       tune,
+    output logic       done,
+    output logic       fail
+);
+
+    logic       word_phase;
+    logic       clk_word;
+    logic [4:0] code;
+
+    always_ff @(posedge clk_div or negedge rst_n)
+        if (!rst_n) begin
+            word_phase <= 1'b0;
+            clk_word   <= 1'b0;
+        end else begin
+            word_phase <= ~word_phase;
+            clk_word   <= ~clk_word;
+        end
+
+    tune tuning (
+        .clk_div(clk_div), .rst_n(rst_n), .word_phase(word_phase), .enable(enable), .rate(rate),
+        .tune_out(tune_out), .tune_pin(tune), .code(code), .done(done), .fail(fail)
+    );
+
+    always_ff @(posedge clk_word or negedge rst_n)
+        if (!rst_n)
+            gm_trim <= 5'd16;
+        else
+            gm_trim <= code;
+
+endmodule

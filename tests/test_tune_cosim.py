@@ -1,0 +1,87 @@
+import numpy as np
+import pytest
+
+from omera import tune_cosim
+
+VDD = 1.8
+STEP = 0.1e-9
+
+
+def record(trials, stop, done_at=None, final=None, fail=0, na=0.65):
+    """Waveforms of a search: each trial (start, code, tune high for, crossing or None), pins set 20 ns ahead
+    of tune, then done at `done_at` with `final` on the pins."""
+    time = np.arange(0.0, stop, STEP)
+    waves = {name: np.zeros_like(time) for name in tune_cosim.SAVED}
+    waves["x1.na"] = np.full_like(time, na)
+    code = np.full_like(time, tune_cosim.RESET_CODE, dtype=int)
+    for start, trial, high, crossed in trials:
+        code[time >= start - 20e-9] = trial
+        waves["tune"][(time >= start) & (time < start + high)] = VDD
+        if crossed is not None:
+            waves["tune_out"][(time >= start + crossed) & (time < start + high + 1e-9)] = VDD
+    if done_at is not None:
+        code[time >= done_at - 4e-9] = final
+        waves["done"][time >= done_at] = VDD
+        waves["fail"][time >= done_at] = VDD * fail
+    for bit, name in zip(reversed(range(5)), tune_cosim.PIN_ORDER):
+        waves[name] = VDD * ((code >> bit) & 1).astype(float)
+    return time, waves
+
+
+def test_each_trial_reads_its_code_and_crossing():
+    # 16 crosses at 40 ns, 24 never, 20 at 62.3 ns
+    time, waves = record([(100e-9, 16, 42e-9, 40e-9), (300e-9, 24, 80e-9, None), (500e-9, 20, 64.4e-9, 62.3e-9)],
+                         800e-9)
+    found = tune_cosim.trials(time, waves, VDD)
+    assert [code for _, code, _, _ in found] == [16, 24, 20]
+    assert [rise for rise, _, _, _ in found] == pytest.approx([100e-9, 300e-9, 500e-9], abs=0.2e-9)
+    assert found[0][2] == pytest.approx(40e-9, abs=0.2e-9)
+    assert found[1][2] is None
+    assert found[2][2] == pytest.approx(62.3e-9, abs=0.2e-9)
+    assert found[0][3] == pytest.approx(0.65)
+
+
+def test_the_bit_order_follows_the_pins():
+    # 1 and 16 differ only in which end of the pins is set
+    for code in (1, 16, 6, 12):
+        time, waves = record([(100e-9, code, 40e-9, 30e-9)], 200e-9)
+        assert tune_cosim.trials(time, waves, VDD)[0][1] == code
+
+
+def test_the_outcome_is_the_final_code_and_time_to_done():
+    time, waves = record([(100e-9, 16, 42e-9, 40e-9)], 400e-9, done_at=250e-9, final=23)
+    assert tune_cosim.outcome(time, waves, VDD, 50e-9) == (23, 0, pytest.approx(200e-9, abs=0.2e-9))
+    time, waves = record([(100e-9, 31, 42e-9, None)], 400e-9, done_at=250e-9, final=31, fail=1)
+    assert tune_cosim.outcome(time, waves, VDD, 50e-9)[:2] == (31, 1)
+
+
+def test_no_done_gives_no_outcome():
+    time, waves = record([(100e-9, 16, 42e-9, 40e-9)], 400e-9)
+    assert tune_cosim.outcome(time, waves, VDD, 50e-9) == (None, None, None)
+
+
+def test_an_undecided_pin_fails():
+    time, waves = record([(100e-9, 16, 42e-9, 40e-9)], 200e-9)
+    waves["g2"][:] = VDD / 2
+    with pytest.raises(ValueError):
+        tune_cosim.trials(time, waves, VDD)
+
+
+def test_tune_out_high_as_tune_rises_fails():
+    time, waves = record([(100e-9, 16, 42e-9, 40e-9)], 200e-9)
+    waves["tune_out"][:] = VDD
+    with pytest.raises(ValueError):
+        tune_cosim.trials(time, waves, VDD)
+
+
+def test_a_garbled_record_fails():
+    time, waves = record([(100e-9, 16, 42e-9, 40e-9)], 200e-9)
+    waves["tune"][5] = np.nan
+    with pytest.raises(ValueError):
+        tune_cosim.trials(time, waves, VDD)
+
+
+def test_the_time_out_is_the_sequencers():
+    # 250 clk_word cycles of 8 ns at 2 Gb/s and 79 of 25.6 ns at 0.625 Gb/s
+    assert tune_cosim.timeout(0) == pytest.approx(2.0e-6)
+    assert tune_cosim.timeout(3) == pytest.approx(2.0224e-6)

@@ -2269,3 +2269,28 @@ against 33.2 in runs P, so the lane itself has grown by about 40 %; why is not y
 - **The characterisation of `make params` shared one development configuration between corners.** Run side
   by side for the three corners, the runs would each have rewritten build/dev/adapt.toml, which names the
   output. Fix: one configuration a corner, as scripts/detector_reference.py already had.
+
+## balance, the gm search as the logic runs it
+
+The tune bench (benches/tune.py, `make tune`) runs tune.sv's own search on the cell in one transient: tb/tune_path.sv
+(tune behind the word divider and the gm pin register) in Icarus through d_cosim, the cell with its real bias
+cell, replica and shared tail lines, inputs at 1.2 V and its comparator's clock held low. The cell starts from
+its operating point at the reset code 16, which the sequencer's 2 us settle stands for, so every trial code
+meets na and the tail lines as the trial before left them. The bench then measures the filters at the code the
+search ends on, and detector_f1, detector_f2, tune_search_fail and tune_search_time are its rows at 2 Gb/s.
+Before it, the balance bench timed each trial code in a transient of its own from that code's operating point,
+and the logic's cocotb tests closed the search around a replica whose crossing depends on the code alone, so
+the logic's rest after a code step had never met the transistor replica.
+
+Runs S0 are `signoff sim signoff/omera.toml tune` at tt, ss_hot and ff_cold on the shipped tune.sv, whose rest
+after loading a trial code is 6 clk_div periods (24 ns at 2 Gb/s).
+
+| Corner | Trials (crossing after tune, ns; late where none) | Code | f1 error | f2 error, worst rate |
+|---|---|---|---|---|
+| tt | 16 (62.2), 8 (84.4), 12 (83.3), 14 (70.9), 15 (66.3) | 15 | 0.02 % | 0.87 % |
+| ss_hot | 16 (86.8), 24 (late), 28 (late), 30 (78.6), 31 (63.4) | 31 | 25.09 % | 32.07 % |
+| ff_cold | 16 (44.7), 8 (61.6), 4 (79.0), 6 (67.1), 7 (62.5) | 7 | 4.55 % | 4.49 % |
+
+At ss_hot the code from 16 to 24 connects tu3, sixteen units in every array, whose gates sat at vss, to na
+through its minimum switch. na fell from 644.8 to 579.2 mV by the time tune rose, and the replica then crossed
+late at every upward trial.
