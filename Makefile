@@ -6,7 +6,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIM := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/omera.toml
 
-.PHONY: setup test rtl-test lint lane model logic flow adapt params detector_cases crossed ctle balance tune slicer sign-trial channel sources windows weights plots signoff layout clean
+.PHONY: setup test rtl-test lint lane model logic flow adapt params detector_cases crossed ctle balance tune tune-settle slicer sign-trial channel sources windows weights plots signoff layout clean
 
 setup: $(VENV)/.done
 
@@ -81,6 +81,11 @@ balance: setup
 
 tune: setup
 	$(SIM) tune --corner $(CORNER)
+
+# the replica timed at delays after a gm code step, at CORNER, which may be a crossed corner
+tune-settle: setup
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/crossed.toml tune_settle --corner $(CORNER) \
+		--out build/tune_settle/$(CORNER)
 
 slicer: setup
 	$(SIM) slicer --corner $(CORNER)

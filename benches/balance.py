@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from linkmodel import detector as detector_model  # noqa: E402
 from linkmodel.link import symbol_response  # noqa: E402
 from linkmodel.params import pad_grid  # noqa: E402
-from omera import channel, characterise, clocked_cal, lanesim, measure, prbs, spice, tune_cosim, tx  # noqa: E402
+from omera import channel, characterise, lanesim, measure, prbs, spice, tune_cosim, tx  # noqa: E402
 from omera.detector import BALANCE_PORTS, common  # noqa: E402
 from omera.workers import workers  # noqa: E402
 
@@ -37,18 +37,13 @@ PATTERN_START = 3 * 2**15
 
 
 def tuning(vdd):
-    """The gm code that the logic's own search finds on the cell (benches/tune.py has its filters)."""
-    folder = spice.workdir("tuning")
-    vvp = clocked_cal.compile_rtl(folder / "rtl", tune_cosim.RTL_TOP, tune_cosim.RTL_SOURCES)
-    result = tune_cosim.run(folder / "search", vdd, 0, vvp, clocked_cal.find_libraries())
-    if result["code"] is None:
-        raise spice.SimulationError("the gm search had not ended at the sequencer's tune time-out")
-    code = result["code"]
+    """The gm code that the logic's own search finds on the cell at 2 Gb/s (the tune bench has its filters)."""
+    result = tune_cosim.search(spice.workdir("tuning"), vdd)
     trials = ", ".join(f"{trial} ({'late' if crossed is None else f'{crossed * 1e9:.1f} ns'})"
-                       for _, trial, crossed, _ in result["trials"])
-    print(f"gm search: trials {trials}; code {code}, fail {result['fail']}")
-    print(f"g_code = {code}")
-    return code
+                       for _, trial, crossed, _, _ in result["trials"])
+    print(f"gm search: trials {trials}; code {result['code']}, fail {result['fail']}")
+    print(f"g_code = {result['code']}")
+    return result["code"]
 
 
 def slicer_inputs():

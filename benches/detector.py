@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from linkmodel.spectrum import F1, F2  # noqa: E402
-from omera import comparator, detector, spice  # noqa: E402
+from omera import comparator, detector, spice, tune_cosim  # noqa: E402
 
 
 def show(path):
@@ -28,14 +28,17 @@ def main():
     cpu = {}
     start = spice.cpu_seconds()
 
-    # gm tuning and the filters (DR4)
-    code, crossed, failed = detector.tuning(folder / "tune", vdd)
+    # the logic's gm search and the filters (DR4)
+    tuned = tune_cosim.search(folder / "tune", vdd)
+    code, failed = tuned["code"], tuned["fail"]
     cpu["tuning"] = spice.cpu_seconds() - start
     measured = detector.filters(folder / "filters", vdd, code)
     cpu["filters"] = spice.cpu_seconds() - start - sum(cpu.values())
     errors = detector.residual(measured)
-    print(f"detector at {corner['name']}: gm code {code}, replica crossing {crossed * 1e9:.2f} ns "
-          f"against {detector.TUNE_WINDOW * 1e9:.0f} ns")
+    trials = ", ".join(f"{trial} ({'late' if crossed is None else f'{crossed * 1e9:.1f} ns'})"
+                       for _, trial, crossed, _, _ in tuned["trials"])
+    print(f"detector at {corner['name']}: the logic's gm search tried {trials} against "
+          f"{detector.TUNE_WINDOW * 1e9:.0f} ns and ended on code {code}")
     for rate, values in measured.items():
         error = errors[rate]
         print(f"rate {rate}: f1 {values['f1'] / 1e6:.2f} MHz, f2 {values['f2'] / 1e6:.1f} MHz, "
@@ -85,7 +88,6 @@ def main():
     print(f"g_code = {code}")
     print(f"g_margin = {detector.margin(code)}")
     print(f"tune_fail = {int(failed)}")
-    print(f"crossing_ns = {crossed * 1e9:.2f}")
     print(f"f1_mhz = {measured[0]['f1'] / 1e6:.2f}")
     for rate, values in measured.items():
         print(f"f2_r{rate}_mhz = {values['f2'] / 1e6:.1f}")

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from omera import clocked_cal, detector, spice  # noqa: E402
+from omera import clocked_cal, spice, tune_cosim  # noqa: E402
 
 # rate code, step and a finer step about zero, in mV, over +-SPAN_MV about the nominal circuit's own zero;
 # the finer step covers the band where a kick that follows ts can turn the sign trial
@@ -61,7 +61,7 @@ def main():
     workers = int(os.environ.get("OMERA_WORKERS", WORKERS))
     held_only = os.environ.get("OMERA_HELD_ONLY") == "1"
 
-    tune_code, _ = detector.search(folder / "tune", vdd)
+    tune_code = tune_cosim.search(folder / "tune", vdd)["code"]
     zeros, levels = clocked_cal.balanced(folder / "balance", vdd, tune_code, rates)
     libraries = clocked_cal.find_libraries()
     vvp = clocked_cal.compile_rtl(folder / "rtl")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""The detector's gm tuning as the logic runs it: tune.sv's search on the cell in one transient, then the
-filters at the code it ends on."""
+"""The detector's gm tuning as the logic runs it: tune.sv's search on the cell in one transient at the fastest
+and slowest clk_div, then the filters at the codes it ends on."""
 
 import os
 import sys
@@ -10,49 +10,71 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from linkmodel.spectrum import F1, F2  # noqa: E402
-from omera import clocked_cal, detector, spice, tune_cosim  # noqa: E402
+from omera import detector, spice, tune_cosim  # noqa: E402
 
-RATE_CODE = 0
+# 2.0 and 0.625 Gb/s: the rest is the most and the fewest clk_div periods there
+RATE_CODES = (0, 3)
+
+
+def rate_codes():
+    text = os.environ.get("OMERA_TUNE_RATES", "").strip()
+    if not text:
+        return RATE_CODES
+    codes = tuple(int(code) for code in text.split())
+    if not codes or any(code not in range(4) for code in codes):
+        raise ValueError(f"OMERA_TUNE_RATES={text!r} names no rate codes 0 to 3")
+    return codes
+
+
+def errors(measured):
+    """f1's error and f2's worst error over the four rate settings, in %."""
+    f1 = [measured[rate]["f1"] for rate in range(4)]
+    if max(f1) - min(f1) > 1e-3 * F1:
+        raise spice.SimulationError("LPF1 moves with the rate setting")
+    return 100 * abs(f1[0] / F1 - 1), max(100 * abs(measured[rate]["f2"] / F2[rate] - 1) for rate in range(4))
 
 
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
     folder = spice.workdir()
-    rate_code = int(os.environ.get("OMERA_TUNE_RATE", RATE_CODE))
-    vvp = clocked_cal.compile_rtl(folder / "rtl", tune_cosim.RTL_TOP, tune_cosim.RTL_SOURCES)
-    result = tune_cosim.run(folder / "search", vdd, rate_code, vvp, clocked_cal.find_libraries())
+    print(f"gm search at {corner['name']} from the operating point at code {tune_cosim.RESET_CODE}; "
+          f"{spice.provenance()}")
 
-    print(f"gm search at {corner['name']}, rate code {rate_code}, from the operating point at code "
-          f"{tune_cosim.RESET_CODE}; {spice.provenance()}")
-    print("| trial | code | tune rises, ns | replica crossing, ns | na, mV |")
-    print("| --- | --- | --- | --- | --- |")
-    for index, (rise, code, crossed, na) in enumerate(result["trials"]):
-        shown = "none while tune is high" if crossed is None else f"{crossed * 1e9:.1f}"
-        print(f"| {index + 1} | {code} | {rise * 1e9:.1f} | {shown} | {na * 1e3:.1f} |")
-    if result["code"] is None:
-        raise spice.SimulationError(f"the search had not ended at the sequencer's tune time-out, "
-                                    f"{result['stop'] * 1e6:.2f} us after enable")
-    code = result["code"]
-    print(f"the search ended on code {code} with fail {result['fail']}, {result['time'] * 1e6:.3f} us after "
-          f"enable against the sequencer's {result['stop'] * 1e6:.2f} us")
+    results, filters = {}, {}
+    for rate_code in rate_codes():
+        result = tune_cosim.search(folder, vdd, rate_code)
+        results[rate_code] = result
+        print(f"rate code {rate_code}:")
+        print("| trial | code | tune rises, ns | after the pins changed, ns | replica crossing, ns | na, mV |")
+        print("| --- | --- | --- | --- | --- | --- |")
+        for index, (rise, code, crossed, na, rest) in enumerate(result["trials"]):
+            shown = "none while tune is high" if crossed is None else f"{crossed * 1e9:.1f}"
+            held = "held from the start" if rest is None else f"{rest * 1e9:.1f}"
+            print(f"| {index + 1} | {code} | {rise * 1e9:.1f} | {held} | {shown} | {na * 1e3:.1f} |")
+        code = result["code"]
+        if code not in filters:
+            filters[code] = detector.filters(folder / f"filters_g{code}", vdd, code)
+        f1_error, f2_error = errors(filters[code])
+        print(f"the search ended on code {code} with fail {result['fail']}, {result['time'] * 1e6:.3f} us after "
+              f"enable against the sequencer's {result['stop'] * 1e6:.2f} us; f1 {f1_error:.2f} % and f2 "
+              f"{f2_error:.2f} % off")
+        print(f"g_code_r{rate_code} = {code}")
+        print(f"tune_us_r{rate_code} = {result['time'] * 1e6:.3f}")
+        print(f"f1_err_r{rate_code}_pct = {f1_error:.2f}")
+        print(f"f2_err_r{rate_code}_pct = {f2_error:.2f}")
 
-    measured = detector.filters(folder / "filters", vdd, code)
-    f1 = [measured[rate]["f1"] for rate in range(4)]
-    if max(f1) - min(f1) > 1e-3 * F1:
-        raise spice.SimulationError("LPF1 moves with the rate setting")
-    print(f"g_code = {code}")
-    print(f"g_margin = {detector.margin(code)}")
-    print(f"tune_fail = {result['fail']}")
-    print(f"tune_us = {result['time'] * 1e6:.3f}")
-    print(f"tune_timeout_us = {result['stop'] * 1e6:.3f}")
-    print(f"timeout_margin_us = {(result['stop'] - result['time']) * 1e6:.3f}")
-    print(f"trials = {len(result['trials'])}")
-    print(f"f1_mhz = {f1[0] / 1e6:.2f}")
-    for rate in range(4):
-        print(f"f2_r{rate}_mhz = {measured[rate]['f2'] / 1e6:.1f}")
-    print(f"f1_err_pct = {100 * abs(f1[0] / F1 - 1):.2f}")
-    print(f"f2_err_pct = {max(100 * abs(measured[rate]['f2'] / F2[rate] - 1) for rate in range(4)):.2f}")
+    worst = {rate_code: errors(filters[result["code"]]) for rate_code, result in results.items()}
+    first = results[min(results)]["code"]
+    for code, values in filters.items():
+        print(f"code {code}: f1 {values[0]['f1'] / 1e6:.2f} MHz, f2 "
+              + ", ".join(f"{values[rate]['f2'] / 1e6:.1f}" for rate in range(4)) + " MHz")
+    print(f"g_code = {first}")
+    print(f"g_margin = {min(detector.margin(result['code']) for result in results.values())}")
+    print(f"tune_fail = {max(result['fail'] for result in results.values())}")
+    print(f"timeout_margin_us = {min((result['stop'] - result['time']) * 1e6 for result in results.values()):.3f}")
+    print(f"f1_err_pct = {max(value[0] for value in worst.values()):.2f}")
+    print(f"f2_err_pct = {max(value[1] for value in worst.values()):.2f}")
     print(f"cpu_s = {spice.cpu_seconds():.0f}")
 
 

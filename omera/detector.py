@@ -1,7 +1,7 @@
-"""Trim search of the balance detector's transconductors by timing its replica integrator.
+"""The balance detector on the bench: its pins, its replica's timing at a held code, and its filters.
 
-This stands in for the logic's tune state: tune rises, and tune_out must rise TUNE_WINDOW later at the right
-code (16, 12, 8 and 5 clk_div periods at the four rates).
+tune_out must rise TUNE_WINDOW after tune at the right gm code (16, 12, 8 and 5 clk_div periods at the four
+rates); omera.tune_cosim runs the logic's own search for it.
 """
 
 import math
@@ -69,43 +69,6 @@ def replica_time(folder, vdd, code):
     rising = measure.crossings(time, wave, vdd / 2, rising=True)
     rising = rising[rising > TUNE_START]
     return None if rising.size == 0 else rising[0] - TUNE_START - EDGE / 2
-
-
-def tuning(folder, vdd):
-    """The logic's binary search from the MSB, then the nearer of the last code and the next one up.
-
-    Returns the code, its crossing and whether the logic would raise tune_fail: the top code still crossing
-    late, or code 0 crossing early.
-    """
-    times = {}
-
-    def timed(code):
-        if code not in times:
-            times[code] = replica_time(folder, vdd, code)
-        return times[code]
-
-    def late(code):
-        crossed = timed(code)
-        return crossed is None or crossed > TUNE_WINDOW
-
-    code = 0
-    for bit in (1 << index for index in reversed(range(GM_BITS))):
-        if late(code | bit):
-            code |= bit
-    failed = (code == GM_CODES - 1 and late(code)) or (code == 0 and not late(0))
-    candidates = [code] + ([code + 1] if code < GM_CODES - 1 else [])
-    known = {candidate: timed(candidate) for candidate in candidates}
-    known = {candidate: value for candidate, value in known.items() if value is not None}
-    if not known:
-        raise spice.SimulationError(f"the replica does not cross within {TUNE_STOP * 1e9:.0f} ns at code {code}")
-    best = min(known, key=lambda candidate: abs(known[candidate] - TUNE_WINDOW))
-    return best, known[best], failed
-
-
-def search(folder, vdd):
-    """The tuned code and its crossing, as `tuning` finds them."""
-    code, crossed, _ = tuning(folder, vdd)
-    return code, crossed
 
 
 def margin(code):

@@ -1,7 +1,7 @@
 """The detector's gm trim search in one transient, with tune.sv's own search driving the cell's pins.
 
-tb/tune_path.sv (tune behind the word divider and the gm pin register) runs in Icarus inside ngspice through
-d_cosim. The cell starts from the operating point at the reset code 16, which the sequencer's 2 us settle
+tb/tune_path.sv (tune behind the word divider and the gm pin register, on a clk_div of its own) runs in
+Icarus inside ngspice through d_cosim. The cell starts from the operating point at the reset code 16, which the sequencer's 2 us settle
 stands for, and enable rises a few clk_word cycles after reset. Every trial code therefore meets the tail
 lines and na as the previous trial left them.
 """
@@ -18,19 +18,24 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL_TOP = "tune_path"
 RTL_SOURCES = [ROOT / "tb" / "tune_path.sv", ROOT / "rtl" / "tune.sv", ROOT / "rtl" / "sync2.sv"]
 RESET_CODE = 16
+GM_CODES = 1 << GM_BITS
 
-CLOCK_EDGE = 50e-12
-CLOCK_DELAY = 0.5e-9
+EDGE = 50e-12
+RESET_FALL = 0.25e-9
 PIN_EDGE = 100e-12
 LOGIC_DELAY = 100e-12
 RESET_WORDS = 4
 ENABLE_WORDS = 8
-# The replica's ramp is smooth over 64 ns and the logic reads it on clk_div edges; a 100 ps step moved no
-# crossing by more than a few ps against 50 ps.
-MAX_STEP = 100e-12
+STEP_AT = 20e-9
+RACE = 200e-9
+# finer than the search's, since the step study reads tenths of a per cent
+STEP_STUDY_MAX_STEP = 100e-12
+# The replica's ramp is smooth over 64 ns and the logic reads it on clk_div edges; at 0.5 ns the crossings
+# read within 0.2 ns of those at 0.1 ns, for 23 CPU s against 82 at ss_hot.
+MAX_STEP = 500e-12
 
-# clk_word cycles of the sequencer's tune time-out per rate code (two_us in rtl/sequencer.sv)
-TIMEOUT_WORDS = {0: 250, 1: 188, 2: 125, 3: 79}
+# clk_word cycles of the sequencer's tune time-out per rate code (five_us in rtl/sequencer.sv)
+TIMEOUT_WORDS = {0: 625, 1: 469, 2: 313, 3: 196}
 
 PIN_ORDER = [f"g{bit}" for bit in reversed(range(GM_BITS))]
 SAVED = PIN_ORDER + ["tune", "tune_out", "done", "fail"]
@@ -40,9 +45,14 @@ def clk_div_period(rate_code):
     return clocked_cal.clk_div_period(rate_code)
 
 
+def first_edge(rate_code):
+    """tune_path's clk_div starts low and rises half a period in."""
+    return clk_div_period(rate_code) / 2
+
+
 def enable_time(rate_code):
     """The clk_word edge that takes enable."""
-    return CLOCK_DELAY + CLOCK_EDGE / 2 + ENABLE_WORDS * 2 * clk_div_period(rate_code)
+    return first_edge(rate_code) + ENABLE_WORDS * 2 * clk_div_period(rate_code)
 
 
 def timeout(rate_code):
@@ -52,10 +62,8 @@ def timeout(rate_code):
 
 def search_deck(vdd, rate_code, vvp, libraries, stop):
     """The cell at zero input, its gm pins and tune driven by tune_path, for `stop` seconds."""
-    period = clk_div_period(rate_code)
-    word = 2 * period
-    edge = CLOCK_DELAY + CLOCK_EDGE / 2
-    release = edge + (RESET_WORDS + 0.5) * word
+    word = 2 * clk_div_period(rate_code)
+    release = first_edge(rate_code) + (RESET_WORDS + 0.5) * word
     rises = enable_time(rate_code) - word / 2
     pins = " ".join(f"d_{name}" for name in PIN_ORDER)
     fixed = {f"r{index}": bit for index, bit in enumerate(bits_of(rate_code, 2))}
@@ -64,30 +72,26 @@ def search_deck(vdd, rate_code, vvp, libraries, stop):
              "Vdd vdd 0 {vdd}", "Xbias vdd 0 vdd nb_ctle nb_det nb_clk bias"]
     lines += [f"V{name} {name} 0 {vdd * level:.3f}" for name, level in fixed.items()]
     lines += ["Vin_p inp 0 1.2", "Vin_n inn 0 1.2", "Vclk clk 0 0", f"X1 {detector.BALANCE_PORTS} balance",
-              f"Vdiv div 0 pulse(0 {vdd:.3f} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.2e} {CLOCK_EDGE:.2e} "
-              f"{period / 2 - CLOCK_EDGE:.6e} {period:.6e})",
               # reset falls after time 0, so that the logic sees its edge
-              f"Vrst rst 0 pwl(0 {vdd:.3f} {CLOCK_DELAY / 2:.6e} {vdd:.3f} {CLOCK_DELAY / 2 + CLOCK_EDGE:.6e} 0 "
-              f"{release:.6e} 0 {release + CLOCK_EDGE:.6e} {vdd:.3f})",
-              f"Venable enable 0 pwl(0 0 {rises:.6e} 0 {rises + CLOCK_EDGE:.6e} {vdd:.3f})",
-              f"Vrate1 rate1 0 {vdd * (rate_code >> 1):.3f}", f"Vrate0 rate0 0 {vdd * (rate_code & 1):.3f}",
+              f"Vrst rst 0 pwl(0 {vdd:.3f} {RESET_FALL:.6e} {vdd:.3f} {RESET_FALL + EDGE:.6e} 0 "
+              f"{release:.6e} 0 {release + EDGE:.6e} {vdd:.3f})",
+              f"Venable enable 0 pwl(0 0 {rises:.6e} 0 {rises + EDGE:.6e} {vdd:.3f})",
               f".model to_logic adc_bridge in_low={vdd / 2:.3f} in_high={vdd / 2:.3f} rise_delay=1e-12 "
               "fall_delay=1e-12",
               f".model to_pins dac_bridge out_low=0 out_high={vdd:.3f} out_undef=0 t_rise={PIN_EDGE:.2e} "
               f"t_fall={PIN_EDGE:.2e}",
               f".model search d_cosim simulation=\"{libraries / 'ivlng.so'}\" sim_args=[\"{Path(vvp).name}\"] "
               f"lib_args=[\"{libraries / 'libvvp.so'}\"] delay={LOGIC_DELAY:.2e}",
-              "Alogic [div rst enable rate1 rate0 tune_out] [d_div d_rst d_enable d_rate1 d_rate0 d_tune_out] "
-              "to_logic",
-              f"Asearch [d_div d_rst d_enable d_rate1 d_rate0 d_tune_out] [{pins} d_tune d_done d_fail] search",
+              "Alogic [rst enable r1 r0 tune_out] [d_rst d_enable d_rate1 d_rate0 d_tune_out] to_logic",
+              f"Asearch [d_rst d_enable d_rate1 d_rate0 d_tune_out] [{pins} d_tune d_done d_fail] search",
               # The bridges give 0 at the operating point, before the logic has run, so g4 is also held high
               # until reset has given the register its code 16, and the cell starts there.
               f"Apins [{pins} d_tune d_done d_fail] [g4_logic {' '.join(PIN_ORDER[1:])} tune done fail] to_pins",
-              f"Vg4_hold g4_hold 0 pwl(0 {vdd:.3f} {release:.6e} {vdd:.3f} {release + CLOCK_EDGE:.6e} 0)",
+              f"Vg4_hold g4_hold 0 pwl(0 {vdd:.3f} {release:.6e} {vdd:.3f} {release + EDGE:.6e} 0)",
               "Bg4 g4 0 V = max(v(g4_logic), v(g4_hold))",
               ".control",
               f"save {' '.join(SAVED)} x1.na",
-              # the run ends a few clk_div periods after done, or at the time-out
+              # the run ends when done rises, or at the time-out
               f"stop when v(done) > {0.9 * vdd:.3f}",
               f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
               "wrdata record.txt " + " ".join(f"v({name})" for name in SAVED + ["x1.na"]),
@@ -105,7 +109,8 @@ def _code(levels, vdd):
 
 
 def trials(time, waves, vdd):
-    """Each trial as (time tune rose, code on the pins then, crossing after tune in s or None, na then).
+    """Each trial as (time tune rose, code on the pins then, crossing after tune in s or None, na then, time
+    since the pins last changed or None where they have held since the start).
 
     `waves` maps the names of SAVED and na to their records. A tune pulse whose pins are undecided, or a
     tune_out that is already high when tune rises, raises ValueError.
@@ -114,6 +119,10 @@ def trials(time, waves, vdd):
     rises = measure.crossings(time, waves["tune"], vdd / 2, rising=True)
     falls = measure.crossings(time, waves["tune"], vdd / 2, rising=False)
     crossings = measure.crossings(time, waves["tune_out"], vdd / 2, rising=True)
+    codes = np.zeros(time.size, dtype=int)
+    for name in PIN_ORDER:
+        codes = codes << 1 | (measure._vector(waves[name], name) > vdd / 2)
+    changes = time[1:][np.diff(codes) != 0]
     found = []
     for rise in rises:
         if np.interp(rise, time, waves["tune_out"]) > vdd / 2:
@@ -122,8 +131,9 @@ def trials(time, waves, vdd):
         fall = falls[falls > rise]
         end = fall[0] if fall.size else time[-1]
         crossed = crossings[(crossings > rise) & (crossings <= end)]
+        before = changes[changes < rise]
         found.append((float(rise), code, float(crossed[0] - rise) if crossed.size else None,
-                      float(np.interp(rise, time, waves["x1.na"]))))
+                      float(np.interp(rise, time, waves["x1.na"])), float(rise - before[-1]) if before.size else None))
     return found
 
 
@@ -169,10 +179,6 @@ def run(folder, vdd, rate_code, vvp, libraries):
     return {"code": code, "fail": fail, "time": taken, "trials": found, "stop": stop - start}
 
 
-STEP_AT = 20e-9
-RACE = 200e-9
-
-
 def step_deck(vdd, from_code, to_code, delay):
     """The cell at `from_code`, its gm pins stepped to `to_code` at STEP_AT and tune raised `delay` later."""
     rise = STEP_AT + delay
@@ -187,7 +193,7 @@ def step_deck(vdd, from_code, to_code, delay):
     lines += [f"Vtune tune 0 pwl(0 0 {rise:.6e} 0 {rise + PIN_EDGE:.6e} {vdd:.3f})",
               "Vin_p inp 0 1.2", "Vin_n inn 0 1.2", "Vclk clk 0 0", f"X1 {detector.BALANCE_PORTS} balance",
               ".control", "save tune tune_out x1.na",
-              f"tran {MAX_STEP:.3e} {rise + RACE:.6e} 0 {MAX_STEP:.3e}",
+              f"tran {STEP_STUDY_MAX_STEP:.3e} {rise + RACE:.6e} 0 {STEP_STUDY_MAX_STEP:.3e}",
               "wrdata record.txt v(tune) v(tune_out) v(x1.na)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -205,3 +211,15 @@ def timed_after_step(folder, vdd, from_code, to_code, delay):
     crossed = measure.crossings(time, tune_out, vdd / 2, rising=True)
     crossed = crossed[crossed > rise[0]]
     return (float(crossed[0] - rise[0]) if crossed.size else None), float(np.interp(rise[0], time, na))
+
+
+def search(folder, vdd, rate_code=0):
+    """The logic's search on the cell at one rate, compiled and run in `folder`: run's result, whose code and
+    fail are never None (a search still running at the time-out raises SimulationError)."""
+    folder = Path(folder)
+    vvp = clocked_cal.compile_rtl(folder / "rtl", RTL_TOP, RTL_SOURCES)
+    result = run(folder / f"search_r{rate_code}", vdd, rate_code, vvp, clocked_cal.find_libraries())
+    if result["code"] is None:
+        raise spice.SimulationError(f"{folder}: the gm search at rate code {rate_code} had not ended at the "
+                                    f"sequencer's tune time-out, {result['stop'] * 1e6:.2f} us after enable")
+    return result

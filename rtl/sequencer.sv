@@ -50,6 +50,7 @@ module sequencer (
 
     logic [15:0] timer;
     logic [15:0] two_us;
+    logic [15:0] five_us;
     logic [15:0] ten_us;
     logic [15:0] thirteen_us;
     logic [15:0] adapt_quarter;
@@ -61,24 +62,28 @@ module sequencer (
         case (rate)
             2'd0: begin
                 two_us        = 16'd250;
+                five_us       = 16'd625;
                 ten_us        = 16'd1250;
                 thirteen_us   = 16'd1625;
                 adapt_quarter = 16'd3000;
             end
             2'd1: begin
                 two_us        = 16'd188;
+                five_us       = 16'd469;
                 ten_us        = 16'd938;
                 thirteen_us   = 16'd1219;
                 adapt_quarter = 16'd2250;
             end
             2'd2: begin
                 two_us        = 16'd125;
+                five_us       = 16'd313;
                 ten_us        = 16'd625;
                 thirteen_us   = 16'd813;
                 adapt_quarter = 16'd1500;
             end
             default: begin
                 two_us        = 16'd79;
+                five_us       = 16'd196;
                 ten_us        = 16'd391;
                 thirteen_us   = 16'd508;
                 adapt_quarter = 16'd938;
@@ -90,7 +95,9 @@ module sequencer (
 
     always_comb
         case (state)
-            SETTLE, TUNE: limit = two_us;
+            SETTLE:       limit = two_us;
+            // six trials with their 512 ns rests take up to 4.6 us, at 0.625 Gb/s
+            TUNE:         limit = five_us;
             CAL:          limit = thirteen_us;
             ADAPT:        limit = adapt_limit;
             default:      limit = ten_us;

@@ -1,8 +1,8 @@
 // Trims the detector's transconductors (g) by timing its replica integrator against a window of clk_div
-// periods set by the rate, 64 ns at every rate. Each trial sets g, resets the replica with tune low, raises tune
-// and counts periods until the synchronised tune_out rises, and a crossing later than the window (or none)
-// keeps the trial bit, from the MSB down. We then keep whichever of the last late code and the code above it
-// crossed nearer the window, and raise fail when even 31 crosses late or even 0 crosses early.
+// periods set by the rate, 64 ns at every rate. Each trial sets g, rests 512 ns with tune low while the replica
+// is reset, raises tune and counts periods until the synchronised tune_out rises, and a crossing later than the
+// window (or none) keeps the trial bit, from the MSB down. We then keep whichever of the last late code and the
+// code above it crossed nearer the window, and raise fail when even 31 crosses late or even 0 crosses early.
 module tune (
     input  logic       clk_div,
     input  logic       rst_n,
@@ -16,7 +16,6 @@ module tune (
     output logic       fail
 );
 
-    localparam logic [5:0] REST_PERIODS = 6'd6;
     localparam logic [5:0] SYNC_LATENCY = 6'd2;
 
     localparam logic [3:0] IDLE    = 4'd0;
@@ -35,6 +34,7 @@ module tune (
 
     logic [3:0] state;
     logic [5:0] count;
+    logic [7:0] rest_count;
     logic       rested;
     logic       synced;
     logic       at_limit;
@@ -58,12 +58,29 @@ module tune (
     // 16, 12, 8 and 5 periods are 64 ns at 250, 187.5, 125 and 78.125 MHz
     logic [5:0] rate_window;
 
+    // A trial code that connects a tail line pulls na down, and the replica reads late until na and the
+    // lines have settled, about 0.5 us at the slow corners. Every trial therefore rests 512 ns after the
+    // pins change: 128, 96, 64 and 40 periods, each held here less one.
+    logic [7:0] rate_rest_last;
+
     always_comb
         case (rate)
-            2'd0:    rate_window = 6'd16;
-            2'd1:    rate_window = 6'd12;
-            2'd2:    rate_window = 6'd8;
-            default: rate_window = 6'd5;
+            2'd0: begin
+                rate_window    = 6'd16;
+                rate_rest_last = 8'd127;
+            end
+            2'd1: begin
+                rate_window    = 6'd12;
+                rate_rest_last = 8'd95;
+            end
+            2'd2: begin
+                rate_window    = 6'd8;
+                rate_rest_last = 8'd63;
+            end
+            default: begin
+                rate_window    = 6'd5;
+                rate_rest_last = 8'd39;
+            end
         endcase
 
     // Enable and the rate come from clk_word, whose tree runs late of clk_div's by the divider and its own
@@ -73,6 +90,7 @@ module tune (
     logic [5:0] window;
     logic [5:0] limit;
     logic [5:0] limit_over;
+    logic [7:0] rest_last;
 
     always_ff @(posedge clk_div or negedge rst_n)
         if (!rst_n) begin
@@ -80,9 +98,11 @@ module tune (
             window     <= 6'd0;
             limit      <= 6'd0;
             limit_over <= 6'd0;
+            rest_last  <= 8'd0;
         end else if (!word_phase) begin
             enabled    <= enable;
             window     <= rate_window;
+            rest_last  <= rate_rest_last;
             // a trial that has not crossed by twice the window counts as late
             limit      <= {rate_window[4:0], 1'b0} + 6'd4;
             limit_over <= rate_window + 6'd4;
@@ -100,6 +120,7 @@ module tune (
             done           <= 1'b0;
             fail           <= 1'b0;
             count          <= 6'd0;
+            rest_count     <= 8'd0;
             rested         <= 1'b0;
             synced         <= 1'b0;
             at_limit       <= 1'b0;
@@ -140,17 +161,17 @@ module tune (
 
                 LOAD:
                     if (word_phase) begin
-                        code   <= trial;
-                        count  <= 6'd0;
-                        rested <= 1'b0;
-                        state  <= REST;
+                        code       <= trial;
+                        rest_count <= 8'd0;
+                        rested     <= 1'b0;
+                        state      <= REST;
                     end
 
                 // the replica is reset while tune is low, and tune_out must be seen low again
                 REST:
                     if (!rested) begin
-                        count  <= count + 6'd1;
-                        rested <= count == REST_PERIODS - 6'd1;
+                        rest_count <= rest_count + 8'd1;
+                        rested     <= rest_count == rest_last;
                     end else if (!crossed) begin
                         tune_pin <= 1'b1;
                         count    <= 6'd1;

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from linkmodel import balance, spectrum  # noqa: E402
 from linkmodel.params import pad_grid  # noqa: E402
-from omera import channel, characterise, detector, spice  # noqa: E402
+from omera import channel, characterise, detector, spice, tune_cosim  # noqa: E402
 
 CHANNELS = ("ch4db", "ch9db", "ch14db", "ch24db")
 DESIGN_CHANNEL = "ch14db"
@@ -21,8 +21,8 @@ RAIL_CHANNEL = "ch24db"
 
 def measured_detectors(folder, vdd):
     """Detectors with the tuned cutoffs and filter gains of this corner and the drawn weights."""
-    tune_code, crossed = detector.search(folder / "tune", vdd)
-    print(f"detector trim code {tune_code}, replica crossing {crossed * 1e9:.2f} ns")
+    tune_code = tune_cosim.search(folder / "tune", vdd)["code"]
+    print(f"detector trim code {tune_code} from the logic's own search")
     measured = detector.filters(folder / "filters", vdd, tune_code)
     detectors = {}
     for rate_code, values in measured.items():

@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from omera import comparator, detector, spice  # noqa: E402
+from omera import comparator, spice, tune_cosim  # noqa: E402
 
 CELLS = ["bias", "balance"]
 
@@ -32,7 +32,7 @@ def measured(out):
     slopes_file = comparator.slopes_path(corner["name"])
     levels = comparator.balance_levels(slopes_file)
 
-    code, _, _ = detector.tuning(folder / "tune", vdd)
+    code = tune_cosim.search(folder / "tune", vdd)["code"]
     calibrated, _ = comparator.calibrate(folder / "comparator", vdd, code)
     trims = {rate: comparator.trim_code(values["sign"], values["coarse"], values["fine"])
              for rate, values in calibrated.items()}

@@ -174,7 +174,9 @@ Xr_and nand_r en_c vdd vss balance_inv
 * transconductor trim
 * A tail line is passed na when its control is high and pulled to vss otherwise. The lines are shared
 * by LPF1, LPF2 and the replica. tu1 to tu3 are the segments as a thermometer of g4 g3, and tx0 to tx2
-* repeat g0 to g2 while g4 is set.
+* repeat g0 to g2 while g4 is set. The on switches are lvt, because na sits near 0.71 V at ss, 1.71 V,
+* -40 C, where a plain switch was close to cut-off and left a line 6 mV short of na 0.5 us after it
+* turned on. A line that turns on still pulls na down, and the tune logic rests 0.5 us after every code.
 Xg0_inv g0 g0_b vdd vss balance_inv
 Xg1_inv g1 g1_b vdd vss balance_inv
 Xg2_inv g2 g2_b vdd vss balance_inv
@@ -189,23 +191,23 @@ Xu1_nor g3 g4 u1_b vdd vss balance_nor
 Xu1_inv u1_b u1 vdd vss balance_inv
 Xu3_nand g3 g4 u3_b vdd vss balance_nand
 Xu3_inv u3_b u3 vdd vss balance_inv
-Xtl0_on na g0 tl0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch on a tail line, minimum size
+Xtl0_on na g0 tl0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ switch on a tail line, minimum size, lvt to pass na
 Xtl0_off tl0 g0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xtl1_on na g1 tl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtl1_on na g1 tl1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
 Xtl1_off tl1 g1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xtl2_on na g2 tl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtl2_on na g2 tl2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
 Xtl2_off tl2 g2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xtx0_on na x0 tx0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtx0_on na x0 tx0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
 Xtx0_off tx0 x0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xtx1_on na x1 tx1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtx1_on na x1 tx1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
 Xtx1_off tx1 x1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xtx2_on na x2 tx2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtx2_on na x2 tx2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
 Xtx2_off tx2 x2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xtu1_on na u1 tu1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtu1_on na u1 tu1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
 Xtu1_off tu1 u1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xtu2_on na g4 tu2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtu2_on na g4 tu2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
 Xtu2_off tu2 g4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
-Xtu3_on na u3 tu3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
+Xtu3_on na u3 tu3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
 Xtu3_off tu3 u3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size
 
 * squarers

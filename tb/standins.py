@@ -2,7 +2,9 @@
 
 import math
 
-from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+import cocotb
+from cocotb.triggers import Edge, FallingEdge, First, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 F1 = 50e6
 STEP = 0.07
@@ -22,13 +24,20 @@ def sign_magnitude(trim):
 
 
 class Replica:
-    """The detector's replica integrator: crosses 64 ns after tune at `right_code`, earlier with more gm."""
+    """The detector's replica integrator: crosses 64 ns after tune at `right_code`, earlier with more gm.
 
-    def __init__(self, right_code, slope=0.04, stuck_high=False, never=False):
+    With `droop`, the shared bias falls at every code change and recovers over `recovery_ns`, so a trial timed
+    `age` ns after the change crosses 1 + droop exp(-age / recovery_ns) times later.
+    """
+
+    def __init__(self, right_code, slope=0.04, stuck_high=False, never=False, droop=0.0, recovery_ns=60.0):
         self.right_code = right_code
         self.slope = slope
         self.stuck_high = stuck_high
         self.never = never
+        self.droop = droop
+        self.recovery_ns = recovery_ns
+        self.changed_ns = -math.inf
 
     def crossing_ns(self, code):
         if self.never:
@@ -37,23 +46,38 @@ class Replica:
         # 32 codes. Whole picoseconds, the simulator's step.
         return round(TUNE_TARGET_NS * (1.0 + self.slope) ** (self.right_code - code), 3)
 
+    def slowed(self, delay, now_ns):
+        """A crossing of `delay` ns as the bias, `now_ns - changed_ns` after the last code change, gives it."""
+        if delay is None or not self.droop:
+            return delay
+        return round(delay * (1.0 + self.droop * math.exp(-(now_ns - self.changed_ns) / self.recovery_ns)), 3)
+
+    async def watch(self, gm):
+        while True:
+            await Edge(gm)
+            self.changed_ns = get_sim_time("ns")
+
     async def drive(self, tune, tune_out, gm):
         tune_out.value = int(self.stuck_high)
         if self.stuck_high:
             return
-        while True:
-            await RisingEdge(tune)
-            delay = self.crossing_ns(int(gm.value))
-            fell = FallingEdge(tune)
-            if delay is None or delay <= 0:
-                await fell
-                continue
-            if await First(Timer(round(delay * 1000), "ps"), fell) is fell:
-                continue
-            tune_out.value = 1
-            await FallingEdge(tune)
-            await Timer(1, "ns")
-            tune_out.value = 0
+        watcher = cocotb.start_soon(self.watch(gm))
+        try:
+            while True:
+                await RisingEdge(tune)
+                delay = self.slowed(self.crossing_ns(int(gm.value)), get_sim_time("ns"))
+                fell = FallingEdge(tune)
+                if delay is None or delay <= 0:
+                    await fell
+                    continue
+                if await First(Timer(round(delay * 1000), "ps"), fell) is fell:
+                    continue
+                tune_out.value = 1
+                await FallingEdge(tune)
+                await Timer(1, "ns")
+                tune_out.value = 0
+        finally:
+            watcher.cancel()
 
 
 def expected_tune(replica, rate):

@@ -8,6 +8,8 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 import common
 from standins import Detector
 
+from linkmodel.spectrum import SEARCH_BUDGET
+
 WORD_PERIODS_NS = {0: 8.0, 1: 10.666, 2: 16.0, 3: 25.6}
 SIZES = (8, 4, 4, 2, 2, 1, 1)
 DR8_SEEDS = 20
@@ -87,7 +89,7 @@ async def noiseless_cases(dut, rate, balances):
         code, rail, taken = await train(dut, lambda trial: int(trial < balance))
         dut._log.info("rate %d, balance %.1f: code %d rail %d in %.1f us", rate, balance, code, rail, taken)
         assert (code, bool(rail)) == noiseless_search(balance)
-        assert taken <= 85.0, "the search must fit the 85 us adaptation budget"
+        assert taken <= SEARCH_BUDGET * 1e6, "the search must fit the adaptation budget"
 
 
 @cocotb.test()

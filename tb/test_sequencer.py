@@ -7,6 +7,7 @@ import common
 RESET, SETTLE, TUNE, CAL, ADAPT, RECAL, RUN, PARK = range(8)
 NAMES = ["reset", "settle", "tune", "cal", "adapt", "recal", "run", "park"]
 TWO_US = {0: 250, 1: 188, 2: 125, 3: 79}
+FIVE_US = {0: 625, 1: 469, 2: 313, 3: 196}
 TEN_US = {0: 1250, 1: 938, 2: 625, 3: 391}
 THIRTEEN_US = {0: 1625, 1: 1219, 2: 813, 3: 508}
 RATE_MBPS = {0: 2000, 1: 1500, 2: 1000, 3: 625}
@@ -138,7 +139,7 @@ async def every_time_out(dut):
     await wait_for_state(dut, RUN, 20000)
     await common.falling(dut.clk, TEN_US[3] + 5)
     assert cycles_in(blocks, "settle") == [TWO_US[3]]
-    assert cycles_in(blocks, "tune") == [TWO_US[3]]
+    assert cycles_in(blocks, "tune") == [FIVE_US[3]]
     assert cycles_in(blocks, "cal") == [THIRTEEN_US[3]]
     assert cycles_in(blocks, "adapt") == [2 * ADAPT_LIMIT[3]]
     assert cycles_in(blocks, "recal") == [TEN_US[3]]

@@ -47,7 +47,8 @@ async def known_answers(dut, rate):
         dut._log.info("rate %d, right code %.2f slope %.2f: g = %d fail %d in %.0f ns (expected %s)",
                       rate, replica.right_code, replica.slope, code, fail, taken, wanted)
         assert (code, bool(fail)) == wanted
-        assert taken < 2000, "tuning must finish within 2 us"
+        # the sequencer's 5 us time-out less the two clk_word cycles before enable
+        assert taken < 4900, "tuning must finish within the sequencer's time-out"
 
 
 @cocotb.test()
@@ -80,6 +81,20 @@ async def hand_worked_case(dut):
 
 
 @cocotb.test()
+@cocotb.parametrize(rate=[0, 3])
+async def bias_recovery_after_a_code_step(dut, rate):
+    # The replica reads up to 2.5 times late just after every code change and recovers in 60 ns, as na does
+    # after a step that connects a tail line; the rest lets it recover, so the search ends as without it.
+    await start(dut, rate)
+    for right_code in (3.3, 12.2, 18.3, 27.6):
+        replica = Replica(right_code, droop=1.5, recovery_ns=60.0)
+        code, fail, _ = await search(dut, rate, replica)
+        dut._log.info("rate %d, right code %.2f with the bias recovering: g = %d fail %d", rate, right_code, code,
+                      fail)
+        assert (code, bool(fail)) == expected_tune(Replica(right_code), rate)
+
+
+@cocotb.test()
 async def stuck_replica_stalls(dut):
     # tune_out never falls, so no trial may start; the sequencer's time-out covers this
     await start(dut, 0)
@@ -92,4 +107,4 @@ async def stuck_replica_stalls(dut):
 
 
 def test_tune():
-    common.run("tune", "test_tune", ["sync2", "tune"], expected_tests=6)
+    common.run("tune", "test_tune", ["sync2", "tune"], expected_tests=8)

@@ -1,6 +1,6 @@
-// tune behind the word divider and the gm pin register that omera_ctrl puts around it
+// tune behind the word divider and the gm pin register that omera_ctrl puts around it, on a clk_div of the
+// rate's own period from the bench, so that the analog side carries no clock edges
 module tune_path (
-    input  logic       clk_div,
     input  logic       rst_n,
     input  logic       enable,
     input  logic [1:0] rate,
@@ -10,6 +10,20 @@ module tune_path (
     output logic       done,
     output logic       fail
 );
+
+    // half periods in ns at 250, 187.5, 125 and 78.125 MHz
+    realtime    half;
+    logic       clk_div = 1'b0;
+
+    always_comb
+        case (rate)
+            2'd0:    half = 2.0;
+            2'd1:    half = 2.667;
+            2'd2:    half = 4.0;
+            default: half = 6.4;
+        endcase
+
+    always #(half) clk_div = ~clk_div;
 
     logic       word_phase;
     logic       clk_word;

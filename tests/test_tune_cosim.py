@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -33,8 +35,11 @@ def test_each_trial_reads_its_code_and_crossing():
     time, waves = record([(100e-9, 16, 42e-9, 40e-9), (300e-9, 24, 80e-9, None), (500e-9, 20, 64.4e-9, 62.3e-9)],
                          800e-9)
     found = tune_cosim.trials(time, waves, VDD)
-    assert [code for _, code, _, _ in found] == [16, 24, 20]
-    assert [rise for rise, _, _, _ in found] == pytest.approx([100e-9, 300e-9, 500e-9], abs=0.2e-9)
+    assert [code for _, code, _, _, _ in found] == [16, 24, 20]
+    assert [rise for rise, _, _, _, _ in found] == pytest.approx([100e-9, 300e-9, 500e-9], abs=0.2e-9)
+    # the pins change 20 ns ahead of tune, but 16 has held since the start
+    assert found[0][4] is None
+    assert [found[1][4], found[2][4]] == pytest.approx([20e-9, 20e-9], abs=0.2e-9)
     assert found[0][2] == pytest.approx(40e-9, abs=0.2e-9)
     assert found[1][2] is None
     assert found[2][2] == pytest.approx(62.3e-9, abs=0.2e-9)
@@ -82,6 +87,10 @@ def test_a_garbled_record_fails():
 
 
 def test_the_time_out_is_the_sequencers():
-    # 250 clk_word cycles of 8 ns at 2 Gb/s and 79 of 25.6 ns at 0.625 Gb/s
-    assert tune_cosim.timeout(0) == pytest.approx(2.0e-6)
-    assert tune_cosim.timeout(3) == pytest.approx(2.0224e-6)
+    # 625 clk_word cycles of 8 ns at 2 Gb/s and 196 of 25.6 ns at 0.625 Gb/s
+    assert tune_cosim.timeout(0) == pytest.approx(5.0e-6)
+    assert tune_cosim.timeout(3) == pytest.approx(5.0176e-6)
+    text = (tune_cosim.ROOT / "rtl" / "sequencer.sv").read_text()
+    assert re.search(r"TUNE:\s+limit = five_us;", text)
+    branches = re.findall(r"five_us\s+= 16'd(\d+);", text)
+    assert [int(value) for value in branches] == [tune_cosim.TIMEOUT_WORDS[rate] for rate in range(4)]

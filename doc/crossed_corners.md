@@ -51,9 +51,9 @@ frontend figures from a re-run with the CTLE as it stood then (its input pass ga
 | ctle | ctle | largest DC gain step between codes, dB | 0.13 | 0.11 | 0.09 | 0.12 | none | |
 | ctle | ctle | supply current, mA | 2.40 | 5.11 | 5.48 | 2.26 | none | |
 | ctle | ctle_cal | output in cal mode with PRBS on the pads, mVpp | 0.028 | 0.044 | 0.023 | 0.014 | 1 | yes |
-| balance | balance | gm trim code (margin to a rail) | 13 (2) | 3 (3) | 3 (3) | 9 (6) | 2 codes | yes |
-| balance | balance | f1 after tuning, error, % | 1.12 | 3.65 | 2.78 | 5.96 | 5 | no at ff_rchigh |
-| balance | balance | worst f2 after tuning, error, % | 4.16 | 3.03 | 8.32 | 5.53 | 5 | no at ss_rclow, ff_rchigh |
+| balance | tune | gm code of the logic's own search (margin to a rail) | 25 (6) | 11 (11) | 13 (13) | 19 (12) | 2 codes | yes |
+| balance | tune | f1 after the search, error, % | 3.33 | 17.26 | 18.87 | 3.33 | 5 | no at ff_hot, ss_rclow |
+| balance | tune | worst f2 after the search, error, % | 7.11 | 16.58 | 17.04 | 3.97 | 5 | no at ss_cold, ff_hot, ss_rclow |
 
 The CTLE rows hold at every crossing. Its supply current follows the bias, which is set by a res_high_po,
 so it runs from 2.3 mA with high resistors to 5.5 mA with low ones. The boost at ss_rclow, 15.2 dB, is the
@@ -61,17 +61,15 @@ lowest seen at any corner, 2.2 dB above the row, because low degeneration resist
 the boost is measured against. The four-codes headroom on 14 dB (R2) is judged by the model's balance map,
 which is not run at the crossings.
 
-At a corner other than tt the balance bench runs its tuning part only, which is what matters here: the gm
-trim code it lands on and the cutoffs after tuning. The trim lands two or more codes from either rail at
-every crossing. The cutoffs miss the 5 % that the locked corners meet at the two corners that set passives
-against transistors. Two things add up there. The trim adds binary-weighted cells to a base, so a step is
-7 to 11 % of the gm at codes 2 to 4, where both fast crossings land, and the search can leave up to half
-of that. And the replica integrates the trim array's current onto its own MIM, while each filter's pole also holds
-its loads' output conductance and its devices' capacitance, which do not follow the array's gm/C when the
-passives move against the devices (f1 and f2 both low by 3 to 8 % at ss_rclow, with the replica crossing
-at 66.0 ns against its 64 ns window). The case stays on the
-pending list (crossed_detector_tuning). A finer step at the low codes, for example a larger base with a
-fifth trim bit, is the fix that we expect to need; it changes the logic's g[3:0] port.
+The tune bench runs the logic's own gm search on the detector (tune.sv in co-simulation, at 2.0 and 0.625
+Gb/s, which end on the same code) and measures the filters at the code it ends on (runs C1 in the design
+notes). At every crossing the replica lands within a clk_div period of its 64 ns window, two or more codes
+from either rail. The filters follow it at ff_rchigh alone. At ff_hot and ss_rclow, where low passives meet
+125 C, both cutoffs are 17 to 19 % high, and at ss_cold f2 is 7.1 % high while f1 holds. The replica's pair
+is six times longer than the filters', and the two part at the larger current that low passives give the
+constant-gm bias at 125 C, while each filter's pole also holds its loads' output conductance and its
+devices' capacitance, which do not follow the array's gm/C. The case stays on the pending list
+(crossed_detector_tuning) for the replica with the filters' own pair geometry (design review, R19).
 
 The trim range has no row or bench of its own. It was taken with a scratch deck on the slicer_trim fixture,
 which bisects the threshold at the two full-scale codes with no mismatch. At ss_cold it is +-37 mV against +-52.6 mV at ss_hot and +-58.7 mV at tt,

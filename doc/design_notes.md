@@ -2272,18 +2272,24 @@ against 33.2 in runs P, so the lane itself has grown by about 40 %; why is not y
 
 ## balance, the gm search as the logic runs it
 
-The tune bench (benches/tune.py, `make tune`) runs tune.sv's own search on the cell in one transient: tb/tune_path.sv
-(tune behind the word divider and the gm pin register) in Icarus through d_cosim, the cell with its real bias
-cell, replica and shared tail lines, inputs at 1.2 V and its comparator's clock held low. The cell starts from
-its operating point at the reset code 16, which the sequencer's 2 us settle stands for, so every trial code
-meets na and the tail lines as the trial before left them. The bench then measures the filters at the code the
-search ends on, and detector_f1, detector_f2, tune_search_fail and tune_search_time are its rows at 2 Gb/s.
-Before it, the balance bench timed each trial code in a transient of its own from that code's operating point,
-and the logic's cocotb tests closed the search around a replica whose crossing depends on the code alone, so
-the logic's rest after a code step had never met the transistor replica.
+The tune bench (benches/tune.py, `make tune`) runs tune.sv's own search on the cell in one transient. tb/tune_path.sv
+holds tune behind the word divider and the gm pin register, as omera_ctrl has them, on a clk_div of its own,
+and runs in Icarus inside ngspice through d_cosim. The cell has its real bias cell, replica and shared tail
+lines, its inputs at 1.2 V and its comparator's clock held low. It starts from its operating point at the
+reset code 16, which the sequencer's 2 us settle stands for, so every trial code meets na and the tail lines
+as the trial before left them. The bench searches at 2.0 and 0.625 Gb/s, where the rest is the most and the
+fewest clk_div periods, measures the filters at the codes the searches end on, and carries detector_f1,
+detector_f2, tune_search_fail and tune_search_time at tt, ss_hot and ff_cold. The balance bench, the
+detector bench and the scripts that need a tuned code take it from the same search.
 
-Runs S0 are `signoff sim signoff/omera.toml tune` at tt, ss_hot and ff_cold on the shipped tune.sv, whose rest
-after loading a trial code is 6 clk_div periods (24 ns at 2 Gb/s).
+Before this bench the tuning was timed one code at a time, each in a transient of its own from that code's
+operating point, and the logic's cocotb tests closed the search around a replica whose crossing depended on
+the code alone. The logic's rest after a code step had therefore never met the transistor replica.
+
+### The fault
+
+Runs S0 are `signoff sim signoff/omera.toml tune` at tt, ss_hot and ff_cold on e68dfb7, whose tune.sv rests
+6 clk_div periods (24 ns at 2 Gb/s) after loading a trial code.
 
 | Corner | Trials (crossing after tune, ns; late where none) | Code | f1 error | f2 error, worst rate |
 |---|---|---|---|---|
@@ -2291,6 +2297,97 @@ after loading a trial code is 6 clk_div periods (24 ns at 2 Gb/s).
 | ss_hot | 16 (86.8), 24 (late), 28 (late), 30 (78.6), 31 (63.4) | 31 | 25.09 % | 32.07 % |
 | ff_cold | 16 (44.7), 8 (61.6), 4 (79.0), 6 (67.1), 7 (62.5) | 7 | 4.55 % | 4.49 % |
 
-At ss_hot the code from 16 to 24 connects tu3, sixteen units in every array, whose gates sat at vss, to na
-through its minimum switch. na fell from 644.8 to 579.2 mV by the time tune rose, and the replica then crossed
-late at every upward trial.
+A code step that turns a tail line on connects that line's gates, held at vss while off, to na through its
+switch. At ss_hot the step from 16 to 24 connects tu3, sixteen units in every array, and na fell from 644.8
+to 579.2 mV by the time tune rose. Every upward trial then read late and the search climbed to the top code.
+
+Runs Q0 time the replica at delays after a step from a held code (the decks of the tune_settle bench,
+benches/tune_settle.py) on the same netlist. At ss_hot the crossing after 16 to 24 was 139.5, 68.0, 63.2,
+62.5 and 62.3 ns at 100, 200, 300, 400 and 500 ns, against 62.3 ns held. At ss, 1.71 V, -40 C it was still
+3.7 % late after 500 ns and 2.2 % after 600 ns. There the line itself lagged: tu3 was 6 mV short of na
+0.5 us after the step, because its switch, a plain nfet with its gate at 1.71 V passing 0.71 V, was close to
+cut-off. A rest that covered that corner would have needed about 0.9 us a trial.
+
+### The fix
+
+- The tail lines' on switches are nfet_01v8_lvt (still w = 0.42, l = 0.15). They pass no DC current, so the
+  operating point is unchanged, and both models draw one mismatch value an instance, so the mismatch samples
+  of every other device are the same draws as before.
+- tune.sv rests 512 ns after the pins change before it raises tune: 128, 96, 64 and 40 clk_div periods at
+  the four rates, in place of 6.
+- The search takes 3.07 us at 2 Gb/s and 3.42 us at 0.625 Gb/s from enable (runs S1), and up to 4.6 us with
+  six trials that all run to the limit. The sequencer's tune time-out is 5 us (625, 469, 313 and 196
+  clk_word cycles), where it was 2 us.
+- The tuning grew by about 2.4 us, so adaptation starts about 14.7 us after reset and the boost search's
+  budget is 82.5 us, where it was 85 us after 12.3 us. The windows are built for 5.9 % a step in place of
+  5.8 % (`make windows`): 81.0 to 81.1 us with their settles, and 2.4, 2.1, 1.8 and 1.3 sigma at the least
+  slopes where they carried 2.5, 2.1, 1.9 and 1.3.
+
+Runs Q1 are `make tune-settle` at the seven corners on the fixed netlist: the steps 16 to 24 (segment 3 on,
+the second trial going up) and 0 to 16 (segments 1 and 2 on together, a restart from a low code), each timed
+300, 400, 512 and 600 ns after the step, against the code held.
+
+| Corner | 16 to 24 at 300 / 400 / 512 / 600 ns | 0 to 16 at 300 / 400 / 512 / 600 ns |
+|---|---|---|
+| tt | +0.19, -0.01, -0.02, -0.01 % | +0.58, +0.10, -0.01, -0.02 % |
+| ss_hot | +0.96, +0.20, +0.01, -0.01 % | +3.20, +0.85, -0.17, -0.02 % |
+| ff_cold | -0.05, +0.05, +0.02, +0.02 % | -0.31, -0.03, +0.01, 0.00 % |
+| ss, 1.71 V, -40 C | +1.24, +0.29, +0.07, +0.02 % | -0.41, -0.05, -0.03, 0.00 % |
+| ff, 1.71 V, 125 C, low passives | -0.25, -0.03, 0.00, +0.01 % | +2.57, +0.50, +0.01, -0.02 % |
+| ss, 1.71 V, 125 C, low passives | -0.61, -0.15, +0.02, +0.01 % | -4.69, -0.67, -0.11, +0.10 % |
+| ff, 1.89 V, -40 C, high passives | +1.05, +0.23, +0.04, +0.01 % | +1.01, +0.20, +0.03, -0.02 % |
+
+At 512 ns no step leaves more than 0.17 % against the 3 to 5.5 % that one code moves the crossing. The step
+from 0 to 16 still moves after 400 ns at ss_hot and the low-passive crossings, where the replica's load
+common mode, on 250 kohm and the large load gates, follows the change of current.
+
+Runs S1 are the tune bench at tt, ss_hot and ff_cold on the fixed design. Every trial starts 512.0 ns after
+its pins change, and both rates end on the same code at each corner.
+
+| Corner | Trials at 2 Gb/s (crossing after tune, ns) | Code | f1 error | f2 error, worst rate | Time to done, 2.0 / 0.625 Gb/s |
+|---|---|---|---|---|---|
+| tt | 16 (62.2), 8 (81.4), 12 (70.0), 14 (65.6), 15 (63.9) | 15 | 0.02 % | 0.87 % | 3.07 / 3.42 us |
+| ss_hot | 16 (86.7), 24 (62.1), 20 (71.6), 22 (66.3), 23 (64.1) | 23 | 0.52 % | 3.44 % | 3.07 / 3.42 us |
+| ff_cold | 16 (44.8), 8 (58.6), 4 (71.8), 6 (64.5), 7 (61.5) | 7 | 4.55 % | 4.49 % | 3.02 / 3.37 us |
+
+At ff_cold the settled search still ends on 7. Code 6 crosses 0.5 ns late and 7 2.5 ns early, but the logic
+counts whole clk_div periods, and 6 reads one period late where 7 reads on time, so it keeps 7. One code
+there moves the crossing by 5.5 %, about 3.5 ns, less than a 4 ns period. The earlier figure of 0.07 % took
+the nearer crossing in time, which the logic cannot see.
+
+Runs C1 are the tune bench at the four crossed corners (`signoff sim benches/crossed.toml tune`). The
+replica lands within a period of its window at each of them, and the searches no longer climb, but at three
+crossings the filters do not follow the replica (crossed_detector_tuning, R19).
+
+| Corner | Code | Last trials (ns) | f1 error | f2 error, worst rate |
+|---|---|---|---|---|
+| ss, 1.71 V, -40 C | 25 | 26 (61.1), 25 (63.0) | 3.33 % | 7.11 % |
+| ff, 1.71 V, 125 C, low passives | 11 | 10 (67.9), 11 (64.6) | 17.26 % | 16.58 % |
+| ss, 1.71 V, 125 C, low passives | 13 | 14 (61.6), 13 (64.2) | 18.87 % | 17.04 % |
+| ff, 1.89 V, -40 C, high passives | 19 | 18 (67.5), 19 (64.4) | 3.33 % | 3.97 % |
+
+The logic's tests now hold a replica stand-in that reads up to 2.5 times late just after each code change
+and recovers in 60 ns (tb/test_tune.py, bias_recovery_after_a_code_step). With the rest at 6 periods it
+ended on 15 and 11 at 2.0 and 0.625 Gb/s where the search without the droop ends on 4; with 512 ns it ends as without the droop. In
+tb/test_omera_ctrl.py the boost code holds within one step 97.5, 78.8, 95.9 and 96.5 us after reset or
+restart at the four rates, and 95.5 and 96.5 us after the rate changes, so 2.5 us remain inside the 100 us
+limit at worst, as 2.3 us did before.
+
+The search on the cell costs 18 to 25 CPU s at a 0.5 ns step, a third of its cost with clk_div as a pulse
+source, whose every edge was a breakpoint. A 0.1 ns step gave crossings within 0.2 ns of these for 82 CPU s
+at ss_hot. The detector bench's tuning fell from about 35 to about 19 CPU s a sample
+(two samples at tt, runs S2), and the balance bench no longer runs at ss_hot and ff_cold, where it did the
+tuning alone.
+
+### Failures on the way
+
+- **The pins started at code 0.** The bridges give 0 at the operating point, before the logic has run, so
+  the first run began at code 0 and stepped to 16 at reset. Fix: g4 is also held high by the bench until
+  reset has set the register, so the cell starts at 16, and the bench fails if the pins read any other code
+  before enable.
+- **The pins dipped to code 0 when the hold let go.** With reset low from time 0 the logic's registers had
+  not taken their reset values when g4's hold was released, and the pins read code 0 for about 20 ns. Fix:
+  reset falls 0.25 ns in, so the logic sees its edge.
+- **The first runs cost 82 CPU s for 2 us at tt.** They ran on to the sequencer's time-out after done, with
+  clk_div as a pulse source. Fix: `stop when` on done, clk_div generated in tune_path, and a 0.5 ns step,
+  which give 23 CPU s for the 3.1 us search at ss_hot (70 CPU s with the pulse source at the same step).

@@ -29,14 +29,14 @@ The reset column gives what a read returns just after reset, which for STATUS is
 | | | [14] | rw | | Sign on ts: 0 lowers the comparator's ones and 1 raises them. |
 | | | [15] | rw | | Force the detector trim. |
 | 0x0a | WINDOW_SCALE | [3:0] | rw | 0x0004 | Boost loop windows in quarters of the generated ones (4 = as generated, 0 acts as 1). |
-| 0x10 | WINDOW0 | [15:0] | r | 0x0022 | Boost loop window of search step 0 (8 codes) at the current rate, scaled, in clk_word cycles. |
-| 0x11 | WINDOW1 | [15:0] | r | 0x0086 | Window of step 1 (4 codes). |
-| 0x12 | WINDOW2 | [15:0] | r | 0x0086 | Window of step 2 (4 codes). |
-| 0x13 | WINDOW3 | [15:0] | r | 0x0215 | Window of step 3 (2 codes). |
-| 0x14 | WINDOW4 | [15:0] | r | 0x0215 | Window of step 4 (2 codes). |
-| 0x15 | WINDOW5 | [15:0] | r | 0x0852 | Window of step 5 (1 code). |
-| 0x16 | WINDOW6 | [15:0] | r | 0x0852 | Window of step 6 (1 code). |
-| 0x17 | WINDOW7 | [15:0] | r | 0x0852 | Window of each of the two check trials. |
+| 0x10 | WINDOW0 | [15:0] | r | 0x0021 | Boost loop window of search step 0 (8 codes) at the current rate, scaled, in clk_word cycles. |
+| 0x11 | WINDOW1 | [15:0] | r | 0x0081 | Window of step 1 (4 codes). |
+| 0x12 | WINDOW2 | [15:0] | r | 0x0081 | Window of step 2 (4 codes). |
+| 0x13 | WINDOW3 | [15:0] | r | 0x0203 | Window of step 3 (2 codes). |
+| 0x14 | WINDOW4 | [15:0] | r | 0x0203 | Window of step 4 (2 codes). |
+| 0x15 | WINDOW5 | [15:0] | r | 0x080a | Window of step 5 (1 code). |
+| 0x16 | WINDOW6 | [15:0] | r | 0x080a | Window of step 6 (1 code). |
+| 0x17 | WINDOW7 | [15:0] | r | 0x080a | Window of each of the two check trials. |
 
 Reading BOOST, GM_TRIM and the three trims gives the code on the pins with the force bit in bit 15, so a
 read always shows what the lane sees. While a code is forced, the search behind it still runs and keeps its
@@ -49,7 +49,7 @@ are those at 2.0 Gb/s.
 |---|---|---|---|
 | 0 | reset | 1 | the first clk_word after reset is released |
 | 1 | settle | 1 | 2 us, with the bias enabled |
-| 2 | tune | 1 | tuning done, or 2 us |
+| 2 | tune | 1 | tuning done, or 5 us |
 | 3 | calibrate | 1 | both slicers and the detector comparator done, or 13 us |
 | 4 | adapt | 0 | the boost loop holding, or 96 us (longer in proportion when WINDOW_SCALE is above 4) |
 | 5 | re-calibrate | 1 | both slicers done at the trained code, or 10 us, with the detector trim kept |
@@ -76,7 +76,7 @@ trial of up to 1 us, so calibrate is allowed 13 us while re-calibrate keeps 10 u
 | 2 | cal_fail_odd | the same for the odd slicer |
 | 3 | cal_fail_detector | the detector comparator's coarse trim ended at 63, or its fine trim at 255, still on the side it started |
 | 4 | rail | the boost code sat at 31 and the check still asked for more |
-| 5 | tune_timeout | tuning took longer than 2 us |
+| 5 | tune_timeout | tuning took longer than 5 us |
 | 6 | cal_timeout | calibration took longer than 13 us |
 | 7 | adapt_timeout | the boost loop did not hold within its time-out |
 | 8 | recal_timeout | re-calibration took longer than 10 us |
