@@ -249,12 +249,22 @@ def _record(vdd, ramp, extra_saves=()):
     return lines
 
 
-def search_deck(vdd, tune_code, rate_code, base, ramp, vvp, libraries):
-    """The cell at zero input with `base` pushed from avg_b into avg_a, its pins driven by detector_path.
+def cosim_models(vdd, vvp, libraries):
+    """The bridges to_logic and to_pins and the d_cosim model `search` that runs `vvp` in Icarus.
 
     The deck names the compiled RTL by its file name alone, to be copied into the run folder, because ngspice
     lower-cases the deck and with it any path to the file.
     """
+    return [f".model to_logic adc_bridge in_low={vdd / 2:.3f} in_high={vdd / 2:.3f} rise_delay=1e-12 "
+            "fall_delay=1e-12",
+            f".model to_pins dac_bridge out_low=0 out_high={vdd:.3f} out_undef=0 t_rise={PIN_EDGE:.2e} "
+            f"t_fall={PIN_EDGE:.2e}",
+            f".model search d_cosim simulation=\"{libraries / 'ivlng.so'}\" sim_args=[\"{Path(vvp).name}\"] "
+            f"lib_args=[\"{libraries / 'libvvp.so'}\"] delay={LOGIC_DELAY:.2e}"]
+
+
+def search_deck(vdd, tune_code, rate_code, base, ramp, vvp, libraries):
+    """The cell at zero input with `base` pushed from avg_b into avg_a, its pins driven by detector_path."""
     word = 2 * clk_div_period(rate_code)
     edge = CLOCK_DELAY + CLOCK_EDGE / 2
     release = edge + (RESET_WORDS + 0.5) * word
@@ -268,12 +278,7 @@ def search_deck(vdd, tune_code, rate_code, base, ramp, vvp, libraries):
               f"Vstart start 0 pwl(0 0 {rises:.6e} 0 {rises + CLOCK_EDGE:.6e} {vdd:.3f} {falls:.6e} {vdd:.3f} "
               f"{falls + CLOCK_EDGE:.6e} 0)",
               f"Iinject x1.avg_b x1.avg_a pwl({ramp.pwl(base)})",
-              f".model to_logic adc_bridge in_low={vdd / 2:.3f} in_high={vdd / 2:.3f} rise_delay=1e-12 "
-              "fall_delay=1e-12",
-              f".model to_pins dac_bridge out_low=0 out_high={vdd:.3f} out_undef=0 t_rise={PIN_EDGE:.2e} "
-              f"t_fall={PIN_EDGE:.2e}",
-              f".model search d_cosim simulation=\"{libraries / 'ivlng.so'}\" sim_args=[\"{Path(vvp).name}\"] "
-              f"lib_args=[\"{libraries / 'libvvp.so'}\"] delay={LOGIC_DELAY:.2e}",
+              *cosim_models(vdd, vvp, libraries),
               "Alogic [word rst start r1 r0 out] [d_word d_rst d_start d_r1 d_r0 d_bal] to_logic",
               f"Asearch [d_word d_rst d_start d_r1 d_r0 d_bal] [{pins} d_done d_fail] search",
               f"Apins [{pins} d_done d_fail] [{' '.join(TRIM_ORDER)} done fail] to_pins",

@@ -22,8 +22,7 @@ GM_CODES = 1 << GM_BITS
 
 EDGE = 50e-12
 RESET_FALL = 0.25e-9
-PIN_EDGE = 100e-12
-LOGIC_DELAY = 100e-12
+PIN_EDGE = clocked_cal.PIN_EDGE
 RESET_WORDS = 4
 ENABLE_WORDS = 8
 STEP_AT = 20e-9
@@ -76,12 +75,7 @@ def search_deck(vdd, rate_code, vvp, libraries, stop):
               f"Vrst rst 0 pwl(0 {vdd:.3f} {RESET_FALL:.6e} {vdd:.3f} {RESET_FALL + EDGE:.6e} 0 "
               f"{release:.6e} 0 {release + EDGE:.6e} {vdd:.3f})",
               f"Venable enable 0 pwl(0 0 {rises:.6e} 0 {rises + EDGE:.6e} {vdd:.3f})",
-              f".model to_logic adc_bridge in_low={vdd / 2:.3f} in_high={vdd / 2:.3f} rise_delay=1e-12 "
-              "fall_delay=1e-12",
-              f".model to_pins dac_bridge out_low=0 out_high={vdd:.3f} out_undef=0 t_rise={PIN_EDGE:.2e} "
-              f"t_fall={PIN_EDGE:.2e}",
-              f".model search d_cosim simulation=\"{libraries / 'ivlng.so'}\" sim_args=[\"{Path(vvp).name}\"] "
-              f"lib_args=[\"{libraries / 'libvvp.so'}\"] delay={LOGIC_DELAY:.2e}",
+              *clocked_cal.cosim_models(vdd, vvp, libraries),
               "Alogic [rst enable r1 r0 tune_out] [d_rst d_enable d_rate1 d_rate0 d_tune_out] to_logic",
               f"Asearch [d_rst d_enable d_rate1 d_rate0 d_tune_out] [{pins} d_tune d_done d_fail] search",
               # The bridges give 0 at the operating point, before the logic has run, so g4 is also held high
