@@ -23,6 +23,9 @@ and sets the codes that the transistor lane then runs with.
  trims; detector_cal -> detector trim; boost_loop -> b[4:0]; sequencer; regs (doc/registers.md)
 ```
 
+The link from the bench transmitter is DC-coupled. The receiver sets no input common mode of its own, so the
+transmitter holds it at 1.2 V, where every figure here was taken; AC coupling is not supported.
+
 ## Results
 
 The table is written by `scripts/results_table.py` from the sign-off tables of one clean-clone CI run, and
