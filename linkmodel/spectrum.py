@@ -25,10 +25,10 @@ UNITS = {0: (13, 16), 1: (7, 12), 2: (7, 16), 3: (7, 24)}
 # the drawn weights
 SLOPE = {0: 0.0475, 1: 0.0403, 2: 0.0360, 3: 0.0254}
 
-# Adaptation starts about 14.7 us after reset (the 2 us settle, tuning with its 512 ns rests, calibration), so
-# the search and its checks get 82.5 us of the 100 us row. At f1 = 50 MHz no rate's three-sigma windows fit
-# that (123 to 416 us), so every rate's windows are the longest that fit, built for WINDOW_SLOPE a step, and
-# carry 2.4, 2.1, 1.8 and 1.3 sigma at the slopes above (DR2).
+# Adaptation starts 16.4 us after reset at 2 Gb/s (the 2 us settle, 3.1 us of tuning with its 512 ns rests and
+# 11.3 us of calibration), so the search and its checks get 82.5 us of the 100 us row. At f1 = 50 MHz no
+# rate's three-sigma windows fit that (123 to 416 us), so every rate's windows are the longest that fit,
+# built for WINDOW_SLOPE a step, and carry 2.4, 2.1, 1.8 and 1.3 sigma at the slopes above (DR2).
 WINDOW_SLOPE = 0.059
 SEARCH_BUDGET = 82.5e-6
 SETTLE = 0.51e-6

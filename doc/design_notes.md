@@ -892,7 +892,7 @@ scripts/plot_layout.py from the run's 6_final.gds).
 
 The eye below is from the tt lane of runs B (doc/eye_tt.png, drawn by scripts/plot_eye.py), and the
 training trace from the training run of `make plots` (scripts/adapt.py at 2 Gb/s over 14 dB on the
-committed tt parameters of e8d7ba3; doc/training_trace.png, drawn by scripts/plot_training.py).
+committed tt parameters, on 8e316af; doc/training_trace.png, drawn by scripts/plot_training.py).
 
 ![tt eye](eye_tt.png)
 
@@ -2318,10 +2318,11 @@ cut-off. A rest that covered that corner would have needed about 0.9 us a trial.
 - The search takes 3.07 us at 2 Gb/s and 3.42 us at 0.625 Gb/s from enable (runs S1), and up to 4.6 us with
   six trials that all run to the limit. The sequencer's tune time-out is 5 us (625, 469, 313 and 196
   clk_word cycles), where it was 2 us.
-- The tuning grew by about 2.4 us, so adaptation starts about 14.7 us after reset and the boost search's
-  budget is 82.5 us, where it was 85 us after 12.3 us. The windows are built for 5.9 % a step in place of
-  5.8 % (`make windows`): 81.0 to 81.1 us with their settles, and 2.4, 2.1, 1.8 and 1.3 sigma at the least
-  slopes where they carried 2.5, 2.1, 1.9 and 1.3.
+- The tuning grew by about 2.4 us, so adaptation starts 16.4 us after reset at 2 Gb/s (2 us of settle,
+  3.1 us of tuning and 11.3 us of calibration in the training run of `make plots` on 8e316af), and the boost
+  search's budget is 82.5 us, where it was 85 us. The windows are built for 5.9 % a step in place of 5.8 %
+  (`make windows`): 81.0 to 81.1 us with their settles, and 2.4, 2.1, 1.8 and 1.3 sigma at the least slopes
+  where they carried 2.5, 2.1, 1.9 and 1.3.
 
 Runs Q1 are `make tune-settle` at the seven corners on the fixed netlist: the steps 16 to 24 (segment 3 on,
 the second trial going up) and 0 to 16 (segments 1 and 2 on together, a restart from a low code), each timed
