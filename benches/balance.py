@@ -178,7 +178,9 @@ def main():
     code = tuning(vdd)
 
     if corner["name"] != "tt":
-        raise spice.SimulationError("the decision on real data runs at tt alone")
+        print("the decision on real data runs at tt alone; at this corner the bench finds the gm code only")
+        print(f"cpu_s = {spice.cpu_seconds():.0f}")
+        return
 
     # the two codes side by side where the cores allow, one ngspice thread each
     start = spice.cpu_seconds()
