@@ -326,7 +326,7 @@ def from_blocks(folder, corner, timing=False, workers=None, rate_codes=RATE_CODE
     """
     from concurrent.futures import ThreadPoolExecutor
 
-    from omera import characterise
+    from omera import characterise, tune_cosim
     from omera.workers import workers as bench_workers
 
     folder = Path(folder)
@@ -341,12 +341,12 @@ def from_blocks(folder, corner, timing=False, workers=None, rate_codes=RATE_CODE
                   for name, part in (("ctle_low", rate_codes[:half]), ("ctle_high", rate_codes[half:])) if part]
         replica = pool.submit(characterise.replica_times, folder / "replica", vdd)
         slicer = pool.submit(characterise.slicer_thresholds, folder / "slicer", vdd)
+        # the code that the logic's own search ends on, which counts whole clk_div periods
+        search = pool.submit(tune_cosim.search, folder / "tune", vdd)
         times = replica.result()
-        crossed = {code: time for code, time in times.items() if time is not None}
-        if not crossed:
+        if all(time is None for time in times.values()):
             raise ParameterError("the detector's replica never crosses at any gm code")
-        from omera.detector import TUNE_WINDOW
-        tune_code = min(crossed, key=lambda code: abs(crossed[code] - TUNE_WINDOW))
+        tune_code = search.result()["code"]
         gains = pool.submit(characterise.detector_gains, folder / "detector", vdd, tune_code)
         clock_path = pool.submit(characterise.clock_path_delay, folder / "clkpath") if timing else None
         sampling = (pool.submit(characterise.sampling_delay, folder / "aperture", vdd, BIT_RATES[0] / 2)

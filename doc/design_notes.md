@@ -2380,6 +2380,17 @@ at ss_hot. The detector bench's tuning fell from about 35 to about 19 CPU s a sa
 (two samples at tt, runs S2), and the balance bench no longer runs at ss_hot and ff_cold, where it did the
 tuning alone.
 
+### The model and the detector's references
+
+The model's characterisation (linkmodel.params.from_blocks) took the gm code whose held crossing lay nearest
+the window, 6 at ff_cold, where the logic's search on the cell ends on 7. It now takes the code of the
+logic's own search, as the benches do. tt and ss_hot land on 15 and 23 either way, so the committed tt
+parameters and the tt and ss_hot slopes and references stand. At ff_cold the steps of `make detector_cases`
+were rerun for that corner alone (runs P2 on 74dc99e with this change: scripts/adapt.py --corner ff_cold,
+scripts/detector_slopes.py and scripts/detector_reference.py --corner ff_cold). The least slopes there are
+3.51, 3.12, 1.63 and 1.81 mV a code at 2.0, 1.5, 1.0 and 0.625 Gb/s, where they were 3.93, 3.32, 1.89 and
+2.10 at code 6, and the reference's gm code is 7.
+
 ### Failures on the way
 
 - **The pins started at code 0.** The bridges give 0 at the operating point, before the logic has run, so
