@@ -39,6 +39,10 @@ def main():
                        for _, trial, crossed, _, _ in tuned["trials"])
     print(f"detector at {corner['name']}: the logic's gm search tried {trials} against "
           f"{detector.TUNE_WINDOW * 1e9:.0f} ns and ended on code {code}")
+    if tuned["reversals"]:
+        print(f"the search's co-simulation reversed time {len(tuned['reversals'])} time(s), by at most "
+              f"{max(later - earlier for later, earlier in tuned['reversals']) * 1e12:.0f} ps, with no edge of "
+              "tune_out inside")
     for rate, values in measured.items():
         error = errors[rate]
         print(f"rate {rate}: f1 {values['f1'] / 1e6:.2f} MHz, f2 {values['f2'] / 1e6:.1f} MHz, "

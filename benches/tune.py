@@ -52,6 +52,11 @@ def main():
             shown = "none while tune is high" if crossed is None else f"{crossed * 1e9:.1f}"
             held = "held from the start" if rest is None else f"{rest * 1e9:.1f}"
             print(f"| {index + 1} | {code} | {rise * 1e9:.1f} | {held} | {shown} | {na * 1e3:.1f} |")
+        reversals = result["reversals"]
+        if reversals:
+            print(f"{len(reversals)} time reversal(s) of the co-simulation, the longest "
+                  f"{max(later - earlier for later, earlier in reversals) * 1e12:.0f} ps, with no edge of tune_out "
+                  "inside")
         code = result["code"]
         if code not in filters:
             filters[code] = detector.filters(folder / f"filters_g{code}", vdd, code)

@@ -77,10 +77,11 @@ def workdir(*parts):
     return folder
 
 
-def run(deck, folder, name, expect=()):
+def run(deck, folder, name, expect=(), allow=None):
     """Run `deck` (text) in batch mode in `folder`; return the `name = value` lines it printed.
 
-    Raises SimulationError when ngspice fails, reports an error, or leaves out a name in `expect`.
+    Raises SimulationError when ngspice fails, reports an error, or leaves out a name in `expect`. Lines that
+    match the regular expression `allow` are not taken as errors here, and the caller must judge them.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -93,7 +94,7 @@ def run(deck, folder, name, expect=()):
     log_path.write_text(result.stdout)
 
     for line in result.stdout.splitlines():
-        if FATAL.search(line) and "warning" not in line.lower():
+        if FATAL.search(line) and "warning" not in line.lower() and not (allow and allow.search(line)):
             raise SimulationError(f"{deck_path}: {line.strip()}")
     if result.returncode != 0:
         raise SimulationError(f"{deck_path}: ngspice exited with {result.returncode}")

@@ -6,6 +6,7 @@ stands for, and enable rises a few clk_word cycles after reset. Every trial code
 lines and na as the previous trial left them.
 """
 
+import re
 import shutil
 from pathlib import Path
 
@@ -25,6 +26,10 @@ RESET_FALL = 0.25e-9
 PIN_EDGE = clocked_cal.PIN_EDGE
 RESET_WORDS = 4
 ENABLE_WORDS = 8
+DONE_WORDS = 2
+# no longer than the logic's own output delay in d_cosim
+REVERSAL_LIMIT = 100e-12
+REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI", re.IGNORECASE)
 STEP_AT = 20e-9
 RACE = 200e-9
 # finer than the search's, since the step study reads tenths of a per cent
@@ -85,7 +90,7 @@ def search_deck(vdd, rate_code, vvp, libraries, stop):
               "Bg4 g4 0 V = max(v(g4_logic), v(g4_hold))",
               ".control",
               f"save {' '.join(SAVED)} x1.na",
-              # the run ends when done rises, or at the time-out
+              # the run ends when done reaches the pins, a clk_word after the chosen code, or at the time-out
               f"stop when v(done) > {0.9 * vdd:.3f}",
               f"tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
               "wrdata record.txt " + " ".join(f"v({name})" for name in SAVED + ["x1.na"]),
@@ -142,6 +147,33 @@ def outcome(time, waves, vdd, start):
             float(done[0] - start))
 
 
+def time_reversals(log, input_edges):
+    """The co-simulation's time reversals in an ngspice log, as (from, to) times, where each is harmless.
+
+    Icarus runs tune_path's own clock ahead to its next edge, and when ngspice then cuts a rejected step back
+    the shim refuses to follow and says so. The logic keeps the later time, so its outputs can only move by
+    the reversal's span. A reversal longer than REVERSAL_LIMIT, one with an input edge (tune_out) inside it,
+    or a line that names a reversal without its two times raises ValueError.
+    """
+    edges = np.asarray(input_edges, dtype=float)
+    found = []
+    for line in log:
+        if "time reversal" not in line.lower():
+            continue
+        match = REVERSAL.search(line)
+        if not match:
+            raise ValueError(f"a time reversal without its times: {line.strip()}")
+        later, earlier = float(match.group(1)), float(match.group(2))
+        if not 0 < later - earlier <= REVERSAL_LIMIT:
+            raise ValueError(f"a time reversal of {(later - earlier) * 1e12:.1f} ps at {later:.6g} s, beyond "
+                             f"{REVERSAL_LIMIT * 1e12:.0f} ps")
+        inside = edges[(edges >= earlier) & (edges <= later)]
+        if inside.size:
+            raise ValueError(f"tune_out moved at {inside[0]:.6g} s inside a time reversal")
+        found.append((later, earlier))
+    return found
+
+
 def run(folder, vdd, rate_code, vvp, libraries):
     """The logic's search on the cell: {code, fail, time, trials, stop}, code and fail None where done had
     not risen by the sequencer's time-out."""
@@ -150,14 +182,17 @@ def run(folder, vdd, rate_code, vvp, libraries):
     shutil.copyfile(vvp, folder / Path(vvp).name)
     start = enable_time(rate_code)
     stop = start + timeout(rate_code)
-    spice.run(search_deck(vdd, rate_code, folder / Path(vvp).name, libraries, stop), folder, "search")
-    for line in (folder / "search.log").read_text().splitlines():
-        if clocked_cal.COSIM_TROUBLE.search(line):
+    spice.run(search_deck(vdd, rate_code, folder / Path(vvp).name, libraries, stop), folder, "search",
+              allow=REVERSAL)
+    log = (folder / "search.log").read_text().splitlines()
+    for line in log:
+        if clocked_cal.COSIM_TROUBLE.search(line) and not REVERSAL.search(line):
             raise spice.SimulationError(f"{folder / 'search.sp'}: {line.strip()}")
     names = SAVED + ["x1.na"]
     time, columns = spice.read_wrdata(folder / "record.txt", len(names))
     waves = dict(zip(names, columns))
     try:
+        reversals = time_reversals(log, measure.crossings(time, waves["tune_out"], vdd / 2))
         before = np.flatnonzero(time < start)
         if before.size == 0:
             raise ValueError("no record before enable")
@@ -168,9 +203,13 @@ def run(folder, vdd, rate_code, vvp, libraries):
                                  f"code {RESET_CODE}")
         found = trials(time, waves, vdd)
         code, fail, taken = outcome(time, waves, vdd, start)
+        if taken is not None:
+            # tune_path holds done back two clk_word cycles behind the code
+            taken -= DONE_WORDS * 2 * clk_div_period(rate_code)
     except ValueError as error:
         raise spice.SimulationError(f"{folder / 'record.txt'}: {error}") from error
-    return {"code": code, "fail": fail, "time": taken, "trials": found, "stop": stop - start}
+    return {"code": code, "fail": fail, "time": taken, "trials": found, "stop": stop - start,
+            "reversals": reversals}
 
 
 def step_deck(vdd, from_code, to_code, delay):

@@ -379,15 +379,16 @@ Xc_dummy qb qb_load vdd vss balance_inv
 * tuning replica
 * LPF1's array integrating a step onto four strips like c1. Held shorted while tune = 0, then
 * the step moves its second gate from ra to rb and tune_out rises when the output reaches four
-* steps, 64 ns after tune at the right code. The array's pair is LPF1's scaled six times in W and L,
-* at the same W/L and current, so it keeps the filters' inversion level with a sixth of the offset.
-* With LPF1's own pair the replica's offset was as large as its step.
+* steps, about 63 ns after tune at the right code, half a code inside the logic's 64 ns. The
+* array's pair is LPF1's scaled six times in W and L, at the same W/L and current, so it keeps the
+* filters' inversion level with a sixth of the offset. With LPF1's own pair the replica's offset
+* was as large as its step.
 Xa_rep yp yn ra rg na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_array pw=15 pl=1.5
 Xly_p yp my vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ up to 23 uA, large and long so its mismatch stays near 1 % of the step's current
 Xly_n yn my vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ same as ly_p
 Xrmy_p yp my vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm common-mode sense
 Xrmy_n yn my vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rmy_p
-Xc_rep yp yn sky130_fd_pr__cap_mim_m3_1 w=5 l=28.5 mult=4 m=4   $ 1.18 pF, sets 64 ns at the tt code
+Xc_rep yp yn sky130_fd_pr__cap_mim_m3_1 w=5 l=27.9 mult=4 m=4   $ 1.16 pF, 2 % short of 64 ns at the tt code, half a code, since the logic keeps the lowest code inside its window
 Cyp yp vss 5f   $ est. wire
 Cyn yn vss 5f   $ est. wire
 

@@ -7,12 +7,12 @@ module tune_path (
     input  logic       tune_out,
     output logic [4:0] gm_trim,
     output logic       tune,
-    output logic       done,
-    output logic       fail
+    output logic       done_pin,
+    output logic       fail_pin
 );
 
     // half periods in ns at 250, 187.5, 125 and 78.125 MHz
-    realtime    half;
+    realtime    half = 2.0;
     logic       clk_div = 1'b0;
 
     always_comb
@@ -28,6 +28,10 @@ module tune_path (
     logic       word_phase;
     logic       clk_word;
     logic [4:0] code;
+    logic       done;
+    logic       fail;
+    logic       done_held;
+    logic       fail_held;
 
     always_ff @(posedge clk_div or negedge rst_n)
         if (!rst_n) begin
@@ -43,10 +47,21 @@ module tune_path (
         .tune_out(tune_out), .tune_pin(tune), .code(code), .done(done), .fail(fail)
     );
 
+    // Done and fail reach the pins a clk_word after the code that they finish, so a bench that stops on done
+    // reads the chosen code settled on the pins rather than the last trial's.
     always_ff @(posedge clk_word or negedge rst_n)
-        if (!rst_n)
-            gm_trim <= 5'd16;
-        else
-            gm_trim <= code;
+        if (!rst_n) begin
+            gm_trim   <= 5'd16;
+            done_held <= 1'b0;
+            fail_held <= 1'b0;
+            done_pin  <= 1'b0;
+            fail_pin  <= 1'b0;
+        end else begin
+            gm_trim   <= code;
+            done_held <= done;
+            fail_held <= fail;
+            done_pin  <= done_held;
+            fail_pin  <= fail_held;
+        end
 
 endmodule

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -35,6 +37,18 @@ def test_control_error_fails(tmp_path):
     deck = DIVIDER.replace('echo "mid_v = $&v(b)"', 'echo "mid_v = $&v(nowhere)"')
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path, "broken")
+
+
+def test_an_allowed_error_line_is_left_to_the_caller(tmp_path):
+    deck = DIVIDER.replace('echo "mid_v = $&v(b)"', 'echo "mid_v = $&v(b)"\necho "Error: time reversal (2->1) here"')
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path, "strict", expect=["mid_v"])
+    values = spice.run(deck, tmp_path, "allowed", expect=["mid_v"], allow=re.compile("time reversal"))
+    assert values["mid_v"] == pytest.approx(1.2, rel=1e-6)
+    # the allowance covers its own lines alone
+    other = deck.replace("time reversal", "singular matrix")
+    with pytest.raises(spice.SimulationError):
+        spice.run(other, tmp_path, "other", expect=["mid_v"], allow=re.compile("time reversal"))
 
 
 def test_wrdata_is_read(tmp_path):

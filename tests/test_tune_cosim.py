@@ -94,3 +94,29 @@ def test_the_time_out_is_the_sequencers():
     assert re.search(r"TUNE:\s+limit = five_us;", text)
     branches = re.findall(r"five_us\s+= 16'd(\d+);", text)
     assert [int(value) for value in branches] == [tune_cosim.TIMEOUT_WORDS[rate] for rate in range(4)]
+
+
+def test_a_short_reversal_with_no_input_inside_is_kept():
+    log = ["something else", "Error: time reversal (3.146e-06->3.145916191e-06) in Icarus Shim VPI!"]
+    found = tune_cosim.time_reversals(log, [3.0e-6, 3.2e-6])
+    assert found == [(pytest.approx(3.146e-6), pytest.approx(3.145916191e-6))]
+    assert tune_cosim.time_reversals(["no reversal here"], []) == []
+
+
+def test_a_long_reversal_fails():
+    # 200 ps, twice the limit
+    with pytest.raises(ValueError):
+        tune_cosim.time_reversals(["Error: time reversal (3.1462e-06->3.1460e-06) in Icarus Shim VPI!"], [])
+
+
+def test_a_reversal_with_tune_out_moving_inside_fails():
+    with pytest.raises(ValueError):
+        tune_cosim.time_reversals(["Error: time reversal (3.146e-06->3.14592e-06) in Icarus Shim VPI!"],
+                                  [3.14595e-06])
+
+
+def test_a_reversal_that_runs_forward_or_is_garbled_fails():
+    for line in ["Error: time reversal (3.14592e-06->3.146e-06) in Icarus Shim VPI!",
+                 "Error: time reversal (garbled) in Icarus Shim VPI!"]:
+        with pytest.raises(ValueError):
+            tune_cosim.time_reversals([line], [])

@@ -1,0 +1,32 @@
+import cocotb
+from cocotb.triggers import RisingEdge, Timer
+
+import common
+from standins import Replica, expected_tune
+
+
+@cocotb.test()
+@cocotb.parametrize(rate=[0, 3])
+async def pins_hold_the_chosen_code_at_done(dut, rate):
+    # The last trial of right code 3.3 is 3 and the search keeps 4, so pins read on done must show 4.
+    replica = Replica(3.3)
+    cocotb.start_soon(replica.drive(dut.tune, dut.tune_out, dut.gm_trim))
+    dut.rate.value = rate
+    dut.enable.value = 0
+    dut.tune_out.value = 0
+    dut.rst_n.value = 1
+    await Timer(1, "ns")
+    dut.rst_n.value = 0
+    await Timer(40, "ns")
+    assert common.value(dut.gm_trim) == 16
+    dut.rst_n.value = 1
+    await Timer(100, "ns")
+    dut.enable.value = 1
+    await RisingEdge(dut.done_pin)
+    assert expected_tune(replica, rate) == (4, False)
+    assert common.value(dut.gm_trim) == 4
+    assert common.value(dut.fail_pin) == 0
+
+
+def test_tune_path():
+    common.run("tune_path", "test_tune_path", ["sync2", "tune"], expected_tests=2, benches=["tune_path"])

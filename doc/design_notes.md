@@ -2293,9 +2293,12 @@ Runs S0 are `signoff sim signoff/omera.toml tune` at tt, ss_hot and ff_cold on e
 
 | Corner | Trials (crossing after tune, ns; late where none) | Code | f1 error | f2 error, worst rate |
 |---|---|---|---|---|
-| tt | 16 (62.2), 8 (84.4), 12 (83.3), 14 (70.9), 15 (66.3) | 15 | 0.02 % | 0.87 % |
+| tt | 16 (62.2), 8 (84.4), 12 (83.3), 14 (70.9), 15 (66.3) | 16 | 2.88 % | 2.65 % |
 | ss_hot | 16 (86.8), 24 (late), 28 (late), 30 (78.6), 31 (63.4) | 31 | 25.09 % | 32.07 % |
 | ff_cold | 16 (44.7), 8 (61.6), 4 (79.0), 6 (67.1), 7 (62.5) | 7 | 4.55 % | 4.49 % |
+
+The bench of e68dfb7 read 15 at tt, the last trial, where the logic keeps 16 (failures on the way below);
+the table gives the kept codes, with the filters at code 16 from runs S1's first reading.
 
 A code step that turns a tail line on connects that line's gates, held at vss while off, to na through its
 switch. At ss_hot the step from 16 to 24 connects tu3, sixteen units in every array, and na fell from 644.8
@@ -2315,7 +2318,13 @@ cut-off. A rest that covered that corner would have needed about 0.9 us a trial.
   of every other device are the same draws as before.
 - tune.sv rests 512 ns after the pins change before it raises tune: 128, 96, 64 and 40 clk_div periods at
   the four rates, in place of 6.
-- The search takes 3.07 us at 2 Gb/s and 3.42 us at 0.625 Gb/s from enable (runs S1), and up to 4.6 us with
+- The replica's capacitor is 2 % smaller (l = 27.9 in place of 28.5), half a code at the tt and ss_hot codes.
+  The logic counts whole clk_div periods and keeps the lowest code that crosses inside its window, which is
+  up to a code above the one whose crossing lies nearest 64 ns, since one code moves the crossing by 2 to
+  3.5 ns, less than a 4 ns period. With the replica half a code short, the kept code is within about half a
+  code of the filters' own. Before this, the settled search ended on 16 at tt and on 24 at ss_hot, where f2
+  is 7.22 % high.
+- The search takes 3.06 us at 2 Gb/s and 3.40 us at 0.625 Gb/s from enable (runs S1), and up to 4.6 us with
   six trials that all run to the limit. The sequencer's tune time-out is 5 us (625, 469, 313 and 196
   clk_word cycles), where it was 2 us.
 - The tuning grew by about 2.4 us, so adaptation starts 16.4 us after reset at 2 Gb/s (2 us of settle,
@@ -2324,9 +2333,10 @@ cut-off. A rest that covered that corner would have needed about 0.9 us a trial.
   (`make windows`): 81.0 to 81.1 us with their settles, and 2.4, 2.1, 1.8 and 1.3 sigma at the least slopes
   where they carried 2.5, 2.1, 1.9 and 1.3.
 
-Runs Q1 are `make tune-settle` at the seven corners on the fixed netlist: the steps 16 to 24 (segment 3 on,
-the second trial going up) and 0 to 16 (segments 1 and 2 on together, a restart from a low code), each timed
-300, 400, 512 and 600 ns after the step, against the code held.
+Runs Q1 are `make tune-settle` at the seven corners on 4a58bea (the lvt switches, the replica's capacitor
+as before): the steps 16 to 24 (segment 3 on, the second trial going up) and 0 to 16 (segments 1 and 2 on
+together, a restart from a low code), each timed 300, 400, 512 and 600 ns after the step, against the code
+held. The figures are ratios to the held crossing, which the capacitor's 2 % scales alike.
 
 | Corner | 16 to 24 at 300 / 400 / 512 / 600 ns | 0 to 16 at 300 / 400 / 512 / 600 ns |
 |---|---|---|
@@ -2347,49 +2357,47 @@ its pins change, and both rates end on the same code at each corner.
 
 | Corner | Trials at 2 Gb/s (crossing after tune, ns) | Code | f1 error | f2 error, worst rate | Time to done, 2.0 / 0.625 Gb/s |
 |---|---|---|---|---|---|
-| tt | 16 (62.2), 8 (81.4), 12 (70.0), 14 (65.6), 15 (63.9) | 15 | 0.02 % | 0.87 % | 3.07 / 3.42 us |
-| ss_hot | 16 (86.7), 24 (62.1), 20 (71.6), 22 (66.3), 23 (64.1) | 23 | 0.52 % | 3.44 % | 3.07 / 3.42 us |
-| ff_cold | 16 (44.8), 8 (58.6), 4 (71.8), 6 (64.5), 7 (61.5) | 7 | 4.55 % | 4.49 % | 3.02 / 3.37 us |
+| tt | 16 (61.2), 8 (79.9), 12 (68.6), 14 (64.5), 15 (62.6) | 15 | 0.02 % | 0.87 % | 3.06 / 3.40 us |
+| ss_hot | 16 (85.1), 24 (61.1), 20 (70.1), 22 (65.1), 23 (63.1) | 23 | 0.52 % | 3.44 % | 3.06 / 3.40 us |
+| ff_cold | 16 (43.8), 8 (57.6), 4 (70.4), 6 (63.1), 5 (66.6) | 6 | 0.07 % | 3.59 % | 3.02 / 3.35 us |
 
-At ff_cold the settled search still ends on 7. Code 6 crosses 0.5 ns late and 7 2.5 ns early, but the logic
-counts whole clk_div periods, and 6 reads one period late where 7 reads on time, so it keeps 7. One code
-there moves the crossing by 5.5 %, about 3.5 ns, less than a 4 ns period. The earlier figure of 0.07 % took
-the nearer crossing in time, which the logic cannot see.
+Runs C1 are the tune bench at the four crossed corners (`signoff sim benches/crossed.toml tune`) on the same
+design. The searches end a code or less from the replica's window, but at three crossings the filters do not
+follow the replica (crossed_detector_tuning, R19). At ss, 1.71 V, -40 C the two rates part: 2 Gb/s keeps 25
+and 0.625 Gb/s, whose period is 12.8 ns, keeps 24.
 
-Runs C1 are the tune bench at the four crossed corners (`signoff sim benches/crossed.toml tune`). The
-replica lands within a period of its window at each of them, and the searches no longer climb, but at three
-crossings the filters do not follow the replica (crossed_detector_tuning, R19).
-
-| Corner | Code | Last trials (ns) | f1 error | f2 error, worst rate |
+| Corner | Code, 2.0 / 0.625 Gb/s | Last trials at 2 Gb/s (ns) | f1 error | f2 error, worst rate |
 |---|---|---|---|---|
-| ss, 1.71 V, -40 C | 25 | 26 (61.1), 25 (63.0) | 3.33 % | 7.11 % |
-| ff, 1.71 V, 125 C, low passives | 11 | 10 (67.9), 11 (64.6) | 17.26 % | 16.58 % |
-| ss, 1.71 V, 125 C, low passives | 13 | 14 (61.6), 13 (64.2) | 18.87 % | 17.04 % |
-| ff, 1.89 V, -40 C, high passives | 19 | 18 (67.5), 19 (64.4) | 3.33 % | 3.97 % |
+| ss, 1.71 V, -40 C | 25 / 24 | 26 (60.0), 25 (61.9) | 3.33 % (0.33 % at 24) | 7.11 % (3.60 % at 24) |
+| ff, 1.71 V, 125 C, low passives | 11 / 11 | 10 (66.5), 11 (63.2) | 17.26 % | 16.58 % |
+| ss, 1.71 V, 125 C, low passives | 13 / 13 | 14 (60.6), 13 (63.1) | 18.87 % | 17.04 % |
+| ff, 1.89 V, -40 C, high passives | 19 / 19 | 18 (66.4), 19 (63.3) | 3.33 % | 3.97 % |
 
 The logic's tests now hold a replica stand-in that reads up to 2.5 times late just after each code change
 and recovers in 60 ns (tb/test_tune.py, bias_recovery_after_a_code_step). With the rest at 6 periods it
-ended on 15 and 11 at 2.0 and 0.625 Gb/s where the search without the droop ends on 4; with 512 ns it ends as without the droop. In
-tb/test_omera_ctrl.py the boost code holds within one step 97.5, 78.8, 95.9 and 96.5 us after reset or
-restart at the four rates, and 95.5 and 96.5 us after the rate changes, so 2.5 us remain inside the 100 us
-limit at worst, as 2.3 us did before.
+ended on 15 and 11 at 2.0 and 0.625 Gb/s where the search without the droop ends on 4; with 512 ns it ends
+as without the droop. tb/test_tune_path.py checks that the bench's pins hold the chosen code, not the last
+trial's, when done reaches them. In tb/test_omera_ctrl.py the boost code holds within one step 97.5, 78.8,
+95.9 and 96.5 us after reset or restart at the four rates, and 95.5 and 96.5 us after the rate changes, so
+2.5 us remain inside the 100 us limit at worst, as 2.3 us did before.
 
-The search on the cell costs 18 to 25 CPU s at a 0.5 ns step, a third of its cost with clk_div as a pulse
-source, whose every edge was a breakpoint. A 0.1 ns step gave crossings within 0.2 ns of these for 82 CPU s
-at ss_hot. The detector bench's tuning fell from about 35 to about 19 CPU s a sample
-(two samples at tt, runs S2), and the balance bench no longer runs at ss_hot and ff_cold, where it did the
-tuning alone.
+The search on the cell costs about 20 CPU s at a 0.5 ns step, a third of its cost with clk_div as a pulse
+source, whose every edge was a breakpoint, and the tune bench about 42 CPU s a corner for its two searches
+and the filters. A 0.1 ns step gave crossings within 0.2 ns of these for 82 CPU s at ss_hot. The detector
+bench's tuning fell from about 35 to about 19 CPU s a sample (two samples at tt, runs S2), and the balance
+bench no longer runs at ss_hot and ff_cold, where it did the tuning alone.
+
+Icarus runs tune_path's own clock ahead to its next edge, and where ngspice then cuts a rejected step back,
+the shim says "time reversal" and keeps the later time. The bench allows such a reversal only where it is
+no longer than the logic's 0.1 ns output delay and tune_out does not move inside it, and prints each one.
+One of 84 ps came at done in the tt search at 2 Gb/s of runs S1.
 
 ### The model and the detector's references
 
 The model's characterisation (linkmodel.params.from_blocks) took the gm code whose held crossing lay nearest
-the window, 6 at ff_cold, where the logic's search on the cell ends on 7. It now takes the code of the
-logic's own search, as the benches do. tt and ss_hot land on 15 and 23 either way, so the committed tt
-parameters and the tt and ss_hot slopes and references stand. At ff_cold the steps of `make detector_cases`
-were rerun for that corner alone (runs P2 on 74dc99e with this change: scripts/adapt.py --corner ff_cold,
-scripts/detector_slopes.py and scripts/detector_reference.py --corner ff_cold). The least slopes there are
-3.51, 3.12, 1.63 and 1.81 mV a code at 2.0, 1.5, 1.0 and 0.625 Gb/s, where they were 3.93, 3.32, 1.89 and
-2.10 at code 6, and the reference's gm code is 7.
+the window. It now takes the code of the logic's own search, as the benches do. At tt, ss_hot and ff_cold
+the two are the same codes (15, 23 and 6), so the committed tt parameters and the slopes and references of
+the three corners stand.
 
 ### Failures on the way
 
@@ -2400,6 +2408,14 @@ scripts/detector_slopes.py and scripts/detector_reference.py --corner ff_cold). 
 - **The pins dipped to code 0 when the hold let go.** With reset low from time 0 the logic's registers had
   not taken their reset values when g4's hold was released, and the pins read code 0 for about 20 ns. Fix:
   reset falls 0.25 ns in, so the logic sees its edge.
+- **The bench read the last trial's code.** The search stopped when done rose, a clk_word before the pin
+  register took the chosen code, so runs S1 first read the last trial on the pins: 15, 23 and 7, every code of
+  the mismatch run odd (runs L and M). The logic had kept 16 at tt and 24 at ss_hot, where f2 is 7.22 % high.
+  Fix: tune_path holds done and fail back two clk_word cycles, tb/test_tune_path.py checks the pins at done,
+  and the replica is half a code short (above). The ff_cold slopes and reference, regenerated on code 7 in
+  between (b368c55), went back to their code-6 files.
+- **A search at tt failed on a time reversal.** With done held back, the tt search at 2 Gb/s reported a
+  reversal of 84 ps at done, which the bench took as a failure. It is judged as the paragraph above says.
 - **The first runs cost 82 CPU s for 2 us at tt.** They ran on to the sequencer's time-out after done, with
   clk_div as a pulse source. Fix: `stop when` on done, clk_div generated in tune_path, and a 0.5 ns step,
   which give 23 CPU s for the 3.1 us search at ss_hot (70 CPU s with the pulse source at the same step).
