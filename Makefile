@@ -6,7 +6,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SIM := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/omera.toml
 
-.PHONY: setup test rtl-test lint lane model logic flow adapt params detector_cases crossed ctle balance tune tune-settle slicer sign-trial channel sources windows weights plots signoff layout clean
+.PHONY: setup test rtl-test lint lane model logic flow logic-delays adapt params detector_cases crossed ctle balance tune tune-settle slicer sign-trial channel sources windows weights plots signoff layout clean
 
 setup: $(VENV)/.done
 
@@ -44,6 +44,11 @@ logic: setup
 # The logic through ORFS on sky130hd (flow/run.sh) in the flow bench's own folder
 flow: setup
 	$(SIM) flow
+
+# The routed logic's delays on the gm search's race at every Liberty corner, for the benches' co-simulation
+logic-delays: setup
+	sh flow/run.sh build/flow
+	$(PYTHON) scripts/logic_delays.py build/flow omera/logic_delays.json
 
 PARAMS_FILE := tests/cases/model_params_tt.json
 

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from omera import spice  # noqa: E402
+from omera import logic_delays, spice  # noqa: E402
 
 SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
@@ -180,10 +180,18 @@ def main():
     print(f"area_um2 = {values['area_um2']:.0f}")
     print(f"power_mw = {values['power_mw']:.3f}")
 
+    # the gm search's race delays that the benches' co-simulation takes from the committed table
+    measured, (start, end) = logic_delays.table(work)
+    drift = logic_delays.drift(measured, logic_delays.TABLE.read_text())
+    print(f"race delays through {start} and {end} at {len(measured)} Liberty corners, largest difference from "
+          f"{logic_delays.TABLE.relative_to(ROOT)} {drift:.4f} ns")
+    print(f"logic_delay_drift_ns = {drift:.4f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, spice.SimulationError, subprocess.TimeoutExpired, OSError) as error:
+    except (BenchError, spice.SimulationError, subprocess.TimeoutExpired, OSError, RuntimeError,
+            ValueError) as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         sys.exit(1)

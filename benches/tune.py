@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """The detector's gm tuning as the logic runs it: tune.sv's search on the cell in one transient at the fastest
-and slowest clk_div, then the filters at the codes it ends on."""
+and slowest clk_div, with the routed logic's delays at the corner on tune and tune_out, then the filters at
+the codes it ends on. The search at the fastest clk_div runs again with those delays shorter and longer by
+SPREAD, and the rows take the worst of every search."""
 
 import os
 import sys
@@ -14,6 +16,11 @@ from omera import detector, spice, tune_cosim  # noqa: E402
 
 # 2.0 and 0.625 Gb/s: the rest is the most and the fewest clk_div periods there
 RATE_CODES = (0, 3)
+# The delay table's Liberty corner is the kit's nearest to ours: at ss_hot it lies 0.11 V lower and 25 C
+# cooler, which leaves its delay some 15 % long by the kit's own spacing of supplies (42 % from 1.60 to 1.40 V
+# at 100 C). Its wire loads are estimates and its paths carry no on-chip variation, so the search at 2 Gb/s is
+# also run with the logic's delays this much shorter and longer.
+SPREAD = 0.2
 
 
 def rate_codes():
@@ -41,11 +48,20 @@ def main():
     print(f"gm search at {corner['name']} from the operating point at code {tune_cosim.RESET_CODE}; "
           f"{spice.provenance()}")
 
+    out_delay, in_delay, library = tune_cosim.corner_delays()
+    print(f"logic delays from {library}: out {out_delay * 1e9:.3f} ns, in {in_delay * 1e9:.3f} ns")
+    print(f"logic_out_ns = {out_delay * 1e9:.3f}")
+    print(f"logic_in_ns = {in_delay * 1e9:.3f}")
+    runs = [(f"rate code {rate_code}", rate_code, 1.0, None) for rate_code in rate_codes()]
+    if 0 in rate_codes():
+        runs += [(f"rate code 0, logic delays x{scale:.1f}", 0, scale, f"search_r0_x{scale:.1f}")
+                 for scale in (1 - SPREAD, 1 + SPREAD)]
+
     results, filters = {}, {}
-    for rate_code in rate_codes():
-        result = tune_cosim.search(folder, vdd, rate_code)
-        results[rate_code] = result
-        print(f"rate code {rate_code}:")
+    for label, rate_code, scale, name in runs:
+        result = tune_cosim.search(folder, vdd, rate_code, (scale * out_delay, scale * in_delay), name)
+        results[label] = result
+        print(f"{label}:")
         print("| trial | code | tune rises, ns | after the pins changed, ns | replica crossing, ns | na, mV |")
         print("| --- | --- | --- | --- | --- | --- |")
         for index, (rise, code, crossed, na, rest) in enumerate(result["trials"]):
@@ -64,13 +80,19 @@ def main():
         print(f"the search ended on code {code} with fail {result['fail']}, {result['time'] * 1e6:.3f} us after "
               f"enable against the sequencer's {result['stop'] * 1e6:.2f} us; f1 {f1_error:.2f} % and f2 "
               f"{f2_error:.2f} % off")
-        print(f"g_code_r{rate_code} = {code}")
-        print(f"tune_us_r{rate_code} = {result['time'] * 1e6:.3f}")
-        print(f"f1_err_r{rate_code}_pct = {f1_error:.2f}")
-        print(f"f2_err_r{rate_code}_pct = {f2_error:.2f}")
+        if scale == 1.0:
+            print(f"g_code_r{rate_code} = {code}")
+            print(f"tune_us_r{rate_code} = {result['time'] * 1e6:.3f}")
+            print(f"f1_err_r{rate_code}_pct = {f1_error:.2f}")
+            print(f"f2_err_r{rate_code}_pct = {f2_error:.2f}")
+        else:
+            tag = "short" if scale < 1 else "long"
+            print(f"g_code_r0_{tag} = {code}")
+            print(f"f1_err_r0_{tag}_pct = {f1_error:.2f}")
+            print(f"f2_err_r0_{tag}_pct = {f2_error:.2f}")
 
-    worst = {rate_code: errors(filters[result["code"]]) for rate_code, result in results.items()}
-    first = results[min(results)]["code"]
+    worst = {label: errors(filters[result["code"]]) for label, result in results.items()}
+    first = results[runs[0][0]]["code"]
     for code, values in filters.items():
         print(f"code {code}: f1 {values[0]['f1'] / 1e6:.2f} MHz, f2 "
               + ", ".join(f"{values[rate]['f2'] / 1e6:.1f}" for rate in range(4)) + " MHz")

@@ -34,9 +34,10 @@ def signoff_env(name):
 
 
 def corner():
-    """Corner name, supply and temperature that signoff gives the command."""
+    """Corner name, process, supply and temperature that signoff gives the command."""
     return {
         "name": signoff_env("SIGNOFF_CORNER"),
+        "process": signoff_env("SIGNOFF_PROCESS"),
         "vdd": float(signoff_env("SIGNOFF_VDD")),
         "temp": float(signoff_env("SIGNOFF_TEMP")),
     }

@@ -1,9 +1,10 @@
 """The detector's gm trim search in one transient, with tune.sv's own search driving the cell's pins.
 
 tb/tune_path.sv (tune behind the word divider and the gm pin register, on a clk_div of its own) runs in
-Icarus inside ngspice through d_cosim. The cell starts from the operating point at the reset code 16, which the sequencer's 2 us settle
-stands for, and enable rises a few clk_word cycles after reset. Every trial code therefore meets the tail
-lines and na as the previous trial left them.
+Icarus inside ngspice through d_cosim. The cell starts from the operating point at the reset code 16, which
+the sequencer's 2 us settle stands for, and enable rises a few clk_word cycles after reset. Every trial code
+therefore meets the tail lines and na as the previous trial left them. tune carries the routed logic's own
+race delay at the corner (omera.logic_delays), so the race counts what the chip's registers would.
 """
 
 import re
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from omera import clocked_cal, detector, measure, spice
+from omera import clocked_cal, detector, logic_delays, measure, spice
 from omera.lanedeck import GM_BITS, bits_of
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,6 +38,12 @@ STEP_STUDY_MAX_STEP = 100e-12
 # The replica's ramp is smooth over 64 ns and the logic reads it on clk_div edges; at 0.5 ns the crossings
 # read within 0.2 ns of those at 0.1 ns, for 23 CPU s against 82 at ss_hot.
 MAX_STEP = 500e-12
+
+# What the co-simulation itself puts on the race: d_cosim's output delay and half the pin bridge's edge on the
+# way out, the input bridge's delay on the way in. The deck adds the rest of the logic's own to tune, since
+# the race counts only their sum.
+OWN_OUT = clocked_cal.LOGIC_DELAY + PIN_EDGE / 2
+OWN_IN = 1e-12
 
 # clk_word cycles of the sequencer's tune time-out per rate code (five_us in rtl/sequencer.sv)
 TIMEOUT_WORDS = {0: 625, 1: 469, 2: 313, 3: 196}
@@ -64,8 +71,23 @@ def timeout(rate_code):
     return TIMEOUT_WORDS[rate_code] * 2 * clk_div_period(rate_code)
 
 
-def search_deck(vdd, rate_code, vvp, libraries, stop):
-    """The cell at zero input, its gm pins and tune driven by tune_path, for `stop` seconds."""
+def corner_delays():
+    """The routed logic's (out, in, library) at the corner that signoff gives (logic_delays.lookup); an
+    unreadable table raises SimulationError."""
+    corner = spice.corner()
+    try:
+        return logic_delays.lookup(corner["process"], corner["temp"], corner["vdd"])
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"{logic_delays.TABLE}: {error}") from error
+
+
+def search_deck(vdd, rate_code, vvp, libraries, stop, delays):
+    """The cell at zero input, its gm pins and tune driven by tune_path, for `stop` seconds, with the logic's
+    race delay (the sum of its (out, in) delays in seconds) on tune."""
+    extra = sum(delays) - OWN_OUT - OWN_IN
+    if extra < 1e-12:
+        raise ValueError(f"the logic's race delay {sum(delays) * 1e9:.3f} ns is shorter than the co-simulation's "
+                         f"own {(OWN_OUT + OWN_IN) * 1e9:.3f} ns")
     word = 2 * clk_div_period(rate_code)
     release = first_edge(rate_code) + (RESET_WORDS + 0.5) * word
     rises = enable_time(rate_code) - word / 2
@@ -81,8 +103,10 @@ def search_deck(vdd, rate_code, vvp, libraries, stop):
               f"{release:.6e} 0 {release + EDGE:.6e} {vdd:.3f})",
               f"Venable enable 0 pwl(0 0 {rises:.6e} 0 {rises + EDGE:.6e} {vdd:.3f})",
               *clocked_cal.cosim_models(vdd, vvp, libraries),
+              f".model race_delay d_buffer rise_delay={extra:.4e} fall_delay={extra:.4e}",
               "Alogic [rst enable r1 r0 tune_out] [d_rst d_enable d_rate1 d_rate0 d_tune_out] to_logic",
-              f"Asearch [d_rst d_enable d_rate1 d_rate0 d_tune_out] [{pins} d_tune d_done d_fail] search",
+              f"Asearch [d_rst d_enable d_rate1 d_rate0 d_tune_out] [{pins} d_tune_logic d_done d_fail] search",
+              "Adelay d_tune_logic d_tune race_delay",
               # The bridges give 0 at the operating point, before the logic has run, so g4 is also held high
               # until reset has given the register its code 16, and the cell starts there.
               f"Apins [{pins} d_tune d_done d_fail] [g4_logic {' '.join(PIN_ORDER[1:])} tune done fail] to_pins",
@@ -174,16 +198,19 @@ def time_reversals(log, input_edges):
     return found
 
 
-def run(folder, vdd, rate_code, vvp, libraries):
-    """The logic's search on the cell: {code, fail, time, trials, stop}, code and fail None where done had
-    not risen by the sequencer's time-out."""
+def run(folder, vdd, rate_code, vvp, libraries, delays):
+    """The logic's search on the cell with the logic's (out, in) delays: {code, fail, time, trials, stop,
+    reversals, delays}, code and fail None where done had not risen by the sequencer's time-out."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(vvp, folder / Path(vvp).name)
     start = enable_time(rate_code)
     stop = start + timeout(rate_code)
-    spice.run(search_deck(vdd, rate_code, folder / Path(vvp).name, libraries, stop), folder, "search",
-              allow=REVERSAL)
+    try:
+        deck = search_deck(vdd, rate_code, folder / Path(vvp).name, libraries, stop, delays)
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from error
+    spice.run(deck, folder, "search", allow=REVERSAL)
     log = (folder / "search.log").read_text().splitlines()
     for line in log:
         if clocked_cal.COSIM_TROUBLE.search(line) and not REVERSAL.search(line):
@@ -209,7 +236,7 @@ def run(folder, vdd, rate_code, vvp, libraries):
     except ValueError as error:
         raise spice.SimulationError(f"{folder / 'record.txt'}: {error}") from error
     return {"code": code, "fail": fail, "time": taken, "trials": found, "stop": stop - start,
-            "reversals": reversals}
+            "reversals": reversals, "delays": tuple(delays)}
 
 
 def step_deck(vdd, from_code, to_code, delay):
@@ -246,12 +273,16 @@ def timed_after_step(folder, vdd, from_code, to_code, delay):
     return (float(crossed[0] - rise[0]) if crossed.size else None), float(np.interp(rise[0], time, na))
 
 
-def search(folder, vdd, rate_code=0):
+def search(folder, vdd, rate_code=0, delays=None, name=None):
     """The logic's search on the cell at one rate, compiled and run in `folder`: run's result, whose code and
-    fail are never None (a search still running at the time-out raises SimulationError)."""
+    fail are never None (a search still running at the time-out raises SimulationError). `delays` are the
+    logic's (out, in) in seconds, the corner's own (corner_delays) unless given; `name` names the run folder."""
     folder = Path(folder)
+    if delays is None:
+        delays = corner_delays()[:2]
     vvp = clocked_cal.compile_rtl(folder / "rtl", RTL_TOP, RTL_SOURCES)
-    result = run(folder / f"search_r{rate_code}", vdd, rate_code, vvp, clocked_cal.find_libraries())
+    result = run(folder / (name or f"search_r{rate_code}"), vdd, rate_code, vvp, clocked_cal.find_libraries(),
+                 delays)
     if result["code"] is None:
         raise spice.SimulationError(f"{folder}: the gm search at rate code {rate_code} had not ended at the "
                                     f"sequencer's tune time-out, {result['stop'] * 1e6:.2f} us after enable")

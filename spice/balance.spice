@@ -388,7 +388,7 @@ Xly_p yp my vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.5
 Xly_n yn my vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ same as ly_p
 Xrmy_p yp my vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm common-mode sense
 Xrmy_n yn my vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rmy_p
-Xc_rep yp yn sky130_fd_pr__cap_mim_m3_1 w=5 l=27.9 mult=4 m=4   $ 1.16 pF, 2 % short of 64 ns at the tt code, half a code, since the logic keeps the lowest code inside its window
+Xc_rep yp yn sky130_fd_pr__cap_mim_m3_1 w=5 l=27.9 mult=4 m=4   $ 1.16 pF, 2 % (half a code) short of 64 ns at the tt code, which the logic's own race delay of 0.8 to 2.3 ns over the corners uses up
 Cyp yp vss 5f   $ est. wire
 Cyn yn vss 5f   $ est. wire
 

@@ -120,3 +120,23 @@ def test_a_reversal_that_runs_forward_or_is_garbled_fails():
                  "Error: time reversal (garbled) in Icarus Shim VPI!"]:
         with pytest.raises(ValueError):
             tune_cosim.time_reversals([line], [])
+
+
+@pytest.fixture
+def signoff_files(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/netlist.spice")
+
+
+def test_the_deck_adds_the_logic_race_delay_beyond_the_cosimulations_own(signoff_files):
+    deck = tune_cosim.search_deck(VDD, 0, "tune_path.vvp", tune_cosim.Path("/lib"), 5e-6, (2.3e-9, -0.25e-9))
+    found = re.search(r"^\.model race_delay d_buffer rise_delay=(\S+) fall_delay=(\S+)$", deck, re.MULTILINE)
+    # 2.05 ns less the co-simulation's 0.1 ns, half of the 0.1 ns pin edge and the input bridge's 1 ps
+    assert float(found.group(1)) == float(found.group(2)) == pytest.approx(1.899e-9, rel=1e-3)
+    assert "Adelay d_tune_logic d_tune race_delay" in deck
+    assert re.search(r"^Asearch \[[^]]*d_tune_out\] \[[^]]*d_tune_logic d_done d_fail\] search$", deck, re.MULTILINE)
+
+
+def test_a_delay_shorter_than_the_cosimulations_own_fails(signoff_files):
+    with pytest.raises(ValueError, match="shorter"):
+        tune_cosim.search_deck(VDD, 0, "tune_path.vvp", tune_cosim.Path("/lib"), 5e-6, (0.3e-9, -0.2e-9))

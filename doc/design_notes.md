@@ -2419,3 +2419,137 @@ the three corners stand.
 - **The first runs cost 82 CPU s for 2 us at tt.** They ran on to the sequencer's time-out after done, with
   clk_div as a pulse source. Fix: `stop when` on done, clk_div generated in tune_path, and a 0.5 ns step,
   which give 23 CPU s for the 3.1 us search at ss_hot (70 CPU s with the pulse source at the same step).
+
+## balance, the gm search with the logic's own delays
+
+The tune bench's co-simulation answered 0.1 ns after its clock, through bridges of 1 ps, so the race that
+the logic runs against the replica counted about 0.15 ns of delay beside the crossing. On the chip the race
+also counts the tune register's clock to Q, its port buffer and the wire into the cell's tune gates, and
+on the way back the wire, tune_out's port buffer and the first synchroniser flop's setup, less that flop's
+clock latency. A trial reads late when the crossing plus that delay passes 16 clk_div periods.
+
+### The logic's delays
+
+`make logic-delays` runs the flow (flow/run.sh) and then scripts/logic_delays.py, which reads the final
+database and parasitics in OpenROAD once for each of the kit's sky130_fd_sc_hd Liberty files
+(flow/tune_path_delays.tcl) and writes omera/logic_delays.json. Each corner's figure is two single-path
+reports with the ports' delays at zero: tune's arrival at its port, which holds the register's clock
+latency, and tune_out's arrival at the first flop less that flop's required time beyond one period. tune
+drives 42 fF (the cell's 2.4 um2 of tune gates, about 22 fF, and about 20 fF of wire), and tune_out comes
+from the library's inv_1, the nearest to the cell's minimum inverter, into 20 fF of wire; no floorplan fixes
+the wires yet. tune_cosim picks the library of the same process nearest in temperature and then in
+supply, and puts the sum on tune, since the race counts only the sum. The table of this section is from
+the flow of d4b47ed.
+
+| Corner | Library | Out, ns | In, ns | Race delay, ns |
+|---|---|---|---|---|
+| tt | tt_025C_1v80 | 1.271 | -0.007 | 1.264 |
+| ss_hot | ss_100C_1v60 | 2.287 | 0.038 | 2.325 |
+| ff_cold | ff_n40C_1v95 | 0.866 | -0.024 | 0.843 |
+| ss, 1.71 V, -40 C | ss_n40C_1v76 | 1.986 | 0.038 | 2.024 |
+| ff, 1.71 V, 125 C | ff_100C_1v65 | 1.068 | -0.021 | 1.047 |
+
+At ss_100C_1v60 the out path is 0.71 ns of clock latency, 0.77 ns of the dfrtp_1's clock to Q and 0.81 ns
+of the port buffer: buffer_ports put the kit's clkdlybuf4s15_1, a delay cell, on all 111 ports. Plain
+buf_2 to buf_6 cells there lower the race delay only to 1.70 to 1.80 ns at ss and 0.58 to 0.64 ns at ff
+(replace_cell on the routed database, not a flow of its own), so the flow is left as it is.
+
+The kit's ss library nearest ss_hot lies 0.11 V lower and 25 C cooler, which by the kit's own spacing (2.33
+ns at 1.60 V, 3.29 ns at 1.40 V) leaves its figure some 15 % long; the wire loads are estimates and the
+paths carry no on-chip variation. The bench therefore also runs the search at 2 Gb/s with the logic's
+delays 20 % shorter and longer, and detector_f1, detector_f2, tune_search_fail and tune_search_time take
+the worst of the four searches. The bench costs about 75 CPU s a corner where it took 42.
+
+### The fault
+
+Runs A0 are `signoff sim signoff/omera.toml tune` at tt, ss_hot and ff_cold on d4b47ed's circuits with the
+bench above. The crossings are the same as in runs S1 (22 at 65.1 ns and 23 at 63.1 ns at ss_hot).
+
+| Corner | Code, 2.0 / 0.625 Gb/s | Delays 20 % shorter / longer | f1 error | f2 error, worst rate |
+|---|---|---|---|---|
+| tt | 16 / 16 | 15 / 16 | 2.88 % | 2.65 % |
+| ss_hot | 24 / 24 | 24 / 25 | 3.87 % (7.14 % at 25) | 7.22 % (11.10 % at 25) |
+| ff_cold | 7 / 7 | 6 / 7 | 4.55 % | 4.49 % |
+
+Codes around the kept ones, from the filters alone (detector.filters at each code, schematic):
+
+| Corner | Code | f1 error | f2 error at 2.0 / 1.5 / 1.0 / 0.625 Gb/s |
+|---|---|---|---|
+| tt | 14 | -2.89 % | -3.36, -3.71, -3.67, -3.72 % |
+| tt | 15 | +0.02 % | -0.30, -0.76, -0.79, -0.87 % |
+| tt | 16 | +2.88 % | +2.65, +2.14, +2.04, +1.93 % |
+| tt | 17 | +8.46 % | +8.67, +7.83, +7.57, +7.39 % |
+| ss_hot | 22 | -2.92 % | -0.41, -3.26, -4.76, -5.24 % |
+| ss_hot | 23 | +0.52 % | +3.44, +0.27, -1.42, -1.97 % |
+| ss_hot | 24 | +3.87 % | +7.22, +3.72, +1.83, +1.21 % |
+| ff_cold | 5 | -4.78 % | -8.31, -6.75, -5.39, -4.83 % |
+| ff_cold | 6 | -0.07 % | -3.59, -2.04, -0.68, -0.12 % |
+| ff_cold | 7 | +4.55 % | +1.06, +2.59, +3.94, +4.49 % |
+
+Only 23 holds both cutoffs at ss_hot, where LPF2 spans 5.4 % over the rates, so the race there must read
+22 late and 23 early: with the crossings above, the race delay less any re-centring must lie between -1.1
+and +0.9 ns. tt holds 14 to 16 and ff_cold 6 and 7.
+
+### The tuned code under mismatch
+
+Runs AM are the detector bench's tuning and filters alone, over its ten fixed-seed samples at each corner (a
+development configuration of tune_cosim.search, detector.filters and detector.residual through signoff sim,
+not committed), with the logic's delays. AM0 is d4b47ed's circuit.
+
+| Run | Corner | Codes, samples 1 to 10 | Mean less and plus three sigma | DR4 worst, steps |
+|---|---|---|---|---|
+| AM0 | tt | 14, 16, 11, 17, 15, 12, 17, 13, 18, 12 | 7.12 to 21.88 | 1.584 |
+| AM0 | ss_hot | 23, 24, 21, 26, 24, 21, 25, 22, 27, 22 | 17.30 to 29.70 | 1.835 |
+| AM0 | ff_cold | 6, 7, 4, 9, 6, 4, 7, 4, 9, 4 | 0.00 to 12.00 | 1.503 |
+
+### Attempts at the centring
+
+1. **The replica's capacitor 4.8 % shorter (l = 26.55), runs A1 and AM1.** The crossings fall by about
+   2.5 ns (22 at 62.5 ns, 23 at 60.6 ns at ss_hot), which centres ss_hot's window on its race delay with
+   the 20 % spread. The tune bench kept 23 at ss_hot in all four searches (f1 0.52 %, f2 3.44 %), 14 at tt
+   (f1 2.89 %, f2 3.72 %) and 6 at ff_cold (f1 0.07 %, f2 3.59 %). Under mismatch the worst DR4 residual
+   fell to 1.239 steps at tt and 1.538 at ss_hot, but every ff_cold sample kept a code one lower (5, 6,
+   3, 7, 5, 3, 6, 4, 8, 3), and the spread there went from 0.00 to -0.29 as mean less three sigma, a
+   listed miss made worse by more than a tenth. Left out.
+2. **The least shortening that keeps 23 at ss_hot's own delay (l = 26.8), runs A2 and AM2.** The crossings
+   fall by about 2.0 ns. The search kept 23 at ss_hot's delay and its 20 % shorter one, but 24 (f2 7.22 %)
+   with it 20 % longer, and the ff_cold samples kept 5, 6, 3, 8, 5, 3, 6, 4, 8, 4 (-0.24 to 10.64). Left
+   out.
+
+Why no single re-centring serves: a uniform change of the replica or of the count moves every corner's
+race by the same time, while the logic's delay is 2.33 ns at ss_hot and 0.84 ns at ff_cold. ss_hot needs
+its effective delay (race delay less the re-centring) below about 0.8 ns with room for the spread, and
+ff_cold's mismatch spread, which already misses its lower limit, worsens once its effective delay falls
+more than about 0.35 ns below the 0.84 ns of runs AM0, since ff_cold's samples then keep lower codes. The
+two ask for at least 1.5 ns more at ss_hot than at ff_cold. A synchroniser flop clocked through a chain of
+the logic's own delay cells would track the delay over the corners, but it would leave the effective delay
+between 0.5 and 0.8 ns at every corner, 0.3 ns of room, and it has not been tried. The rows stay on the
+pending list; ff_cold's spread is the replica's scatter that R19 takes.
+
+### The detector's references
+
+The nominal circuit's search with the logic's delays keeps 16, 24 and 7 at tt, ss_hot and ff_cold, where
+it kept 15, 23 and 6, so scripts/detector_reference.py wrote the three reference files again at those
+codes (responses within 0.013 mV of the earlier ones). The committed tt model parameters, characterised at
+code 15, and the corners' slopes were not made again.
+
+### Crossed corners
+
+Runs AC0 are `signoff sim benches/crossed.toml tune` at the four crossed corners on d4b47ed's circuits with
+the logic's delays.
+
+| Corner | Code, 2.0 / 0.625 Gb/s | f1 error | f2 error, worst rate |
+|---|---|---|---|
+| ss, 1.71 V, -40 C | 26 / 26 (25 with the delays 20 % shorter) | 6.22 % | 10.54 % |
+| ff, 1.71 V, 125 C, low passives | 12 / 12 | 21.19 % | 20.42 % |
+| ss, 1.71 V, 125 C, low passives | 14 / 14 | 22.37 % | 20.42 % |
+| ff, 1.89 V, -40 C, high passives | 20 / 20 | 1.09 % | 5.28 % |
+
+### Failures on the way
+
+- **OpenROAD crashed reading a path's properties.** get_property on the path end that find_timing_paths
+  gave ended in signal 11. Fix: the script prints report_checks for the two paths and
+  scripts/logic_delays.py reads their arrival and required times.
+- **tune_out's part of the delay is negative at tt and ff_cold.** The first flop's clock latency is larger
+  than the input path with its setup. Fix: the deck puts the sum on tune, and the table is judged only on
+  out and the sum being positive.
