@@ -38,25 +38,25 @@ there, and the history of the runs before this table.
 
 <!-- results table: written by scripts/results_table.py; do not edit by hand -->
 
-Every figure below is from run L (two-core clean-clone CI, design notes), the clean-clone `.ci/run` of 8e316af, as its sign-off wrote it. A sampled row gives the worst sample at each corner, and the tuned code's spread gives mean minus and plus three sigma.
+Every figure below is from run CI1 (two-core clean-clone CI, design notes), the clean-clone `.ci/run` of e941688, as its sign-off wrote it. A sampled row gives the worst sample at each corner, and the tuned code's spread gives mean minus and plus three sigma.
 
 | Row (limit) | tt | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|
 | PRBS7 errors at 2 Gb/s, 14 dB channel, transistors, typical (at most 0 bits) | 0 |  |  | schematic | met on the schematic |
 | PRBS7 errors at 2 Gb/s, 14 dB channel, transistors with the extracted CTLE, every corner (at most 0 bits) | 0 | 0 | 0 | schematic | met on the schematic |
 | bits compared with those sent in each lane run (two PRBS7 periods at least) (at least 254 bits) | 264 | 264 | 264 | schematic | met on the schematic |
-| inner eye height at the slicer input, transistors after extraction, slow corner (at least 60 mVppd) |  | 532.2 |  | schematic | met on the schematic |
-| eye width at the decision threshold at the slicer input, transistors after extraction, slow corner (at least 0.4 UI) |  | 0.7735 |  | schematic | met on the schematic |
+| inner eye height at the slicer input, transistors after extraction, slow corner (at least 60 mVppd) |  | 532.1 |  | schematic | met on the schematic |
+| eye width at the decision threshold at the slicer input, transistors after extraction, slow corner (at least 0.4 UI) |  | 0.7744 |  | schematic | met on the schematic |
 | energy per bit at 2 Gb/s with clock buffers and deserialiser, transistors, typical (at most 20 pJ/bit) | 4.807 |  |  | schematic | met on the schematic |
 | energy per bit, stretch goal (at most 12 pJ/bit, stretch) | 4.807 |  |  | schematic | met on the schematic (stretch) |
-| link model's eye height against the transistor eye on the same bits, same corner (at most 20 %) | 7.15 | 8.24 | 4.68 | schematic | met on the schematic |
+| link model's eye height against the transistor eye on the same bits, same corner (at most 20 %) | 7.18 | 8.26 | 4.8 | schematic | met on the schematic |
 | CTLE boost at 1 GHz over DC at the top code, extracted block, slow corner (at least 13 dB) |  | 15.53 |  | schematic | met on the schematic |
 | slicer offset after the 5-bit trim, worst of the fixed-seed mismatch run (at most 12 mV) | 3.809 | 4.59 | 4.395 | schematic | met on the schematic |
 | clock edge to SR-latch output for 15 mV beyond the offset, slow corner (at most 400 ps) |  | 223.6 |  | schematic | met on the schematic |
 | pad and ESD capacitance at each receiver pin at 1 GHz (the channel's 200 fF) (180 to 230 fF) | 210.9 | 225.1 | 194.6 | schematic | met on the schematic |
 | stripline differential insertion loss at 1 GHz between 100 ohm ports, pads excluded (14 to 14.3 dB) | 14.15 |  |  | configured | met |
 | worst of 12 cases (4 rates; 4, 9, 14 dB): time from reset until the boost code stays within one step of the eye-optimal code (at most 100 us) | 110 | 110 | 110 | schematic | missed on the schematic |
-| cases of the 12 whose boost code settled within one step of the eye-optimal code within 100 us (at least 12 cases) | 10 | 7 | 6 | schematic | missed on the schematic |
+| cases of the 12 whose boost code settled within one step of the eye-optimal code within 100 us (at least 12 cases) | 10 | 8 | 7 | schematic | missed on the schematic |
 | 24 dB channel: the loop rails at the top code and raises its flag (1 when both hold) (at least 1 flag) | 0 | 0 | 0 | schematic | missed on the schematic |
 | model estimate of the error rate at 2 Gb/s over the 14 dB channel, with its stated noise and jitter (at most -12 log10, stretch) | -1518 | -1047 | -1317 | schematic | met on the schematic (stretch) |
 | failed checks of the self-checking logic bench closed around the model (at most 0 checks) | 1 |  |  | configured | missed |
@@ -75,30 +75,31 @@ Every figure below is from run L (two-core clean-clone CI, design notes), the cl
 | boost code steps that fail to raise the boost at Nyquist, 1.5 Gb/s setting (at most 0 steps) | 0 | 0 | 0 | schematic | met on the schematic |
 | boost code steps that fail to raise the boost at Nyquist, 1.0 Gb/s setting (at most 0 steps) | 0 | 0 | 0 | schematic | met on the schematic |
 | boost code steps that fail to raise the boost at Nyquist, 0.625 Gb/s setting (at most 0 steps) | 0 | 0 | 0 | schematic | met on the schematic |
-| CTLE output in cal mode with PRBS7 on the pads through the 14 dB channel (DR5) (at most 1 mVpp) | 0.5369 | 0.3168 | 0.413 | schematic | met on the schematic |
+| CTLE output in cal mode with PRBS7 on the pads through the 14 dB channel (DR5) (at most 1 mVpp) | 0.4738 | 0.2854 | 0.4312 | schematic | met on the schematic |
 | bench clock source to the even slicer's clock pin, real loads, 1 GHz (DR7); the lane takes it out (at most 200 ps) | 110.6 | 141.7 | 87.6 | schematic | met on the schematic |
 | largest difference between the four clock paths' delays, real loads (at most 10 ps) | 0.6691 | 1.25 | 0.454 | schematic | met on the schematic |
 | word-order errors of clkbuf, clkdiv and both demultiplexers at all four rates (DR1) (at most 0 bits) | 0 | 0 | 0 | schematic | met on the schematic |
 | worst setup at the demultiplexers' first flops over both demultiplexers and all four rates (at least 250 ps) | 481.2 | 391.4 | 547.5 | schematic | met on the schematic |
 | worst hold at the demultiplexers' first flops over both demultiplexers and all four rates (at least 300 ps) | 401.6 | 478.5 | 363 | schematic | met on the schematic |
 | worst setup at the demultiplexers' parallel registers behind the load select, both demultiplexers, four rates (at least 250 ps) | 526.8 | 371.8 | 632.8 | schematic | met on the schematic |
-| LPF1 cutoff against its design after the logic's own trim search on the cell at 2 Gb/s, each trial stepped from the one before, worst over the rate settings (DR4) (at most 5 %) | 0.02 | 0.52 | 4.55 | schematic | met on the schematic |
-| LPF2 cutoff against its design after the logic's own trim search on the cell at 2 Gb/s, each trial stepped from the one before, worst over the four rate settings (DR4) (at most 5 %) | 0.87 | 3.44 | 4.49 | schematic | met on the schematic |
-| the logic's own trim search on the cell at 2 Gb/s raises tune_fail (R12) (at most 0) | 0 | 0 | 0 | schematic | met on the schematic |
-| the sequencer's tune time-out less the time from enable to done of the logic's own trim search on the cell at 2 Gb/s (at least 0 us) | 1.6 | 1.6 | 1.651 | schematic | met on the schematic |
+| the gm search's race delays that the benches take from omera/logic_delays.json against the flow's own routed logic, largest difference over the kit's Liberty corners (at most 0.01 ns) | 0 |  |  | configured | met |
+| LPF1 cutoff against its design after the logic's own trim search on the cell, each trial stepped from the one before, with the routed logic's delays at the corner and at 2 Gb/s also 20 % shorter and longer, worst over the searches and the rate settings (DR4) (at most 5 %) | 2.88 | 7.14 | 4.55 | schematic | missed on the schematic |
+| LPF2 cutoff against its design after the logic's own trim search on the cell, each trial stepped from the one before, with the routed logic's delays at the corner and at 2 Gb/s also 20 % shorter and longer, worst over the searches and the four rate settings (DR4) (at most 5 %) | 2.65 | 11.1 | 4.49 | schematic | missed on the schematic |
+| the logic's own trim search on the cell raises tune_fail in any of the tune bench's searches (R12) (at most 0) | 0 | 0 | 0 | schematic | met on the schematic |
+| the sequencer's tune time-out less the time from enable to done of the logic's own trim search on the cell, least over the tune bench's searches (at least 0 us) | 1.617 | 1.617 | 1.668 | schematic | met on the schematic |
 | drawn weight N / D (the copy units' currents into avg_a and avg_b) against the unit counts 13/16, 7/12, 7/16 and 7/24, worst of the four rates; 1.25 % moves the balance by half a boost step at the least slope (2.54 % a step at 0.625 Gb/s) (at most 1.25 %) | 0.01 | 0 | 0.01 | schematic | met on the schematic |
 | R1: steps of the 14 dB eye height against boost code that go the wrong way, worst of the four rates, link model (at most 0 steps) | 3 | 0 | 3 | schematic | missed on the schematic |
 | R6: the eye at the code that the logic trains, as a share of the best code's eye, worst of the 12 cases and three PRBS31 seeds, link model (at least 85 %) | 98.3 | 92 | 92.1 | schematic | met on the schematic |
 | DR8: share of 20 PRBS31 seeds whose boost search ends within one code of a balance code set at 8 (2 Gb/s, 14 dB) (at least 0.9 fraction) | 1 |  |  | configured | met |
 | DR8: share of 20 PRBS31 seeds whose boost search ends within one code of a balance code set at 16 (2 Gb/s, 14 dB) (at least 0.9 fraction) | 1 |  |  | configured | met |
 | DR8: share of 20 PRBS31 seeds whose boost search ends within one code of a balance code set at 24 (2 Gb/s, 14 dB) (at least 0.9 fraction) | 1 |  |  | configured | met |
-| DR4: balance error after the trim search over a fixed-seed mismatch run at tt, worst of the four rates, in boost steps (a third of a step is the review's budget) (at most 0.33 steps) | 1.171 |  |  | schematic | missed on the schematic |
-| R12: codes between the tuned gm code and the nearer end of 0 to 31, every sample of a fixed-seed mismatch run (at least 2 codes) | 11 | 4 | 3 | schematic | met on the schematic |
+| DR4: balance error after the trim search over a fixed-seed mismatch run at tt, worst of the four rates, in boost steps (a third of a step is the review's budget) (at most 0.33 steps) | 1.584 |  |  | schematic | missed on the schematic |
+| R12: codes between the tuned gm code and the nearer end of 0 to 31, every sample of a fixed-seed mismatch run (at least 2 codes) | 11 | 4 | 4 | schematic | met on the schematic |
 | R12: samples where the logic's search would end on a rail and raise tune_fail (at most 0) | 0 | 0 | 0 | schematic | met on the schematic |
-| R12: mean and three sigma of the tuned gm code over the mismatch run, inside 1 to 30 (1 to 30 codes) | 6.38 to 21.6 | 15.2 to 30 | -1.36 to 12.6 | schematic | missed on the schematic |
-| R11: the detector's offset at zero input left by its calibration, over a fixed-seed mismatch run, in boost codes at each rate's least slope at the corner, worst of the four rates (at most 1 codes) | 0.172 | 0.41 | 0.188 | schematic | met on the schematic |
-| R17: avg_a - avg_b against the comparator's trip point, calibrated at zero input and then under each rate's balance-level signal, less the nominal circuit's response, over a fixed-seed mismatch run, in boost codes at each rate's least slope at the corner, worst of the four rates (a third of a code is the review's budget for the detector's error) (at most 0.33 codes) | 0.7 | 0.617 | 1.053 | schematic | missed on the schematic |
-| DR5: the balance code's shift against the mismatch-free run, the comparator's shift under signal (residual included) plus the filters' error in steps, over a fixed-seed mismatch run at ss_hot, worst of the four rates; the CTLE's own offset does not pass the detector's 1 MHz input high-pass (at most 1 codes) |  | 1.288 |  | schematic | missed on the schematic |
+| R12: mean and three sigma of the tuned gm code over the mismatch run, inside 1 to 30 (1 to 30 codes) | 7.12 to 21.9 | 17.3 to 29.7 | 0 to 12 | schematic | missed on the schematic |
+| R11: the detector's offset at zero input left by its calibration, over a fixed-seed mismatch run, in boost codes at each rate's least slope at the corner, worst of the four rates (at most 1 codes) | 0.173 | 0.483 | 0.188 | schematic | met on the schematic |
+| R17: avg_a - avg_b against the comparator's trip point, calibrated at zero input and then under each rate's balance-level signal, less the nominal circuit's response, over a fixed-seed mismatch run, in boost codes at each rate's least slope at the corner, worst of the four rates (a third of a code is the review's budget for the detector's error) (at most 0.33 codes) | 0.781 | 0.616 | 1.052 | schematic | missed on the schematic |
+| DR5: the balance code's shift against the mismatch-free run, the comparator's shift under signal (residual included) plus the filters' error in steps, over a fixed-seed mismatch run at ss_hot, worst of the four rates; the CTLE's own offset does not pass the detector's 1 MHz input high-pass (at most 1 codes) |  | 1.81 |  | schematic | missed on the schematic |
 | R11: closed-loop runs at 2.0 and 0.625 Gb/s over 14 dB with the detector's largest raw offset of each sign from its mismatch run, that end within one code of the eye optimum (at least 4 cases) | 2 | 2 | 2 | schematic | missed on the schematic |
 | DR5: worst residual threshold at either slicer's input after the trim search in cal mode, CTLE offset included (code 16, 2 Gb/s), held to the specification's 12 mV after trim (at most 12 mV) | 4.5 |  |  | schematic | met on the schematic |
 
@@ -131,6 +132,7 @@ set it to the cores you were given, as in `OMERA_WORKERS=1 make balance`.
 | `make layout` | the CTLE drawn by Magic, then DRC, LVS and extraction |
 | `make model`, `make logic` | the model's twelve cases and the rail case at `CORNER`; the logic bench |
 | `make flow` | the logic through ORFS on sky130hd (flow/run.sh) and its figures |
+| `make logic-delays` | the flow, then omera/logic_delays.json: the routed logic's delays on the gm search's race at every Liberty corner, which the benches' co-simulation adds (scripts/logic_delays.py) |
 | `make adapt` | training on the committed tt parameters, or at `CORNER` when it is given |
 | `make params` | tests/cases/model_params_tt.json, characterised through signoff at tt |
 | `make detector_cases` | the detector bench's least slopes, balance levels and nominal references at tt, ss_hot and ff_cold (tests/cases/detector_*.json), after `make params` |
@@ -152,7 +154,7 @@ set it to the cores you were given, as in `OMERA_WORKERS=1 make balance`.
 | `linkmodel/` | the link model: parameters, channel and CTLE per code, detector, slicers, closed loop, spectrum |
 | `layout/` | the CTLE's drawing script (ctle.tcl), which places and wires the kit's generated devices |
 | `rtl/` | the control logic, one SystemVerilog module a file |
-| `flow/` | the logic's ORFS configuration, SDC and run script |
+| `flow/` | the logic's ORFS configuration, SDC, run script and the race-delay report (tune_path_delays.tcl) |
 | `tb/` | cocotb tests of each module and the Icarus reset test |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, crossed corners, registers, plots |

@@ -2545,6 +2545,19 @@ the logic's delays.
 | ss, 1.71 V, 125 C, low passives | 14 / 14 | 22.37 % | 20.42 % |
 | ff, 1.89 V, -40 C, high passives | 20 / 20 | 1.09 % | 5.28 % |
 
+### The clean-clone CI (run CI1)
+
+Run CI1 is `.ci/run` on a clean clone of e941688 under `taskset -c 0,1` with an empty HOME, the README's
+results table its sign-off's. It ended green (SIGNOFF OPEN, every failure on the pending list; ctle.toml
+SIGNOFF PASS) in 7,696 s wall and 250.2 CPU-minutes. Its reference loop took 2.037 and 2.143 CPU s at its
+start and end, where run M (the same CI of b368c55, 4,627 s wall, 149.6 CPU-minutes) took 1.537 and 1.589,
+and a balance bench ran on the machine's other cores for its first ten minutes. The balance bench took 24.4
+CPU-minutes in it and 15.4 an hour earlier outside it on the same circuits, so the host, not the work, made
+most of the difference; the tune bench took 5.1 CPU-minutes (1.8 in run M), the detector bench 57.1 and the
+lanes 52.0. The flow bench read the committed race delays back from its own routed logic with no
+difference, and the detector bench's tuned codes are those of runs AM0, sample for sample. The two-core
+budget stays on the pending list (ci_cpu_budget).
+
 ### Failures on the way
 
 - **OpenROAD crashed reading a path's properties.** get_property on the path end that find_timing_paths
