@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The detector's gm tuning as the logic runs it: tune.sv's search on the cell in one transient at the fastest
-and slowest clk_div, with the routed logic's delays at the corner on tune and tune_out, then the filters at
-the codes it ends on. The search at the fastest clk_div runs again with those delays shorter and longer by
+and slowest clk_div, with the routed logic's race delay at the corner (omera.logic_delays), then the filters
+at the codes it ends on. The search at the fastest clk_div runs again with those delays shorter and longer by
 SPREAD, and the rows take the worst of every search."""
 
 import os

@@ -83,8 +83,6 @@ def measure(work, path):
     return read(run.stdout)
 
 
-
-
 def table(work, pdk_root=None):
     """{library: {process, temp, vdd, out_ns, in_ns}} of a flow run in `work` (its WORK_HOME), and the two
     registers that the paths run through, as (out_start, in_end). Registers that differ between libraries,
