@@ -63,7 +63,7 @@ which is not run at the crossings.
 
 The tune bench runs the logic's own gm search on the detector (tune.sv in co-simulation, at 2.0 and 0.625
 Gb/s, with the routed logic's delays on its race and at 2 Gb/s also with them 20 % shorter and longer) and
-measures the filters at the codes it ends on (runs AC0 in the design notes, the gm search with the logic's
+measures the filters at the codes it ends on (runs AC0, schematic, in the design notes, the gm search with the logic's
 own delays). Both rates keep the same code at every crossing, two or more codes from either rail. The
 logic's 2.02 ns at ss_cold and 2.33 ns at ss_rclow (0.84 and 1.05 ns at the ff crossings) lift each search
 a code above where it ended without them (runs C1: 25 or 24, 11, 13 and 19), so f2 misses at ff_rchigh too

@@ -2462,7 +2462,8 @@ the worst of the four searches. The bench costs about 75 CPU s a corner where it
 
 ### The fault
 
-Runs A0 are `signoff sim signoff/omera.toml tune` at tt, ss_hot and ff_cold on d4b47ed's circuits with the
+Runs A0 are `signoff sim signoff/omera.toml tune` at tt, ss_hot and ff_cold on d4b47ed's circuits, every cell
+schematic, with the
 bench above. The crossings are the same as in runs S1 (22 at 65.1 ns and 23 at 63.1 ns at ss_hot).
 
 | Corner | Code, 2.0 / 0.625 Gb/s | Delays 20 % shorter / longer | f1 error | f2 error, worst rate |
@@ -2492,7 +2493,7 @@ and +0.9 ns. tt holds 14 to 16 and ff_cold 6 and 7.
 
 ### The tuned code under mismatch
 
-Runs AM are the detector bench's tuning and filters alone, over its ten fixed-seed samples at each corner (a
+Runs AM are the detector bench's tuning and filters alone, schematic, over its ten fixed-seed samples at each corner (a
 development configuration of tune_cosim.search, detector.filters and detector.residual through signoff sim,
 not committed), with the logic's delays. AM0 is d4b47ed's circuit.
 
@@ -2504,14 +2505,14 @@ not committed), with the logic's delays. AM0 is d4b47ed's circuit.
 
 ### Attempts at the centring
 
-1. **The replica's capacitor 4.8 % shorter (l = 26.55), runs A1 and AM1.** The crossings fall by about
+1. **The replica's capacitor 4.8 % shorter (l = 26.55), runs A1 and AM1, schematic.** The crossings fall by about
    2.5 ns (22 at 62.5 ns, 23 at 60.6 ns at ss_hot), which centres ss_hot's window on its race delay with
    the 20 % spread. The tune bench kept 23 at ss_hot in all four searches (f1 0.52 %, f2 3.44 %), 14 at tt
    (f1 2.89 %, f2 3.72 %) and 6 at ff_cold (f1 0.07 %, f2 3.59 %). Under mismatch the worst DR4 residual
    fell to 1.239 steps at tt and 1.538 at ss_hot, but every ff_cold sample kept a code one lower (5, 6,
    3, 7, 5, 3, 6, 4, 8, 3), and the spread there went from 0.00 to -0.29 as mean less three sigma, a
    listed miss made worse by more than a tenth. Left out.
-2. **The least shortening that keeps 23 at ss_hot's own delay (l = 26.8), runs A2 and AM2.** The crossings
+2. **The least shortening that keeps 23 at ss_hot's own delay (l = 26.8), runs A2 and AM2, schematic.** The crossings
    fall by about 2.0 ns. The search kept 23 at ss_hot's delay and its 20 % shorter one, but 24 (f2 7.22 %)
    with it 20 % longer, and the ff_cold samples kept 5, 6, 3, 8, 5, 3, 6, 4, 8, 4 (-0.24 to 10.64). Left
    out.
@@ -2535,7 +2536,7 @@ code 15, and the corners' slopes were not made again.
 
 ### Crossed corners
 
-Runs AC0 are `signoff sim benches/crossed.toml tune` at the four crossed corners on d4b47ed's circuits with
+Runs AC0 are `signoff sim benches/crossed.toml tune` at the four crossed corners on d4b47ed's schematic circuits with
 the logic's delays.
 
 | Corner | Code, 2.0 / 0.625 Gb/s | f1 error | f2 error, worst rate |
