@@ -180,11 +180,11 @@ def main():
     print(f"area_um2 = {values['area_um2']:.0f}")
     print(f"power_mw = {values['power_mw']:.3f}")
 
-    # the gm search's race delays that the benches' co-simulation takes from the committed table
+    # the gm search's path delays that the benches' co-simulation takes from the committed table
     measured, (start, end) = logic_delays.table(work)
     drift = logic_delays.drift(measured, logic_delays.TABLE.read_text())
-    print(f"race delays through {start} and {end} at {len(measured)} Liberty corners, largest difference from "
-          f"{logic_delays.TABLE.relative_to(ROOT)} {drift:.4f} ns")
+    print(f"gm search's path delays through {start} and {end} at {len(measured)} Liberty corners, largest "
+          f"difference from {logic_delays.TABLE.relative_to(ROOT)} {drift:.4f} ns")
     print(f"logic_delay_drift_ns = {drift:.4f}")
 
 

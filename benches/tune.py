@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """The detector's gm tuning as the logic runs it: tune.sv's search on the cell in one transient at the fastest
-and slowest clk_div, with the routed logic's race delay at the corner (omera.logic_delays), then the filters
-at the codes it ends on. The search at the fastest clk_div runs again with those delays shorter and longer by
-SPREAD, and the rows take the worst of every search."""
+and slowest clk_div, the cell clocked on clk_div and tune and tune_out carrying the routed logic's delays at
+the corner (omera.logic_delays), then the filters at the codes it ends on. The search at the fastest clk_div
+runs again with those delays shorter and longer by SPREAD, and the rows take the worst of every search."""
 
 import os
 import sys
@@ -19,7 +19,8 @@ RATE_CODES = (0, 3)
 # The delay table's Liberty corner is the kit's nearest to ours: at ss_hot it lies 0.11 V lower and 25 C
 # cooler, which leaves its delay some 15 % long by the kit's own spacing of supplies (42 % from 1.60 to 1.40 V
 # at 100 C). Its wire loads are estimates and its paths carry no on-chip variation, so the search at 2 Gb/s is
-# also run with the logic's delays this much shorter and longer.
+# also run with the logic's delays this much shorter and longer: tune_out's delay adds to the race, and tune's
+# must still reach the cell before its next clk_div edge.
 SPREAD = 0.2
 
 

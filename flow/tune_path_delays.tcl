@@ -1,10 +1,11 @@
-# The routed logic's own delays on the gm search's race, at one Liberty corner, for scripts/logic_delays.py.
+# The routed logic's own delays on the gm search's path, at one Liberty corner, for scripts/logic_delays.py.
 #
-# The race counts clk_div periods from the edge that raises tune to the first edge at which the synchroniser's
-# first flop takes tune_out high. Against the replica's crossing time at the cell this adds
-#   out: from clk_div at the port to tune at the cell (the tune register's clock latency, its clock to Q, the
-#        port buffer and the wire into the cell's tune gates), and
-#   in:  from tune_out at the cell to the first flop's D, plus that flop's setup, less its clock latency.
+# The cell takes tune on the clk_div edge after the one that raised it, and the race ends at the first edge at
+# which the synchroniser's first flop takes tune_out high. Against clk_div at the port this reads
+#   out: to tune at the cell (the tune register's clock latency, its clock to Q, the port buffer and the wire
+#        into the cell's flop), which must end before the cell's next edge, and
+#   in:  from tune_out at the cell to the first flop's D, plus that flop's setup, less its clock latency, which
+#        adds to the replica's crossing.
 # Both are read as single paths with their ports' delays at zero, against a clk_div whose period
 # drops out of the figures (scripts/logic_delays.py reads the two reports).
 #

@@ -110,9 +110,11 @@ def _value(signal):
 
 
 async def _replica(dut, params, crossings):
-    """tune_out rises crossing(g) after tune rises and falls with tune."""
+    """As the balance cell: tune_out rises crossing(g) after the clk_div edge that takes tune, the one after the
+    edge that raised it, and falls with tune."""
     while True:
         await RisingEdge(dut.tune)
+        await RisingEdge(dut.clk_div)
         code = _value(dut.gm_trim)
         crossing = params.crossing(code)
         fall = FallingEdge(dut.tune)

@@ -237,17 +237,16 @@ def _immittance(kind, value, omega):
     return 1.0 / (resistance + 1.0 / (1j * omega * capacitance))
 
 def replica_times(folder, vdd, codes=range(detector.GM_CODES)):
-    """Time from tune rising to tune_out rising at each trim code (None where it stays low), one deck.
+    """Time from the clk edge that takes tune to tune_out rising at each trim code (None where it stays low),
+    one deck.
 
     The same replica timing as omera.detector.replica_time, with the codes looped inside one ngspice run and
     a 0.5 ns step, which the slow replica ramp allows.
     """
     codes = list(codes)
     deck = ["balance replica timing per code",
-            detector.common(vdd, 0).replace("Vtune tune 0 0.000\n", ""),
-            f"Vtune tune 0 pwl(0 0 {detector.TUNE_START:.4e} 0 "
-            f"{detector.TUNE_START + detector.EDGE:.4e} {{vdd}})",
-            "Vin_p inp 0 1.2", "Vin_n inn 0 1.2", "Vclk clk 0 0",
+            detector.common(vdd, 0).replace("Vtune tune 0 0.000\n", ""), *detector.tune_lines(),
+            "Vin_p inp 0 1.2", "Vin_n inn 0 1.2",
             f"X1 {detector.BALANCE_PORTS} balance", ".control"]
     for code in codes:
         deck += [f"alter vg{index} dc = {vdd * bit:.3f}"
@@ -262,8 +261,8 @@ def replica_times(folder, vdd, codes=range(detector.GM_CODES)):
         if wave[time < detector.TUNE_START].max() > vdd / 2:
             raise spice.SimulationError(f"tune_out is high before tune rises at code {code}")
         rising = measure.crossings(time, wave, vdd / 2, rising=True)
-        rising = rising[rising > detector.TUNE_START]
-        times[code] = None if rising.size == 0 else float(rising[0] - detector.TUNE_START - detector.EDGE / 2)
+        rising = rising[rising > detector.RACE_START]
+        times[code] = None if rising.size == 0 else float(rising[0] - detector.RACE_START)
     return times
 
 

@@ -1,7 +1,7 @@
 """The balance detector on the bench: its pins, its replica's timing at a held code, and its filters.
 
-tune_out must rise TUNE_WINDOW after tune at the right gm code (16, 12, 8 and 5 clk_div periods at the four
-rates); omera.tune_cosim runs the logic's own search for it.
+tune_out must rise TUNE_WINDOW after the clk_div edge that takes tune at the right gm code (16, 12, 8 and 5
+clk_div periods at the four rates); omera.tune_cosim runs the logic's own search for it.
 """
 
 import math
@@ -17,6 +17,9 @@ TUNE_WINDOW = 64e-9
 TUNE_START = 10e-9
 TUNE_STOP = 110e-9
 EDGE = 40e-12
+# the one clk edge that takes tune in the timing decks, and the time the replica's race starts from
+TUNE_CLOCK = TUNE_START + 1e-9
+RACE_START = TUNE_CLOCK + EDGE / 2
 
 GM_CODES = 1 << GM_BITS
 TRIM_PINS = ["ts"] + [f"tc{bit}" for bit in range(6)] + [f"tf{bit}" for bit in range(8)]
@@ -55,11 +58,16 @@ def common(vdd, tune_code, **options):
             f"{pins(vdd, tune_code, **options)}")
 
 
+def tune_lines():
+    """tune rising at TUNE_START and the single clk edge that takes it at TUNE_CLOCK."""
+    return [f"Vtune tune 0 pwl(0 0 {TUNE_START:.4e} 0 {TUNE_START + EDGE:.4e} {{vdd}})",
+            f"Vclk clk 0 pwl(0 0 {TUNE_CLOCK:.4e} 0 {TUNE_CLOCK + EDGE:.4e} {{vdd}})"]
+
+
 def replica_time(folder, vdd, code):
-    """Time from tune rising to tune_out rising at one trim code; None when it stays low."""
-    deck = ["balance replica timing", common(vdd, code).replace("Vtune tune 0 0.000\n", ""),
-            f"Vtune tune 0 pwl(0 0 {TUNE_START:.4e} 0 {TUNE_START + EDGE:.4e} {{vdd}})",
-            "Vin_p inp 0 1.2", "Vin_n inn 0 1.2", "Vclk clk 0 0",
+    """Time from the clk edge that takes tune to tune_out rising at one trim code; None when it stays low."""
+    deck = ["balance replica timing", common(vdd, code).replace("Vtune tune 0 0.000\n", ""), *tune_lines(),
+            "Vin_p inp 0 1.2", "Vin_n inn 0 1.2",
             f"X1 {BALANCE_PORTS} balance", ".control",
             f"tran 50p {TUNE_STOP:.4e}", "wrdata tune.txt v(tune_out)", ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, f"replica{code}")
@@ -67,8 +75,8 @@ def replica_time(folder, vdd, code):
     if wave[time < TUNE_START].max() > vdd / 2:
         raise spice.SimulationError(f"tune_out is high before tune rises at code {code}")
     rising = measure.crossings(time, wave, vdd / 2, rising=True)
-    rising = rising[rising > TUNE_START]
-    return None if rising.size == 0 else rising[0] - TUNE_START - EDGE / 2
+    rising = rising[rising > RACE_START]
+    return None if rising.size == 0 else rising[0] - RACE_START
 
 
 def margin(code):

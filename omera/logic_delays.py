@@ -1,11 +1,11 @@
-"""The routed logic's delays on the gm search's race, at each corner of the kit's sky130_fd_sc_hd Liberty.
+"""The routed logic's delays on the gm search's path, at each corner of the kit's sky130_fd_sc_hd Liberty.
 
-The race counts clk_div periods from the edge that raises tune to the first edge at which the synchroniser
-takes tune_out high, so beside the replica's crossing it counts the logic's own delays: out, from clk_div at
-the logic's port to tune at the cell, and in, from tune_out at the cell to the first flop with its setup,
-less that flop's clock latency. flow/tune_path_delays.tcl reads both from a flow run's final database and
-parasitics in OpenROAD; TABLE holds them for every Liberty file (scripts/logic_delays.py writes it), and
-lookup picks a corner's.
+The cell takes tune on the clk_div edge after the one that raised it and starts its replica there, and the
+race ends at the first edge at which the synchroniser takes tune_out high. Beside the replica's crossing the
+race therefore counts in, from tune_out at the cell to the first flop with its setup, less that flop's clock
+latency; out, from clk_div at the logic's port to tune at the cell, must end before the cell's next edge.
+flow/tune_path_delays.tcl reads both from a flow run's final database and parasitics in OpenROAD; TABLE holds
+them for every Liberty file (scripts/logic_delays.py writes it), and lookup picks a corner's.
 """
 
 import json
@@ -27,9 +27,9 @@ ARRIVAL = re.compile(r"^\s+(\d+\.\d+)\s+data arrival time$", re.MULTILINE)
 REQUIRED = re.compile(r"^\s+(\d+\.\d+)\s+data required time$", re.MULTILINE)
 PERIOD = 4.0
 # About 20 fF for each wire between the logic and the balance cell, whose length no floorplan fixes yet; tune
-# also drives the cell's gates (2.4 um2 of gate in its hold, step and inverter devices, about 22 fF).
+# also drives the cell's flop (a NAND input and a pass switch's diffusion, about 4 fF).
 WIRE_LOAD_PF = 0.020
-TUNE_LOAD_PF = 0.042
+TUNE_LOAD_PF = 0.024
 TIMEOUT_S = 300
 
 
@@ -119,8 +119,8 @@ def lookup(process, temp, vdd, text=None):
     temperature and then in supply, the lower supply on a tie.
 
     in is negative where the first flop's clock latency exceeds its input path and setup. `text` is the
-    table's JSON (TABLE's unless given); a process it lacks, an entry without its figures, or a race delay
-    out + in that is not positive raises ValueError.
+    table's JSON (TABLE's unless given); a process it lacks, an entry without its figures, or an out, or out
+    + in, that is not positive raises ValueError.
     """
     text = TABLE.read_text() if text is None else text
     try:
@@ -134,5 +134,6 @@ def lookup(process, temp, vdd, text=None):
     name, _, _, _, out_ns, in_ns = min(same, key=lambda entry: (abs(entry[2] - temp), abs(entry[3] - vdd),
                                                                 entry[3]))
     if out_ns <= 0 or out_ns + in_ns <= 0:
-        raise ValueError(f"{name}: the logic's delays {out_ns} and {in_ns} ns give no positive race delay")
+        raise ValueError(f"{name}: the logic's delays {out_ns} and {in_ns} ns are not a path's (out and out + in "
+                         "must be positive)")
     return out_ns * 1e-9, in_ns * 1e-9, name

@@ -3,8 +3,10 @@
 tb/tune_path.sv (tune behind the word divider and the gm pin register, on a clk_div of its own) runs in
 Icarus inside ngspice through d_cosim. The cell starts from the operating point at the reset code 16, which
 the sequencer's 2 us settle stands for, and enable rises a few clk_word cycles after reset. Every trial code
-therefore meets the tail lines and na as the previous trial left them. tune carries the routed logic's own
-race delay at the corner (omera.logic_delays), so the race counts what the chip's registers would.
+therefore meets the tail lines and na as the previous trial left them. The cell's clk runs on clk_div's
+edges at the lane, CELL_LEAD ahead of the logic's own, gated to each race by tune_path's racing, and tune and
+tune_out carry the routed logic's delays at the corner (omera.logic_delays) against those edges, so the race
+counts what the chip's registers would.
 """
 
 import re
@@ -39,26 +41,36 @@ STEP_STUDY_MAX_STEP = 100e-12
 # read within 0.2 ns of those at 0.1 ns, for 23 CPU s against 82 at ss_hot.
 MAX_STEP = 500e-12
 
-# What the co-simulation itself puts on the race: d_cosim's output delay and half the pin bridge's edge on the
-# way out, the input bridge's delay on the way in. The deck adds the rest of the logic's own to tune, since
-# the race counts only their sum.
+# What the co-simulation itself puts on tune and tune_out: d_cosim's output delay and half the pin bridge's
+# edge on the way out, the input bridge's delay on the way in. The deck adds the rest of the logic's own.
 OWN_OUT = clocked_cal.LOGIC_DELAY + PIN_EDGE / 2
 OWN_IN = 1e-12
+# The logic's delays are timed from clk_div at its port, where the cell takes its clk. The deck runs the
+# cell's clk this much ahead of tune_path's clock, so that tune_out's delay (less the synchroniser's clock
+# latency, which can leave it negative) becomes one that a d_buffer can carry.
+CELL_LEAD = 100e-12
+# tune must reach the cell this long before the next clk_div edge, the cell's flop's setup with room
+TUNE_SETUP = 300e-12
 
 # clk_word cycles of the sequencer's tune time-out per rate code (five_us in rtl/sequencer.sv)
 TIMEOUT_WORDS = {0: 625, 1: 469, 2: 313, 3: 196}
 
 PIN_ORDER = [f"g{bit}" for bit in reversed(range(GM_BITS))]
-SAVED = PIN_ORDER + ["tune", "tune_out", "done", "fail"]
+SAVED = PIN_ORDER + ["tune", "clk", "tune_out", "done", "fail"]
 
 
 def clk_div_period(rate_code):
     return clocked_cal.clk_div_period(rate_code)
 
 
+# tune_path's clock waits this long for the rate pins before its first half period, and its half periods
+CLOCK_START = 1e-9
+HALF_PERIOD = {0: 2.0e-9, 1: 2.667e-9, 2: 4.0e-9, 3: 6.4e-9}
+
+
 def first_edge(rate_code):
-    """tune_path's clk_div starts low and rises half a period in."""
-    return clk_div_period(rate_code) / 2
+    """tune_path's clk_div starts low and rises CLOCK_START and half a period in."""
+    return CLOCK_START + HALF_PERIOD[rate_code]
 
 
 def enable_time(rate_code):
@@ -82,13 +94,20 @@ def corner_delays():
 
 
 def search_deck(vdd, rate_code, vvp, libraries, stop, delays):
-    """The cell at zero input, its gm pins and tune driven by tune_path, for `stop` seconds, with the logic's
-    race delay (the sum of its (out, in) delays in seconds) on tune."""
-    extra = sum(delays) - OWN_OUT - OWN_IN
-    if extra < 1e-12:
-        raise ValueError(f"the logic's race delay {sum(delays) * 1e9:.3f} ns is shorter than the co-simulation's "
-                         f"own {(OWN_OUT + OWN_IN) * 1e9:.3f} ns")
-    word = 2 * clk_div_period(rate_code)
+    """The cell at zero input, its gm pins and tune driven by tune_path and its clk by clk_div's edges gated
+    by tune_path's racing, for `stop` seconds, with the logic's (out, in) delays in seconds on tune and
+    tune_out."""
+    out_delay, in_delay = delays
+    period = clk_div_period(rate_code)
+    out_extra = out_delay - CELL_LEAD - OWN_OUT
+    in_extra = in_delay + CELL_LEAD - OWN_IN
+    if out_extra < 1e-12 or in_extra < 1e-12:
+        raise ValueError(f"the logic's delays (out {out_delay * 1e9:.3f} ns, in {in_delay * 1e9:.3f} ns) leave "
+                         f"the co-simulation's own and the cell's lead of {CELL_LEAD * 1e9:.3f} ns no room")
+    if out_delay > period - TUNE_SETUP:
+        raise ValueError(f"tune reaches the cell {out_delay * 1e9:.3f} ns after clk_div, within "
+                         f"{TUNE_SETUP * 1e9:.1f} ns of the next edge at {period * 1e9:.3f} ns")
+    word = 2 * period
     release = first_edge(rate_code) + (RESET_WORDS + 0.5) * word
     rises = enable_time(rate_code) - word / 2
     pins = " ".join(f"d_{name}" for name in PIN_ORDER)
@@ -97,19 +116,30 @@ def search_deck(vdd, rate_code, vvp, libraries, stop, delays):
     lines = ["gm trim search in one transient with tune in Icarus", spice.header().rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Xbias vdd 0 vdd nb_ctle nb_det nb_clk bias"]
     lines += [f"V{name} {name} 0 {vdd * level:.3f}" for name, level in fixed.items()]
-    lines += ["Vin_p inp 0 1.2", "Vin_n inn 0 1.2", "Vclk clk 0 0", f"X1 {detector.BALANCE_PORTS} balance",
+    half = HALF_PERIOD[rate_code]
+    clock_at = first_edge(rate_code) - CELL_LEAD - EDGE / 2
+    lines += ["Vin_p inp 0 1.2", "Vin_n inn 0 1.2",
+              f"Vclk_free clk_free 0 pulse(0 {vdd:.3f} {clock_at:.6e} {EDGE:.2e} {EDGE:.2e} {half - EDGE:.6e} "
+              f"{2 * half:.6e})",
+              f"Bclk clk 0 V = v(clk_free) * v(racing) / {vdd:.3f}",
+              f"X1 {detector.BALANCE_PORTS} balance",
               # reset falls after time 0, so that the logic sees its edge
               f"Vrst rst 0 pwl(0 {vdd:.3f} {RESET_FALL:.6e} {vdd:.3f} {RESET_FALL + EDGE:.6e} 0 "
               f"{release:.6e} 0 {release + EDGE:.6e} {vdd:.3f})",
               f"Venable enable 0 pwl(0 0 {rises:.6e} 0 {rises + EDGE:.6e} {vdd:.3f})",
               *clocked_cal.cosim_models(vdd, vvp, libraries),
-              f".model race_delay d_buffer rise_delay={extra:.4e} fall_delay={extra:.4e}",
-              "Alogic [rst enable r1 r0 tune_out] [d_rst d_enable d_rate1 d_rate0 d_tune_out] to_logic",
-              f"Asearch [d_rst d_enable d_rate1 d_rate0 d_tune_out] [{pins} d_tune_logic d_done d_fail] search",
-              "Adelay d_tune_logic d_tune race_delay",
+              f".model out_delay d_buffer rise_delay={out_extra:.4e} fall_delay={out_extra:.4e}",
+              f".model in_delay d_buffer rise_delay={in_extra:.4e} fall_delay={in_extra:.4e}",
+              "Alogic [rst enable r1 r0 tune_out] [d_rst d_enable d_rate1 d_rate0 d_tune_out_cell] to_logic",
+              "Adelay_in d_tune_out_cell d_tune_out in_delay",
+              f"Asearch [d_rst d_enable d_rate1 d_rate0 d_tune_out] [{pins} d_tune_logic d_racing d_done d_fail] "
+              "search",
+              "Adelay_out d_tune_logic d_tune out_delay",
               # The bridges give 0 at the operating point, before the logic has run, so g4 is also held high
               # until reset has given the register its code 16, and the cell starts there.
-              f"Apins [{pins} d_tune d_done d_fail] [g4_logic {' '.join(PIN_ORDER[1:])} tune done fail] to_pins",
+              f"Apins [{pins} d_tune d_racing d_done d_fail] [g4_logic {' '.join(PIN_ORDER[1:])} tune racing done "
+              "fail] "
+              "to_pins",
               f"Vg4_hold g4_hold 0 pwl(0 {vdd:.3f} {release:.6e} {vdd:.3f} {release + EDGE:.6e} 0)",
               "Bg4 g4 0 V = max(v(g4_logic), v(g4_hold))",
               ".control",
@@ -132,16 +162,17 @@ def _code(levels, vdd):
 
 
 def trials(time, waves, vdd):
-    """Each trial as (time tune rose, code on the pins then, crossing after tune in s or None, na then, time
-    since the pins last changed or None where they have held since the start).
+    """Each trial as (time tune rose, code on the pins then, crossing after the clk edge that takes tune in s
+    or None, na then, time since the pins last changed or None where they have held since the start).
 
-    `waves` maps the names of SAVED and na to their records. A tune pulse whose pins are undecided, or a
-    tune_out that is already high when tune rises, raises ValueError.
+    `waves` maps the names of SAVED and na to their records. A tune pulse whose pins are undecided, one with no
+    clk edge while it is high, or a tune_out that is already high when tune rises, raises ValueError.
     """
     time = measure._vector(time, "time")
     rises = measure.crossings(time, waves["tune"], vdd / 2, rising=True)
     falls = measure.crossings(time, waves["tune"], vdd / 2, rising=False)
     crossings = measure.crossings(time, waves["tune_out"], vdd / 2, rising=True)
+    edges = measure.crossings(time, waves["clk"], vdd / 2, rising=True)
     codes = np.zeros(time.size, dtype=int)
     for name in PIN_ORDER:
         codes = codes << 1 | (measure._vector(waves[name], name) > vdd / 2)
@@ -153,9 +184,12 @@ def trials(time, waves, vdd):
         code = _code([np.interp(rise, time, waves[name]) for name in PIN_ORDER], vdd)
         fall = falls[falls > rise]
         end = fall[0] if fall.size else time[-1]
-        crossed = crossings[(crossings > rise) & (crossings <= end)]
+        taken = edges[(edges > rise) & (edges < end)]
+        if not taken.size:
+            raise ValueError(f"no clk edge takes tune, high from {rise:.6g} s to {end:.6g} s")
+        crossed = crossings[(crossings > taken[0]) & (crossings <= end)]
         before = changes[changes < rise]
-        found.append((float(rise), code, float(crossed[0] - rise) if crossed.size else None,
+        found.append((float(rise), code, float(crossed[0] - taken[0]) if crossed.size else None,
                       float(np.interp(rise, time, waves["x1.na"])), float(rise - before[-1]) if before.size else None))
     return found
 
@@ -240,8 +274,10 @@ def run(folder, vdd, rate_code, vvp, libraries, delays):
 
 
 def step_deck(vdd, from_code, to_code, delay):
-    """The cell at `from_code`, its gm pins stepped to `to_code` at STEP_AT and tune raised `delay` later."""
+    """The cell at `from_code`, its gm pins stepped to `to_code` at STEP_AT, tune raised `delay` later and taken
+    by a clk edge 1 ns after that."""
     rise = STEP_AT + delay
+    clock = rise + 1e-9
     lines = ["replica timed after a gm code step", spice.header().rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Xbias vdd 0 vdd nb_ctle nb_det nb_clk bias"]
     fixed = {f"r{index}": 0 for index in range(2)}
@@ -251,26 +287,29 @@ def step_deck(vdd, from_code, to_code, delay):
         lines.append(f"Vg{index} g{index} 0 pwl(0 {vdd * old:.3f} {STEP_AT:.4e} {vdd * old:.3f} "
                      f"{STEP_AT + PIN_EDGE:.4e} {vdd * new:.3f})")
     lines += [f"Vtune tune 0 pwl(0 0 {rise:.6e} 0 {rise + PIN_EDGE:.6e} {vdd:.3f})",
-              "Vin_p inp 0 1.2", "Vin_n inn 0 1.2", "Vclk clk 0 0", f"X1 {detector.BALANCE_PORTS} balance",
-              ".control", "save tune tune_out x1.na",
-              f"tran {STEP_STUDY_MAX_STEP:.3e} {rise + RACE:.6e} 0 {STEP_STUDY_MAX_STEP:.3e}",
-              "wrdata record.txt v(tune) v(tune_out) v(x1.na)", ".endc", ".end"]
+              f"Vclk clk 0 pwl(0 0 {clock:.6e} 0 {clock + EDGE:.6e} {vdd:.3f})",
+              "Vin_p inp 0 1.2", "Vin_n inn 0 1.2", f"X1 {detector.BALANCE_PORTS} balance",
+              ".control", "save tune clk tune_out x1.na",
+              f"tran {STEP_STUDY_MAX_STEP:.3e} {clock + RACE:.6e} 0 {STEP_STUDY_MAX_STEP:.3e}",
+              "wrdata record.txt v(tune) v(clk) v(tune_out) v(x1.na)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def timed_after_step(folder, vdd, from_code, to_code, delay):
-    """(crossing after tune in s or None, na when tune rises) with tune raised `delay` after the step."""
+    """(crossing after the clk edge that takes tune in s or None, na when tune rises) with tune raised `delay`
+    after the step."""
     name = f"step{from_code}to{to_code}_{delay * 1e9:.0f}ns"
     spice.run(step_deck(vdd, from_code, to_code, delay), Path(folder) / name, "step")
-    time, (tune, tune_out, na) = spice.read_wrdata(Path(folder) / name / "record.txt", 3)
+    time, (tune, clk, tune_out, na) = spice.read_wrdata(Path(folder) / name / "record.txt", 4)
     rise = measure.crossings(time, tune, vdd / 2, rising=True)
-    if rise.size != 1:
-        raise spice.SimulationError(f"{folder}/{name}: tune rises {rise.size} times")
+    edge = measure.crossings(time, clk, vdd / 2, rising=True)
+    if rise.size != 1 or edge.size != 1:
+        raise spice.SimulationError(f"{folder}/{name}: tune rises {rise.size} times and clk {edge.size}")
     if np.interp(rise[0], time, tune_out) > vdd / 2:
         raise spice.SimulationError(f"{folder}/{name}: tune_out is high when tune rises")
     crossed = measure.crossings(time, tune_out, vdd / 2, rising=True)
-    crossed = crossed[crossed > rise[0]]
-    return (float(crossed[0] - rise[0]) if crossed.size else None), float(np.interp(rise[0], time, na))
+    crossed = crossed[crossed > edge[0]]
+    return (float(crossed[0] - edge[0]) if crossed.size else None), float(np.interp(rise[0], time, na))
 
 
 def search(folder, vdd, rate_code=0, delays=None, name=None):

@@ -1,8 +1,9 @@
 // Trims the detector's transconductors (g) by timing its replica integrator against a window of clk_div
 // periods set by the rate, 64 ns at every rate. Each trial sets g, rests 512 ns with tune low while the replica
-// is reset, raises tune and counts periods until the synchronised tune_out rises, and a crossing later than the
-// window (or none) keeps the trial bit, from the MSB down. We then keep whichever of the last late code and the
-// code above it crossed nearer the window, and raise fail when even 31 crosses late or even 0 crosses early.
+// is reset, raises tune and counts periods from the clk_div edge after it, on which the cell starts its
+// replica, until the synchronised tune_out rises, and a crossing later than the window (or none) keeps the
+// trial bit, from the MSB down. We then keep whichever of the last late code and the code above it crossed
+// nearer the window, and raise fail when even 31 crosses late or even 0 crosses early.
 module tune (
     input  logic       clk_div,
     input  logic       rst_n,
@@ -16,7 +17,10 @@ module tune (
     output logic       fail
 );
 
-    localparam logic [5:0] SYNC_LATENCY = 6'd2;
+    // Edges after tune's own before the count runs: the cell takes tune on the next clk_div edge, so that
+    // the race starts from clk_div at the cell rather than from this logic's output delay, and the
+    // synchroniser takes two more.
+    localparam logic [5:0] LATENCY = 6'd3;
 
     localparam logic [3:0] IDLE    = 4'd0;
     localparam logic [3:0] LOAD    = 4'd1;
@@ -182,11 +186,11 @@ module tune (
                         state    <= RACE;
                     end
 
-                // Count is the number of edges since tune rose, SYNC_LATENCY of them the synchroniser's. The
-                // crossing is the count less those (never below 0), and over and under carry it less the
-                // window and the window less it, as signed counts. They and the flags for the rest, the
-                // synchroniser and the limit are kept a clock ahead, so no subtraction or comparison lies in
-                // front of the race's own decision.
+                // Count is the number of edges since tune rose, LATENCY of them the cell's and the
+                // synchroniser's. The crossing is the count less those (never below 0), and over and under
+                // carry it less the window and the window less it, as signed counts. They and the flags for the
+                // rest, the synchroniser and the limit are kept a clock ahead, so no subtraction or comparison
+                // lies in front of the race's own decision.
                 RACE:
                     if (crossed || at_limit) begin
                         tune_pin <= 1'b0;
@@ -195,7 +199,7 @@ module tune (
                         state    <= MEASURE;
                     end else begin
                         count    <= count + 6'd1;
-                        synced   <= count + 6'd1 >= SYNC_LATENCY;
+                        synced   <= count + 6'd1 >= LATENCY;
                         at_limit <= count + 6'd1 == limit;
                         if (synced) begin
                             over  <= over + 6'd1;

@@ -83,6 +83,26 @@ Xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 Xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ stacked, doubled
 .ends balance_nand
 
+* Rising-edge flop that starts the replica: q takes d on clk rising, and d low clears q while clk is low, so
+* the operating point holds q low with no latch left undecided. clk reaches the slave's n switch straight
+* from the pin, which leaves the pass switch and one inverter between the edge and q.
+.subckt balance_dff d clk q vdd vss
+Xck_inv clk ckb vdd vss balance_inv
+Xm_n d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ master in, open while clk is low, minimum size
+Xm_p d clk m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same
+Xm_inv m mb vdd vss balance_inv
+Xmk_inv mb mk vdd vss balance_inv
+Xmk_n mk clk m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ master keeper, closed while clk is high
+Xmk_p mk ckb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same
+Xs_n mb clk s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ slave in, wide: s falling on this switch starts the race
+Xs_p mb ckb s vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same
+Xq_p q s vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ drives the replica's switches and tune_b, about 20 fF
+Xq_n q s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same
+Xsk q d sk vdd vss balance_nand
+Xsk_n sk ckb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ slave keeper, closed while clk is low, minimum size
+Xsk_p sk clk s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same
+.ends balance_dff
+
 .subckt balance_nor a b y vdd vss
 Xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ stacked, doubled
 Xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ stacked, doubled
@@ -377,18 +397,18 @@ Xc_buf2 q_b out vdd vss balance_inv
 Xc_dummy qb qb_load vdd vss balance_inv
 
 * tuning replica
-* LPF1's array integrating a step onto four strips like c1. Held shorted while tune = 0, then
-* the step moves its second gate from ra to rb and tune_out rises when the output reaches four
-* steps, about 63 ns after tune at the right code, half a code inside the logic's 64 ns. The
-* array's pair is LPF1's scaled six times in W and L, at the same W/L and current, so it keeps the
-* filters' inversion level with a sixth of the offset. With LPF1's own pair the replica's offset
-* was as large as its step.
+* LPF1's array integrating a step onto four strips like c1. Held shorted until the clk edge that
+* takes tune (tr high), then the step moves its second gate from ra to rb and tune_out rises when
+* the output reaches four steps, about 63 ns later at the right code, half a code inside the logic's
+* 64 ns. The array's pair is LPF1's scaled six times in W and L, at the same W/L and current, so it
+* keeps the filters' inversion level with a sixth of the offset. With LPF1's own pair the replica's
+* offset was as large as its step.
 Xa_rep yp yn ra rg na tl0 tl1 tl2 tx0 tx1 tx2 tu1 tu2 tu3 vss balance_array pw=15 pl=1.5
 Xly_p yp my vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ up to 23 uA, large and long so its mismatch stays near 1 % of the step's current
 Xly_n yn my vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ same as ly_p
 Xrmy_p yp my vss sky130_fd_pr__res_high_po w=0.35 l=536   $ 500 kohm common-mode sense
 Xrmy_n yn my vss sky130_fd_pr__res_high_po w=0.35 l=536   $ same as rmy_p
-Xc_rep yp yn sky130_fd_pr__cap_mim_m3_1 w=5 l=27.9 mult=4 m=4   $ 1.16 pF, 2 % (half a code) short of 64 ns at the tt code, which the logic's own race delay of 0.8 to 2.3 ns over the corners uses up
+Xc_rep yp yn sky130_fd_pr__cap_mim_m3_1 w=5 l=27.9 mult=4 m=4   $ 1.16 pF, 2 % (half a code) short of 64 ns at the tt code, so that the logic's lowest in-window code is the filters' own
 Cyp yp vss 5f   $ est. wire
 Cyn yn vss 5f   $ est. wire
 
@@ -403,12 +423,12 @@ Xrt3 th3 thb vss sky130_fd_pr__res_high_po w=1.41 l=14   $ unit, 141 mV across t
 Xth_n thb na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 mult=12 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 9.6 uA
 
 * hold and step switches
-Xtune_inv tune tune_b vdd vss balance_inv
+Xtune_inv tr tune_b vdd vss balance_inv
 Xhold_n yp tune_b yn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ shorts the integrator, no current flows in it
-Xhold_p yp tune yn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt, the outputs sit near 1 V
+Xhold_p yp tr yn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt, the outputs sit near 1 V
 Xstep_an rg tune_b ra vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives one gate line only
-Xstep_ap rg tune ra vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same
-Xstep_bn rg tune rb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same
+Xstep_ap rg tr ra vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same
+Xstep_bn rg tr rb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ same
 Xstep_bp rg tune_b rb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same
 
 * threshold detector
@@ -429,5 +449,10 @@ Xel_a ea ea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 Xel_b eb ea vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as el_a
 Xd_inv1 eb dx1 vdd vss balance_inv
 Xd_inv2 dx1 tune_out vdd vss balance_inv
+
+* tune taken on clk_div's edge at the lane, so that the race starts from clk_div at the cell whatever the
+* logic's own output delay (0.8 to 2.2 ns over the corners); listed last so that the devices above keep
+* the mismatch draws of the fixed-seed runs made before it
+Xtune_ff tune clk tr vdd vss balance_dff
 
 .ends balance

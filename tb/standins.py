@@ -24,7 +24,8 @@ def sign_magnitude(trim):
 
 
 class Replica:
-    """The detector's replica integrator: crosses 64 ns after tune at `right_code`, earlier with more gm.
+    """The detector's replica integrator: crosses 64 ns after the clk edge that takes tune at `right_code`,
+    earlier with more gm.
 
     With `droop`, the shared bias falls at every code change and recovers over `recovery_ns`, so a trial timed
     `age` ns after the change crosses 1 + droop exp(-age / recovery_ns) times later.
@@ -57,7 +58,8 @@ class Replica:
             await Edge(gm)
             self.changed_ns = get_sim_time("ns")
 
-    async def drive(self, tune, tune_out, gm):
+    async def drive(self, clk, tune, tune_out, gm):
+        """As the cell: each crossing is timed from the first clk rising edge after tune rises."""
         tune_out.value = int(self.stuck_high)
         if self.stuck_high:
             return
@@ -65,6 +67,7 @@ class Replica:
         try:
             while True:
                 await RisingEdge(tune)
+                await RisingEdge(clk)
                 delay = self.slowed(self.crossing_ns(int(gm.value)), get_sim_time("ns"))
                 fell = FallingEdge(tune)
                 if delay is None or delay <= 0:

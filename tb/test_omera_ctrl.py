@@ -59,7 +59,7 @@ class Lane:
 
     async def run(self):
         dut, draw = self.dut, self.generator.random
-        cocotb.start_soon(self.replica.drive(dut.tune, dut.tune_out, dut.gm_trim))
+        cocotb.start_soon(self.replica.drive(dut.clk_div, dut.tune, dut.tune_out, dut.gm_trim))
         cocotb.start_soon(self.watch_boost())
         pins = common.Pins(dut, "state", "boost", "trim_even", "trim_odd", "trim_det")
         position = 0

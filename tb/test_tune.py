@@ -9,7 +9,7 @@ from standins import CLK_DIV_NS, Replica, expected_tune
 async def search(dut, rate, replica):
     """One whole search; returns (code, fail, time taken in ns)."""
     dut.rate.value = rate
-    watcher = cocotb.start_soon(replica.drive(dut.tune_pin, dut.tune_out, dut.code))
+    watcher = cocotb.start_soon(replica.drive(dut.clk_div, dut.tune_pin, dut.tune_out, dut.code))
     await FallingEdge(dut.clk_div)
     dut.enable.value = 1
     began = cocotb.utils.get_sim_time("ns")
@@ -99,7 +99,7 @@ async def stuck_replica_stalls(dut):
     # tune_out never falls, so no trial may start; the sequencer's time-out covers this
     await start(dut, 0)
     replica = Replica(7.0, stuck_high=True)
-    cocotb.start_soon(replica.drive(dut.tune_pin, dut.tune_out, dut.code))
+    cocotb.start_soon(replica.drive(dut.clk_div, dut.tune_pin, dut.tune_out, dut.code))
     dut.enable.value = 1
     await Timer(3000, "ns")
     assert common.value(dut.done) == 0

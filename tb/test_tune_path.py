@@ -1,5 +1,6 @@
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import Edge, FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 import common
 from standins import Replica, expected_tune
@@ -10,7 +11,7 @@ from standins import Replica, expected_tune
 async def pins_hold_the_chosen_code_at_done(dut, rate):
     # The last trial of right code 3.3 is 3 and the search keeps 4, so pins read on done must show 4.
     replica = Replica(3.3)
-    cocotb.start_soon(replica.drive(dut.tune, dut.tune_out, dut.gm_trim))
+    cocotb.start_soon(replica.drive(dut.clk_div, dut.tune, dut.tune_out, dut.gm_trim))
     dut.rate.value = rate
     dut.enable.value = 0
     dut.tune_out.value = 0
@@ -28,5 +29,37 @@ async def pins_hold_the_chosen_code_at_done(dut, rate):
     assert common.value(dut.fail_pin) == 0
 
 
+@cocotb.test()
+async def racing_follows_tune_on_clk_divs_falling_edges(dut):
+    # racing, the bench's gate for the cell's clk, is low through reset and the first rest, rises half a
+    # clk_div period after tune (2 ns at 2 Gb/s) and falls half a period after tune falls
+    changes = []
+
+    async def record():
+        while True:
+            await Edge(dut.racing)
+            changes.append((get_sim_time("ps"), common.value(dut.racing)))
+
+    cocotb.start_soon(Replica(3.3).drive(dut.clk_div, dut.tune, dut.tune_out, dut.gm_trim))
+    cocotb.start_soon(record())
+    dut.rate.value = 0
+    dut.enable.value = 0
+    dut.tune_out.value = 0
+    dut.rst_n.value = 1
+    await Timer(1, "ns")
+    dut.rst_n.value = 0
+    await Timer(40, "ns")
+    dut.rst_n.value = 1
+    await Timer(100, "ns")
+    dut.enable.value = 1
+    await RisingEdge(dut.tune)
+    rose = get_sim_time("ps")
+    assert changes == []
+    await FallingEdge(dut.tune)
+    fell = get_sim_time("ps")
+    await Timer(10, "ns")
+    assert changes == [(rose + 2000, 1), (fell + 2000, 0)]
+
+
 def test_tune_path():
-    common.run("tune_path", "test_tune_path", ["sync2", "tune"], expected_tests=2, benches=["tune_path"])
+    common.run("tune_path", "test_tune_path", ["sync2", "tune"], expected_tests=3, benches=["tune_path"])

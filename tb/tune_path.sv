@@ -1,5 +1,5 @@
 // tune behind the word divider and the gm pin register that omera_ctrl puts around it, on a clk_div of the
-// rate's own period from the bench, so that the analog side carries no clock edges
+// rate's own period, with the gate for the balance cell's clk
 module tune_path (
     input  logic       rst_n,
     input  logic       enable,
@@ -7,6 +7,7 @@ module tune_path (
     input  logic       tune_out,
     output logic [4:0] gm_trim,
     output logic       tune,
+    output logic       racing,
     output logic       done_pin,
     output logic       fail_pin
 );
@@ -23,7 +24,21 @@ module tune_path (
             default: half = 6.4;
         endcase
 
-    always #(half) clk_div = ~clk_div;
+    // The first half period waits 1 ns for the rate pins, which reach the logic a step after time 0, so that
+    // clk_div first rises 1 ns and half the rate's period in (omera.tune_cosim.first_edge).
+    initial begin
+        #1;
+        forever #(half) clk_div = ~clk_div;
+    end
+
+    // The bench gates the cell's clk with racing, as a clock gate does it, to the edges from the one after
+    // tune rises to tune's fall: the cell's flop takes tune on the first, and its comparator is clocked while
+    // the replica races but not through the rests, which keeps their decisions out of the transient's cost.
+    // racing changes while clk_div is low.
+    initial racing = 1'b0;
+
+    always @(negedge clk_div)
+        racing <= tune;
 
     logic       word_phase;
     logic       clk_word;

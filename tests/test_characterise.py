@@ -140,13 +140,14 @@ def test_slicer_thresholds_by_code(monkeypatch, tmp_path):
 
 
 def replica_run(crossings, early=()):
-    """A fake replica deck: tune_out rises at each code's crossing after tune (10 ns), or never."""
+    """A fake replica deck: tune_out rises at each code's crossing after the clk edge that takes tune (11 ns),
+    or never."""
     def run(deck, folder, name, expect=()):
         time = np.arange(0, 110e-9, 0.5e-9)
         for code, crossing in crossings.items():
             wave = np.zeros(time.size)
             if crossing is not None:
-                wave[time > 10e-9 + 20e-12 + crossing] = 1.8
+                wave[time > 11e-9 + 20e-12 + crossing] = 1.8
             if code in early:
                 wave[:5] = 1.8
             np.savetxt(folder / f"tune{code}.txt", np.column_stack([time, wave]))

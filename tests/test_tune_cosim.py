@@ -10,10 +10,12 @@ STEP = 0.1e-9
 
 
 def record(trials, stop, done_at=None, final=None, fail=0, na=0.65):
-    """Waveforms of a search: each trial (start, code, tune high for, crossing or None), pins set 20 ns ahead
-    of tune, then done at `done_at` with `final` on the pins."""
+    """Waveforms of a search: each trial (start, code, tune high for, crossing after tune or None), pins set
+    20 ns ahead of tune, clk rising at 2 ns and every 4 ns after, then done at `done_at` with `final` on the
+    pins."""
     time = np.arange(0.0, stop, STEP)
     waves = {name: np.zeros_like(time) for name in tune_cosim.SAVED}
+    waves["clk"] = VDD * ((np.round(time / STEP).astype(int) - 20) % 40 < 20)
     waves["x1.na"] = np.full_like(time, na)
     code = np.full_like(time, tune_cosim.RESET_CODE, dtype=int)
     for start, trial, high, crossed in trials:
@@ -31,7 +33,7 @@ def record(trials, stop, done_at=None, final=None, fail=0, na=0.65):
 
 
 def test_each_trial_reads_its_code_and_crossing():
-    # 16 crosses at 40 ns, 24 never, 20 at 62.3 ns
+    # 16 crosses 40 ns after tune, 24 never, 20 at 62.3 ns; each is read from the clk edge 2 ns after tune
     time, waves = record([(100e-9, 16, 42e-9, 40e-9), (300e-9, 24, 80e-9, None), (500e-9, 20, 64.4e-9, 62.3e-9)],
                          800e-9)
     found = tune_cosim.trials(time, waves, VDD)
@@ -40,9 +42,9 @@ def test_each_trial_reads_its_code_and_crossing():
     # the pins change 20 ns ahead of tune, but 16 has held since the start
     assert found[0][4] is None
     assert [found[1][4], found[2][4]] == pytest.approx([20e-9, 20e-9], abs=0.2e-9)
-    assert found[0][2] == pytest.approx(40e-9, abs=0.2e-9)
+    assert found[0][2] == pytest.approx(38e-9, abs=0.2e-9)
     assert found[1][2] is None
-    assert found[2][2] == pytest.approx(62.3e-9, abs=0.2e-9)
+    assert found[2][2] == pytest.approx(60.3e-9, abs=0.2e-9)
     assert found[0][3] == pytest.approx(0.65)
 
 
@@ -68,6 +70,19 @@ def test_no_done_gives_no_outcome():
 def test_an_undecided_pin_fails():
     time, waves = record([(100e-9, 16, 42e-9, 40e-9)], 200e-9)
     waves["g2"][:] = VDD / 2
+    with pytest.raises(ValueError):
+        tune_cosim.trials(time, waves, VDD)
+
+
+def test_a_crossing_before_the_clk_edge_is_not_read():
+    # tune_out rising 1 ns after tune, before the edge that starts the replica, is not its crossing
+    time, waves = record([(100e-9, 16, 42e-9, 1e-9)], 200e-9)
+    assert tune_cosim.trials(time, waves, VDD)[0][2] is None
+
+
+def test_a_tune_pulse_with_no_clk_edge_fails():
+    time, waves = record([(100e-9, 16, 42e-9, 40e-9)], 200e-9)
+    waves["clk"][:] = 0
     with pytest.raises(ValueError):
         tune_cosim.trials(time, waves, VDD)
 
@@ -128,15 +143,61 @@ def signoff_files(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "/netlist.spice")
 
 
-def test_the_deck_adds_the_logic_race_delay_beyond_the_cosimulations_own(signoff_files):
-    deck = tune_cosim.search_deck(VDD, 0, "tune_path.vvp", tune_cosim.Path("/lib"), 5e-6, (2.3e-9, -0.25e-9))
-    found = re.search(r"^\.model race_delay d_buffer rise_delay=(\S+) fall_delay=(\S+)$", deck, re.MULTILINE)
-    # 2.05 ns less the co-simulation's 0.1 ns, half of the 0.1 ns pin edge and the input bridge's 1 ps
-    assert float(found.group(1)) == float(found.group(2)) == pytest.approx(1.899e-9, rel=1e-3)
-    assert "Adelay d_tune_logic d_tune race_delay" in deck
-    assert re.search(r"^Asearch \[[^]]*d_tune_out\] \[[^]]*d_tune_logic d_done d_fail\] search$", deck, re.MULTILINE)
+def test_the_deck_puts_the_logic_delays_on_tune_and_tune_out(signoff_files):
+    deck = tune_cosim.search_deck(VDD, 0, "tune_path.vvp", tune_cosim.Path("/lib"), 5e-6, (2.3e-9, -0.03e-9))
+    out = re.search(r"^\.model out_delay d_buffer rise_delay=(\S+) fall_delay=(\S+)$", deck, re.MULTILINE)
+    into = re.search(r"^\.model in_delay d_buffer rise_delay=(\S+) fall_delay=(\S+)$", deck, re.MULTILINE)
+    # out: 2.3 ns less the cell's 0.1 ns lead, the co-simulation's 0.1 ns and half of the 0.1 ns pin edge
+    assert float(out.group(1)) == float(out.group(2)) == pytest.approx(2.05e-9, rel=1e-3)
+    # in: -0.03 ns and the 0.1 ns lead, less the input bridge's 1 ps
+    assert float(into.group(1)) == float(into.group(2)) == pytest.approx(0.069e-9, rel=1e-3)
+    assert "Adelay_out d_tune_logic d_tune out_delay" in deck
+    assert "Adelay_in d_tune_out_cell d_tune_out in_delay" in deck
+    assert re.search(r"^Asearch \[[^]]*d_tune_out\] \[[^]]*d_tune_logic d_racing d_done d_fail\] search$", deck,
+                     re.MULTILINE)
 
 
-def test_a_delay_shorter_than_the_cosimulations_own_fails(signoff_files):
-    with pytest.raises(ValueError, match="shorter"):
-        tune_cosim.search_deck(VDD, 0, "tune_path.vvp", tune_cosim.Path("/lib"), 5e-6, (0.3e-9, -0.2e-9))
+def test_the_cells_clock_leads_the_logics_and_is_gated_by_racing(signoff_files):
+    # tune_path's clk_div first rises at 3 ns at 2 Gb/s and 7.4 ns at 0.625 Gb/s; the cell's 0.1 ns before
+    for rate_code, period in ((0, 4e-9), (3, 12.8e-9)):
+        deck = tune_cosim.search_deck(VDD, rate_code, "tune_path.vvp", tune_cosim.Path("/lib"), 5e-6,
+                                      (2.3e-9, 0.03e-9))
+        found = re.search(r"^Vclk_free clk_free 0 pulse\(0 \S+ (\S+) (\S+) \S+ (\S+) (\S+)\)$", deck, re.MULTILINE)
+        delay, edge, high, every = (float(found.group(index)) for index in range(1, 5))
+        assert delay + edge / 2 == pytest.approx(1e-9 + period / 2 - 0.1e-9, abs=1e-13)
+        assert every == pytest.approx(period)
+        assert high + edge == pytest.approx(period / 2)
+        assert re.search(r"^Bclk clk 0 V = v\(clk_free\) \* v\(racing\) / 1\.800$", deck, re.MULTILINE)
+        assert re.search(r"^Asearch \[[^]]*\] \[[^]]* d_tune_logic d_racing d_done d_fail\] search$", deck,
+                         re.MULTILINE)
+        assert re.search(r"^Apins \[[^]]* d_tune d_racing d_done d_fail\] \[[^]]* tune racing done fail\] to_pins$",
+                         deck, re.MULTILINE)
+
+
+def test_the_half_periods_are_tune_paths():
+    text = (tune_cosim.ROOT / "tb" / "tune_path.sv").read_text()
+    halves = [float(value) * 1e-9 for value in re.findall(r"2'd[0-2]:\s+half = ([0-9.]+);|default: half = ([0-9.]+);",
+                                                          text) for value in value if value]
+    assert halves == pytest.approx([tune_cosim.HALF_PERIOD[rate] for rate in range(4)], abs=1e-15)
+    assert re.search(r"output logic\s+tune,\s+output logic\s+racing,\s+output logic\s+done_pin", text)
+    assert re.search(r"always @\(negedge clk_div\)\s+racing <= tune;", text)
+
+
+def test_delays_that_leave_no_room_fail(signoff_files):
+    with pytest.raises(ValueError, match="no room"):
+        tune_cosim.search_deck(VDD, 0, "tune_path.vvp", tune_cosim.Path("/lib"), 5e-6, (0.2e-9, 0.0))
+    with pytest.raises(ValueError, match="no room"):
+        tune_cosim.search_deck(VDD, 0, "tune_path.vvp", tune_cosim.Path("/lib"), 5e-6, (2.3e-9, -0.2e-9))
+
+
+def test_tune_too_late_for_the_next_edge_fails(signoff_files):
+    with pytest.raises(ValueError, match="next edge"):
+        tune_cosim.search_deck(VDD, 0, "tune_path.vvp", tune_cosim.Path("/lib"), 5e-6, (3.8e-9, 0.0))
+    tune_cosim.search_deck(VDD, 3, "tune_path.vvp", tune_cosim.Path("/lib"), 5e-6, (3.8e-9, 0.0))
+
+
+def test_the_first_edge_follows_tune_path_clock():
+    text = (tune_cosim.ROOT / "tb" / "tune_path.sv").read_text()
+    assert re.search(r"initial begin\s+#1;\s+forever #\(half\) clk_div = ~clk_div;", text)
+    assert tune_cosim.first_edge(0) == pytest.approx(3e-9)
+    assert tune_cosim.first_edge(3) == pytest.approx(7.4e-9)

@@ -132,7 +132,7 @@ set it to the cores you were given, as in `OMERA_WORKERS=1 make balance`.
 | `make layout` | the CTLE drawn by Magic, then DRC, LVS and extraction |
 | `make model`, `make logic` | the model's twelve cases and the rail case at `CORNER`; the logic bench |
 | `make flow` | the logic through ORFS on sky130hd (flow/run.sh) and its figures |
-| `make logic-delays` | the flow, then omera/logic_delays.json: the routed logic's delays on the gm search's race at every Liberty corner, which the benches' co-simulation adds (scripts/logic_delays.py) |
+| `make logic-delays` | the flow, then omera/logic_delays.json: the routed logic's delays on the gm search's path at every Liberty corner, which the benches' co-simulation puts on tune and tune_out (scripts/logic_delays.py) |
 | `make adapt` | training on the committed tt parameters, or at `CORNER` when it is given |
 | `make params` | tests/cases/model_params_tt.json, characterised through signoff at tt |
 | `make detector_cases` | the detector bench's least slopes, balance levels and nominal references at tt, ss_hot and ff_cold (tests/cases/detector_*.json), after `make params` |
@@ -154,7 +154,7 @@ set it to the cores you were given, as in `OMERA_WORKERS=1 make balance`.
 | `linkmodel/` | the link model: parameters, channel and CTLE per code, detector, slicers, closed loop, spectrum |
 | `layout/` | the CTLE's drawing script (ctle.tcl), which places and wires the kit's generated devices |
 | `rtl/` | the control logic, one SystemVerilog module a file |
-| `flow/` | the logic's ORFS configuration, SDC, run script and the race-delay report (tune_path_delays.tcl) |
+| `flow/` | the logic's ORFS configuration, SDC, run script and the gm search's path-delay report (tune_path_delays.tcl) |
 | `tb/` | cocotb tests of each module and the Icarus reset test |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, crossed corners, registers, plots |

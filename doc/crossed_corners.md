@@ -51,9 +51,9 @@ frontend figures from a re-run with the CTLE as it stood then (its input pass ga
 | ctle | ctle | largest DC gain step between codes, dB | 0.13 | 0.11 | 0.09 | 0.12 | none | |
 | ctle | ctle | supply current, mA | 2.40 | 5.11 | 5.48 | 2.26 | none | |
 | ctle | ctle_cal | output in cal mode with PRBS on the pads, mVpp | 0.028 | 0.044 | 0.023 | 0.014 | 1 | yes |
-| balance | tune | gm code of the logic's own search at 2.0 / 0.625 Gb/s (margin to a rail) | 26 / 26 (5) | 12 (12) | 14 (14) | 20 (11) | 2 codes | yes |
-| balance | tune | f1 after the searches, error, worst, % | 6.22 | 21.19 | 22.37 | 1.09 | 5 | no at ss_cold, ff_hot, ss_rclow |
-| balance | tune | worst f2 after the searches, error, worst, % | 10.54 | 20.42 | 20.42 | 5.28 | 5 | no at every crossing |
+| balance | tune | gm code of the logic's own search at 2.0 Gb/s (margin to a rail) | 25 (6) | 11 (11) | 13 (13) | 19 (12) | 2 codes | yes |
+| balance | tune | f1 after the searches, error, worst, % | 3.33 | 17.26 | 18.87 | 3.33 | 5 | no at ff_hot, ss_rclow |
+| balance | tune | worst f2 after the searches, error, worst, % | 7.11 | 16.58 | 17.04 | 3.97 | 5 | no at ss_cold, ff_hot, ss_rclow |
 
 The CTLE rows hold at every crossing. Its supply current follows the bias, which is set by a res_high_po,
 so it runs from 2.3 mA with high resistors to 5.5 mA with low ones. The boost at ss_rclow, 15.2 dB, is the
@@ -61,14 +61,13 @@ lowest seen at any corner, 2.2 dB above the row, because low degeneration resist
 the boost is measured against. The four-codes headroom on 14 dB (R2) is judged by the model's balance map,
 which is not run at the crossings.
 
-The tune bench runs the logic's own gm search on the detector (tune.sv in co-simulation, at 2.0 and 0.625
-Gb/s, with the routed logic's delays on its race and at 2 Gb/s also with them 20 % shorter and longer) and
-measures the filters at the codes it ends on (runs AC0, schematic, in the design notes, the gm search with the logic's
-own delays). Both rates keep the same code at every crossing, two or more codes from either rail. The
-logic's 2.02 ns at ss_cold and 2.33 ns at ss_rclow (0.84 and 1.05 ns at the ff crossings) lift each search
-a code above where it ended without them (runs C1: 25 or 24, 11, 13 and 19), so f2 misses at ff_rchigh too
-(5.28 %) and at ss_cold is 10.54 % high (25 with the delays 20 % shorter). At ff_hot and ss_rclow, where low
-passives meet 125 C, both cutoffs are 20 to 22 % high. The replica's pair
+The tune bench runs the logic's own gm search on the detector (tune.sv in co-simulation with the cell
+clocked on clk_div, which takes tune on the edge after the logic raises it, and tune and tune_out carrying
+the routed logic's delays) and measures the filters at the codes it ends on. Runs AC3 (schematic, in the
+design notes, the gm search with the logic's own delays) ran it at 2 Gb/s with the delays as they are and
+20 % shorter and longer, and all three searches kept the same code at every crossing, six or more codes
+from either rail. Both cutoffs hold at ff_rchigh, and at ss_cold f2 is 7.11 % high. At ff_hot and ss_rclow,
+where low passives meet 125 C, both cutoffs are 17 to 19 % high. The replica's pair
 is six times longer than the filters', and the two part at the larger current that low passives give the
 constant-gm bias at 125 C, while each filter's pole also holds its loads' output conductance and its
 devices' capacitance, which do not follow the array's gm/C. The case stays on the pending list

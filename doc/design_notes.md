@@ -2546,6 +2546,92 @@ the logic's delays.
 | ss, 1.71 V, 125 C, low passives | 14 / 14 | 22.37 % | 20.42 % |
 | ff, 1.89 V, -40 C, high passives | 20 / 20 | 1.09 % | 5.28 % |
 
+### Attempt 3: the cell takes tune on clk_div (kept)
+
+The fault is that the race starts where the logic's output delay puts it. The balance cell now takes tune
+in a flop of its own (balance_dff: a static master-slave flop whose slave is cleared while tune is low, so
+the operating point holds its output low) on clk_div's edge at the lane, the edge after the one that raised
+tune, and the replica's hold and step switches follow that flop. tune.sv counts one edge more before its
+count runs (LATENCY 3: the cell's edge and the synchroniser's two). Against clk_div at the cell the race is
+then the flop's clock to tune_b (0.15 ns at tt, 0.22 at ss_hot, 0.11 at ff_cold, schematic), the crossing,
+and tune_out's path to the first synchroniser flop with its setup less that flop's clock latency (0.06,
+0.15 and 0.02 ns); tune's own delay of 0.8 to 2.2 ns need only end before the cell's next edge, 1.3 ns of
+room at ss_hot with the delays 20 % longer. The replica and the window are unchanged, so the replica's
+half-code shortening again lands the logic's lowest in-window code on the filters' own.
+
+The co-simulation clocks the cell on clk_div's edges 0.1 ns ahead of tune_path's own clock and puts the
+logic's out delay, less that lead, on tune and its in delay, with that lead, on tune_out, so that a
+negative in delay can be carried. The cell's clk is gated, as a clock gate does it, by tune_path's racing,
+which follows tune on clk_div's falling edges, so the cell sees the edges from the one after tune rises to
+tune's fall: its comparator is clocked while the replica races and not through the rests, where the chip
+clocks it too; the bench held that clock low throughout before. Clocked throughout, a search at tt took
+239 CPU s (47,342 time points, 80 % of the time in device loading) where it took about 25. Gated, the tune
+bench's four searches and filters took 283 to 296 CPU s a corner (runs A5), where they took about 75.
+
+The flow was run again for tune.sv's new count (make logic-delays), with tune's load now the flop's input
+and the wire, 24 fF: in is 0.061, 0.150 and 0.021 ns at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, out
+1.232, 2.236 and 0.832 ns.
+
+Runs A5 are the tune bench at tt, ss_hot and ff_cold, schematic, on that table; every one of the four
+searches at each corner kept the same code (runs A3, with the cell's clk running throughout the search, kept
+the same codes and crossings).
+
+| Corner | Code, 2.0 / 0.625 Gb/s and delays 20 % shorter / longer | f1 error | f2 error, worst rate | Crossing at the kept code and the one below, ns |
+|---|---|---|---|---|
+| tt | 15 | 0.02 % | 0.87 % | 62.8 and 64.7 |
+| ss_hot | 23 | 0.52 % | 3.44 % | 63.3 and 65.2 |
+| ff_cold | 6 | 0.07 % | 3.59 % | 63.4 and 66.8 |
+
+At ss_hot code 23 crosses 0.55 ns inside the window with tune_out's delay counted, and the delays' 20 %
+spread moves that by 0.03 ns. Runs AM4 are the detector bench's tuning and filters alone over its ten
+samples, as runs AM0, with the cell's clk running throughout the search and on the table of d4b47ed's flow
+(in 0.038 and -0.024 ns at ss_hot and ff_cold, where the new flow gives 0.150 and 0.021).
+The flop is listed last in the cell, so the samples keep the mismatch draws of runs AM0; a first run with
+it listed before the hold switches (runs AM3, not used) drew other samples.
+
+| Run | Corner | Codes, samples 1 to 10 | Mean less and plus three sigma | DR4 worst, steps |
+|---|---|---|---|---|
+| AM4 | tt | 13, 15, 11, 17, 14, 11, 16, 12, 17, 12 | 6.76 to 20.84 | 0.968 |
+| AM4 | ss_hot | 22, 23, 20, 25, 23, 20, 24, 21, 26, 21 | 16.30 to 28.70 | 1.538 |
+| AM4 | ff_cold | 5, 7, 4, 8, 5, 4, 7, 4, 9, 4 | 0.03 to 11.37 | 1.503 |
+
+Every sample keeps its AM0 code or one lower: all ten at ss_hot, seven at tt and three at ff_cold move. The
+tuned code's spread at ff_cold is 0.03 where it was 0.00, and DR4's worst falls from 1.584 to 0.968 steps
+at tt and from 1.835 to 1.538 at ss_hot, with ff_cold's unchanged; no listed miss is made worse, so the
+change is kept. tune_code_spread still misses at ff_cold.
+
+Crossed corners, runs AC3 (`signoff sim benches/crossed.toml tune` with OMERA_TUNE_RATES=0, schematic: the
+search at 2 Gb/s with the delays as they are and 20 % shorter and longer, with the cell's clk running
+throughout the search as in runs A3):
+
+| Corner | Code | f1 error | f2 error, worst rate |
+|---|---|---|---|
+| ss, 1.71 V, -40 C | 25 | 3.33 % | 7.11 % |
+| ff, 1.71 V, 125 C, low passives | 11 | 17.26 % | 16.58 % |
+| ss, 1.71 V, 125 C, low passives | 13 | 18.87 % | 17.04 % |
+| ff, 1.89 V, -40 C, high passives | 19 | 3.33 % | 3.97 % |
+
+These are the codes of runs C1, before the delays were counted, and every f2 error is below runs AC0's.
+
+Failures on the way:
+
+- **At 0.625 Gb/s the search kept codes three or four below 2 Gb/s's** (20 at ss_hot, 4 at ff_cold). tune_path's
+  clock took its first half period at time 0, before the rate pins reached it, so at every rate but 2 Gb/s it
+  first rose at 2 ns, where the deck's clock assumed half its own period; the cell then took tune 8.4 ns
+  early. Fix: tune_path's clock waits 1 ns before its first half period, and the deck takes tune_path's half
+  periods (tests/test_tune_cosim.py reads them from tb/tune_path.sv).
+- **A gated clock made in the logic reversed time.** With the cell's clk as a logic output toggling on every
+  edge, ngspice cut back up to 263 ps at those edges, beyond the co-simulation's 100 ps limit. Fix: the
+  clock is an ngspice pulse, and the logic gives only the gate, which moves twice a trial.
+- **The first mismatch run drew other samples.** With the flop listed before the hold switches, the
+  threshold detector's pairs took other draws (runs AM3, not used). Fix: the flop is listed last.
+- **The flow of the new count moved tune_out's path.** in rose by 0.07 to 0.11 ns with the new placement;
+  the table was written again from that flow, and runs A5 use it.
+
+The model's committed tt parameters were characterised at code 15, the code the search keeps again, but
+their replica times predate the flop, which adds its 0.15 ns to each; they were not made again. The three
+detector references were written again at 15, 23 and 6 (scripts/detector_reference.py).
+
 ### The clean-clone CI (run CI1)
 
 Run CI1 is `.ci/run` on a clean clone of e941688 under `taskset -c 0,1` with an empty HOME, the README's
