@@ -6,11 +6,8 @@ import common
 from standins import Replica, expected_tune
 
 
-@cocotb.test()
-@cocotb.parametrize(rate=[0, 3])
-async def pins_hold_the_chosen_code_at_done(dut, rate):
-    # The last trial of right code 3.3 is 3 and the search keeps 4, so pins read on done must show 4.
-    replica = Replica(3.3)
+async def start(dut, rate, replica):
+    """The replica on the pins, reset for 40 ns and enable 100 ns after; returns the gm pins during reset."""
     cocotb.start_soon(replica.drive(dut.clk_div, dut.tune, dut.tune_out, dut.gm_trim))
     dut.rate.value = rate
     dut.enable.value = 0
@@ -19,10 +16,19 @@ async def pins_hold_the_chosen_code_at_done(dut, rate):
     await Timer(1, "ns")
     dut.rst_n.value = 0
     await Timer(40, "ns")
-    assert common.value(dut.gm_trim) == 16
+    held = common.value(dut.gm_trim)
     dut.rst_n.value = 1
     await Timer(100, "ns")
     dut.enable.value = 1
+    return held
+
+
+@cocotb.test()
+@cocotb.parametrize(rate=[0, 3])
+async def pins_hold_the_chosen_code_at_done(dut, rate):
+    # The last trial of right code 3.3 is 3 and the search keeps 4, so pins read on done must show 4.
+    replica = Replica(3.3)
+    assert await start(dut, rate, replica) == 16
     await RisingEdge(dut.done_pin)
     assert expected_tune(replica, rate) == (4, False)
     assert common.value(dut.gm_trim) == 4
@@ -40,18 +46,8 @@ async def racing_follows_tune_on_clk_divs_falling_edges(dut):
             await Edge(dut.racing)
             changes.append((get_sim_time("ps"), common.value(dut.racing)))
 
-    cocotb.start_soon(Replica(3.3).drive(dut.clk_div, dut.tune, dut.tune_out, dut.gm_trim))
     cocotb.start_soon(record())
-    dut.rate.value = 0
-    dut.enable.value = 0
-    dut.tune_out.value = 0
-    dut.rst_n.value = 1
-    await Timer(1, "ns")
-    dut.rst_n.value = 0
-    await Timer(40, "ns")
-    dut.rst_n.value = 1
-    await Timer(100, "ns")
-    dut.enable.value = 1
+    await start(dut, 0, Replica(3.3))
     await RisingEdge(dut.tune)
     rose = get_sim_time("ps")
     assert changes == []

@@ -2653,3 +2653,16 @@ budget stays on the pending list (ci_cpu_budget).
 - **tune_out's part of the delay is negative at tt and ff_cold.** The first flop's clock latency is larger
   than the input path with its setup. Fix: the deck puts the sum on tune, and the table is judged only on
   out and the sum being positive.
+
+### The clean-clone CI (run CI2)
+
+Run CI2 is `.ci/run` on a clean clone of 7b24b27 with CI=true and an empty HOME on all eight cores, the
+README's results table its sign-off's. It ended green (SIGNOFF OPEN, every failure on the pending list;
+ctle.toml SIGNOFF PASS) in 4,181 s wall and 281.5 CPU-minutes, its reference loop 2.151 CPU s at its start
+and 2.802 at its end. The tune bench kept 15, 23 and 6 in all four searches at each corner (LPF1 0.02,
+0.52 and 0.07 %, LPF2 0.87, 3.44 and 3.59 %), and the detector bench's tuned codes are those of runs AM4,
+sample for sample: DR4 0.053 to 0.968 steps at tt, DR5 0.377 to 1.288 codes at ss_hot, the comparator's
+shift under signal at worst 0.700, 0.547 and 1.057 codes. The flow bench read the committed delays back
+with no difference. The detector bench took 79.0 CPU-minutes, the lanes 67.2 and the tune bench 14.4 (57.1,
+52.0 and 5.1 in run CI1 on two cores, whose loop took 2.037 and 2.143 CPU s). No two-core run was made of
+this commit.
