@@ -17,8 +17,9 @@ TUNE_WINDOW = 64e-9
 TUNE_START = 10e-9
 TUNE_STOP = 110e-9
 EDGE = 40e-12
-# the one clk edge that takes tune in the timing decks, and the time the replica's race starts from
-TUNE_CLOCK = TUNE_START + 1e-9
+# In the timing decks one clk edge takes tune this long after it rises, and the replica's race starts there
+TUNE_TAKEN = 1e-9
+TUNE_CLOCK = TUNE_START + TUNE_TAKEN
 RACE_START = TUNE_CLOCK + EDGE / 2
 
 GM_CODES = 1 << GM_BITS

@@ -38,7 +38,8 @@ RACE = 200e-9
 # finer than the search's, since the step study reads tenths of a per cent
 STEP_STUDY_MAX_STEP = 100e-12
 # The replica's ramp is smooth over 64 ns and the logic reads it on clk_div edges; at 0.5 ns the crossings
-# read within 0.2 ns of those at 0.1 ns, for 23 CPU s against 82 at ss_hot.
+# read within 0.2 ns of those at 0.1 ns, for 23 CPU s against 82 at ss_hot with the cell's clk held low (runs
+# of the design notes, the gm search as the logic runs it).
 MAX_STEP = 500e-12
 
 # What the co-simulation itself puts on tune and tune_out: d_cosim's output delay and half the pin bridge's
@@ -137,9 +138,8 @@ def search_deck(vdd, rate_code, vvp, libraries, stop, delays):
               "Adelay_out d_tune_logic d_tune out_delay",
               # The bridges give 0 at the operating point, before the logic has run, so g4 is also held high
               # until reset has given the register its code 16, and the cell starts there.
-              f"Apins [{pins} d_tune d_racing d_done d_fail] [g4_logic {' '.join(PIN_ORDER[1:])} tune racing done "
-              "fail] "
-              "to_pins",
+              f"Apins [{pins} d_tune d_racing d_done d_fail] "
+              f"[g4_logic {' '.join(PIN_ORDER[1:])} tune racing done fail] to_pins",
               f"Vg4_hold g4_hold 0 pwl(0 {vdd:.3f} {release:.6e} {vdd:.3f} {release + EDGE:.6e} 0)",
               "Bg4 g4 0 V = max(v(g4_logic), v(g4_hold))",
               ".control",
@@ -275,9 +275,9 @@ def run(folder, vdd, rate_code, vvp, libraries, delays):
 
 def step_deck(vdd, from_code, to_code, delay):
     """The cell at `from_code`, its gm pins stepped to `to_code` at STEP_AT, tune raised `delay` later and taken
-    by a clk edge 1 ns after that."""
+    by a clk edge detector.TUNE_TAKEN after that."""
     rise = STEP_AT + delay
-    clock = rise + 1e-9
+    clock = rise + detector.TUNE_TAKEN
     lines = ["replica timed after a gm code step", spice.header().rstrip("\n"),
              "Vdd vdd 0 {vdd}", "Xbias vdd 0 vdd nb_ctle nb_det nb_clk bias"]
     fixed = {f"r{index}": 0 for index in range(2)}

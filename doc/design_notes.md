@@ -2553,7 +2553,8 @@ in a flop of its own (balance_dff: a static master-slave flop whose slave is cle
 the operating point holds its output low) on clk_div's edge at the lane, the edge after the one that raised
 tune, and the replica's hold and step switches follow that flop. tune.sv counts one edge more before its
 count runs (LATENCY 3: the cell's edge and the synchroniser's two). Against clk_div at the cell the race is
-then the flop's clock to tune_b (0.15 ns at tt, 0.22 at ss_hot, 0.11 at ff_cold, schematic), the crossing,
+then the flop's clock to tune_b (0.15 ns at tt, 0.22 at ss_hot, 0.11 at ff_cold; runs F1, a development
+deck of the cell with one clk edge after tune, schematic, not committed), the crossing,
 and tune_out's path to the first synchroniser flop with its setup less that flop's clock latency (0.06,
 0.15 and 0.02 ns); tune's own delay of 0.8 to 2.2 ns need only end before the cell's next edge, 1.3 ns of
 room at ss_hot with the delays 20 % longer. The replica and the window are unchanged, so the replica's
@@ -2565,7 +2566,8 @@ negative in delay can be carried. The cell's clk is gated, as a clock gate does 
 which follows tune on clk_div's falling edges, so the cell sees the edges from the one after tune rises to
 tune's fall: its comparator is clocked while the replica races and not through the rests, where the chip
 clocks it too; the bench held that clock low throughout before. Clocked throughout, a search at tt took
-239 CPU s (47,342 time points, 80 % of the time in device loading) where it took about 25. Gated, the tune
+239 CPU s (run TP1, the deck of run A3's search at tt with `rusage all`, schematic: 47,342 time points, 80 %
+of the time in device loading) where it took about 25. Gated, the tune
 bench's four searches and filters took 283 to 296 CPU s a corner (runs A5), where they took about 75.
 
 The flow was run again for tune.sv's new count (make logic-delays), with tune's load now the flop's input
@@ -2620,6 +2622,9 @@ Failures on the way:
   first rose at 2 ns, where the deck's clock assumed half its own period; the cell then took tune 8.4 ns
   early. Fix: tune_path's clock waits 1 ns before its first half period, and the deck takes tune_path's half
   periods (tests/test_tune_cosim.py reads them from tb/tune_path.sv).
+- **The cell clocked throughout the search cost ten times the CPU.** The tune bench took 717 to 792 CPU s a
+  corner (runs A3), its comparator deciding on every clk_div edge of the rests. Fix: the clock is gated to
+  each race, 283 to 296 CPU s a corner (runs A5) with the same codes and crossings.
 - **A gated clock made in the logic reversed time.** With the cell's clk as a logic output toggling on every
   edge, ngspice cut back up to 263 ps at those edges, beyond the co-simulation's 100 ps limit. Fix: the
   clock is an ngspice pulse, and the logic gives only the gate, which moves twice a trial.
