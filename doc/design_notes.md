@@ -2671,3 +2671,10 @@ shift under signal at worst 0.700, 0.547 and 1.057 codes. The flow bench read th
 with no difference. The detector bench took 79.0 CPU-minutes, the lanes 67.2 and the tune bench 14.4 (57.1,
 52.0 and 5.1 in run CI1 on two cores, whose loop took 2.037 and 2.143 CPU s). No two-core run was made of
 this commit.
+
+Run CI3 is the same `.ci/run` on a clean clone of 47b6021, which changes two lines of tune_cosim and the
+design notes after 87c5f04 (the README's table and pending reasons from run CI2, and one cocotb test's
+start-up). It ended green with the same ten failures, all pending (ctle.toml SIGNOFF PASS), in 3,347 s wall
+and 228.8 CPU-minutes, its reference loop 1.608 and 1.399 CPU s; the detector bench took 66.6
+CPU-minutes, the lanes 50.7 and the tune bench 11.9. At that CPU a two-core run would take at least about
+115 minutes; none was made, since it takes about two hours here (ci_cpu_budget stays pending).
